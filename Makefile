@@ -1,0 +1,63 @@
+# vetref build, benches and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/vetref.toml
+BENCHES := func startup tc psrr idd pm pm_test core_loop noise trim
+
+.PHONY: all venv logic tables sim check test signoff tc-card sens mc clean
+
+# Logic netlist, typical-corner benches, table of results
+all: venv logic sim
+	@cat spec/table.md
+
+# Python environment from PyPI
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Control logic netlist
+logic: build/vr_ctrl.spice
+build/vr_ctrl.spice: rtl/vr_ctrl.sv synth/vr_ctrl.tcl
+	mkdir -p build
+	yosys -q -l build/vr_ctrl.yosys.log -c synth/vr_ctrl.tcl
+
+# Truth table of the netlist on transistors (tt, 1.8 V, 27 C)
+logic-dc: build/vr_ctrl.spice
+	mkdir -p build/logic_dc
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/logic_dc/.spiceinit
+	cd build/logic_dc && ngspice -b ../../benches/logic_dc.sp > logic_dc.log 2>&1 \
+	  || { tail -20 logic_dc.log; exit 1; }
+	grep '^logic_dc\.' build/logic_dc/logic_dc.log
+
+# gm/ID tables (committed; rerun after a kit change)
+tables: venv
+	$(PY) sizing/gmid.py
+
+# Every bench once at the typical corner
+sim: venv logic
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# What CI runs
+check: venv logic test signoff
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv logic
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# Card-mode temperature characterisation at each corner (resistor TC of the kit's card)
+tc-card: venv logic
+	$(PY) scripts/tc_card.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,108 @@
+* func: whole IP at mid code, codes 0 and 31, test pin with TSEL = 10
+.include ../ip/vetref.spice
+.include ../build/vr_ctrl.spice
+
+.param vdd=1.8
+.param c4=1 c3=0 c2=0 c1=0 c0=0 s1=0 s0=0
+
+* supply ramp and pins through 1 kOhm
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vpd pdi 0 0
+rpd pdi pd 1k
+vt4 t4i 0 {vdd*c4}
+vt3 t3i 0 {vdd*c3}
+vt2 t2i 0 {vdd*c2}
+vt1 t1i 0 {vdd*c1}
+vt0 t0i 0 {vdd*c0}
+vs1 s1i 0 {vdd*s1}
+vs0 s0i 0 {vdd*s0}
+rt4 t4i t4 1k
+rt3 t3i t3 1k
+rt2 t2i t2 1k
+rt1 t1i t1 1k
+rt0 t0i t0 1k
+rs1 s1i s1 1k
+rs0 s0i s0 1k
+
+xdut vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout tp vetref
+
+* loads: monitors' ladder and 10 pF, tester channel on TP
+rlad vout 0 120k
+cl vout 0 10p
+rtp tp 0 100meg
+ctp tp 0 30p
+
+.nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
++ v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
++ v(xdut.xana.vzb)=0.4 v(xdut.xana.vt)=0.56
+
+.control
+* start from the ramp at mid code
+tran 20n 80u
+meas tran vout_ramp find v(vout) at=80u
+meas tran v5_ramp find v(xdut.xana.v5) at=80u
+meas tran vx_ramp find v(xdut.xana.vx) at=80u
+set vout_ramp = $&vout_ramp
+
+* operating points at codes 16, 0 and 31
+op
+let tmp = v(vout)
+set vout16 = $&tmp
+let tmp = v(xdut.xana.v5)
+set v5 = $&tmp
+let tmp = v(xdut.xana.vx)
+set vx = $&tmp
+let tmp = v(xdut.xana.v6) - v(xdut.xana.ve1)
+set vr1 = $&tmp
+alterparam c4=0
+reset
+op
+let tmp = v(vout)
+set vout0 = $&tmp
+alterparam c4=1
+alterparam c3=1
+alterparam c2=1
+alterparam c1=1
+alterparam c0=1
+reset
+op
+let tmp = v(vout)
+set vout31 = $&tmp
+
+* test pin with TSEL = 10 at mid code
+alterparam c3=0
+alterparam c2=0
+alterparam c1=0
+alterparam c0=0
+alterparam s1=1
+reset
+op
+let tmp = v(tp)
+set tp_vbe = $&tmp
+let tmp = v(xdut.xana.v5)
+set v5_tvbe = $&tmp
+
+* figures
+let v5_vx = $v5 / $vx
+let vout_mid_mv = ($vout16 - 0.6) * 1000
+let vout_err_mv = abs(vout_mid_mv)
+let vout_ramp_err_mv = abs($vout_ramp - 0.6) * 1000
+let slope_mv = ($vout31 - $vout0) / 31 * 1000
+let slope_low_mv = ($vout16 - $vout0) / 16 * 1000
+let slope_high_mv = ($vout31 - $vout16) / 15 * 1000
+let code0_mv = ($vout0 - $vout16) * 1000
+let code31_mv = ($vout31 - $vout16) * 1000
+let tp_vbe_err_mv = abs($tp_vbe - $v5_tvbe) * 1000
+let vr1_mv = $vr1 * 1000
+
+* bipolars conduct: V5/VX below its linear-divider value and a PTAT drop across R1
+let bipolar_on = 0
+if v5_vx < 1.75
+  if vr1_mv > 30
+    let bipolar_on = 1
+  end
+end
+print v5_vx vr1_mv bipolar_on
+print vout_err_mv vout_mid_mv vout_ramp_err_mv slope_mv slope_low_mv slope_high_mv code0_mv code31_mv tp_vbe_err_mv
+.endc
+.end

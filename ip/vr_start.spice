@@ -1,0 +1,64 @@
+* vr_start start-up on bipolar conduction
+.subckt vr_start VDDS VSS EN V1 V2 V6 VE1 RDY
+
+* Comparator bias from V2
+* About 9 nA at tt (12 at ss, 6 at ff), a 1/40 copy of IXA. V2 is taken rather than V1 because
+* the kick moves V2 at once, so the tail is up before the core settles.
+xmta T1 V2 VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtb TD V2 T1 VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Tail mirror, six units to one
+* Units of W 0.5 L 4 carry the ratio, since narrow lvt devices of other widths do not scale.
+xmtd0 TD TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtd1 TD TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtd2 TD TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtd3 TD TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtd4 TD TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtd5 TD TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtail0 S TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtail1 S TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtail2 S TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtail3 S TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtail4 S TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtail5 S TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Detector across R1
+* With Q1 and Q2 off no current flows in R1, so V6 = VE1 and the pair splits the tail evenly; with
+* them on, V6 - VE1 = VT ln8 (49 to 68 mV) and Ma takes about 77 % of it. Standard-VT devices
+* keep the pair's leakage below that of Mlk, so the zero state reads as not ready.
+xma DA V6 S VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb VDDS VE1 S VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Current comparison at OK
+* Mlo copies Ma's current; Mso sinks three units of six, 60 % of the tail (about 70 % with the
+* DIBL of an output near the switching point). OK rises only when bipolars conduct.
+xmla DA DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlo OK DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmso0 OK TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmso1 OK TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmso2 OK TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Leakage sink that sets OK low in the zero state, 0.5 pA at tt and 40 pA at ff, 100 C
+xmlk OK VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd OK ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Ready and kick
+* The first stage favours its PMOS and the second its NMOS, so that RDY stays low while the
+* supply is still below the PMOS threshold.
+xi1p SUG OK VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n SUG OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2p RDY SUG VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2n RDY SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3p ENBL EN VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3n ENBL EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Pull V2 down until ready
+* Two L 15 devices in series limit the kick to about 1 uA (a single L 20 nfet_01v8 has no
+* converging operating point at ss in the kit). Off, they leave femtoamperes on V2.
+xmsua V2 SUG M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsub M1 SUG MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmse MID EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Wire loads
+cwok OK VSS 5f
+cwv2 V2 VSS 10f
+.ends vr_start
