@@ -1,12 +1,13 @@
 * vr_buf output buffer
-.subckt vr_buf VDD VSS EN EN_B RDY V1 VOUT VZB VT
+.subckt vr_buf VDD VSS EN EN_B RDY V2G VOUT VZB VT
 
 * Current sources IZA and IZB
-* One unit each, the same device as Mp1 (W 32 L 4), gm/ID 17 /V at 0.333 uA.
-* A two-by-two series-parallel group of units carries 15 % more than one unit in the kit's
-* model, so it cannot mirror Mp1. The mismatch of IZA against IXA therefore comes with the unit.
-xmp7 V7 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmp8 V8 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* One unit each of the core's PMOS (W 32 L 4) on the V2G line, so each carries I5/6. A copy of Mp1
+* on V1 would follow IXA, whose share of IX drifts by 4.7 % over 0 to 100 C with the DIBL of Mn1.
+* A two-by-two series-parallel group of units carries 15 % more than one unit in the kit's model,
+* so the unit is used as it is.
+xmp7 V7 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmp8 V8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Matched common-gate pair, self-cascoded
 * The lower devices set the pair's offset (W x L = 64 um2 each). The wide upper devices hold the
@@ -31,7 +32,7 @@ xr8 VZB VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
 
 * Fixed part of R4
 * 120 kOhm in all at mid code, less segment 4 (19.2 kOhm) and the four closed switches
-xr4 VT VZB VSS sky130_fd_pr__res_xhigh_po w=2.85 l=137.86
+xr4 VT VZB VSS sky130_fd_pr__res_xhigh_po w=2.85 l=139.54
 
 * Pass device
 * Carries the 5 uA ladder and IZC 1.67 uA at gm/ID 17 /V, VSG 0.98 V at ss, 0 C, so V8 stays
@@ -51,8 +52,8 @@ xmhold2 V8 EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Wire loads
-* Estimated routing: V1 runs from the core, VOUT and VT to the trim string.
-cwire_v1 V1 VSS 10f
+* Estimated routing: V2G runs from the core, VOUT and VT to the trim string.
+cwire_v2g V2G VSS 10f
 cwire_vout VOUT VSS 10f
 cwire_vt VT VSS 5f
 .ends vr_buf

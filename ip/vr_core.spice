@@ -32,15 +32,16 @@ xq1g VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq1h VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT resistor and folded dividers, res_xhigh_po W 5.73 (about 353 Ohm/um)
-* R1 44.7 kOhm sets IQ = VT ln8 / R1, about 1.2 uA. S/R1 = 9.75 is centred midway between the
-* ratio that is flat in ngspice (43.85 kOhm, no resistor TC) and the one flat with the card's
-* tc1 and tc2 (45.6 kOhm). R5A 279 k and R5B 157 k put VX near 0.45 V (0.47 V cold) and IREF
-* near 2.05 uA. W 5.73 gives sigma(dR/R) of 0.09 % for R5B and 0.07 % for R5A.
-xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=126.722   $ 44.7 kOhm
-xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=791.431   $ 279 kOhm
-xr5b VX VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=445.317   $ 157 kOhm
-xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=791.431   $ 279 kOhm
-xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=445.317   $ 157 kOhm
+* R1 45.4 kOhm sets IQ = VT ln8 / R1, about 1.2 uA. S/R1 = 10.3 is centred midway between the
+* ratio that is flat in ngspice, which drops the resistor TC, and the one that is flat with the
+* card's tc1 and tc2 (scripts/tc_card.py: tilts of -2.5 and +1.9 mV over 0 to 100 C at tt).
+* R5A 299 k and R5B 168 k put VX near 0.45 V (0.47 V cold) and IREF near 2.0 uA. W 5.73 gives
+* sigma(dR/R) of 0.09 % for R5B and 0.07 % for R5A.
+xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=128.706   $ 45.4 kOhm
+xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=848.421   $ 299 kOhm
+xr5b VX VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=477.386   $ 168 kOhm
+xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=848.421   $ 299 kOhm
+xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=477.386   $ 168 kOhm
 
 * Power-down
 * Standard-VT PMOS with L 1 pull V1 and V2G to VDD when EN is low. Their off leakage into the

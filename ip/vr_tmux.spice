@@ -11,8 +11,8 @@ xmrx DX V2G VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=384.6
 xms5 V5R TVBEB D5 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsx VXR TVBEB DX VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq3 VSS VSS V5R sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr5ar V5R VXR VSS sky130_fd_pr__res_xhigh_po w=5.73 l=791.431   $ 279 kOhm, as R5A
-xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=445.317   $ 157 kOhm, as R5B
+xr5ar V5R VXR VSS sky130_fd_pr__res_xhigh_po w=5.73 l=848.421   $ 299 kOhm, as R5A
+xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=477.386   $ 168 kOhm, as R5B
 
 * Transmission gates onto TP
 * The pin sees 100 MOhm and 30 pF of tester channel. NMOS W 2 carries the 0.6 V output with

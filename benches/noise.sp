@@ -1,0 +1,295 @@
+* noise: output noise 10 Hz to 100 kHz, with the resistor bodies that ngspice leaves silent
+.include ../ip/vetref.spice
+.include ../build/vr_ctrl.spice
+
+.param vdd=1.8
+.param cload=10p
+.param noise_on=1
+.func rbody(w,l) {sw_sky130_fd_pr__res_xhigh_po_rs*(l-0.0592)/(w-0.056+2*sw_polycd)}
+
+* supply, reference input of .noise
+vdd vdd 0 dc {vdd} ac 1
+
+* pins through 1 kOhm, mid code, test mode off
+vpd pdi 0 0
+rpd pdi pd 1k
+vt4 t4i 0 {vdd}
+vt3 t3i 0 0
+vt2 t2i 0 0
+vt1 t1i 0 0
+vt0 t0i 0 0
+vs1 s1i 0 0
+vs0 s0i 0 0
+rt4 t4i t4 1k
+rt3 t3i t3 1k
+rt2 t2i t2 1k
+rt1 t1i t1 1k
+rt0 t0i t0 1k
+rs1 s1i s1 1k
+rs0 s0i s0 1k
+
+xdut vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout tp vetref
+
+* loads: ladder and CL, tester channel on TP
+rlad vout 0 120k
+cl vout 0 {cload}
+rtp tp 0 100meg
+ctp tp 0 30p
+
+* Body noise proxies
+* The kit's res_xhigh_po body is a behavioural element, silent in .noise. Each proxy is a plain
+* resistor of the body's value, shorted by a 0 V source; a CCCS copies its 4kT/R noise current
+* across the body's inner nodes t1 and t2. At DC the proxies carry nothing. The control block sets
+* each value to the body's V/I at the operating point. Rc carries no DC current, so its value
+* comes from the kit's body equation at the drawn W 1.41 L 35. The test-mode replica resistors are
+* left out: their node reaches TP only through switches that are off here.
+rnc pnc 0 {rbody(1.41,35)}
+vnc pnc 0 0
+fnc xdut.xana.xbuf.xrc.t1 xdut.xana.xbuf.xrc.t2 vnc {noise_on}
+
+* core: R1, R5A, R5B, R6A, R6B
+rn1 pn1 0 1meg
+vn1 pn1 0 0
+fn1 xdut.xana.xcore.xr1.t1 xdut.xana.xcore.xr1.t2 vn1 {noise_on}
+rn2 pn2 0 1meg
+vn2 pn2 0 0
+fn2 xdut.xana.xcore.xr5a.t1 xdut.xana.xcore.xr5a.t2 vn2 {noise_on}
+rn3 pn3 0 1meg
+vn3 pn3 0 0
+fn3 xdut.xana.xcore.xr5b.t1 xdut.xana.xcore.xr5b.t2 vn3 {noise_on}
+rn4 pn4 0 1meg
+vn4 pn4 0 0
+fn4 xdut.xana.xcore.xr6a.t1 xdut.xana.xcore.xr6a.t2 vn4 {noise_on}
+rn5 pn5 0 1meg
+vn5 pn5 0 0
+fn5 xdut.xana.xcore.xr6b.t1 xdut.xana.xcore.xr6b.t2 vn5 {noise_on}
+
+* buffer: R7 (six units), R8, R4
+rn6 pn6 0 1meg
+vn6 pn6 0 0
+fn6 xdut.xana.xbuf.xr7a.t1 xdut.xana.xbuf.xr7a.t2 vn6 {noise_on}
+rn7 pn7 0 1meg
+vn7 pn7 0 0
+fn7 xdut.xana.xbuf.xr7b.t1 xdut.xana.xbuf.xr7b.t2 vn7 {noise_on}
+rn8 pn8 0 1meg
+vn8 pn8 0 0
+fn8 xdut.xana.xbuf.xr7c.t1 xdut.xana.xbuf.xr7c.t2 vn8 {noise_on}
+rn9 pn9 0 1meg
+vn9 pn9 0 0
+fn9 xdut.xana.xbuf.xr7d.t1 xdut.xana.xbuf.xr7d.t2 vn9 {noise_on}
+rn10 pn10 0 1meg
+vn10 pn10 0 0
+fn10 xdut.xana.xbuf.xr7e.t1 xdut.xana.xbuf.xr7e.t2 vn10 {noise_on}
+rn11 pn11 0 1meg
+vn11 pn11 0 0
+fn11 xdut.xana.xbuf.xr7f.t1 xdut.xana.xbuf.xr7f.t2 vn11 {noise_on}
+rn12 pn12 0 1meg
+vn12 pn12 0 0
+fn12 xdut.xana.xbuf.xr8.t1 xdut.xana.xbuf.xr8.t2 vn12 {noise_on}
+rn13 pn13 0 1meg
+vn13 pn13 0 0
+fn13 xdut.xana.xbuf.xr4.t1 xdut.xana.xbuf.xr4.t2 vn13 {noise_on}
+
+* trim string, one proxy a unit
+rn14 pn14 0 1meg
+vn14 pn14 0 0
+fn14 xdut.xana.xtrim.xr0_0.t1 xdut.xana.xtrim.xr0_0.t2 vn14 {noise_on}
+rn15 pn15 0 1meg
+vn15 pn15 0 0
+fn15 xdut.xana.xtrim.xr1_0.t1 xdut.xana.xtrim.xr1_0.t2 vn15 {noise_on}
+rn16 pn16 0 1meg
+vn16 pn16 0 0
+fn16 xdut.xana.xtrim.xr1_1.t1 xdut.xana.xtrim.xr1_1.t2 vn16 {noise_on}
+rn17 pn17 0 1meg
+vn17 pn17 0 0
+fn17 xdut.xana.xtrim.xr2_0.t1 xdut.xana.xtrim.xr2_0.t2 vn17 {noise_on}
+rn18 pn18 0 1meg
+vn18 pn18 0 0
+fn18 xdut.xana.xtrim.xr2_1.t1 xdut.xana.xtrim.xr2_1.t2 vn18 {noise_on}
+rn19 pn19 0 1meg
+vn19 pn19 0 0
+fn19 xdut.xana.xtrim.xr2_2.t1 xdut.xana.xtrim.xr2_2.t2 vn19 {noise_on}
+rn20 pn20 0 1meg
+vn20 pn20 0 0
+fn20 xdut.xana.xtrim.xr2_3.t1 xdut.xana.xtrim.xr2_3.t2 vn20 {noise_on}
+rn21 pn21 0 1meg
+vn21 pn21 0 0
+fn21 xdut.xana.xtrim.xr3_0.t1 xdut.xana.xtrim.xr3_0.t2 vn21 {noise_on}
+rn22 pn22 0 1meg
+vn22 pn22 0 0
+fn22 xdut.xana.xtrim.xr3_1.t1 xdut.xana.xtrim.xr3_1.t2 vn22 {noise_on}
+rn23 pn23 0 1meg
+vn23 pn23 0 0
+fn23 xdut.xana.xtrim.xr3_2.t1 xdut.xana.xtrim.xr3_2.t2 vn23 {noise_on}
+rn24 pn24 0 1meg
+vn24 pn24 0 0
+fn24 xdut.xana.xtrim.xr3_3.t1 xdut.xana.xtrim.xr3_3.t2 vn24 {noise_on}
+rn25 pn25 0 1meg
+vn25 pn25 0 0
+fn25 xdut.xana.xtrim.xr3_4.t1 xdut.xana.xtrim.xr3_4.t2 vn25 {noise_on}
+rn26 pn26 0 1meg
+vn26 pn26 0 0
+fn26 xdut.xana.xtrim.xr3_5.t1 xdut.xana.xtrim.xr3_5.t2 vn26 {noise_on}
+rn27 pn27 0 1meg
+vn27 pn27 0 0
+fn27 xdut.xana.xtrim.xr3_6.t1 xdut.xana.xtrim.xr3_6.t2 vn27 {noise_on}
+rn28 pn28 0 1meg
+vn28 pn28 0 0
+fn28 xdut.xana.xtrim.xr3_7.t1 xdut.xana.xtrim.xr3_7.t2 vn28 {noise_on}
+rn29 pn29 0 1meg
+vn29 pn29 0 0
+fn29 xdut.xana.xtrim.xr4_0.t1 xdut.xana.xtrim.xr4_0.t2 vn29 {noise_on}
+rn30 pn30 0 1meg
+vn30 pn30 0 0
+fn30 xdut.xana.xtrim.xr4_1.t1 xdut.xana.xtrim.xr4_1.t2 vn30 {noise_on}
+rn31 pn31 0 1meg
+vn31 pn31 0 0
+fn31 xdut.xana.xtrim.xr4_2.t1 xdut.xana.xtrim.xr4_2.t2 vn31 {noise_on}
+rn32 pn32 0 1meg
+vn32 pn32 0 0
+fn32 xdut.xana.xtrim.xr4_3.t1 xdut.xana.xtrim.xr4_3.t2 vn32 {noise_on}
+rn33 pn33 0 1meg
+vn33 pn33 0 0
+fn33 xdut.xana.xtrim.xr4_4.t1 xdut.xana.xtrim.xr4_4.t2 vn33 {noise_on}
+rn34 pn34 0 1meg
+vn34 pn34 0 0
+fn34 xdut.xana.xtrim.xr4_5.t1 xdut.xana.xtrim.xr4_5.t2 vn34 {noise_on}
+rn35 pn35 0 1meg
+vn35 pn35 0 0
+fn35 xdut.xana.xtrim.xr4_6.t1 xdut.xana.xtrim.xr4_6.t2 vn35 {noise_on}
+rn36 pn36 0 1meg
+vn36 pn36 0 0
+fn36 xdut.xana.xtrim.xr4_7.t1 xdut.xana.xtrim.xr4_7.t2 vn36 {noise_on}
+rn37 pn37 0 1meg
+vn37 pn37 0 0
+fn37 xdut.xana.xtrim.xr4_8.t1 xdut.xana.xtrim.xr4_8.t2 vn37 {noise_on}
+rn38 pn38 0 1meg
+vn38 pn38 0 0
+fn38 xdut.xana.xtrim.xr4_9.t1 xdut.xana.xtrim.xr4_9.t2 vn38 {noise_on}
+rn39 pn39 0 1meg
+vn39 pn39 0 0
+fn39 xdut.xana.xtrim.xr4_10.t1 xdut.xana.xtrim.xr4_10.t2 vn39 {noise_on}
+rn40 pn40 0 1meg
+vn40 pn40 0 0
+fn40 xdut.xana.xtrim.xr4_11.t1 xdut.xana.xtrim.xr4_11.t2 vn40 {noise_on}
+rn41 pn41 0 1meg
+vn41 pn41 0 0
+fn41 xdut.xana.xtrim.xr4_12.t1 xdut.xana.xtrim.xr4_12.t2 vn41 {noise_on}
+rn42 pn42 0 1meg
+vn42 pn42 0 0
+fn42 xdut.xana.xtrim.xr4_13.t1 xdut.xana.xtrim.xr4_13.t2 vn42 {noise_on}
+rn43 pn43 0 1meg
+vn43 pn43 0 0
+fn43 xdut.xana.xtrim.xr4_14.t1 xdut.xana.xtrim.xr4_14.t2 vn43 {noise_on}
+rn44 pn44 0 1meg
+vn44 pn44 0 0
+fn44 xdut.xana.xtrim.xr4_15.t1 xdut.xana.xtrim.xr4_15.t2 vn44 {noise_on}
+
+* Proxy check
+* Three copies of R1 at 1 uA: the kit's alone, the kit's with a proxy, and a plain resistor.
+ichka 0 chka dc 1u ac 1
+xchka chka 0 0 sky130_fd_pr__res_xhigh_po w=5.73 l=120.055
+ichkb 0 chkb dc 1u ac 1
+xchkb chkb 0 0 sky130_fd_pr__res_xhigh_po w=5.73 l=120.055
+rnchk pnchk 0 1meg
+vnchk pnchk 0 0
+fnchk xchkb.t1 xchkb.t2 vnchk 1
+ichkc 0 chkc dc 1u ac 1
+rchkc chkc 0 1meg
+
+.nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
++ v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
++ v(xdut.xana.vzb)=0.4 v(xdut.xana.vt)=0.56 v(xdut.xana.xbuf.v8)=0.9 v(xdut.xana.xbuf.v7)=0.85
++ v(xdut.xana.xbuf.vza)=0.4
+
+.control
+* operating point and bipolar check
+op
+let v5_vx = v(xdut.xana.v5) / v(xdut.xana.vx)
+let vr1_mv = (v(xdut.xana.v6) - v(xdut.xana.ve1)) * 1000
+let bipolar_on = 0
+if v5_vx < 1.75
+  if vr1_mv > 30
+    let bipolar_on = 1
+  end
+end
+print v5_vx vr1_mv bipolar_on
+
+* set each proxy to its body's V/I
+set bodies = ( xdut.xana.xcore.xr1 xdut.xana.xcore.xr5a xdut.xana.xcore.xr5b xdut.xana.xcore.xr6a 
++ xdut.xana.xcore.xr6b xdut.xana.xbuf.xr7a xdut.xana.xbuf.xr7b xdut.xana.xbuf.xr7c 
++ xdut.xana.xbuf.xr7d xdut.xana.xbuf.xr7e xdut.xana.xbuf.xr7f xdut.xana.xbuf.xr8 
++ xdut.xana.xbuf.xr4 xdut.xana.xtrim.xr0_0 xdut.xana.xtrim.xr1_0 xdut.xana.xtrim.xr1_1 
++ xdut.xana.xtrim.xr2_0 xdut.xana.xtrim.xr2_1 xdut.xana.xtrim.xr2_2 xdut.xana.xtrim.xr2_3 
++ xdut.xana.xtrim.xr3_0 xdut.xana.xtrim.xr3_1 xdut.xana.xtrim.xr3_2 xdut.xana.xtrim.xr3_3 
++ xdut.xana.xtrim.xr3_4 xdut.xana.xtrim.xr3_5 xdut.xana.xtrim.xr3_6 xdut.xana.xtrim.xr3_7 
++ xdut.xana.xtrim.xr4_0 xdut.xana.xtrim.xr4_1 xdut.xana.xtrim.xr4_2 xdut.xana.xtrim.xr4_3 
++ xdut.xana.xtrim.xr4_4 xdut.xana.xtrim.xr4_5 xdut.xana.xtrim.xr4_6 xdut.xana.xtrim.xr4_7 
++ xdut.xana.xtrim.xr4_8 xdut.xana.xtrim.xr4_9 xdut.xana.xtrim.xr4_10 xdut.xana.xtrim.xr4_11 
++ xdut.xana.xtrim.xr4_12 xdut.xana.xtrim.xr4_13 xdut.xana.xtrim.xr4_14 
++ xdut.xana.xtrim.xr4_15 )
+let index = 1
+let bodies_set = 0
+foreach body $bodies
+  let drop = v({$body}.t1) - v({$body}.t2)
+  let current = @b.{$body}.brbody[i]
+  if abs(current) > 1e-12
+    let rmeas = drop / current
+    alter rn{$&index} = $&rmeas
+    let bodies_set = bodies_set + 1
+  end
+  let index = index + 1
+end
+let bodies_listed = index - 1
+print bodies_listed bodies_set
+set set_count = $&bodies_set
+
+* check the proxy on a copy of R1 at 1 kHz
+let tmp = v(chka) / 1u
+alter rchkc = $&tmp
+let tmp = (v(xchkb.t1) - v(xchkb.t2)) / @b.xchkb.brbody[i]
+alter rnchk = $&tmp
+noise v(chka) ichka dec 1 1k 1k
+set noise_kit = $&onoise_spectrum
+noise v(chkb) ichkb dec 1 1k 1k
+set noise_proxy = $&onoise_spectrum
+noise v(chkc) ichkc dec 1 1k 1k
+set noise_plain = $&onoise_spectrum
+let body_noise_ratio = $noise_kit / $noise_plain
+let proxy_noise_ratio = $noise_proxy / $noise_plain
+print body_noise_ratio proxy_noise_ratio
+set body_ratio = $&body_noise_ratio
+let tmp = abs(proxy_noise_ratio - 1)
+set proxy_error = $&tmp
+
+* output noise with the proxies
+noise v(vout) vdd dec 20 10 100k
+set total = $&onoise_total
+
+* output noise of what ngspice makes noisy: MOS, bipolars, resistor heads
+alterparam noise_on=0
+reset
+noise v(vout) vdd dec 20 10 100k
+set devices = $&onoise_total
+
+* figures, an estimate from .noise
+* They are printed only when every body has its proxy and the proxy gives a plain resistor's noise.
+let vn_mos_uvrms = $devices * 1e6
+let vn_res_uvrms = sqrt(abs($total^2 - $devices^2)) * 1e6
+let proxies_ok = 0
+if $set_count = 44
+  if $body_ratio < 0.1
+    if $proxy_error < 0.01
+      let proxies_ok = 1
+    end
+  end
+end
+print proxies_ok
+if proxies_ok = 1
+  let vn_uvrms = $total * 1e6
+  print vn_mos_uvrms vn_res_uvrms vn_uvrms
+else
+  echo "body proxies incomplete or wrong: noise not reported"
+end
+.endc
+.end

@@ -1,0 +1,191 @@
+* startup: supply ramp, PD release and a start from 0.3 IREF, start-up branch current
+.include ../ip/vetref.spice
+.include ../build/vr_ctrl.spice
+
+.param vdd=1.8
+.param cload=10p
+* run switches: PD held high until tpd, core held until trel
+.param pdh=0 hold=0 vsgf=0.8
+.param tpd=40u trel=40u
+
+* supply ramp
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* pins through 1 kOhm: mid code, TSEL = 00
+vpd pdi 0 dc 0 pwl(0 0 10u {vdd*pdh} {tpd} {vdd*pdh} {tpd+10n} 0)
+rpd pdi pd 1k
+vt4 t4i 0 {vdd}
+rt4 t4i t4 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+rts1 ts1 0 1k
+rts0 ts0 0 1k
+
+* analog blocks and logic, wired as vetref
+* The loops are closed by 0 V sources and VDDS is fed through the ammeter visu.
+xana vdd 0 vdds en en_b v2 v2g vout vfb tp s0 s1 s2 s3 s4 s0b s1b s2b s3b s4b
++ tout toutb tvbe tvbeb rdy vr_analog
+xctrl vdd 0 pd t4 t3 t2 t1 t0 ts1 ts0 en en_b s4 s3 s2 s1 s0 s4b s3b s2b s1b s0b
++ tout toutb tvbe tvbeb vr_ctrl
+vbrk v2 v2g 0
+vfbk vout vfb 0
+visu vdd vdds 0
+
+* core hold for the 0.3 IREF start
+* With hold = 1, 1 mS pulls V2 = V2G to VDD - V(vsg) (to VSS while VDD is lower) until trel, then
+* lets go in 10 ns; with hold = 0 it carries no current. The kick (about 1 uA) moves V2G by 1 mV.
+vsg vsg 0 dc {vsgf}
+vrel rel 0 dc {hold} pwl(0 {hold} {trel} {hold} {trel+10n} 0)
+bhold v2g 0 i = 1m * v(rel) * (v(v2g) - max(v(vdd) - v(vsg), 0))
+
+* replica of Mp6 as a current meter
+* It finds the VSG that carries 0.3 of the started core's current, at the corner's own model.
+vrs rs 0 {vdd}
+vrg rs rg dc 0.9
+vrd rd 0 0.6
+xmrep rd rg rs rs sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=384.6 ps=384.6
+
+* loads: monitors' ladder and CL, tester channel on TP
+rlad vout 0 120k
+cl vout 0 {cload}
+rtp tp 0 100meg
+ctp tp 0 30p
+
+.nodeset v(xana.v5)=0.68 v(xana.v6)=0.68 v(xana.vx)=0.45 v(xana.xcore.vy)=0.45
++ v(xana.ve1)=0.63 v(v2)=0.8 v(xana.v1)=0.8 v(vout)=0.6
++ v(xana.vzb)=0.4 v(xana.vt)=0.56 v(xana.xbuf.v8)=0.9 v(xana.xbuf.v7)=0.85
++ v(xana.xbuf.vza)=0.4
+
+.control
+* start from the supply ramp
+* Settling is read from the samples: the last time |VOUT - final| exceeds 1 % of final.
+tran 20n 150u
+meas tran vout_final find v(vout) at=150u
+meas tran vout_max max v(vout)
+meas tran isu avg i(visu) from=130u to=150u
+meas tran v5_end find v(xana.v5) at=150u
+meas tran vx_end find v(xana.vx) at=150u
+meas tran v6_end find v(xana.v6) at=150u
+meas tran ve1_end find v(xana.ve1) at=150u
+meas tran vy_end find v(xana.xcore.vy) at=150u
+meas tran rdy_final find v(rdy) at=150u
+let vsg6 = v(vdd) - v(v2g)
+meas tran vsg_nom find vsg6 at=150u
+let outside = abs(v(vout) - vout_final) gt 0.01 * vout_final
+let t_settle_us = vecmax(time * outside) * 1e6
+let rdy_low = v(rdy) lt 0.5 * v(vdd)
+let t_rdy_us = vecmax(time * rdy_low) * 1e6
+let vout_peak_mv = (vout_max - vout_final) * 1000
+let isu_na = isu * 1e9
+let v5_vx = v5_end / vx_end
+let vr1_mv = (v6_end - ve1_end) * 1000
+set t_settle_us = $&t_settle_us
+set vout_peak_mv = $&vout_peak_mv
+set vout_final = $&vout_final
+set t_rdy_us = $&t_rdy_us
+set isu_na = $&isu_na
+set v5_vx = $&v5_vx
+set vr1_mv = $&vr1_mv
+set rdy_final = $&rdy_final
+set vsg_nom = $&vsg_nom
+
+* start from PD release
+alterparam pdh=1
+reset
+tran 20n 190u
+meas tran vout_final_pd find v(vout) at=190u
+meas tran vout_max_pd max v(vout) from=40u to=190u
+meas tran v5_pd find v(xana.v5) at=190u
+meas tran vx_pd find v(xana.vx) at=190u
+meas tran v6_pd find v(xana.v6) at=190u
+meas tran ve1_pd find v(xana.ve1) at=190u
+let outside = abs(v(vout) - vout_final_pd) gt 0.01 * vout_final_pd
+let t_settle_pd_us = vecmax(time * outside) * 1e6 - 40
+let rdy_low = v(rdy) lt 0.5 * v(vdd)
+let t_rdy_pd_us = vecmax(time * rdy_low) * 1e6 - 40
+let vout_peak_pd_mv = (vout_max_pd - vout_final_pd) * 1000
+let v5_vx_pd = v5_pd / vx_pd
+let vr1_pd_mv = (v6_pd - ve1_pd) * 1000
+set t_settle_pd_us = $&t_settle_pd_us
+set t_rdy_pd_us = $&t_rdy_pd_us
+set vout_peak_pd_mv = $&vout_peak_pd_mv
+set vout_final_pd = $&vout_final_pd
+set v5_vx_pd = $&v5_vx_pd
+set vr1_pd_mv = $&vr1_pd_mv
+
+* find the hold: VSG for 0.3 of the started current
+alterparam pdh=0
+reset
+dc vrg 0.3 1.3 2m
+meas dc irep_nom find i(vrd) at=$vsg_nom
+let irep_hold = 0.3 * irep_nom
+meas dc vsg_hold when i(vrd)=$&irep_hold
+set vsg_hold = $&vsg_hold
+
+* start from 0.3 IREF
+alterparam hold=1
+alterparam vsgf=$vsg_hold
+reset
+tran 20n 190u
+meas tran v5_held find v(xana.v5) at=39u
+meas tran vx_held find v(xana.vx) at=39u
+meas tran rdy_held find v(rdy) at=39u
+meas tran vout_final_ic find v(vout) at=190u
+meas tran vout_max_ic max v(vout) from=40u to=190u
+meas tran v5_ic find v(xana.v5) at=190u
+meas tran vx_ic find v(xana.vx) at=190u
+meas tran v6_ic find v(xana.v6) at=190u
+meas tran ve1_ic find v(xana.ve1) at=190u
+let outside = abs(v(vout) - vout_final_ic) gt 0.01 * vout_final_ic
+let t_settle_ic_us = vecmax(time * outside) * 1e6 - 40
+let rdy_low = v(rdy) lt 0.5 * v(vdd)
+let t_rdy_ic_us = vecmax(time * rdy_low) * 1e6 - 40
+let vout_peak_ic_mv = (vout_max_ic - vout_final_ic) * 1000
+let v5_vx_held = v5_held / vx_held
+let v5_vx_ic = v5_ic / vx_ic
+let vr1_ic_mv = (v6_ic - ve1_ic) * 1000
+
+* bipolars conduct at the end of each start
+let v5_vx = $v5_vx
+let vr1_mv = $vr1_mv
+let bipolar_on = 0
+if v5_vx < 1.75
+  if vr1_mv > 30
+    let bipolar_on = 1
+  end
+end
+let bipolar_on_pd = 0
+if $v5_vx_pd < 1.75
+  if $vr1_pd_mv > 30
+    let bipolar_on_pd = 1
+  end
+end
+let bipolar_on_ic = 0
+if v5_vx_ic < 1.75
+  if vr1_ic_mv > 30
+    let bipolar_on_ic = 1
+  end
+end
+
+* figures
+let t_settle_us = $t_settle_us
+let vout_peak_mv = $vout_peak_mv
+let vout_final = $vout_final
+let t_rdy_us = $t_rdy_us
+let isu_na = $isu_na
+let rdy_final = $rdy_final
+let t_settle_pd_us = $t_settle_pd_us
+let t_rdy_pd_us = $t_rdy_pd_us
+let vout_peak_pd_mv = $vout_peak_pd_mv
+let vout_final_pd = $vout_final_pd
+let vsg_hold = $vsg_hold
+let vsg_nom = $vsg_nom
+print v5_vx vr1_mv bipolar_on
+print t_settle_us vout_peak_mv vout_final t_rdy_us rdy_final isu_na
+print bipolar_on_pd t_settle_pd_us vout_peak_pd_mv vout_final_pd t_rdy_pd_us
+print vsg_nom vsg_hold v5_vx_held rdy_held
+print bipolar_on_ic t_settle_ic_us vout_peak_ic_mv vout_final_ic t_rdy_ic_us
+.endc
+.end

@@ -1,0 +1,250 @@
+"""vetref trim bench: tester procedure on the test pin"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import tester  # noqa: E402
+
+CODES = tester.CODES
+MID_CODE = tester.MID_CODE
+TARGET = tester.TARGET  # V
+PROBES = ("vout", "tp", "v5", "vx", "v6", "ve1")
+# Printed as code_error_lsb when the procedure refuses: one more than any distance between codes.
+REFUSED_LSB = CODES
+# Bipolars conduct: V5/VX below its linear-divider value and a PTAT drop across R1.
+V5_VX_MAX = 1.75
+VR1_MIN_MV = 30.0
+MINUTES = 10
+
+ROW = re.compile(r"^\s*(vout|tp|v5|vx|v6|ve1)_c(\d+)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|"
+                   r"^Undefined parameter|Unable to open input file|no such vector|"
+                   r"^Too (few|many) parameters for subcircuit")
+
+DECK = """\
+* trim: whole IP, 32 codes by operating points, test pin with TSEL = 01
+.include {header}
+.include {netlist}
+{top}
+.param c4=1 c3=0 c2=0 c1=0 c0=0 s1=0 s0=1
+
+* supply and pins through 1 kOhm
+vdd vdd 0 dc {{vdd}}
+vpd pdi 0 0
+rpd pdi pd 1k
+vt4 t4i 0 {{vdd*c4}}
+vt3 t3i 0 {{vdd*c3}}
+vt2 t2i 0 {{vdd*c2}}
+vt1 t1i 0 {{vdd*c1}}
+vt0 t0i 0 {{vdd*c0}}
+vs1 s1i 0 {{vdd*s1}}
+vs0 s0i 0 {{vdd*s0}}
+rt4 t4i t4 1k
+rt3 t3i t3 1k
+rt2 t2i t2 1k
+rt1 t1i t1 1k
+rt0 t0i t0 1k
+rs1 s1i s1 1k
+rs0 s0i s0 1k
+
+xdut vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout tp vetref
+
+* loads: monitors' ladder and 10 pF, tester channel on TP
+rlad vout 0 120k
+cl vout 0 10p
+rtp tp 0 100meg
+ctp tp 0 30p
+
+.nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
++ v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
++ v(xdut.xana.vzb)=0.4 v(xdut.xana.vt)=0.56 v(xdut.xana.xbuf.v8)=0.9 v(xdut.xana.xbuf.v7)=0.85
++ v(xdut.xana.xbuf.vza)=0.4
+
+.control
+{steps}
+.endc
+.end
+"""
+
+STEP = """\
+* code {code}
+{params}
+reset
+op
+let vout_c{code:02d} = v(vout)
+let tp_c{code:02d} = v(tp)
+let v5_c{code:02d} = v(xdut.xana.v5)
+let vx_c{code:02d} = v(xdut.xana.vx)
+let v6_c{code:02d} = v(xdut.xana.v6)
+let ve1_c{code:02d} = v(xdut.xana.ve1)
+print vout_c{code:02d} tp_c{code:02d} v5_c{code:02d} vx_c{code:02d} v6_c{code:02d} ve1_c{code:02d}
+"""
+
+
+class BenchError(Exception):
+    """The simulation failed or its log cannot be read."""
+
+
+# Deck
+
+def top_cells(path=ROOT / "ip" / "vetref.spice"):
+    """vr_analog and vetref from the top file, without its includes (the cells come from signoff)."""
+    lines = Path(path).read_text(encoding="ascii").splitlines()
+    kept = [line for line in lines if not line.strip().lower().startswith(".include")]
+    text = "\n".join(kept)
+    for name in ("vr_analog", "vetref"):
+        if not re.search(rf"(?im)^\.subckt\s+{name}\b", text):
+            raise BenchError(f"{path} has no subcircuit {name}")
+    return text
+
+
+def deck(header, netlist, top):
+    """The deck: every code in turn by alterparam, reset and op."""
+    steps = []
+    for code in range(CODES):
+        params = "\n".join(f"alterparam c{bit}={code >> bit & 1}" for bit in range(4, -1, -1))
+        steps.append(STEP.format(code=code, params=params))
+    return DECK.format(header=header, netlist=netlist, top=top, steps="".join(steps))
+
+
+# Log
+
+def errors(text):
+    """Lines of an ngspice log that make its results worthless."""
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def parse(text):
+    """{code: {probe: volts}} for all 32 codes and all probes; anything missing or garbled raises."""
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = ROW.match(line)
+        if not match:
+            continue
+        probe, code, value = match[1], int(match[2]), match[3]
+        if not 0 <= code < CODES:
+            raise BenchError(f"line {number}: code {code} outside 0 to {CODES - 1}")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"line {number}: not a voltage: {line.strip()!r}") from None
+        if not math.isfinite(volts):
+            raise BenchError(f"line {number}: not a finite voltage: {line.strip()!r}")
+        row = rows.setdefault(code, {})
+        if probe in row:
+            raise BenchError(f"line {number}: second {probe} at code {code}")
+        row[probe] = volts
+    for code in range(CODES):
+        missing = [probe for probe in PROBES if probe not in rows.get(code, {})]
+        if missing:
+            raise BenchError(f"no {', '.join(missing)} at code {code}")
+    return rows
+
+
+# Figures
+
+def bipolar(rows):
+    """Worst bipolar check over the codes: highest V5/VX, lowest V6 - VE1 (mV), and 1 if both hold."""
+    v5_vx = max(row["v5"] / row["vx"] for row in rows.values())
+    vr1_mv = min((row["v6"] - row["ve1"]) * 1e3 for row in rows.values())
+    on = int(v5_vx < V5_VX_MAX and vr1_mv > VR1_MIN_MV)
+    return {"v5_vx": v5_vx, "vr1_mv": vr1_mv, "bipolar_on": on}
+
+
+def best_code(vout, target=TARGET):
+    """The code whose VOUT is closest to the target; the lower code on a tie."""
+    return min(range(CODES), key=lambda code: (abs(vout[code] - target), code))
+
+
+def figures(rows, target=TARGET):
+    """Trim figures from the readings; the tester procedure reads TP, the errors are VOUT's."""
+    vout = {code: row["vout"] for code, row in rows.items()}
+    tp = {code: row["tp"] for code, row in rows.items()}
+    best = best_code(vout, target)
+    result = {
+        "err_untrimmed_mv": (vout[MID_CODE] - target) * 1e3,
+        "best_code": best,
+    }
+    try:
+        chosen = tester.choose_code(tester.table_reader(tp), target)
+    except tester.TrimError as error:
+        # Refused: the part stays at mid code, untrimmed, and no code counts as chosen.
+        result.update(err_trimmed_mv=abs(vout[MID_CODE] - target) * 1e3, code_error_lsb=REFUSED_LSB,
+                      code=MID_CODE, refused=1)
+        return result, f"{type(error).__name__}: {error}"
+    result.update(err_trimmed_mv=abs(vout[chosen.code] - target) * 1e3,
+                  code_error_lsb=abs(chosen.code - best), code=chosen.code, refused=0)
+    return result, None
+
+
+def report(rows, target=TARGET):
+    """The printed lines: bipolar check first, then the trim figures, then a refusal's reason."""
+    lines = [f"{name} = {value:.6g}" for name, value in bipolar(rows).items()]
+    result, refusal = figures(rows, target)
+    order = ("err_untrimmed_mv", "err_trimmed_mv", "code_error_lsb", "code", "best_code", "refused")
+    lines += [f"{name} = {result[name]:.6g}" for name in order]
+    if refusal:
+        lines.append(f"# the tester procedure refused ({refusal}); err_trimmed_mv is the error at "
+                     f"mid code and code_error_lsb is {REFUSED_LSB}, since no code was chosen")
+    return lines
+
+
+def readings_csv(rows):
+    """Test-pin readings in the tester's code,volts form."""
+    lines = ["# test-pin readings with TSEL = 01, written by benches/trim.py", "code,volts"]
+    lines += [f"{code},{rows[code]['tp']:.9f}" for code in range(CODES)]
+    return "\n".join(lines) + "\n"
+
+
+# Run
+
+def simulate(folder, header, netlist):
+    """Write and run the deck in folder; the log's text."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n",
+        encoding="ascii")
+    path = folder / "trim.sp"
+    path.write_text(deck(header, netlist, top_cells()), encoding="ascii")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran over {MINUTES} minutes on {path}") from None
+    text = done.stdout + done.stderr
+    (folder / "trim.log").write_text(text, encoding="utf-8")
+    found = errors(text)
+    if done.returncode != 0 or found:
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {'; '.join(found[:3])}; see {folder / 'trim.log'}")
+    return text
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as name:
+        print(f"trim: {name} is not set; run through signoff", file=sys.stderr)
+        return 2
+    try:
+        rows = parse(simulate(folder, header, netlist))
+    except (BenchError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    (folder / "trim_tp.csv").write_text(readings_csv(rows), encoding="ascii")
+    print("\n".join(report(rows)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
