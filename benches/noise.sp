@@ -38,11 +38,12 @@ ctp tp 0 30p
 
 * Body noise proxies
 * The kit's res_xhigh_po body is a behavioural element, silent in .noise. Each proxy is a plain
-* resistor of the body's value, shorted by a 0 V source; a CCCS copies its 4kT/R noise current
-* across the body's inner nodes t1 and t2. At DC the proxies carry nothing. The control block sets
-* each value to the body's V/I at the operating point. Rc carries no DC current, so its value
-* comes from the kit's body equation at the drawn W 1.41 L 35. The test-mode replica resistors are
-* left out: their node reaches TP only through switches that are off here.
+* resistor of the body's value, shorted by a 0 V source, and a CCCS copies its 4kT/R noise current
+* across the body's inner nodes t1 and t2, so the proxies carry nothing at DC. The control block
+* sets each value to the body's V/I at the operating point. Rc carries no DC current, so its value
+* comes from the kit's body equation at its drawn W 1.41 L 35 and must follow vr_buf by hand.
+* The test-mode replica resistors are left out, since they reach TP only through switches that
+* are off here.
 rnc pnc 0 {rbody(1.41,35)}
 vnc pnc 0 0
 fnc xdut.xana.xbuf.xrc.t1 xdut.xana.xbuf.xrc.t2 vnc {noise_on}
@@ -186,7 +187,7 @@ vn44 pn44 0 0
 fn44 xdut.xana.xtrim.xr4_15.t1 xdut.xana.xtrim.xr4_15.t2 vn44 {noise_on}
 
 * Proxy check
-* Three copies of R1 at 1 uA: the kit's alone, the kit's with a proxy, and a plain resistor.
+* Three equal bodies at 1 uA: the kit's alone, the kit's with a proxy, and a plain resistor.
 ichka 0 chka dc 1u ac 1
 xchka chka 0 0 sky130_fd_pr__res_xhigh_po w=5.73 l=120.055
 ichkb 0 chkb dc 1u ac 1
@@ -275,17 +276,20 @@ set devices = $&onoise_total
 * figures, an estimate from .noise
 * They are printed only when every body has its proxy and the proxy gives a plain resistor's noise.
 let vn_mos_uvrms = $devices * 1e6
-let vn_res_uvrms = sqrt(abs($total^2 - $devices^2)) * 1e6
+let excess = $total^2 - $devices^2
 let proxies_ok = 0
 if $set_count = 44
   if $body_ratio < 0.1
     if $proxy_error < 0.01
-      let proxies_ok = 1
+      if excess > 0
+        let proxies_ok = 1
+      end
     end
   end
 end
 print proxies_ok
 if proxies_ok = 1
+  let vn_res_uvrms = sqrt(excess) * 1e6
   let vn_uvrms = $total * 1e6
   print vn_mos_uvrms vn_res_uvrms vn_uvrms
 else

@@ -29,7 +29,9 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def card_resistors(text, sheet):
     """Replace each res_xhigh_po by head, body and head as plain resistors with the card's TC."""
-    out = []
+    tc1 = -1.47e-3 - 5e-7 * sheet
+    out = [f".model card_xhigh_body r tc1={tc1:.6g} tc2=2.7e-6 tnom=25",
+           ".model card_xhigh_head r tc1=-4.3e-4 tc2=-1.3e-5 tnom=25"]
     for line in text.split("\n"):
         match = RESISTOR.match(line.strip())
         if not match:
@@ -40,10 +42,9 @@ def card_resistors(text, sheet):
         weff = width - 0.056
         head = 188.2 / (weff + 1.41)
         body = sheet * (length - 0.0592) / weff
-        tc1 = -1.47e-3 - 5e-7 * sheet
-        out += [f"r{name}_h1 {a} {name}_t1 {head:.4f} tc1=-4.3e-4 tc2=-1.3e-5",
-                f"r{name}_b {name}_t1 {name}_t2 {body:.4f} tc1={tc1:.6g} tc2=2.7e-6",
-                f"r{name}_h2 {name}_t2 {b} {head:.4f} tc1=-4.3e-4 tc2=-1.3e-5"]
+        out += [f"r{name}_h1 {a} {name}_t1 {head:.4f} card_xhigh_head",
+                f"r{name}_b {name}_t1 {name}_t2 {body:.4f} card_xhigh_body",
+                f"r{name}_h2 {name}_t2 {b} {head:.4f} card_xhigh_head"]
     return "\n".join(out)
 
 
@@ -93,12 +94,17 @@ def run(corner, mode, out):
     deck = deck.replace("../ip/vetref.spice", "vetref.spice").replace("../build/vr_ctrl.spice", "vr_ctrl.spice")
     title, rest = deck.split("\n", 1)
     rest = rest.replace(".param vdd=1.8", f".param vdd={vdd}")
-    header = f"{title} ({mode} mode, {corner})\n{model_lines(process, passive)}\n.option tnom=25\n"
+    header = f"{title} ({mode} mode, {corner})\n{model_lines(process, passive)}\n"
     (folder / "tc.sp").write_text(header + rest)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     done = subprocess.run(["ngspice", "-b", "tc.sp"], cwd=folder, capture_output=True, text=True, timeout=1800,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     (folder / "tc.log").write_text(done.stdout + done.stderr)
+    return parse(done, folder, f"the {mode} run at {corner}")
+
+
+def parse(done, folder, what="the run"):
+    """The figures that the tc deck printed; a failed run or a missing figure is an error."""
     figures = {}
     for line in done.stdout.split("\n"):
         match = FIGURE.match(line.strip())
@@ -106,13 +112,42 @@ def run(corner, mode, out):
             figures[match.group(1)] = float(match.group(2))
     needed = ("tc_ppm", "tilt_mv", "vout_avg", "bipolar_on", "op_ok")
     if done.returncode or any(name not in figures for name in needed) or re.search(r"(?m)^Error", done.stdout):
-        raise SystemExit(f"tc_card: the {mode} run at {corner} failed; see {folder / 'tc.log'}")
+        raise SystemExit(f"tc_card: {what} failed; see {folder / 'tc.log'}")
     if figures["op_ok"] != 1 or figures["bipolar_on"] != 1:
-        raise SystemExit(f"tc_card: the {mode} run at {corner} found no valid operating point at every temperature")
+        raise SystemExit(f"tc_card: {what} found no valid operating point at every temperature")
     return figures
 
 
+def run_signoff():
+    """One corner under signoff: the cells of $SIGNOFF_NETLIST in card mode, the models of $SIGNOFF_HEADER."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "card"
+    folder.mkdir(parents=True, exist_ok=True)
+    passive = {"typ": "nom", "high": "high", "low": "low"}.get(os.environ.get("SIGNOFF_RES", ""))
+    if passive is None:
+        raise SystemExit(f"tc_card: unknown passive corner {os.environ.get('SIGNOFF_RES')!r}")
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if "sky130_fd_pr__res_xhigh_po" not in cells:
+        raise SystemExit("tc_card: the netlist holds no res_xhigh_po to replace")
+    (folder / "cells_card.spice").write_text(card_resistors(cells, SHEET[passive]))
+    top = "\n".join(line for line in (ROOT / "ip" / "vetref.spice").read_text().split("\n") if not line.lower().startswith(".include"))
+    (folder / "vetref_top.spice").write_text(top)
+    deck = (ROOT / "benches" / "tc.sp").read_text()
+    title, rest = deck.split("\n", 1)
+    rest = "\n".join(line for line in rest.split("\n") if not line.startswith((".include", ".param vdd")))
+    header = (f"{title} (card mode, {os.environ.get('SIGNOFF_CORNER')})\n.include {os.environ['SIGNOFF_HEADER']}\n"
+              f".include cells_card.spice\n.include vetref_top.spice\n")
+    (folder / "tc.sp").write_text(header + rest)
+    done = subprocess.run(["ngspice", "-b", "tc.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / "tc.log").write_text(done.stdout + done.stderr)
+    figures = parse(done, folder)
+    for name in ("v5_vx", "vr1_mv", "bipolar_on", "op_ok", "op_retries", "vout_avg", "tc_ppm", "tilt_mv"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
 def main():
+    if "SIGNOFF_NETLIST" in os.environ:
+        run_signoff()
+        return
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--modes", nargs="+", default=["ngspice", "card"])
