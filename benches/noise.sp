@@ -245,7 +245,7 @@ let bodies_listed = index - 1
 print bodies_listed bodies_set
 set set_count = $&bodies_set
 
-* check the proxy on a copy of R1 at 1 kHz
+* check the proxy against a plain resistor at 1 kHz
 let tmp = v(chka) / 1u
 alter rchkc = $&tmp
 let tmp = (v(xchkb.t1) - v(xchkb.t2)) / @b.xchkb.brbody[i]

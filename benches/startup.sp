@@ -5,7 +5,7 @@
 .param vdd=1.8
 .param cload=10p
 * run switches: PD held high until tpd, core held until trel
-.param pdh=0 hold=0 vsgf=0.8
+.param pdh=0 hold=0 irhold=0
 .param tpd=40u trel=40u
 
 * supply ramp
@@ -34,18 +34,19 @@ vfbk vout vfb 0
 visu vdd vdds 0
 
 * core hold for the 0.3 IREF start
-* With hold = 1, 1 mS pulls V2 = V2G to VDD - V(vsg) (to VSS while VDD is lower) until trel, then
-* lets go in 10 ns; with hold = 0 it carries no current. The kick (about 1 uA) moves V2G by 1 mV.
-vsg vsg 0 dc {vsgf}
+* Replica A, a unit of Mp6 whose gate and drain copy V2G through a buffer, reads the core's unit
+* current without loading V2G. Replica B, the same unit as a diode, carries irhold (0.3 of A's
+* reading after the ramp) and so gives the gate voltage of that current at the corner's own model.
+* With hold = 1, 1 mS pulls V2 = V2G onto B's gate until trel, then lets go in 10 ns; with
+* hold = 0 it carries no current. The kick (about 1 uA) moves V2G by 1 mV against it.
+ers rs 0 vdd 0 1
+ega ga 0 v2g 0 1
+vra dra ga 0
+xmra dra ga rs rs sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmrb gb gb rs rs sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+brb gb 0 i = {irhold} * tanh(max(v(gb), 0) / 0.05)
 vrel rel 0 dc {hold} pwl(0 {hold} {trel} {hold} {trel+10n} 0)
-bhold v2g 0 i = 1m * v(rel) * (v(v2g) - max(v(vdd) - v(vsg), 0))
-
-* replica of Mp6 as a current meter
-* It finds the VSG that carries 0.3 of the started core's current, at the corner's own model.
-vrs rs 0 {vdd}
-vrg rs rg dc 0.9
-vrd rd 0 0.6
-xmrep rd rg rs rs sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=384.6 ps=384.6
+bhold v2g 0 i = 1m * v(rel) * (v(v2g) - v(gb))
 
 * loads: monitors' ladder and CL, tester channel on TP
 rlad vout 0 120k
@@ -71,6 +72,7 @@ meas tran v6_end find v(xana.v6) at=150u
 meas tran ve1_end find v(xana.ve1) at=150u
 meas tran vy_end find v(xana.xcore.vy) at=150u
 meas tran rdy_final find v(rdy) at=150u
+meas tran irep_nom avg i(vra) from=130u to=150u
 let vsg6 = v(vdd) - v(v2g)
 meas tran vsg_nom find vsg6 at=150u
 let outside = abs(v(vout) - vout_final) gt 0.01 * vout_final
@@ -90,6 +92,8 @@ set v5_vx = $&v5_vx
 set vr1_mv = $&vr1_mv
 set rdy_final = $&rdy_final
 set vsg_nom = $&vsg_nom
+let irhold = 0.3 * irep_nom
+set irhold = $&irhold
 
 * start from PD release
 alterparam pdh=1
@@ -115,23 +119,18 @@ set vout_final_pd = $&vout_final_pd
 set v5_vx_pd = $&v5_vx_pd
 set vr1_pd_mv = $&vr1_pd_mv
 
-* find the hold: VSG for 0.3 of the started current
-alterparam pdh=0
-reset
-dc vrg 0.3 1.3 2m
-meas dc irep_nom find i(vrd) at=$vsg_nom
-let irep_hold = 0.3 * irep_nom
-meas dc vsg_hold when i(vrd)=$&irep_hold
-set vsg_hold = $&vsg_hold
-
 * start from 0.3 IREF
+alterparam pdh=0
 alterparam hold=1
-alterparam vsgf=$vsg_hold
+alterparam irhold=$irhold
 reset
 tran 20n 190u
 meas tran v5_held find v(xana.v5) at=39u
 meas tran vx_held find v(xana.vx) at=39u
 meas tran rdy_held find v(rdy) at=39u
+meas tran irep_held find i(vra) at=39u
+let vsg6 = v(vdd) - v(v2g)
+meas tran vsg_hold find vsg6 at=39u
 meas tran vout_final_ic find v(vout) at=190u
 meas tran vout_max_ic max v(vout) from=40u to=190u
 meas tran v5_ic find v(xana.v5) at=190u
@@ -144,6 +143,7 @@ let rdy_low = v(rdy) lt 0.5 * v(vdd)
 let t_rdy_ic_us = vecmax(time * rdy_low) * 1e6 - 40
 let vout_peak_ic_mv = (vout_max_ic - vout_final_ic) * 1000
 let v5_vx_held = v5_held / vx_held
+let iref_frac_held = irep_held / $irhold * 0.3
 let v5_vx_ic = v5_ic / vx_ic
 let vr1_ic_mv = (v6_ic - ve1_ic) * 1000
 
@@ -180,12 +180,11 @@ let t_settle_pd_us = $t_settle_pd_us
 let t_rdy_pd_us = $t_rdy_pd_us
 let vout_peak_pd_mv = $vout_peak_pd_mv
 let vout_final_pd = $vout_final_pd
-let vsg_hold = $vsg_hold
 let vsg_nom = $vsg_nom
 print v5_vx vr1_mv bipolar_on
 print t_settle_us vout_peak_mv vout_final t_rdy_us rdy_final isu_na
 print bipolar_on_pd t_settle_pd_us vout_peak_pd_mv vout_final_pd t_rdy_pd_us
-print vsg_nom vsg_hold v5_vx_held rdy_held
+print vsg_nom vsg_hold iref_frac_held v5_vx_held rdy_held
 print bipolar_on_ic t_settle_ic_us vout_peak_ic_mv vout_final_ic t_rdy_ic_us
 .endc
 .end

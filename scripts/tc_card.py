@@ -72,13 +72,13 @@ def model_lines(process, passive):
     return body
 
 
-def write_ip(folder, mode, sheet):
+def write_ip(folder, mode, sheet, source):
     """The IP's netlists for one mode, with the logic netlist beside them."""
     folder.mkdir(parents=True, exist_ok=True)
     for block in BLOCKS:
-        text = (ROOT / "ip" / f"{block}.spice").read_text()
+        text = (source / f"{block}.spice").read_text()
         (folder / f"{block}.spice").write_text(card_resistors(text, sheet) if mode == "card" else text)
-    (folder / "vetref.spice").write_text((ROOT / "ip" / "vetref.spice").read_text())
+    (folder / "vetref.spice").write_text((source / "vetref.spice").read_text())
     logic = ROOT / "build" / "vr_ctrl.spice"
     if not logic.exists():
         raise SystemExit("tc_card: build/vr_ctrl.spice is missing; run make logic")
@@ -86,10 +86,10 @@ def write_ip(folder, mode, sheet):
     (folder / "vr_ctrl.spice").write_text(f".include {kit_cells}\n" + logic.read_text())
 
 
-def run(corner, mode, out):
+def run(corner, mode, out, source):
     process, vdd, temp, passive = CORNERS[corner]
     folder = out / f"{mode}_{corner}"
-    write_ip(folder, mode, SHEET[passive])
+    write_ip(folder, mode, SHEET[passive], source)
     deck = (ROOT / "benches" / "tc.sp").read_text()
     deck = deck.replace("../ip/vetref.spice", "vetref.spice").replace("../build/vr_ctrl.spice", "vr_ctrl.spice")
     title, rest = deck.split("\n", 1)
@@ -152,6 +152,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--modes", nargs="+", default=["ngspice", "card"])
     parser.add_argument("--out", default=str(ROOT / "build" / "tc_card"))
+    parser.add_argument("--ip", default=str(ROOT / "ip"), help="folder of the block netlists (default ip/)")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     print("| corner | mode | tc (ppm/C) | VOUT(100 C) - VOUT(0 C) (mV) | mean VOUT (V) | bipolars on |")
@@ -160,7 +161,7 @@ def main():
     for corner in args.corners:
         for mode in args.modes:
             print(f"running {mode} mode at {corner}", file=sys.stderr)
-            figures = run(corner, mode, out)
+            figures = run(corner, mode, out, pathlib.Path(args.ip))
             worst = max(worst, figures["tc_ppm"])
             print(f"| {corner} | {mode} | {figures['tc_ppm']:.1f} | {figures['tilt_mv']:+.2f} | "
                   f"{figures['vout_avg']:.4f} | {int(figures['bipolar_on'])} |", flush=True)

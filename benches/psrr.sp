@@ -1,0 +1,67 @@
+* psrr: supply rejection at VOUT, mid code, ladder and CL
+.include ../ip/vetref.spice
+.include ../build/vr_ctrl.spice
+
+.param vdd=1.8
+.param cload=10p
+
+* supply with the AC stimulus, pins through 1 kOhm: mid code, TSEL = 00
+vdd vdd 0 dc {vdd} ac 1
+rpd pd 0 1k
+vt4 t4i 0 {vdd}
+rt4 t4i t4 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+rs1 s1 0 1k
+rs0 s0 0 1k
+
+xdut vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout tp vetref
+
+* loads: monitors' ladder and CL, tester channel on TP
+rlad vout 0 120k
+cl vout 0 {cload}
+rtp tp 0 100meg
+ctp tp 0 30p
+
+.nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
++ v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
++ v(xdut.xana.vzb)=0.4 v(xdut.xana.vt)=0.56 v(xdut.xana.xbuf.v8)=0.9 v(xdut.xana.xbuf.v7)=0.85
++ v(xdut.xana.xbuf.vza)=0.4
+
+.control
+* operating point
+op
+let tmp = v(vout)
+set vout_op = $&tmp
+let tmp = v(xdut.xana.v5) / v(xdut.xana.vx)
+set v5_vx = $&tmp
+let tmp = (v(xdut.xana.v6) - v(xdut.xana.ve1)) * 1000
+set vr1_mv = $&tmp
+
+* VOUT over VDD
+ac dec 20 1 1meg
+meas ac gain_100hz_db find vdb(vout) at=100
+meas ac gain_1khz_db find vdb(vout) at=1k
+meas ac gain_10khz_db find vdb(vout) at=10k
+
+* figures: rejection is positive
+let psrr_100hz_db = -gain_100hz_db
+let psrr_1khz_db = -gain_1khz_db
+let psrr_10khz_db = -gain_10khz_db
+let vout_op = $vout_op
+let v5_vx = $v5_vx
+let vr1_mv = $vr1_mv
+
+* bipolars conduct
+let bipolar_on = 0
+if v5_vx < 1.75
+  if vr1_mv > 30
+    let bipolar_on = 1
+  end
+end
+print v5_vx vr1_mv bipolar_on
+print vout_op psrr_100hz_db psrr_1khz_db psrr_10khz_db
+.endc
+.end
