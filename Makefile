@@ -55,6 +55,10 @@ test: venv
 signoff: venv logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
+# Sensitivity of VOUT to one-device mismatch (DR-1)
+sens: venv logic
+	$(PY) scripts/sens.py
+
 # Card-mode temperature characterisation at each corner (resistor TC of the kit's card)
 tc-card: venv logic
 	$(PY) scripts/tc_card.py

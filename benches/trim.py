@@ -22,6 +22,8 @@ REFUSED_LSB = CODES
 V5_VX_MAX = 1.75
 VR1_MIN_MV = 30.0
 MINUTES = 10
+# Without a guess on the string, the kit resistor's expression can overflow during gmin stepping.
+STRING_NODESET = 0.57  # V
 
 ROW = re.compile(r"^\s*(vout|tp|v5|vx|v6|ve1)_c(\d+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -67,6 +69,7 @@ ctp tp 0 30p
 + v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
 + v(xdut.xana.vzb)=0.4 v(xdut.xana.vt)=0.56 v(xdut.xana.xbuf.v8)=0.9 v(xdut.xana.xbuf.v7)=0.85
 + v(xdut.xana.xbuf.vza)=0.4
+{string}
 
 .control
 {steps}
@@ -106,13 +109,25 @@ def top_cells(path=ROOT / "ip" / "vetref.spice"):
     return text
 
 
+def string_nodeset():
+    """Nodesets on the trim string's inner nodes, which lie between VT and VOUT at every code."""
+    nodes = []
+    for segment in range(5):
+        nodes += [f"u{segment}_{unit}" for unit in range(1, 2 ** segment)]
+        if segment < 4:
+            nodes.append(f"t{segment + 1}")
+    terms = [f"v(xdut.xana.xtrim.{node})={STRING_NODESET}" for node in nodes]
+    return "\n".join("+ " + " ".join(terms[start:start + 6]) for start in range(0, len(terms), 6))
+
+
 def deck(header, netlist, top):
     """The deck: every code in turn by alterparam, reset and op."""
     steps = []
     for code in range(CODES):
         params = "\n".join(f"alterparam c{bit}={code >> bit & 1}" for bit in range(4, -1, -1))
         steps.append(STEP.format(code=code, params=params))
-    return DECK.format(header=header, netlist=netlist, top=top, steps="".join(steps))
+    return DECK.format(header=header, netlist=netlist, top=top, string=string_nodeset(),
+                       steps="".join(steps))
 
 
 # Log
@@ -216,11 +231,11 @@ def simulate(folder, header, netlist):
     path.write_text(deck(header, netlist, top_cells()), encoding="ascii")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=MINUTES * 60)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran over {MINUTES} minutes on {path}") from None
-    text = done.stdout + done.stderr
+    text = done.stdout
     (folder / "trim.log").write_text(text, encoding="utf-8")
     found = errors(text)
     if done.returncode != 0 or found:

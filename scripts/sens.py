@@ -1,0 +1,533 @@
+"""vetref sensitivity deck: VOUT against one-device perturbations (DR-1)"""
+
+import argparse
+import csv
+import hashlib
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "sens"
+DOC = ROOT / "docs" / "sensitivity.md"
+CELLS = ("vr_core", "vr_start", "vr_buf", "vr_rtrim", "vr_tmux")
+LOGIC = ROOT / "build" / "vr_ctrl.spice"
+STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+SECTION = "tt"
+VDD = 1.8
+TEMP = 27
+MINUTES = 20
+
+# Perturbation sizes
+GATE_MV = 1.0  # source in series with the gate
+WIDTH_PERCENT = 1.0
+BODY_PERCENT = 0.1  # resistor body
+AREA_PERCENT = 0.1  # bipolar area, through the device multiplier m
+LEFF_SHRINK = 0.0592  # um; res_xhigh_po leff = l - 0.0592 in the kit's card
+
+# Kit mismatch coefficients, read from the card by kit_mismatch()
+MOS_KEYS = {"nfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt",
+            "pfet_01v8": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
+            "nfet_01v8": "sw_mm_vth0_sky130_fd_pr__nfet_01v8"}
+RES_KEY = "sw_mm_sky130_fd_pr__res_xhigh_po"
+PNP_IS_KEY = "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is"
+PNP_BF_KEY = "sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf"
+PNP_CELL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+class SensError(Exception):
+    """A netlist, the kit's card or the simulation cannot be read."""
+
+
+@dataclass(frozen=True)
+class Device:
+    label: str  # as in the architecture: Mp1, R5A, Q1
+    pair: str  # row of the table
+    cell: str
+    instances: tuple  # instance names in the cell; several for a group of units
+
+
+@dataclass(frozen=True)
+class Perturbation:
+    device: Device
+    kind: str  # gate, width, body, area, or none for a reference
+    amount: float  # mV for gate, % otherwise
+
+    @property
+    def text(self):
+        unit = " mV" if self.kind == "gate" else " %"
+        return {"none": "none"}.get(self.kind, f"{self.kind} {self.amount:+g}{unit}")
+
+
+def device(label, pair, cell, *instances):
+    return Device(label, pair, cell, tuple(instances) or (f"x{label.lower()}",))
+
+
+DEVICES = [
+    device("Mp1", "Mp1/Mp2", "vr_core"), device("Mp2", "Mp1/Mp2", "vr_core"),
+    device("Mp3", "Mp3/Mp4", "vr_core"), device("Mp4", "Mp3/Mp4", "vr_core"),
+    device("Mp5", "Mp5/Mp6", "vr_core"), device("Mp6", "Mp5/Mp6", "vr_core"),
+    device("Mn1", "Mn1/Mn2", "vr_core"), device("Mn2", "Mn1/Mn2", "vr_core"),
+    device("Mn3", "Mn3/Mn4", "vr_core"), device("Mn4", "Mn3/Mn4", "vr_core"),
+    device("Mp7", "Mp7/Mp8", "vr_buf"), device("Mp8", "Mp7/Mp8", "vr_buf"),
+    device("Mn7", "Mn7/Mn8", "vr_buf"), device("Mn8", "Mn7/Mn8", "vr_buf"),
+    device("Mn7c", "Mn7c/Mn8c", "vr_buf"), device("Mn8c", "Mn7c/Mn8c", "vr_buf"),
+    device("R5A", "R5A/R6A", "vr_core"), device("R6A", "R5A/R6A", "vr_core"),
+    device("R5B", "R5B/R6B", "vr_core"), device("R6B", "R5B/R6B", "vr_core"),
+    device("R1", "R1", "vr_core"),
+    device("R7", "R7/R8", "vr_buf", *(f"xr7{unit}" for unit in "abcdef")),
+    device("R8", "R7/R8", "vr_buf"),
+    device("R4", "R4 and segment 4", "vr_buf"),
+    device("S4", "R4 and segment 4", "vr_rtrim", *(f"xr4_{unit}" for unit in range(16))),
+    device("Q1", "Q1/Q2", "vr_core", *(f"xq1{unit}" for unit in "abcdefgh")),
+    device("Q2", "Q1/Q2", "vr_core"),
+]
+BY_LABEL = {item.label: item for item in DEVICES}
+WIDTH_LABELS = ("Mp1", "Mp2", "Mp3", "Mp4", "Mp5", "Mp6", "Mn1", "Mn2", "Mn3", "Mn4",
+                "Mp7", "Mp8", "Mn7", "Mn8")
+
+
+# Mismatch budget at VOUT (vetref architecture, Budgets: untrimmed spread), mV
+BUDGET = [
+    ("Mn1/Mn2 and Mn3/Mn4", ("Mn1/Mn2", "Mn3/Mn4"), 4.0),
+    ("Mp pairs and Mp5/Mp6", ("Mp1/Mp2", "Mp3/Mp4", "Mp5/Mp6"), 4.0),
+    ("R5B/R6B and R5A/R6A", ("R5B/R6B", "R5A/R6A"), 4.0),
+    ("Q1/Q2 and R1", ("Q1/Q2", "R1"), 2.0),
+    ("buffer", ("Mn7/Mn8", "Mn7c/Mn8c", "Mp7/Mp8", "R7/R8", "R4 and segment 4"), 3.0),
+]
+TOTAL_BUDGET = 8.0
+
+
+def budget_rows(pairs):
+    """(group, sigma mV, budget mV) for each budget group; every pair must fall in one."""
+    grouped = {pair for _, members, _ in BUDGET for pair in members}
+    if set(pairs) - grouped:
+        raise SensError(f"pairs outside the budget groups: {', '.join(sorted(set(pairs) - grouped))}")
+    return [(name, math.sqrt(sum(pairs.get(pair, 0.0) ** 2 for pair in members)), limit)
+            for name, members, limit in BUDGET]
+
+
+def perturbations():
+    """The reference instances first, then one perturbation of one device each."""
+    mn1 = BY_LABEL["Mn1"]
+    runs = [Perturbation(mn1, "none", 0.0), Perturbation(mn1, "none", 0.0),
+            Perturbation(mn1, "gate", 0.0), Perturbation(mn1, "gate", -GATE_MV)]
+    for item in DEVICES:
+        if item.label.startswith("M"):
+            runs.append(Perturbation(item, "gate", GATE_MV))
+    runs += [Perturbation(BY_LABEL[label], "width", WIDTH_PERCENT) for label in WIDTH_LABELS]
+    for item in DEVICES:
+        if item.label[0] in "RS":
+            runs.append(Perturbation(item, "body", BODY_PERCENT))
+        elif item.label[0] == "Q":
+            runs.append(Perturbation(item, "area", AREA_PERCENT))
+    return runs
+
+
+# Netlists
+
+def subckts(text):
+    """{name: text} of every .subckt in a netlist, from .subckt to .ends."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
+        found[match[1].lower()] = match[0]
+    return found
+
+
+def words(line):
+    """An instance line's words, its '$' comment dropped."""
+    return line.split("$")[0].split()
+
+
+def param(tokens, name):
+    for token in tokens:
+        key, _, value = token.partition("=")
+        if key.lower() == name:
+            return float(value)
+    raise SensError(f"no {name}= in {' '.join(tokens)}")
+
+
+def set_params(tokens, values):
+    out = []
+    for token in tokens:
+        key, sign, _ = token.partition("=")
+        out.append(f"{key}={values[key.lower()]:.10g}" if sign and key.lower() in values else token)
+    return out
+
+
+def perturb_line(line, kind, amount):
+    """An instance line (and any added source) with the perturbation applied."""
+    tokens = words(line)
+    name = tokens[0]
+    if kind == "gate":
+        gate = tokens[2]
+        tokens[2] = f"{name}_gate"
+        # gate net + amount: more drive for an NMOS, less for a PMOS
+        return f"{' '.join(tokens)}\nv{name}_gate {name}_gate {gate} dc {amount * 1e-3:.6g}"
+    if kind == "width":
+        scale = 1 + amount / 100
+        width = param(tokens, "w")
+        values = {"w": width * scale, "ad": param(tokens, "ad") * scale, "as": param(tokens, "as") * scale,
+                  "pd": param(tokens, "pd") + 2 * width * (scale - 1),
+                  "ps": param(tokens, "ps") + 2 * width * (scale - 1)}
+        return " ".join(set_params(tokens, values))
+    if kind == "body":
+        length = param(tokens, "l")
+        values = {"l": LEFF_SHRINK + (length - LEFF_SHRINK) * (1 + amount / 100)}
+        return " ".join(set_params(tokens, values))
+    if kind == "area":
+        return " ".join(tokens + [f"m={1 + amount / 100:.6g}"])
+    raise SensError(f"unknown perturbation {kind}")
+
+
+def perturb_cell(text, instances, kind, amount, suffix):
+    """A renamed copy of a cell with the named instances perturbed."""
+    lines = text.splitlines()
+    name = words(lines[0])[1]
+    lines[0] = re.sub(rf"(?i)^(\.subckt\s+){name}\b", rf"\g<1>{name}{suffix}", lines[0])
+    lines[-1] = f".ends {name}{suffix}"
+    wanted = {item.lower() for item in instances}
+    done = set()
+    for index, line in enumerate(lines):
+        tokens = words(line)
+        if tokens and tokens[0].lower() in wanted and kind != "none":
+            lines[index] = perturb_line(line, kind, amount)
+            done.add(tokens[0].lower())
+    if kind != "none" and done != wanted:
+        raise SensError(f"{name} has no instance {', '.join(sorted(wanted - done))}")
+    return "\n".join(lines)
+
+
+def rename_use(text, old, new):
+    """Point instances of subcircuit old at new (the last word of an X line)."""
+    return re.sub(rf"(?im)^(x\S*\s.*\s){old}\s*$", rf"\g<1>{new}", text)
+
+
+def netlists():
+    """The cells of the IP as text: five analog cells, vr_analog, vetref and the logic."""
+    cells = {}
+    for name in CELLS:
+        found = subckts((ROOT / "ip" / f"{name}.spice").read_text(encoding="ascii"))
+        if name not in found:
+            raise SensError(f"ip/{name}.spice has no subcircuit {name}")
+        cells[name] = found[name]
+    top = subckts((ROOT / "ip" / "vetref.spice").read_text(encoding="ascii"))
+    for name in ("vr_analog", "vetref"):
+        if name not in top:
+            raise SensError(f"ip/vetref.spice has no subcircuit {name}")
+        cells[name] = top[name]
+    if not LOGIC.exists():
+        raise SensError(f"{LOGIC} is missing: run make logic")
+    logic = LOGIC.read_text(encoding="ascii")
+    library = subckts(STD_CELLS.read_text(encoding="ascii"))
+    used = sorted({name.lower() for name in re.findall(r"(?im)^x\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*$", logic)})
+    if not used or any(name not in library for name in used):
+        raise SensError(f"standard cells of {LOGIC} not found in {STD_CELLS}")
+    cells["logic"] = "\n".join([library[name] for name in used] + [logic])
+    return cells
+
+
+def digest(cells):
+    return hashlib.sha256("\n".join(cells[name] for name in sorted(cells)).encode()).hexdigest()[:12]
+
+
+# Models
+
+def kit_section(path, section):
+    """The lines of a .lib section with includes made absolute, as the library call would read them."""
+    lines, inside = [], False
+    for line in Path(path).read_text(encoding="ascii").splitlines():
+        text = line.strip()
+        low = text.lower()
+        if low.startswith(".lib ") and low.split()[1] == section and len(low.split()) == 2:
+            inside = True
+        elif inside and low.startswith(".endl"):
+            return lines
+        elif inside and low.startswith(".include"):
+            lines.append(f".include {Path(path).parent / text.split()[1].strip(chr(34))}")
+        elif inside and low.startswith(".lib"):
+            raise SensError(f"nested .lib in section {section} of {path}")
+        elif inside and low.startswith("."):
+            lines.append(text)
+    raise SensError(f"no section {section} in {path}")
+
+
+def kit_mismatch(combined=KIT):
+    """Per-device mismatch of the card: MOS sigma(Vth) in mV um, res body %um, pnp IS and BF %."""
+    text = (combined / "continuous" / "models_global.spice").read_text(encoding="ascii")
+    values = {key: float(value) for key, value in
+              re.findall(r"(?m)^\+\s*(sw_mm_\w+)\s*=\s*([-+0-9.eE]+)", text)}
+    bjt = (combined / "continuous" / "models_bjt.spice").read_text(encoding="ascii")
+    cell = re.search(rf"(?ims)^\.subckt\s+{PNP_CELL}\b.*?^\.ends", bjt)
+    if not cell:
+        raise SensError(f"no {PNP_CELL} in the card")
+    factor = {key: float(value) for value, key in
+              re.findall(r"mm_\w+\s*=\s*\{([0-9.]+)\*(sw_mm_\w+)", cell[0])}
+    gain = re.search(r"dkbfpp5x\s*=\s*([0-9.eE+-]+)", cell[0])
+    base = re.search(r"bf\s*=\s*'([0-9.]+)\*dkbfpp5x", bjt)
+    try:
+        mos = {kind: values[key] * 1e3 for kind, key in MOS_KEYS.items()}
+        return {"mos_mv_um": mos, "res_percent_um": values[RES_KEY] * 100,
+                "pnp_is_percent": factor[PNP_IS_KEY] * values[PNP_IS_KEY] * 100,
+                "pnp_bf_percent": factor[PNP_BF_KEY] * values[PNP_BF_KEY] * 100,
+                "pnp_bf": float(base[1]) * float(gain[1])}
+    except (KeyError, TypeError) as error:
+        raise SensError(f"the card lacks a mismatch coefficient: {error}") from None
+
+
+def parameter_sigma(item, kind, cells, kit):
+    """Kit sigma of the perturbed quantity, in the perturbation's unit (mV or %); 0 where the kit has none."""
+    lines = {words(line)[0].lower(): words(line) for line in cells[item.cell].splitlines() if words(line)}
+    tokens = [lines[name.lower()] for name in item.instances]
+    if kind == "gate":
+        model = tokens[0][5].replace("sky130_fd_pr__", "")
+        return kit["mos_mv_um"][model] / math.sqrt(param(tokens[0], "w") * param(tokens[0], "l"))
+    if kind == "width":
+        return 0.0  # the card draws threshold alone: no current-factor mismatch
+    if kind == "body":
+        unit = kit["res_percent_um"] / math.sqrt(param(tokens[0], "w") * param(tokens[0], "l"))
+        return unit / math.sqrt(len(tokens))  # independent units in series
+    if kind == "area":
+        # IS directly, BF through the collector's share 1/(1 + BF) of the emitter current
+        unit = math.hypot(kit["pnp_is_percent"], kit["pnp_bf_percent"] / (1 + kit["pnp_bf"]))
+        return unit / math.sqrt(len(tokens))
+    return 0.0
+
+
+# Deck
+
+NODESETS = ("xana.v5=0.68 xana.v6=0.68 xana.vx=0.45 xana.xcore.vy=0.45 xana.ve1=0.63 v2=0.8 xana.v1=0.8 "
+            "xana.vzb=0.4 xana.vt=0.56 xana.xbuf.v8=0.9 xana.xbuf.v7=0.85 xana.xbuf.vza=0.4").split()
+STRING_NODESET = 0.57  # V; keeps the kit resistor's expression from overflowing in gmin stepping
+
+
+def string_nodes():
+    nodes = []
+    for segment in range(5):
+        nodes += [f"u{segment}_{unit}" for unit in range(1, 2 ** segment)]
+        if segment < 4:
+            nodes.append(f"t{segment + 1}")
+    return nodes
+
+
+def deck(runs, cells, models):
+    """One deck: an instance of the whole IP for each perturbation, all at mid code."""
+    # KLU halves the run time of this large operating point (it is unfit for .noise only)
+    parts = [f"* sens: {len(runs)} instances of vetref at mid code", *models, ".option klu",
+             f".temp {TEMP}", f".param vdd={VDD}", cells["logic"]]
+    parts += [cells[name] for name in CELLS]
+    top = [f"vdd vdd 0 dc {VDD}", "vpd pdi 0 0", "rpd pdi pd 1k", f"vt4 t4i 0 {VDD}", "rt4 t4i t4 1k"]
+    top += [f"vt{bit} t{bit}i 0 0\nrt{bit} t{bit}i t{bit} 1k" for bit in range(4)]
+    top += ["vs1 s1i 0 0", "rs1 s1i s1 1k", "vs0 s0i 0 0", "rs0 s0i s0 1k"]
+    control = [".control", "op"]
+    for index, run in enumerate(runs):
+        suffix = f"_p{index:02d}"
+        cell = perturb_cell(cells[run.device.cell], run.device.instances, run.kind, run.amount, suffix)
+        analog = rename_use(cells["vr_analog"], run.device.cell, run.device.cell + suffix)
+        analog = re.sub(r"(?i)^(\.subckt\s+vr_analog)\b", rf"\g<1>{suffix}", analog)
+        analog = re.sub(r"(?im)^\.ends\b.*$", f".ends vr_analog{suffix}", analog)
+        vetref = rename_use(cells["vetref"], "vr_analog", "vr_analog" + suffix)
+        vetref = re.sub(r"(?i)^(\.subckt\s+vetref)\b", rf"\g<1>{suffix}", vetref)
+        vetref = re.sub(r"(?im)^\.ends\b.*$", f".ends vetref{suffix}", vetref)
+        parts += [f"* {index:02d}: {run.device.label} {run.text}", cell, analog, vetref]
+        dut = f"xdut{index:02d}"
+        top += [f"{dut} vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout{index:02d} tp{index:02d} vetref{suffix}",
+                f"rlad{index:02d} vout{index:02d} 0 120k", f"rtp{index:02d} tp{index:02d} 0 100meg"]
+        sets = [f"v({dut}.{item.split('=')[0]})={item.split('=')[1]}" for item in NODESETS]
+        sets += [f"v({dut}.xana.xtrim.{node})={STRING_NODESET}" for node in string_nodes()]
+        sets.append(f"v(vout{index:02d})=0.6")
+        top += [".nodeset " + " ".join(sets[:8])] + ["+ " + " ".join(sets[start:start + 8])
+                                                     for start in range(8, len(sets), 8)]
+        probes = {"vout": f"vout{index:02d}", "v5": f"{dut}.xana.v5", "vx": f"{dut}.xana.vx",
+                  "v6": f"{dut}.xana.v6", "ve1": f"{dut}.xana.ve1"}
+        control += [f"let {key}_p{index:02d} = v({node})" for key, node in probes.items()]
+        control.append("print " + " ".join(f"{key}_p{index:02d}" for key in probes))
+    control += [".endc", ".end"]
+    return "\n".join(parts + top + control) + "\n"
+
+
+# Results
+
+ROW = re.compile(r"^\s*(vout|v5|vx|v6|ve1)_p(\d+)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|"
+                   r"^Undefined parameter|Unable to open input file|no such vector|"
+                   r"^Too (few|many) parameters for subcircuit")
+
+
+def parse(text, count):
+    """{index: {probe: volts}} for every instance; anything missing or garbled raises."""
+    rows = {}
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise SensError(f"ngspice: {line.strip()}")
+        match = ROW.match(line)
+        if not match:
+            continue
+        index = int(match[2])
+        try:
+            value = float(match[3])
+        except ValueError:
+            raise SensError(f"not a voltage: {line.strip()!r}") from None
+        if not math.isfinite(value) or index >= count:
+            raise SensError(f"not a reading: {line.strip()!r}")
+        if match[1] in rows.setdefault(index, {}):
+            raise SensError(f"second {match[1]} of instance {index}")
+        rows[index][match[1]] = value
+    for index in range(count):
+        missing = {"vout", "v5", "vx", "v6", "ve1"} - set(rows.get(index, {}))
+        if missing:
+            raise SensError(f"instance {index} has no {', '.join(sorted(missing))}")
+    return rows
+
+
+def bipolars_on(row):
+    return row["v5"] / row["vx"] < 1.75 and (row["v6"] - row["ve1"]) * 1e3 > 30
+
+
+def table(runs, rows, cells, kit):
+    """Rows of (perturbation, dVOUT mV, parameter sigma, sigma at VOUT mV) against instance 0."""
+    off = [index for index, row in rows.items() if not bipolars_on(row)]
+    if off:
+        raise SensError(f"bipolars off in instance {', '.join(map(str, off))}")
+    nominal = rows[0]["vout"]
+    out = []
+    for index, run in enumerate(runs):
+        change = (rows[index]["vout"] - nominal) * 1e3
+        sigma = parameter_sigma(run.device, run.kind, cells, kit) if run.kind != "none" else 0.0
+        at_vout = abs(change) / run.amount * sigma if run.amount else 0.0
+        out.append({"run": run, "dvout_mv": change, "sigma": sigma, "at_vout_mv": at_vout})
+    return out
+
+
+def pair_sigmas(entries):
+    """{pair: root-sum-square of its members' sigma at VOUT}, perturbations of kind gate, body, area."""
+    pairs = {}
+    for entry in entries:
+        run = entry["run"]
+        if run.kind in ("gate", "body", "area") and run.amount > 0:
+            pairs[run.device.pair] = pairs.get(run.device.pair, 0.0) + entry["at_vout_mv"] ** 2
+    return {pair: math.sqrt(total) for pair, total in pairs.items()}
+
+
+def spread_from(values_csv):
+    """The 30-sample sigma from a signoff values.csv: (value mV, where)."""
+    with open(values_csv, encoding="utf-8") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") == "vout_untrimmed_spread":
+                return float(row["value"]), row["where"]
+    raise SensError(f"{values_csv} has no vout_untrimmed_spread row")
+
+
+def markdown(entries, ident, spread=None):
+    """docs/sensitivity.md."""
+    checks = entries[:4]
+    rows = entries[4:]
+    pairs = pair_sigmas(entries)
+    total = math.sqrt(sum(value ** 2 for value in pairs.values()))
+    unit = {"gate": "mV", "width": "%", "body": "%", "area": "%"}
+    lines = [
+        "# VOUT sensitivity to one-device mismatch (DR-1)",
+        "",
+        "Schematic, tt, 1.8 V, 27 C, mid code (10000), ladder on VOUT. Generated by scripts/sens.py "
+        f"(make sens) in one ngspice run of {len(entries)} instances of the whole IP, one perturbation "
+        f"each; netlist digest {ident} (SHA-256 of the IP's subcircuit texts and the logic netlist).",
+        "",
+        "dVOUT is each instance's VOUT less that of the unperturbed instance. The kit sigma is the "
+        "card's per-device mismatch of the perturbed quantity: threshold "
+        "(sw_mm_vth0 / sqrt(W L)) for a gate, body resistance (sw_mm_res_xhigh_po / sqrt(W L), over "
+        "sqrt(n) for n units in series) for a resistor, IS and BF for a pnp (sqrt of 0.13 sw_mm_is "
+        "squared plus (0.45 sw_mm_bf / (1 + BF)) squared, over sqrt(n) for n devices in parallel). "
+        "The card has no current-factor mismatch, so width steps show sensitivity alone. "
+        "Sigma at VOUT is |dVOUT| / step x kit sigma; a pair's sigma is the root-sum-square of its "
+        "members. A gate step puts the gate 1 mV above its net (an NMOS threshold 1 mV lower, a PMOS "
+        "threshold 1 mV higher in magnitude).",
+        "",
+        "Not perturbed: the start-up branch and the test multiplexer (gates only on core nodes), the "
+        "trim switches, Mpz, Rc and Cc, and the resistor heads (the card's head mismatch, 6.3 % / sqrt(W) "
+        "of 27 to 45 Ohm a head, adds under 1 % to any resistor's sigma here).",
+        "",
+        "## Checks of the deck",
+        "",
+        "| instance | dVOUT (mV) |",
+        "|---|---|",
+    ]
+    names = ["second unperturbed copy", "Mn1 gate source of 0 mV", "Mn1 gate -1 mV", ]
+    lines += [f"| {name} | {entry['dvout_mv']:+.4f} |" for name, entry in zip(names, checks[1:])]
+    lines += ["", "## Perturbations", "",
+              "| pair | device | perturbation | dVOUT (mV) | kit sigma | sigma at VOUT (mV) |",
+              "|---|---|---|---|---|---|"]
+    for entry in rows:
+        run = entry["run"]
+        sigma = f"{entry['sigma']:.4g} {unit[run.kind]}" if entry["sigma"] else "none in the card"
+        lines.append(f"| {run.device.pair} | {run.device.label} | {run.text} | {entry['dvout_mv']:+.4f} "
+                     f"| {sigma} | {entry['at_vout_mv']:.3f} |")
+    lines += ["", "## Sigma at VOUT by pair", "", "| pair | sigma (mV) |", "|---|---|"]
+    lines += [f"| {pair} | {value:.2f} |" for pair, value in sorted(pairs.items(), key=lambda item: -item[1])]
+    lines += [f"| root-sum-square | {total:.2f} |", ""]
+    lines += ["## Against the budget", "",
+              "The budget is the untrimmed-spread row of the vetref architecture, Budgets.", "",
+              "| group | sigma (mV) | budget (mV) | |", "|---|---|---|---|"]
+    lines += [f"| {name} | {value:.2f} | {limit:g} | {'within' if value <= limit else 'over'} |"
+              for name, value, limit in budget_rows(pairs)]
+    lines += [f"| all | {total:.2f} | {TOTAL_BUDGET:g} | {'within' if total <= TOTAL_BUDGET else 'over'} |", ""]
+    if spread:
+        lines.append(f"Measured: sigma of the untrimmed error over mismatch samples, {spread[0]:.2f} mV "
+                     f"({spread[1]}; {spread[2]}).")
+    else:
+        lines.append("No mismatch run was given to compare with (--spread).")
+    return "\n".join(lines) + "\n", total
+
+
+# Run
+
+def simulate(text):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n",
+        encoding="ascii")
+    path = BUILD / "sens.sp"
+    path.write_text(text, encoding="ascii")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(BUILD))
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=BUILD, env=env, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise SensError(f"ngspice ran over {MINUTES} minutes") from None
+    (BUILD / "sens.log").write_text(done.stdout, encoding="utf-8")
+    if done.returncode != 0:
+        raise SensError(f"ngspice exited with {done.returncode}; see {BUILD / 'sens.log'}")
+    return done.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spread", metavar="VALUES_CSV",
+                        help="signoff values.csv of a trim run with samples, to compare with")
+    parser.add_argument("--run", default="", help="words naming that run, for the document")
+    args = parser.parse_args(argv)
+    try:
+        cells = netlists()
+        kit = kit_mismatch()
+        runs = perturbations()
+        rows = parse(simulate(deck(runs, cells, kit_section(KIT / "sky130.lib.spice", SECTION))), len(runs))
+        entries = table(runs, rows, cells, kit)
+        spread = (*spread_from(args.spread), args.run or args.spread) if args.spread else None
+        text, total = markdown(entries, digest(cells), spread)
+    except (SensError, OSError) as error:
+        print(f"sens: {error}", file=sys.stderr)
+        return 1
+    DOC.parent.mkdir(exist_ok=True)
+    DOC.write_text(text, encoding="utf-8")
+    print(text)
+    print(f"sigma_vout_mv = {total:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
