@@ -15,17 +15,23 @@ import tester  # noqa: E402
 CODES = tester.CODES
 MID_CODE = tester.MID_CODE
 TARGET = tester.TARGET  # V
-PROBES = ("vout", "tp", "v5", "vx", "v6", "ve1")
+PROBES = ("vout", "tp", "v5", "vx", "v6", "ve1", "vt")
 # Printed as code_error_lsb when the procedure refuses: one more than any distance between codes.
 REFUSED_LSB = CODES
 # Bipolars conduct: V5/VX below its linear-divider value and a PTAT drop across R1.
 V5_VX_MAX = 1.75
 VR1_MIN_MV = 30.0
 MINUTES = 10
+# Second and third passes over the codes that the first did not find
+RETRIES = ((".option noopiter", "trim_noopiter"), (".option noopiter itl1=500 gminsteps=50", "trim_gminsteps"))
 # Without a guess on the string, the kit resistor's expression can overflow during gmin stepping.
 STRING_NODESET = 0.57  # V
 
-ROW = re.compile(r"^\s*(vout|tp|v5|vx|v6|ve1)_c(\d+)\s*=\s*(\S+)\s*$")
+ROW = re.compile(r"^\s*(vout|tp|v5|vx|v6|ve1|vt)_c(\d+)\s*=\s*(\S+)\s*$")
+MARK = re.compile(r"^\s*code_start\s+(\d+)\s*$")
+# A reading is taken as the circuit's own only with the trim string and the output in their windows;
+# the kit resistor's false solution puts them at volts or hundreds of volts.
+WINDOW = {"vout": (0.3, 0.9), "tp": (0.3, 0.9), "vt": (0.3, 0.9)}
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|"
                    r"^Undefined parameter|Unable to open input file|no such vector|"
@@ -65,6 +71,7 @@ cl vout 0 10p
 rtp tp 0 100meg
 ctp tp 0 30p
 
+{option}
 .nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
 + v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
 + v(xdut.xana.vzb)=0.4 v(xdut.xana.vt)=0.56 v(xdut.xana.xbuf.v8)=0.9 v(xdut.xana.xbuf.v7)=0.85
@@ -81,6 +88,7 @@ STEP = """\
 * code {code}
 {params}
 reset
+echo code_start {code}
 op
 let vout_c{code:02d} = v(vout)
 let tp_c{code:02d} = v(tp)
@@ -88,7 +96,8 @@ let v5_c{code:02d} = v(xdut.xana.v5)
 let vx_c{code:02d} = v(xdut.xana.vx)
 let v6_c{code:02d} = v(xdut.xana.v6)
 let ve1_c{code:02d} = v(xdut.xana.ve1)
-print vout_c{code:02d} tp_c{code:02d} v5_c{code:02d} vx_c{code:02d} v6_c{code:02d} ve1_c{code:02d}
+let vt_c{code:02d} = v(xdut.xana.vt)
+print vout_c{code:02d} tp_c{code:02d} v5_c{code:02d} vx_c{code:02d} v6_c{code:02d} ve1_c{code:02d} vt_c{code:02d}
 """
 
 
@@ -120,13 +129,13 @@ def string_nodeset():
     return "\n".join("+ " + " ".join(terms[start:start + 6]) for start in range(0, len(terms), 6))
 
 
-def deck(header, netlist, top):
+def deck(header, netlist, top, option=""):
     """The deck: every code in turn by alterparam, reset and op."""
     steps = []
     for code in range(CODES):
         params = "\n".join(f"alterparam c{bit}={code >> bit & 1}" for bit in range(4, -1, -1))
         steps.append(STEP.format(code=code, params=params))
-    return DECK.format(header=header, netlist=netlist, top=top, string=string_nodeset(),
+    return DECK.format(header=header, netlist=netlist, top=top, string=string_nodeset(), option=option,
                        steps="".join(steps))
 
 
@@ -137,8 +146,21 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
-def parse(text):
-    """{code: {probe: volts}} for all 32 codes and all probes; anything missing or garbled raises."""
+def code_errors(text):
+    """{code: error lines} for the errors that fall inside one code's operating point; the rest
+    under None. Each code's step begins with the line 'code_start N'."""
+    found, code = {}, None
+    for line in text.splitlines():
+        mark = MARK.match(line)
+        if mark:
+            code = int(mark[1])
+        elif ERROR.search(line):
+            found.setdefault(code, []).append(line.strip())
+    return found
+
+
+def parse(text, complete=True, probes=PROBES):
+    """{code: {probe: volts}}; anything garbled raises, and so does a missing probe when complete."""
     rows = {}
     for number, line in enumerate(text.splitlines(), start=1):
         match = ROW.match(line)
@@ -157,11 +179,33 @@ def parse(text):
         if probe in row:
             raise BenchError(f"line {number}: second {probe} at code {code}")
         row[probe] = volts
-    for code in range(CODES):
-        missing = [probe for probe in PROBES if probe not in rows.get(code, {})]
+    for code in range(CODES) if complete else ():
+        missing = [probe for probe in probes if probe not in rows.get(code, {})]
         if missing:
             raise BenchError(f"no {', '.join(missing)} at code {code}")
     return rows
+
+
+def sane(row):
+    """Whether one code's operating point lies in the windows of the circuit's true solution."""
+    return all(low < row[probe] < high for probe, (low, high) in WINDOW.items())
+
+
+def merge(passes):
+    """Each code from the first pass that found it without error and in its windows.
+
+    passes is a list of (rows, code_errors). A code that no pass found is an error, never a guess."""
+    merged, retried = {}, 0
+    for code in range(CODES):
+        for number, (rows, failures) in enumerate(passes):
+            row = rows.get(code)
+            if row and all(probe in row for probe in PROBES) and code not in failures and sane(row):
+                merged[code] = row
+                retried += number > 0
+                break
+        else:
+            raise BenchError(f"no pass found a valid operating point at code {code}")
+    return merged, retried
 
 
 # Figures
@@ -221,26 +265,42 @@ def readings_csv(rows):
 
 # Run
 
-def simulate(folder, header, netlist):
-    """Write and run the deck in folder; the log's text."""
+def simulate(folder, header, netlist, option="", name="trim"):
+    """Write and run one deck in folder; the log's text. Errors outside a code's step fail the run."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n",
         encoding="ascii")
-    path = folder / "trim.sp"
-    path.write_text(deck(header, netlist, top_cells()), encoding="ascii")
+    path = folder / f"{name}.sp"
+    path.write_text(deck(header, netlist, top_cells(), option), encoding="ascii")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, stdout=subprocess.PIPE,
+        # Line buffering keeps ngspice's notes on stderr from landing inside a printed number.
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", str(path)], cwd=folder, env=env, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran over {MINUTES} minutes on {path}") from None
     text = done.stdout
-    (folder / "trim.log").write_text(text, encoding="utf-8")
-    found = errors(text)
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {'; '.join(found[:3])}; see {folder / 'trim.log'}")
+    (folder / f"{name}.log").write_text(text, encoding="utf-8")
+    outside = code_errors(text).get(None)
+    if done.returncode != 0 or outside:
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {'; '.join((outside or [])[:3])}; see {folder / (name + '.log')}")
     return text
+
+
+def operating_points(folder, header, netlist):
+    """All 32 codes: plain Newton iteration first, then gmin stepping from the start (noopiter), then
+    finer gmin stepping, for the codes where a pass hit the kit resistor model's false solution or
+    overflowed. No option here adds a conductance to the circuit."""
+    first = simulate(folder, header, netlist)
+    passes = [(parse(first, complete=False), code_errors(first))]
+    for option, name in RETRIES:
+        try:
+            return merge(passes)
+        except BenchError:
+            text = simulate(folder, header, netlist, option, name)
+            passes.append((parse(text, complete=False), code_errors(text)))
+    return merge(passes)
 
 
 def main():
@@ -252,12 +312,13 @@ def main():
         print(f"trim: {name} is not set; run through signoff", file=sys.stderr)
         return 2
     try:
-        rows = parse(simulate(folder, header, netlist))
+        rows, retried = operating_points(folder, header, netlist)
     except (BenchError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     (folder / "trim_tp.csv").write_text(readings_csv(rows), encoding="ascii")
     print("\n".join(report(rows)))
+    print(f"op_retried = {retried}")
     return 0
 
 

@@ -2,12 +2,11 @@
 .subckt vr_buf VDD VSS EN EN_B RDY V2G VOUT VZB VT
 
 * Current sources IZA and IZB
-* One unit each of the core's PMOS (W 32 L 4) on the V2G line, so each carries I5/6. A copy of Mp1
-* on V1 would follow IXA, whose share of IX drifts by 4.7 % over 0 to 100 C with the DIBL of Mn1.
-* A two-by-two series-parallel group of units carries 15 % more than one unit in the kit's model,
-* so the unit is used as it is.
-xmp7 V7 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmp8 V8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* One sixth of Mp5 each (W 64 L 2 against W 384 L 2 on the V2G line), so each carries I5/6 = 0.33 uA.
+* A copy of Mp1 on V1 would follow IXA, whose share of IX drifts by 4.7 % over 0 to 100 C with the
+* DIBL of Mn1.
+xmp7 V7 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmp8 V8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * Matched common-gate pair, self-cascoded
 * The lower devices set the pair's offset (W x L = 64 um2 each). The wide upper devices hold the
@@ -50,6 +49,16 @@ xcc nc VOUT sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xmhold1 V8 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmhold2 V8 EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Local not-ready signal
+xmrip RDYB RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrin RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Clamp V7 and VOUT until ready (DR-7)
+* While the core starts, IZA can run several times its final value and lift V7; Mn8 would then
+* follow from V8 and drive VOUT through R4 although Mpz is off. Holding V7 at VSS keeps Mn8 off,
+* and VOUT rises from below once RDY is high.
+xmclamp7 V7 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclampo VOUT RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Wire loads
 * Estimated routing: V2G runs from the core, VOUT and VT to the trim string.

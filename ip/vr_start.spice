@@ -1,11 +1,10 @@
 * vr_start start-up on bipolar conduction
-.subckt vr_start VDDS VSS EN V1 V2 V6 VE1 RDY
+.subckt vr_start VDDS VSS EN V2 V6 VE1 RDY
 
 * Comparator bias from V2
-* About 9 nA at tt (12 at ss, 6 at ff), a 1/40 copy of IXA. V2 is taken rather than V1 because
-* the kick moves V2 at once, so the tail is up before the core settles.
-xmta T1 V2 VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmtb TD V2 T1 VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A narrow copy of the cell unit (W 2 against 32). V2 is taken rather than V1 because
+* the kick moves V2 at once, so the tail follows the core's current while it starts.
+xmt TD V2 VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Tail mirror, six units to one
 * Units of W 0.5 L 4 carry the ratio, since narrow lvt devices of other widths do not scale.
@@ -41,17 +40,27 @@ xmso2 OK TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1
 xmlk OK VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd OK ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Ready and kick
-* The first stage favours its PMOS and the second its NMOS, so that RDY stays low while the
-* supply is still below the PMOS threshold.
+* Kick control
+* SUG is high while OK is low. The stage favours its PMOS, so SUG rises with the supply ramp.
 xi1p SUG OK VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi1n SUG OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi2p RDY SUG VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi2n RDY SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3p ENBL EN VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3n ENBL EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Pull V2 down until ready
+* Ready delay
+* RDY rises only after DL has charged from a copy of Ma's current, about 6 us at tt, because the
+* kick leaves the core above IREF for a few microseconds after release, and a buffer released at
+* once would carry that overshoot to VOUT (DR-7). The second stage favours its NMOS, so RDY stays
+* low while the supply is still below the PMOS threshold.
+xmdc DL DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdr DL SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdl DL VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ 0.17 pF
+xi4p DLB DL VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4n DLB DL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi5p RDY DLB VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi5n RDY DLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Pull V2 down until bipolars conduct
 * Two L 15 devices in series limit the kick to about 1 uA (a single L 20 nfet_01v8 has no
 * converging operating point at ss in the kit). Off, they leave femtoamperes on V2.
 xmsua V2 SUG M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

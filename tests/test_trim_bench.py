@@ -16,20 +16,24 @@ from trim import BenchError  # noqa: E402
 
 # Rule of every generated log:
 #   VOUT(code) = 0.600 V + offset + step * (code - 16), TP = VOUT + tp_offset,
-#   V5 = 0.68 V, VX = 0.45 V (V5/VX = 1.511), V6 - VE1 = 55 mV.
+#   V5 = 0.68 V, VX = 0.45 V (V5/VX = 1.511), V6 - VE1 = 55 mV, VT = VOUT - 40 mV.
 def rows(offset, step, tp_offset=0.0):
     table = {}
     for code in range(32):
         vout = 0.600 + offset + step * (code - 16)
         table[code] = {"vout": vout, "tp": vout + tp_offset, "v5": 0.68, "vx": 0.45,
-                       "v6": 0.685, "ve1": 0.630}
+                       "v6": 0.685, "ve1": 0.630, "vt": vout - 0.040}
     return table
 
 
-def log(table, order=range(32), skip=()):
-    """ngspice's printed lines for a table, in the given order of codes."""
+def log(table, order=range(32), skip=(), errors=None):
+    """ngspice's printed lines for a table, in the given order of codes; errors maps a code to an
+    error line printed inside its step."""
     lines = ["Circuit: * trim", "No. of Data Rows : 1"]
     for code in order:
+        lines.append(f"code_start {code}")
+        if errors and code in errors:
+            lines.append(errors[code])
         for probe in trim.PROBES:
             if (probe, code) not in skip:
                 lines.append(f"{probe}_c{code:02d} = {table[code][probe]:.10e}")
@@ -69,9 +73,13 @@ def test_code_comes_from_the_test_pin_and_the_error_from_vout():
     assert result["err_untrimmed_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
+# Logs of the first cut (cell current equal to IREF) print no VT; their readings serve as they are.
+FIRST_CUT_PROBES = ("vout", "tp", "v5", "vx", "v6", "ve1")
+
+
 def test_transistor_sample_20():
     # tt sample 20: VOUT(16) = 628.766 mV; VOUT(2) = 599.544 mV, VOUT(3) = 601.582 mV -> code 2
-    result, refusal = trim.figures(trim.parse((CASES / "trim_bench_tt_sample_20.log").read_text()))
+    result, refusal = trim.figures(trim.parse((CASES / "trim_bench_tt_sample_20.log").read_text(), probes=FIRST_CUT_PROBES))
     assert refusal is None
     assert result["err_untrimmed_mv"] == pytest.approx(28.765539, abs=1e-6)
     assert result["code"] == result["best_code"] == 2
@@ -103,7 +111,7 @@ def test_part_beyond_the_range_is_refused_and_left_at_mid_code():
 
 
 def test_transistor_sample_18_is_refused():
-    table = trim.parse((CASES / "trim_bench_tt_sample_18.log").read_text())
+    table = trim.parse((CASES / "trim_bench_tt_sample_18.log").read_text(), probes=FIRST_CUT_PROBES)
     result, refusal = trim.figures(table)
     assert refusal.startswith("TrimRangeError")
     assert result["err_untrimmed_mv"] == pytest.approx(75.5016, abs=1e-3)
@@ -270,6 +278,82 @@ def test_main_fails_on_a_failed_simulation(monkeypatch, tmp_path, capsys, text, 
     fake_ngspice(monkeypatch, tmp_path, log(rows(0.0, 0.002)) + text if text else text, returncode)
     assert trim.main() == 1
     assert capsys.readouterr().out == ""
+
+
+# Operating points: the second pass for the kit resistor's false solution
+
+def test_each_code_from_the_first_pass_that_found_it():
+    good = rows(0.0, 0.002)
+    false = rows(0.0, 0.002)
+    false[5]["vt"] = 325.0  # the kit resistor's false solution
+    false[9]["vout"] = 1.71
+    first = (trim.parse(log(false)), {})
+    second = (trim.parse(log(good)), {})
+    merged, retried = trim.merge([first, second])
+    assert retried == 2
+    assert merged[5] == pytest.approx(good[5]) and merged[9] == pytest.approx(good[9])
+    assert merged[6] is first[0][6]
+
+
+def test_an_error_inside_a_code_sends_that_code_to_the_next_pass():
+    text = log(rows(0.0, 0.002), errors={7: "Error: 2.45e+154, 2 out of range for ^"})
+    failures = trim.code_errors(text)
+    assert list(failures) == [7]
+    merged, retried = trim.merge([(trim.parse(text), failures), (trim.parse(log(rows(0.0, 0.002))), {})])
+    assert retried == 1
+
+
+def test_a_code_that_no_pass_found_fails():
+    false = rows(0.0, 0.002)
+    false[31]["tp"] = 2.6
+    with pytest.raises(BenchError, match="code 31"):
+        trim.merge([(trim.parse(log(false)), {}), (trim.parse(log(false)), {})])
+
+
+def test_a_code_with_a_missing_reading_goes_to_the_next_pass():
+    first = trim.parse(log(rows(0.0, 0.002), skip={("vx", 25)}), complete=False)
+    merged, retried = trim.merge([(first, {}), (trim.parse(log(rows(0.0, 0.002))), {})])
+    assert retried == 1 and "vx" in merged[25]
+
+
+def test_transistor_ss_cold_sample_10_needs_its_second_pass():
+    # ss_cold sample 10 (cell current I5/4.5): the first pass overflowed at code 17 and found VT at
+    # -0.81 V at code 28; gmin stepping from the start found both. VOUT(16) = 615.186 mV, code 9.
+    first = (CASES / "trim_bench_ss_cold_sample_10_first.log").read_text()
+    second = (CASES / "trim_bench_ss_cold_sample_10_noopiter.log").read_text()
+    one = (trim.parse(first, complete=False), trim.code_errors(first))
+    assert list(one[1]) == [17] and not trim.sane(one[0][28])
+    with pytest.raises(BenchError, match="code 17"):
+        trim.merge([one])
+    merged, retried = trim.merge([one, (trim.parse(second, complete=False), trim.code_errors(second))])
+    assert retried == 2
+    result, refusal = trim.figures(merged)
+    assert refusal is None
+    assert result["err_untrimmed_mv"] == pytest.approx(15.186065, abs=1e-5)
+    assert result["code"] == result["best_code"] == 9
+    assert result["err_trimmed_mv"] == pytest.approx(0.706303, abs=1e-5)
+
+
+def test_transistor_tt_sample_2_low_part():
+    # tt sample 2 (cell current I5/4.5): VOUT(16) = 578.495 mV, trimmed at code 27 to 599.541 mV
+    result, refusal = trim.figures(trim.parse((CASES / "trim_bench_tt_sample_2.log").read_text()))
+    assert refusal is None
+    assert result["err_untrimmed_mv"] == pytest.approx(-21.504717, abs=1e-5)
+    assert result["code"] == result["best_code"] == 27
+    assert result["err_trimmed_mv"] == pytest.approx(0.459325, abs=1e-5)
+
+
+def test_an_error_outside_every_code_fails_the_run(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path, "Error: no such vector v(x)\n" + log(rows(0.0, 0.002)))
+    assert trim.main() == 1
+
+
+@pytest.mark.parametrize("probe, value", [("vout", 0.29), ("vout", 0.91), ("tp", 1.7), ("vt", -6.4)])
+def test_windows_of_the_true_solution(probe, value):
+    row = dict(rows(0.0, 0.002)[16])
+    assert trim.sane(row)
+    row[probe] = value
+    assert not trim.sane(row)
 
 
 # Sensitivity deck (scripts/sens.py)
