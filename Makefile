@@ -6,13 +6,13 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
-BENCHES := func startup tc psrr idd pm pm_test core_loop noise trim
+BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
 
 .PHONY: all venv logic tables sim check test signoff tc-card sens mc clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
-	@cat spec/table.md
+	@cat build/typical_table.md
 
 # Python environment from PyPI
 venv: $(VENV)/.done
@@ -40,10 +40,14 @@ logic-dc: build/vr_ctrl.spice
 tables: venv
 	$(PY) sizing/gmid.py
 
-# Every bench once at the typical corner
+# Every bench once at the typical corner, and their rows in one table
 sim: venv logic
 	@for bench in $(BENCHES); do \
-	  echo "== $$bench"; PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	@head -n 2 build/signoff/vetref.sim.func/spec/table.md > build/typical_table.md
+	@for bench in $(BENCHES); do \
+	  tail -n +3 build/signoff/vetref.sim.$$bench/spec/table.md | grep -v "| not measured |" >> build/typical_table.md || exit 1; \
 	done
 
 # What CI runs
@@ -53,7 +57,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 signoff: venv logic
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+	signoff run $(CONFIG)
 
 # Sensitivity of VOUT to one-device mismatch (DR-1)
 sens: venv logic

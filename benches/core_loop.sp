@@ -95,9 +95,9 @@ let v5_vx_ref = $v5_vx_ref_op
 let vr1_ref_mv = $vr1_ref_op
 let vout_v = $vout_op
 let bipolar_on = 0
-if v5_vx < 1.75
+if v5_vx < 1.46
   if vr1_mv > 30
-    if v5_vx_ref < 1.75
+    if v5_vx_ref < 1.46
       if vr1_ref_mv > 30
         let bipolar_on = 1
       end

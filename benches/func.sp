@@ -96,9 +96,9 @@ let code31_mv = ($vout31 - $vout16) * 1000
 let tp_vbe_err_mv = abs($tp_vbe - $v5_tvbe) * 1000
 let vr1_mv = $vr1 * 1000
 
-* bipolars conduct: V5/VX below its linear-divider value and a PTAT drop across R1
+* bipolars conduct: V5/VX below its linear-divider value (1 + R5A / (1.22 R5B) = 1.49) and a PTAT drop across R1
 let bipolar_on = 0
-if v5_vx < 1.75
+if v5_vx < 1.46
   if vr1_mv > 30
     let bipolar_on = 1
   end

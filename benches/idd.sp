@@ -52,7 +52,7 @@ let vr1_mv = (v6_end - ve1_end) * 1000
 
 * bipolars conduct
 let bipolar_on = 0
-if v5_vx < 1.75
+if v5_vx < 1.46
   if vr1_mv > 30
     let bipolar_on = 1
   end

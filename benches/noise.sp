@@ -209,7 +209,7 @@ op
 let v5_vx = v(xdut.xana.v5) / v(xdut.xana.vx)
 let vr1_mv = (v(xdut.xana.v6) - v(xdut.xana.ve1)) * 1000
 let bipolar_on = 0
-if v5_vx < 1.75
+if v5_vx < 1.46
   if vr1_mv > 30
     let bipolar_on = 1
   end

@@ -80,7 +80,7 @@ let v5_vx = $v5_vx_op
 let vr1_mv = $vr1_op
 let vout_v = $vout_op
 let bipolar_on = 0
-if v5_vx < 1.75
+if v5_vx < 1.46
   if vr1_mv > 30
     let bipolar_on = 1
   end

@@ -151,19 +151,19 @@ let vr1_ic_mv = (v6_ic - ve1_ic) * 1000
 let v5_vx = $v5_vx
 let vr1_mv = $vr1_mv
 let bipolar_on = 0
-if v5_vx < 1.75
+if v5_vx < 1.46
   if vr1_mv > 30
     let bipolar_on = 1
   end
 end
 let bipolar_on_pd = 0
-if $v5_vx_pd < 1.75
+if $v5_vx_pd < 1.46
   if $vr1_pd_mv > 30
     let bipolar_on_pd = 1
   end
 end
 let bipolar_on_ic = 0
-if v5_vx_ic < 1.75
+if v5_vx_ic < 1.46
   if vr1_ic_mv > 30
     let bipolar_on_ic = 1
   end

@@ -133,7 +133,7 @@ let vr1_mv = minimum(vr1_t) * 1000
 
 * bipolars conduct at every temperature
 let bipolar_on = 0
-if v5_vx < 1.75
+if v5_vx < 1.46
   if vr1_mv > 30
     let bipolar_on = 1
   end

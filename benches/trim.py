@@ -18,8 +18,8 @@ TARGET = tester.TARGET  # V
 PROBES = ("vout", "tp", "v5", "vx", "v6", "ve1", "vt")
 # Printed as code_error_lsb when the procedure refuses: one more than any distance between codes.
 REFUSED_LSB = CODES
-# Bipolars conduct: V5/VX below its linear-divider value and a PTAT drop across R1.
-V5_VX_MAX = 1.75
+# Bipolars conduct: V5/VX below its linear-divider value (1 + R5A / (1.22 R5B) = 1.49) and a PTAT drop across R1.
+V5_VX_MAX = 1.46
 VR1_MIN_MV = 30.0
 MINUTES = 10
 # Second and third passes over the codes that the first did not find

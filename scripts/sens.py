@@ -387,7 +387,7 @@ def parse(text, count):
 
 
 def bipolars_on(row):
-    return row["v5"] / row["vx"] < 1.75 and (row["v6"] - row["ve1"]) * 1e3 > 30
+    return row["v5"] / row["vx"] < 1.46 and (row["v6"] - row["ve1"]) * 1e3 > 30
 
 
 def table(runs, rows, cells, kit):

@@ -16,12 +16,12 @@ from trim import BenchError  # noqa: E402
 
 # Rule of every generated log:
 #   VOUT(code) = 0.600 V + offset + step * (code - 16), TP = VOUT + tp_offset,
-#   V5 = 0.68 V, VX = 0.45 V (V5/VX = 1.511), V6 - VE1 = 55 mV, VT = VOUT - 40 mV.
+#   V5 = 0.68 V, VX = 0.486 V (V5/VX = 1.399), V6 - VE1 = 55 mV, VT = VOUT - 40 mV.
 def rows(offset, step, tp_offset=0.0):
     table = {}
     for code in range(32):
         vout = 0.600 + offset + step * (code - 16)
-        table[code] = {"vout": vout, "tp": vout + tp_offset, "v5": 0.68, "vx": 0.45,
+        table[code] = {"vout": vout, "tp": vout + tp_offset, "v5": 0.68, "vx": 0.486,
                        "v6": 0.685, "ve1": 0.630, "vt": vout - 0.040}
     return table
 
@@ -91,7 +91,7 @@ def test_report_prints_bipolar_check_first():
     names = [line.split(" = ")[0] for line in lines]
     assert names == ["v5_vx", "vr1_mv", "bipolar_on", "err_untrimmed_mv", "err_trimmed_mv",
                      "code_error_lsb", "code", "best_code", "refused"]
-    assert lines[0] == "v5_vx = 1.51111"
+    assert lines[0] == "v5_vx = 1.39918"
     assert lines[1] == "vr1_mv = 55"
     assert lines[2] == "bipolar_on = 1"
     assert lines[5] == "code_error_lsb = 0"
@@ -161,7 +161,7 @@ def test_bipolar_on_needs_both_conditions():
     table[5]["ve1"] = 0.660
     assert trim.bipolar(table)["bipolar_on"] == 0
     table = rows(0.0, 0.002)
-    table[5]["vx"] = 0.38  # 1.789
+    table[5]["vx"] = 0.457  # 1.488, the linear-divider state of this core
     assert trim.bipolar(table)["bipolar_on"] == 0
 
 
@@ -464,7 +464,7 @@ def test_kit_section_is_expanded(tmp_path):
 
 
 def sens_rows(vouts):
-    return {index: {"vout": vout, "v5": 0.68, "vx": 0.45, "v6": 0.685, "ve1": 0.630}
+    return {index: {"vout": vout, "v5": 0.68, "vx": 0.486, "v6": 0.685, "ve1": 0.630}
             for index, vout in enumerate(vouts)}
 
 

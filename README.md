@@ -1,0 +1,100 @@
+# vetref
+
+vetref is a 0.600 V buffered bandgap reference for the on-die droop and thermal monitors of a
+processor, on SKY130 (sky130A). It runs from 1.62 to 1.98 V over 0 to 100 C, draws about 7 uA at
+1.8 V besides its 120 kOhm load ladder, has a 5-bit trim of about 2 mV a code and a power-down pin,
+and brings its output or a VBE to a test pin that a production tester uses to set the trim.
+
+Its loop has no op-amp. The core is the self-biased symmetrically matched current-voltage mirror of
+"CMOS Bandgap References With Self-Biased Symmetrically Matched Current-Voltage Mirror and Extension
+of Sub-1-V Design" (Lam and Ki), section IV-C: an eight-transistor common-gate cell that forces the
+two halves of a 1 : 8 pnp pair to equal voltages, with folded res_xhigh_po dividers that lower its
+input so that the stack fits at 1.62 V. A common-gate transimpedance buffer with Miller
+compensation drives VOUT.
+
+```
+ PD TRIM[4:0] TSEL[1:0]
+   |     |        |
+ +-v-----v--------v-+  en, s[4:0], tout, tvbe and complements
+ | vr_ctrl (logic)  |--------------------------------------------+
+ +------------------+                                            |
+ vr_analog                                                       |
+   +-----------+ pulls V2  +------------------------------+      |
+   | vr_start  |---------->| vr_core  SM CVM cell         |      |
+   | RDY after |<-V6, VE1--| Q2 (1x) at V5, Q1 (8x) + R1  |      |
+   | Q1 conducts           | dividers R5A/R5B, R6A/R6B    |      |
+   +-----+-----+           +--------------+---------------+      |
+         | RDY                            | V2 = V2G (core loop) |
+   +-----v------------------------+       |                      |
+   | vr_buf  Mp7/Mp8 on V2G, Mn7, |<------+                      |
+   | Mn8, R7 = 6 R8, Mpz, Rc-Cc   |   +-------------+            |
+   +-------------+----------------+   | vr_rtrim    |<-----------+
+                 | VOUT = VFB         | R4 segments |            |
+                 +------------------->+-------------+            |
+   +------------------------------------------------------+      |
+   | vr_tmux  transmission gates onto TP, VBE replica Q3  |<-----+
+   +------------------------------------------------------+
+   VOUT -> 120 kOhm ladder, 10 to 100 pF      TP -> tester, 100 MOhm || 30 pF
+```
+
+Blocks, pins and ports are listed in docs/blocks.md.
+
+## Results
+
+`signoff run signoff/vetref.toml` on the schematic in ngspice, at the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Every
+figure is from the schematic, with junction areas and estimated wire loads; none is from the model
+or an extracted layout yet. Worst over corners and loads unless stated. The whole run takes about
+two minutes on eight cores. Outside it, `signoff sim signoff/vetref.toml trim --corner ss_cold
+--samples 30` (and ff_hot) gave 9.4 and 8.7 mV of untrimmed spread, with every sample trimmed
+within 0.99 mV.
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| Output after trim, every mismatch sample | at most 3 mV | 0.94 mV | tt sample 9 of 30 | met |
+| Untrimmed spread, one sigma over mismatch | printed | 9.0 mV | tt, 30 samples | measured |
+| Untrimmed temperature coefficient, box method, 0 to 100 C | at most 60 ppm/C | 45.6 ppm/C | ff_hot | met |
+| Same with the card's resistor TC (project row) | at most 60 ppm/C | 36.4 ppm/C | ss_cold | met |
+| Supply rejection at 100 Hz, 10 and 100 pF | at least 40 dB | 43.1 dB | ss_cold | met |
+| Supply current, ladder excluded | at most 14 uA | 7.21 uA | tt | met |
+| Buffer phase margin, 10 to 100 pF | at least 45 deg | 67.1 deg | ff_hot, 100 pF | met |
+| Buffer phase margin in test mode (project row) | at least 45 deg | 62.4 deg | ff_hot, 100 pF | met |
+| Start-up to 1 % from a 10 us ramp, 10 and 100 pF | at most 50 us | 39.7 us | ss_cold, 10 pF | met |
+| Trim code from the tester procedure against the best code | at most 1 LSB | 0 LSB | every corner | met |
+| Start-up branch current after start | at most 50 nA | 32.3 nA | ff_hot | met |
+| Function at typical, mid code | at most 5 mV | 0.27 mV | tt | met |
+| Function at each corner, mid code | at most 28 mV | 2.36 mV | ss_cold | met |
+| Core loop phase margin | at least 45 deg | 72.6 deg | ss_cold | met |
+| Split top against vetref (project row) | at most 10 uV | 0.0023 uV | tt | met |
+| Temperature coefficient (stretch) | at most 30 ppm/C | 45.6 ppm/C | ff_hot | missed, stretch |
+| Output noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uV | 330 uV | ff_hot | missed, stretch |
+| Model against transistors | at most 1 mV | | | not built |
+| Logic bench, reset test, flow slack and violations | | | | not built |
+
+The review of the plan and the run that shows each finding are in docs/review.md; the failures met
+on the way, with their causes and fixes, in docs/design-notes.md; the mismatch sensitivity of VOUT,
+pair by pair, in docs/sensitivity.md.
+
+## Commands
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, Yosys with
+read_slang, and the sky130A kit under PDK_ROOT. Both commands install the Python packages they use
+(numpy, scipy, pytest, matplotlib) into `.venv` from PyPI.
+
+- `make` builds the logic netlist (`make logic`, Yosys to sky130_fd_sc_hd, written into build/),
+  runs every bench once at the typical corner through `signoff sim`, and prints the table of results.
+- `make check` is what CI runs: the pytest tests, then `signoff run signoff/vetref.toml`, whole.
+
+Longer runs outside CI: `make sens` (the sensitivity table), `make tc-card` (card-mode temperature
+characterisation at every corner), `make logic-dc` (the logic netlist's truth table on transistors).
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. While rows stand open it ends with SIGNOFF OPEN.
+
+## Not met yet
+
+Everything open is listed in signoff/pending, which CI prints. In short: the Python model and its
+comparison with the transistors, the logic's own bench, reset test and OpenROAD flow, the drawn
+core with its extracted rows, the four planted faults, the datasheet, the crossings runs, the DR-5
+leakage run, the stretch rows (noise 330 uV, temperature coefficient 45.6 ppm/C), and the 8 mV
+mismatch budget of the plan (9.0 mV now).

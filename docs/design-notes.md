@@ -1,0 +1,118 @@
+# Design notes
+
+Each note is a failure met while building vetref, with its cause and the fix. Figures are from the
+schematic in ngspice unless a note says otherwise; the run that made each is named.
+
+## Core
+
+**The cell did not fit 1.62 V with the planned VX of 0.5 V.** pfet_01v8 needs 1.06 V of VSG at
+0.33 uA and W/L = 8 at ss, 0 C (scratch operating points, one device), so V1 = VDD - VSG sits only
+0.06 V above a 0.5 V VX and Mn1 leaves saturation. Cause: the kit's PMOS threshold near 1 V when
+slow and cold. Fix: unit devices of W/L = 8 and VX near 0.45 to 0.48 V; with the cell current cut
+(below) V1 is 0.66 V at ss_cold, 0.15 V above VX (func bench, op at ss_cold).
+
+**The untrimmed spread was 26.5 mV sigma, and 7 of 30 samples lay outside the trim range.** First
+cut, cell current IX equal to IREF (signoff sim trim --corner tt --samples 30; scripts/sens.py gave
+24.2 mV by root-sum-square). Cause: a mismatch of IX against IY reaches VOUT through the divider
+impedance R5A || R5B and the loop's gain, about 3 V per unit of relative current mismatch, and the
+PMOS pairs Mp3/Mp4 and Mp1/Mp2 in weak inversion carried 19 and 11 mV of it. This is finding DR-1.
+Fix: the cell now carries IX = I5/4.5 (Mp5 and Mp6 at L = 2 give IREF at the cell's gate
+voltage), with R5B raised to keep VX, which cuts the PMOS pairs' share by the same factor. The
+spread is now 9.0 mV sigma at tt, 9.4 at ss_cold and 8.7 at ff_hot over 30 samples, every sample
+is trimmed within 1 mV, and the sensitivity table is in docs/sensitivity.md. The 8 mV budget is
+still missed by about 1 mV; Mp7 against Mp5 is the largest remaining pair.
+
+**The buffer's output followed IXA, which drifts 4.7 % over 0 to 100 C.** VOUT tilted by 27.7 mV
+(tc bench, tt, first cut with Mp7/Mp8 on V1). Cause: the split of IX into IXA and IXB depends on
+the drain voltage of Mn1 (V1 - VX), which moves with the PMOS threshold over temperature, through
+the DIBL of the lvt devices. Fix: Mp7 and Mp8 copy Mp5 on the V2G line, so the buffer follows
+I5, the current that the bandgap equation sets.
+
+**The temperature coefficient row could only be met in one of two models.** ngspice keeps no
+temperature coefficient in res_xhigh_po, whose body is a behavioural resistor, while the kit's card
+gives it tc1 = -2.47e-3/K. Through IQ = VT ln8 / R1 the two differ by about 4 mV of tilt at VOUT
+over 0 to 100 C (scripts/tc_card.py at tt: -2.5 mV in ngspice, +1.6 mV with the card). Fix: R1 is
+centred midway, so both read 20 to 46 ppm/C at every corner, and a project row holds the card-mode
+figure to the same 60 ppm/C as the locked row.
+
+## Start-up
+
+**A latched kick started in the wrong state.** The first start-up gated its kick with RDY, whose
+inverter output rose with the supply while its input was still low, so the kick was off from the
+start and the core stayed at zero current (scratch ramp at tt). Fix: no latch; a comparator sets OK
+from a current comparison, and the zero state reads as not ready through a leakage sink that
+outweighs the comparator pair's own leakage (standard-VT pair, lvt sink).
+
+**A strong kick parked the core at 107 uA.** With the kick at about 10 uA the core ran far above
+IREF, V6 rose to 1.7 V, the comparator pair lost its common-mode range and never reported ready
+(scratch ramp at tt). Fix: the kick is limited to about 1 uA by two L = 15 um devices in series.
+
+**The comparator's output hung at 0.78 V and drew 335 nA through the next inverter.** Cause: the
+sink mirror used narrow lvt devices of different widths (W 0.6 against 1.0 gave 2.1 times the
+current instead of 0.6) and L = 1 um (27 % DIBL at the output). Fix: units of W 0.5 L 4 only, six
+in the reference and three in the sink.
+
+**One bin of nfet_01v8 has no operating point at ss.** W 0.42, L 20 um fails to converge in the
+kit at the ss corner even alone with a resistor. Fix: L 15 segments in series.
+
+**The kick left the core several times above IREF when it released, and VOUT overshot by up to
+0.9 V.** (startup bench, every corner, first cut.) Cause: the core settles from the kicked state
+over several microseconds, and the buffer followed it at once; while not ready, IZA also lifted V7
+and Mn8 drove VOUT through R4 although Mpz was off. Fix: RDY rises about 6 us after OK, from a copy
+of the comparator's current into 0.17 pF, and the buffer holds V7 and VOUT at VSS until RDY. The
+peak is now under 3 mV from the ramp and from PD release at every corner and load; 10.7 mV (1.8 %)
+remains at ff_hot with 100 pF from the held 0.3 IREF state (startup bench).
+
+**RDY rose during the supply ramp.** At VDD below the PMOS threshold the inverters' outputs follow
+the supply unpredictably, and RDY reached 0.68 V at VDD = 0.9 V, which released the buffer's hold.
+Fix: in the delay chain, the stage that drives RDY favours its NMOS, and the buffer's clamps act on
+its own inverted RDY.
+
+## Buffer and trim
+
+**VOUT came out 15 % high with Mp7 and Mp8 built from four series-parallel units.** Cause: in the
+kit's model the stack carries more current than one unit. Fix: one device of the same length as
+the device it copies.
+
+**VOUT overshot 2.6 % at 100 pF after RDY with Cc = 5 pF.** Cause: Mn8's gate charge lifted V7
+on release. Fix: a smaller, weakly inverted, self-cascoded Mn7/Mn8 pair and Cc of 7 pF.
+
+**Supply rejection at ss_cold was 36.9 dB against the specification's 40 dB.** (psrr bench, first
+cut.) Cause: Mn1 had 0.11 V of drain voltage at 1.62 V and 0 C, and IZA followed the supply.
+Fix: the smaller cell current lowers the PMOS VSG by about 50 mV, which leaves Mn1 0.15 V; the row
+now reads 43.1 dB at ss_cold.
+
+## Benches
+
+**ngspice's operating point landed on the kit resistor model's false solution.** The
+res_xhigh_po body's voltage coefficient turns negative at hundreds of volts, and Newton iteration
+from a nodeset sometimes finds a state with the trim string at 325 V (tc bench, ss_cold at 10 C;
+trim bench, 23 of 30 ss_cold samples). Fix: every bench sets nodesets on the core, buffer and
+string; the tc and trim benches check each point against windows of the true solution and repeat
+the points that miss with gmin stepping from the start (noopiter), and the trim bench once more with
+finer steps. A point that no pass finds fails the run. No option that adds a conductance is used.
+
+**Values went missing between analyses.** Each op, ac or noise run makes a new plot, which hides
+vectors made with let. Fix: results are carried across in shell variables (set name = $&vector).
+
+**A .dc temperature sweep walked onto the false solution between points.** Fix: one operating point
+per temperature from the nodeset, as above.
+
+**Noise notes of ngspice landed inside printed numbers.** Fix: ngspice runs line-buffered (stdbuf).
+
+## Tables and logic
+
+**The gm/ID tables dropped every strong-inversion row of pfet_01v8 at ss.** Cause: the device's
+gm/ID rises again after its first fall, and the row builder stopped at the first rise. Fix: rows are
+taken at the highest crossing over the whole sweep.
+
+**Yosys wrote the logic flat and with the kit's Verilog port order.** Fix: the script clears the
+top attribute before write_spice and builds its cell modules from the kit's SPICE subcircuit lines,
+so the power pins come in the order that the transistor netlists use.
+
+## Open
+
+**Output noise is 296 uVrms against the 60 uVrms stretch row** (noise bench, tt). The cell's PMOS
+noise reaches VOUT through the same gain as its mismatch, and the 1/f part between 10 and 100 Hz
+alone is over 100 uVrms. Larger cell devices and a filter on the buffer's gate line are the next
+steps; the row is a stretch row and gates nothing.
