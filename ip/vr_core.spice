@@ -49,8 +49,8 @@ xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=588.529   $ 207 kOhm
 xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=991.270   $ 349 kOhm
 
 * Power-down
-* Standard-VT PMOS with L 1 pull V1 and V2G to VDD when EN is low. Their off leakage into the
-* high-gain nodes stays in the pA range at ff, 100 C (DR-5).
+* Standard-VT PMOS with L 1, not lvt, pull V1 and V2G to VDD when EN is low, so that their off
+* leakage into the high-gain nodes stays small (DR-5; its run at ff, 100 C is still to come).
 xmpd1 V1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpd2 V2G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -17,7 +17,8 @@ xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=991.270   $ 349 kOhm, as R
 * Transmission gates onto TP
 * The pin sees 100 MOhm and 30 pF of tester channel. NMOS W 2 carries the 0.6 V output with
 * 1.2 V of drive; the PMOS helps the 0.7 V VBE only when the supply is high. Minimum L keeps the
-* on resistance near 2 kOhm; off leakage onto TP stays well under 1 nA at ff, 100 C.
+* on resistance near 2 kOhm, and the small width keeps the off leakage onto TP low (the check at
+* ff, 100 C comes with the corner closure).
 xton VOUT TOUT TP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtop VOUT TOUTB TP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtvn V5R TVBE TP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
