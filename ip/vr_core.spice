@@ -4,9 +4,9 @@
 * PMOS mirror, unit W 32 L 4 at IXA = 73 nA
 * The cell carries IX = IXA + IXB, about I5/4.5: a mismatch of IX against IY reaches VOUT through
 * the divider impedance R5A || R5B times the loop's gain, so a smaller cell current shrinks the
-* mirror pairs' share of the untrimmed spread (Mp3/Mp4 at +1 % width: -30 mV with IX = I5,
-* -7 mV here). 2.3 nA/um is weak inversion, below row p-tt-L4-g18 (pfet_01v8_tt); W/L = 8
-* leaves V1 = 0.66 V at ss, 0 C, 1.62 V, so Mn1 keeps 0.15 V of drain voltage above VX.
+* mirror pairs' share of the untrimmed spread (Mp4 at +1 % width: -32 mV with IX = I5, -6.8 mV
+* here, scripts/sens.py). 2.3 nA/um is weak inversion, below row p-tt-L4-g18 (pfet_01v8_tt);
+* W/L = 8 leaves V1 = 0.66 V at ss, 0 C, 1.62 V, so Mn1 keeps 0.15 V of drain voltage above VX.
 xmp1 V1 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ diode, one unit
 xmp2 V2 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ inner pair, one unit
 xmp3 V3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
