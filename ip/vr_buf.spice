@@ -30,7 +30,8 @@ xr7f r7e VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
 xr8 VZB VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
 
 * Fixed part of R4
-* 120 kOhm in all at mid code, less segment 4 (19.2 kOhm) and the four closed switches
+* About 120 kOhm in all at mid code, less segment 4 (19.2 kOhm) and the four closed switches; its
+* length centres VOUT at 0.600 V at tt (func bench).
 xr4 VT VZB VSS sky130_fd_pr__res_xhigh_po w=2.85 l=139.54
 
 * Pass device
@@ -45,7 +46,7 @@ xrc V8 nc VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35
 xcc nc VOUT sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * Hold until ready, pull down when off (DR-7)
-* Either hold device supplies the 3 uA that Mn8 draws while VZB sits low, with V8 within 15 mV of VDD.
+* Either PMOS holds V8 at VDD, so Mpz is off, while RDY or EN is low.
 xmhold1 V8 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmhold2 V8 EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,6 +54,7 @@ xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * Local not-ready signal
 xmrip RDYB RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrin RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Clamp V7 and VOUT until ready (DR-7)
 * While the core starts, IZA can run several times its final value and lift V7; Mn8 would then
 * follow from V8 and drive VOUT through R4 although Mpz is off. Holding V7 at VSS keeps Mn8 off,
