@@ -29,7 +29,7 @@ xma DA V6 S VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb VDDS VE1 S VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Current comparison at OK
-* Mlo copies Ma's current; Mso sinks three units of six, 60 % of the tail (about 70 % with the
+* Mlo copies Ma's current; Mso sinks three units of six, half of the tail (about 60 % with the
 * DIBL of an output near the switching point). OK rises only when bipolars conduct.
 xmla DA DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlo OK DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
