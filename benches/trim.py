@@ -118,14 +118,19 @@ def top_cells(path=ROOT / "ip" / "vetref.spice"):
     return text
 
 
-def string_nodeset():
-    """Nodesets on the trim string's inner nodes, which lie between VT and VOUT at every code."""
+def string_nodes():
+    """The trim string's inner nodes: units within segment k, and the taps between segments."""
     nodes = []
     for segment in range(5):
         nodes += [f"u{segment}_{unit}" for unit in range(1, 2 ** segment)]
         if segment < 4:
             nodes.append(f"t{segment + 1}")
-    terms = [f"v(xdut.xana.xtrim.{node})={STRING_NODESET}" for node in nodes]
+    return nodes
+
+
+def string_nodeset():
+    """Nodesets on the trim string's inner nodes, which lie between VT and VOUT at every code."""
+    terms = [f"v(xdut.xana.xtrim.{node})={STRING_NODESET}" for node in string_nodes()]
     return "\n".join("+ " + " ".join(terms[start:start + 6]) for start in range(0, len(terms), 6))
 
 

@@ -36,7 +36,7 @@ xmlo OK DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xmso0 OK TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmso1 OK TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmso2 OK TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Leakage sink that sets OK low in the zero state, 0.5 pA at tt and 40 pA at ff, 100 C
+* Leakage sink that sets OK low in the zero state, 0.5 pA at tt and 45 pA at ff, 100 C
 xmlk OK VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd OK ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -61,8 +61,8 @@ xi5p RDY DLB VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd
 xi5n RDY DLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pull V2 down until bipolars conduct
-* Two L 15 devices in series limit the kick to about 1 uA (a single L 20 nfet_01v8 has no
-* converging operating point at ss in the kit). Off, they leave femtoamperes on V2.
+* Two L 15 devices in series limit the kick to 1.8 uA at tt with V2 at 0.9 V (a single L 20
+* nfet_01v8 has no converging operating point at ss in the kit). Off, they leave femtoamperes on V2.
 xmsua V2 SUG M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsub M1 SUG MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmse MID EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

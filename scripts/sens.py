@@ -12,6 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from trim import STRING_NODESET, string_nodes  # noqa: E402  the trim string's nodes, defined once
 BUILD = ROOT / "build" / "sens"
 DOC = ROOT / "docs" / "sensitivity.md"
 CELLS = ("vr_core", "vr_start", "vr_buf", "vr_rtrim", "vr_tmux")
@@ -303,16 +306,6 @@ def parameter_sigma(item, kind, cells, kit):
 
 NODESETS = ("xana.v5=0.68 xana.v6=0.68 xana.vx=0.45 xana.xcore.vy=0.45 xana.ve1=0.63 v2=0.8 xana.v1=0.8 "
             "xana.vzb=0.4 xana.vt=0.56 xana.xbuf.v8=0.9 xana.xbuf.v7=0.85 xana.xbuf.vza=0.4").split()
-STRING_NODESET = 0.57  # V; keeps the kit resistor's expression from overflowing in gmin stepping
-
-
-def string_nodes():
-    nodes = []
-    for segment in range(5):
-        nodes += [f"u{segment}_{unit}" for unit in range(1, 2 ** segment)]
-        if segment < 4:
-            nodes.append(f"t{segment + 1}")
-    return nodes
 
 
 def deck(runs, cells, models):

@@ -45,7 +45,8 @@ outweighs the comparator pair's own leakage (standard-VT pair, lvt sink).
 
 **A strong kick parked the core at 107 uA.** With the kick at about 10 uA the core ran far above
 IREF, V6 rose to 1.7 V, the comparator pair lost its common-mode range and never reported ready
-(scratch ramp at tt). Fix: the kick is limited to about 1 uA by two L = 15 um devices in series.
+(scratch ramp at tt). Fix: the kick is limited by two L = 15 um devices in series, to 1.8 uA at tt with V2 at 0.9 V
+(scratch operating point of the two devices).
 
 **The comparator's output hung at 0.78 V and drew 335 nA through the next inverter.** Cause: the
 sink mirror used narrow lvt devices of different widths (W 0.6 against 1.0 gave 2.1 times the
