@@ -65,7 +65,7 @@ sens: venv logic
 
 # Card-mode temperature characterisation at each corner (resistor TC of the kit's card)
 tc-card: venv logic
-	$(PY) scripts/tc_card.py
+	$(PY) benches/tc_card.py
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the plan and its findings DR-1 to DR-10 are kept in docs/review.md with the
+The first review of the plan and its findings DR-1 to DR-10 are kept in doc/review.md with the
 test or run that covers each. A second review of the plan, by reading the requirements and the
 plan only, brought the case below; it held for the plan and was fixed as shown.
 

@@ -39,7 +39,7 @@ xq1h VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * PTAT resistor and folded dividers, res_xhigh_po W 5.73 (about 353 Ohm/um)
 * R1 52.4 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S/R1 = 10.6 is centred midway between the
 * ratio that is flat in ngspice, which drops the resistor TC, and the one that is flat with the
-* card's tc1 and tc2 (scripts/tc_card.py: tilts of -2.5 and +1.6 mV over 0 to 100 C at tt).
+* card's tc1 and tc2 (benches/tc_card.py: tilts of -2.5 and +1.6 mV over 0 to 100 C at tt).
 * With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 207 k and R5B 349 k give IREF = 2.0 uA
 * and VX = 0.48 V (0.51 V cold). W 5.73 gives sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
 xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=148.613   $ 52.4 kOhm

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from trim import STRING_NODESET, string_nodes  # noqa: E402  the trim string's nodes, defined once
 BUILD = ROOT / "build" / "sens"
-DOC = ROOT / "docs" / "sensitivity.md"
+DOC = ROOT / "doc" / "sensitivity.md"
 CELLS = ("vr_core", "vr_start", "vr_buf", "vr_rtrim", "vr_tmux")
 LOGIC = ROOT / "build" / "vr_ctrl.spice"
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -418,7 +418,7 @@ def spread_from(values_csv):
 
 
 def markdown(entries, ident, spread=None):
-    """docs/sensitivity.md."""
+    """doc/sensitivity.md."""
     checks = entries[:4]
     rows = entries[4:]
     pairs = pair_sigmas(entries)

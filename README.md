@@ -37,7 +37,7 @@ compensation drives VOUT.
    VOUT -> 120 kOhm ladder, 10 to 100 pF      TP -> tester, 100 MOhm || 30 pF
 ```
 
-Blocks, pins and ports are listed in docs/blocks.md.
+Blocks, pins and ports are listed in doc/blocks.md.
 
 ## Results
 
@@ -71,9 +71,9 @@ within 0.99 mV.
 | Model against transistors | at most 1 mV | | | not built |
 | Logic bench, reset test, flow slack and violations | | | | not built |
 
-The review of the plan and the run that shows each finding are in docs/review.md; the failures met
-on the way, with their causes and fixes, in docs/design-notes.md; the mismatch sensitivity of VOUT,
-pair by pair, in docs/sensitivity.md.
+The review of the plan and the run that shows each finding are in doc/review.md; the failures met
+on the way, with their causes and fixes, in doc/design-notes.md; the mismatch sensitivity of VOUT,
+pair by pair, in doc/sensitivity.md.
 
 ## Commands
 

@@ -8,7 +8,7 @@ run. Nothing here is from an extracted layout; the core is not drawn yet.
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| DR-1 untrimmed mismatch spread beyond the trim range | trim bench, 30 samples at tt in signoff run and at ss_cold and ff_hot by signoff sim (rows vout_trimmed and vout_untrimmed_spread); sensitivity deck `make sens` (docs/sensitivity.md) | first cut 26.5 mV sigma, 7 of 30 samples out of range; after the cell current was cut to I5/4.5: 9.0 mV at tt, 9.4 at ss_cold, 8.7 at ff_hot, every sample trimmed within 0.99 mV; sensitivity root-sum-square 9.2 mV | row met; the 8 mV budget is missed by about 1 mV and stays open in signoff/pending |
+| DR-1 untrimmed mismatch spread beyond the trim range | trim bench, 30 samples at tt in signoff run and at ss_cold and ff_hot by signoff sim (rows vout_trimmed and vout_untrimmed_spread); sensitivity deck `make sens` (doc/sensitivity.md) | first cut 26.5 mV sigma, 7 of 30 samples out of range; after the cell current was cut to I5/4.5: 9.0 mV at tt, 9.4 at ss_cold, 8.7 at ff_hot, every sample trimmed within 0.99 mV; sensitivity root-sum-square 9.2 mV | row met; the 8 mV budget is missed by about 1 mV and stays open in signoff/pending |
 | DR-2 resistor TC dropped by ngspice | tc bench (row tc_untrimmed) and card-mode characterisation, command bench tc_card (project row tc_untrimmed_card), also `make tc-card` | ngspice: 42.0, 36.6, 45.6 ppm/C; card: 26.7, 36.4, 19.6 ppm/C at tt, ss_cold, ff_hot | met in both modes at every corner; the model's card mode and its unit test wait for the model |
 | DR-3 lead across R4 cannot hold 45 degrees | pm bench at 10, 30 and 100 pF (row buffer_pm); pm_test bench with TSEL = 01 and the tester's load at 10 and 100 pF (project row buffer_pm_test_mode) | worst 67.1 deg (ff_hot, 100 pF); test mode worst 62.4 deg (ff_hot, 100 pF) | met |
 | DR-4 start-up releasing in the neutral zone | startup bench: supply ramp, PD release, and a start from a held state at 0.31 IREF with V5/VX = 1.48 (the linear-divider value) and RDY low, at each corner | RDY and VOUT settle every time; settling 28.1 to 39.7 us from the ramp, 19.1 to 27.0 us from the held state; an .op of the whole IP with its nodesets removed (a scratch copy of the func deck) finds the conducting state at every corner, VOUT 0.5976 to 0.5997 V and V6 - VE1 49.5 to 67.7 mV | met at each corner; the 30-sample start-up and the forced-current sweep outside CI are not run yet |

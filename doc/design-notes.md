@@ -19,7 +19,7 @@ PMOS pairs Mp3/Mp4 and Mp1/Mp2 in weak inversion carried 19 and 11 mV of it. Thi
 Fix: the cell now carries IX = I5/4.5 (Mp5 and Mp6 at L = 2 give IREF at the cell's gate
 voltage), with R5B raised to keep VX, which cuts the PMOS pairs' share by the same factor. The
 spread is now 9.0 mV sigma at tt, 9.4 at ss_cold and 8.7 at ff_hot over 30 samples, every sample
-is trimmed within 1 mV, and the sensitivity table is in docs/sensitivity.md. The 8 mV budget is
+is trimmed within 1 mV, and the sensitivity table is in doc/sensitivity.md. The 8 mV budget is
 still missed by about 1 mV; Mp7 against Mp5 is the largest remaining pair.
 
 **The buffer's output followed IXA, which drifts 4.7 % over 0 to 100 C.** VOUT tilted by 27.7 mV
@@ -31,7 +31,7 @@ I5, the current that the bandgap equation sets.
 **The temperature coefficient row could only be met in one of two models.** ngspice keeps no
 temperature coefficient in res_xhigh_po, whose body is a behavioural resistor, while the kit's card
 gives it tc1 = -2.47e-3/K. Through IQ = VT ln8 / R1 the two differ by about 4 mV of tilt at VOUT
-over 0 to 100 C (scripts/tc_card.py at tt: -2.5 mV in ngspice, +1.6 mV with the card). Fix: R1 is
+over 0 to 100 C (benches/tc_card.py at tt: -2.5 mV in ngspice, +1.6 mV with the card). Fix: R1 is
 centred midway, so both read 20 to 46 ppm/C at every corner, and a project row holds the card-mode
 figure to the same 60 ppm/C as the locked row.
 
