@@ -44,3 +44,33 @@ Digital pins are CMOS levels of VDD.
 - vr_rtrim leaves S0B to S4B unconnected inside: its switches are NMOS alone, since the string sits
   between 0.54 and 0.60 V, where a PMOS has no gate drive. The ports stay so that a later
   transmission-gate switch needs no change above.
+
+## Output stage for the droop band
+
+The first cut drove VOUT from a PMOS pass device Mpz with Rc-Cc from its gate V8 to VOUT. Above the
+buffer loop's crossover Cc ties V8 to VOUT, so Mpz's VSG follows VDD, and VOUT followed VDD almost
+one for one from about 50 kHz to 3 MHz (psrr deck swept to 100 MHz at tt: 2.1 dB at 100 kHz). The
+monitors compare a divided VDD with VOUT in exactly that band, so the output stage is changed as
+follows.
+
+- Mnz, an nfet_01v8_lvt source follower, drives VOUT: gate V8, drain VDD, source VOUT, body VSS.
+  It carries the ladder's 5 uA and IZC.
+- R4, with the trim string above it, now returns to VZA, the source of the diode Mn7, and no longer
+  to VZB. The loop keeps its negative sign: VOUT up lifts VZA and V7, Mn8 (source VZB held by R8)
+  sinks more, V8 falls and the follower pulls VOUT down.
+- R8 = (K + 1) R7 with K = 5. R8 carries IZB alone and R7 carries IZA + IZC, so VZ = IZ R8,
+  IZC = K IZ, and VOUT = IZ (R8 + K R4) = I5 (R7 + K R4 / (K + 1)) with IZ = I5 / (K + 1).
+- Compensation: Cc (with a series Rc for a left-half-plane zero) from V8 to VSS makes V8 the
+  dominant pole, with crossover near beta gm8 / ((1 + gm8 R8) Cc), below the follower's output pole
+  gmz / CL (about 300 kHz at 100 pF with 7 uA in the follower). V8 is thus referred to VSS at high
+  frequency, the follower's drain reaches VOUT only through its output conductance and Cgd, and
+  Mp8's gate rides on V2G, which the core holds at a fixed VSG below VDD.
+- Offsets: Mp8 now sets VZ, so dVOUT = (1 + R4 / R7) VZ dIZB / IZB - R4 IZ dIZA / IZA; Mn7/Mn8's
+  offset is gained by 1 + R4 / R7 as before.
+- Until RDY and in power-down, V8 and VOUT are held at VSS. On release V8 slews up at IZ / Cc and
+  VOUT rises from below; its only sinks are the ladder and the trim string, as before (DR-7).
+- Headroom at ss, 1.62 V, 0 C: V8 = VOUT + VGS of Mnz with 0.6 V of source-body voltage, about 1.2
+  to 1.3 V, which leaves Mp8 at least 0.1 V past its saturation edge.
+- Figures that hold the change: supply rejection at least 20 dB at every frequency from 10 Hz to
+  100 MHz with 10 and 100 pF at each corner, VOUT within 10 mV of its settled value while VDD falls
+  10 % in 100 ns, holds 5 us and returns in 100 ns, and the locked phase-margin and psrr_100hz rows.
