@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
 BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
 
-.PHONY: all venv logic tables sim check test signoff tc-card sens mc clean
+.PHONY: all venv logic tables sim check test signoff tc-card sens mc crossings clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -66,6 +66,10 @@ sens: venv logic
 # Card-mode temperature characterisation at each corner (resistor TC of the kit's card)
 tc-card: venv logic
 	$(PY) benches/tc_card.py
+
+# Every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md)
+crossings: venv logic
+	$(PY) scripts/crossings.py
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,136 @@
+"""vetref crossings run"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "sweeps/crossings.toml"
+OUT = ROOT / "build" / "crossings"
+DOC = ROOT / "doc" / "crossings.md"
+BENCHES = ("func", "startup", "step", "psrr", "pm", "pm_test", "core_loop", "idd", "tc", "trim")
+
+ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>met|missed|measured|not measured)"
+                      r"(?P<schematic> on the schematic)?: (?P<text>.*)$")
+FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.+-]+)(?P<condition>(?: \w+=[\w.+-]+)*)(?: sample \d+)?: "
+                         r"(?P<pairs>\w+=.*)$")
+
+
+class CrossingsError(Exception):
+    """A run's output cannot be read."""
+
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    code: int = 0
+    rows: list = field(default_factory=list)  # (name, status, text)
+    figures: dict = field(default_factory=dict)  # (condition, name): value
+    error: str = ""
+
+    @property
+    def misses(self):
+        found = [f"{name}: {status}, {text}" for name, status, text in self.rows
+                 if status.startswith(("missed", "not measured"))]
+        if self.error:
+            found.insert(0, f"run failed: {self.error}")
+        return found
+
+
+def crossing_corners(config=ROOT / CONFIG):
+    """The corners that the crossings configuration defines itself, in its order."""
+    data = tomllib.loads(Path(config).read_text(encoding="utf-8"))
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    if not corners:
+        raise CrossingsError(f"{config} defines no corner")
+    return corners
+
+
+def parse(bench, corner, stdout, code):
+    """Rows and figures of one `signoff sim` run; a run with nothing to read is an error."""
+    run = Run(bench, corner, code)
+    for line in stdout.splitlines():
+        if match := ROW_LINE.match(line.strip()):
+            status = match["status"] + (match["schematic"] or "")
+            run.rows.append((match["name"], status, match["text"]))
+        elif (match := FIGURE_LINE.match(line.strip())) and match["bench"] == bench and match["corner"] == corner:
+            for pair in match["pairs"].split(", "):
+                name, _, value = pair.partition("=")
+                try:
+                    run.figures[(match["condition"].strip(), name.strip())] = float(value)
+                except ValueError as error:
+                    raise CrossingsError(f"{bench} at {corner}: unreadable figure {pair!r}") from error
+    if not run.figures:
+        run.error = f"no figures printed (exit {code})"
+    elif not run.rows:
+        run.error = f"no rows judged (exit {code})"
+    elif code not in (0, 1):
+        run.error = f"signoff exited with {code}"
+    return run
+
+
+def simulate(bench, corner, cores):
+    out = OUT / f"{bench}.{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(cores), "--out", str(out)]
+    print(f"crossings: {bench} at {corner}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "stdout.log").write_text(done.stdout + done.stderr, encoding="utf-8")
+    try:
+        run = parse(bench, corner, done.stdout, done.returncode)
+    except CrossingsError as error:
+        run = Run(bench, corner, done.returncode, error=str(error))
+    print(f"crossings: {bench} at {corner}: {len(run.misses)} misses", flush=True)
+    return run
+
+
+def document(runs, corners, benches):
+    """doc/crossings.md from the runs, misses first."""
+    lines = ["# Crossings", "",
+             "Each block's shortest bench once at the crossings of the specification's ranges, on the netlists that "
+             "signoff/vetref.toml simulates (the drawn core extracted where it has a layout, the rest schematic). "
+             f"Made by `make crossings` (scripts/crossings.py: `signoff sim {CONFIG} BENCH --corner CROSSING --samples 0` "
+             "for each bench and crossing). Rows are those of signoff/vetref.toml, judged by signoff at the crossing; "
+             "mismatch rows are left out (--samples 0).", "",
+             "| crossing | process | VDD (V) | temperature (C) | resistors and capacitors |", "|---|---|---|---|---|"]
+    data = tomllib.loads((ROOT / CONFIG).read_text(encoding="utf-8"))
+    for corner in data["corner"]:
+        if corner["name"] in corners:
+            lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'nominal')} |")
+    misses = [(run, miss) for run in runs for miss in run.misses]
+    lines += ["", "## Misses", ""]
+    lines += [f"- {run.bench} at {run.corner}: {miss}" for run, miss in misses] or ["None."]
+    lines += ["", "## Rows", "", "| bench | crossing | row | status | figure |", "|---|---|---|---|---|"]
+    for run in runs:
+        for name, status, text in run.rows:
+            lines.append(f"| {run.bench} | {run.corner} | {name} | {status} | {text.replace('|', '/')} |")
+        if run.error:
+            lines.append(f"| {run.bench} | {run.corner} | | run failed | {run.error} |")
+    lines += ["", "Benches run: " + ", ".join(benches) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", nargs="*", default=list(BENCHES))
+    parser.add_argument("--corner", nargs="*", help="crossings to run (default: every corner of the configuration)")
+    parser.add_argument("--jobs", type=int, default=2, help="benches at once, one core each")
+    args = parser.parse_args()
+    corners = args.corner or crossing_corners()
+    pairs = [(bench, corner) for corner in corners for bench in args.bench]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        runs = list(pool.map(lambda pair: simulate(*pair, 1), pairs))
+    DOC.write_text(document(runs, corners, args.bench), encoding="utf-8")
+    misses = sum(len(run.misses) for run in runs)
+    print(f"crossings: {len(runs)} runs, {misses} misses; written to {DOC.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
