@@ -60,12 +60,14 @@ follows.
   sinks more, V8 falls and the follower pulls VOUT down.
 - R8 = (K + 1) R7 with K = 5. R8 carries IZB alone and R7 carries IZA + IZC, so VZ = IZ R8,
   IZC = K IZ, and VOUT = IZ (R8 + K R4) = I5 (R7 + K R4 / (K + 1)) with IZ = I5 / (K + 1).
-- Compensation: Cc (with a series Rc for a left-half-plane zero) from V8 to VSS makes V8 the
-  dominant pole, with crossover near beta gm8 / ((1 + gm8 R8) Cc), below the follower's output pole
+- Compensation: Cc from V8 to VSS makes V8 the dominant pole, with crossover near beta gm8 / ((1 + gm8 R8) Cc), below the follower's output pole
   gmz / CL (about 300 kHz at 100 pF with 7 uA in the follower). V8 is thus referred to VSS at high
   frequency, the follower's drain reaches VOUT only through its output conductance and Cgd, and
   Mp8's gate rides on V2G, which the core holds at a fixed VSG below VDD.
-- Offsets: Mp8 now sets VZ, so dVOUT = (1 + R4 / R7) VZ dIZB / IZB - R4 IZ dIZA / IZA; Mn7/Mn8's
+- Mp8 is cascoded. V8 no longer follows VDD, so without a cascode Mp8's output conductance
+  would carry VDD into IZB, which sets VOUT at about 0.63 V per unit of relative current.
+- Offsets: Mp8 now sets VZ, so dVOUT = (1 + R4 / R7) (VZ + n UT) dIZB / IZB
+  - [R4 IZ + (1 + R4 / R7) n UT] dIZA / IZA, and R8 / R7 enters as (1 + R4 / R7) VZ; Mn7/Mn8's
   offset is gained by 1 + R4 / R7 as before.
 - Until RDY and in power-down, V8 and VOUT are held at VSS. On release V8 slews up at IZ / Cc and
   VOUT rises from below; its only sinks are the ladder and the trim string, as before (DR-7).
@@ -74,3 +76,9 @@ follows.
 - Figures that hold the change: supply rejection at least 20 dB at every frequency from 10 Hz to
   100 MHz with 10 and 100 pF at each corner, VOUT within 10 mV of its settled value while VDD falls
   10 % in 100 ns, holds 5 us and returns in 100 ns, and the locked phase-margin and psrr_100hz rows.
+  The step is held from each corner's own supply, and also from 1.8 and 1.98 V at each corner's
+  process and temperature. From 1.62 V it takes VDD to 1.46 V, below the specified range, where the
+  core's pfet_01v8 devices need about 1.6 V at ss and 0 C.
+- The plan was reviewed before it was built (findings B-1 to B-4 in doc/design_review.rst): the
+  cascode on Mp8, Cc without a series resistor, the offset terms above and the two step rows come
+  from that review.
