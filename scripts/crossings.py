@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "sweeps/crossings.toml"
+CONFIG = "sweeps/runs.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 BENCHES = ("func", "startup", "step", "psrr", "pm", "pm_test", "core_loop", "idd", "tc", "trim")
