@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
 BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
 
-.PHONY: all venv logic tables sim check test signoff tc-card sens mc crossings clean
+.PHONY: all venv logic tables sim check test signoff tc-card sens mc crossings review-runs clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -70,6 +70,10 @@ tc-card: venv logic
 # Every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md)
 crossings: venv logic
 	$(PY) scripts/crossings.py
+
+# The design review's own runs: DR-4 sweep and start-up samples, DR-5 leakage, test-pin leakage, DR-7 wait
+review-runs: venv logic
+	$(PY) scripts/review_runs.py
 
 clean:
 	rm -rf build spec

@@ -18,7 +18,7 @@ BENCHES = ("func", "startup", "step", "psrr", "pm", "pm_test", "core_loop", "idd
 
 ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>met|missed|measured|not measured)"
                       r"(?P<schematic> on the schematic)?: (?P<text>.*)$")
-FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.+-]+)(?P<condition>(?: \w+=[\w.+-]+)*)(?: sample \d+)?: "
+FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.+-]+)(?P<condition>(?: \w+=[\w.+-]+| sample \d+)*): "
                          r"(?P<pairs>\w+=.*)$")
 
 
@@ -53,7 +53,7 @@ def crossing_corners(config=ROOT / CONFIG):
     return corners
 
 
-def parse(bench, corner, stdout, code):
+def parse(bench, corner, stdout, code, rows_needed=True):
     """Rows and figures of one `signoff sim` run; a run with nothing to read is an error."""
     run = Run(bench, corner, code)
     for line in stdout.splitlines():
@@ -69,7 +69,7 @@ def parse(bench, corner, stdout, code):
                     raise CrossingsError(f"{bench} at {corner}: unreadable figure {pair!r}") from error
     if not run.figures:
         run.error = f"no figures printed (exit {code})"
-    elif not run.rows:
+    elif rows_needed and not run.rows:
         run.error = f"no rows judged (exit {code})"
     elif code not in (0, 1):
         run.error = f"signoff exited with {code}"

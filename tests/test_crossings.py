@@ -69,3 +69,10 @@ def test_a_configuration_without_corners_fails(tmp_path):
     empty.write_text('include = "signoff/vetref.toml"\n')
     with pytest.raises(crossings.CrossingsError):
         crossings.crossing_corners(empty)
+
+
+def test_sample_lines_keep_their_sample():
+    text = ("startup tt cload=10p sample 3: t_settle_us=30.5\nstartup tt sample 4 cload=10p: t_settle_us=31.5\n"
+            "row startup_time, met on the schematic: 31.5 us (at most 50) at tt cload=10p sample 4\n")
+    run = crossings.parse("startup", "tt", text, 0)
+    assert run.figures == {("cload=10p sample 3", "t_settle_us"): 30.5, ("sample 4 cload=10p", "t_settle_us"): 31.5}

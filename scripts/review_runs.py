@@ -1,0 +1,75 @@
+"""vetref review runs"""
+
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from crossings import CONFIG, ROOT, CrossingsError, Run, parse
+
+OUT = ROOT / "build" / "review_runs"
+DOC = ROOT / "doc" / "review-runs.md"
+
+# bench, corners, further arguments, what the run shows
+RUNS = (
+    ("dr4_sweep", "tt,ss_cold,ff_hot", (), "DR-4: the core loop opened at V2 / V2G with the start-up unpowered"),
+    ("startup", "tt", ("--samples", "30"), "DR-4: start-up over 30 mismatch samples"),
+    ("leakage", "ff_hot,ff_hot_rhigh,ff_cold_hv", (), "DR-5: off devices on V1, V2G, V2, V7 and V8"),
+    ("tp_leak", "tt,ss_cold,ff_hot", (), "Test multiplexer: leakage onto TP with the pin released"),
+    ("mode", "tt,ss_cold,ff_hot", ("--at", "cload=10p,100p"), "DR-7: the tester's wait after a code step"),
+)
+
+
+def simulate(bench, corners, extra):
+    out = OUT / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "-j", "2", "--out", str(out), *extra]
+    print(f"review runs: {bench} at {corners}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "stdout.log").write_text(done.stdout + done.stderr, encoding="utf-8")
+    runs = []
+    for corner in corners.split(","):
+        try:
+            runs.append(parse(bench, corner, done.stdout, done.returncode, rows_needed=False))
+        except CrossingsError as error:
+            runs.append(Run(bench, corner, done.returncode, error=str(error)))
+    return " ".join(command), runs
+
+
+def document(results):
+    lines = ["# Review runs", "",
+             "Runs that show the design review's findings, outside CI, on the netlists that signoff/vetref.toml "
+             "simulates (the drawn core extracted where it has a layout, the rest schematic). Made by "
+             "`make review-runs` (scripts/review_runs.py). Each table lists every figure that the bench printed.", ""]
+    for (bench, _, _, purpose), (command, runs) in zip(RUNS, results):
+        lines += [f"## {bench}", "", purpose + ".", "", f"`{command}`", ""]
+        for run in runs:
+            if run.error:
+                lines += [f"- {run.corner}: run failed: {run.error}", ""]
+                continue
+            conditions = sorted({condition for condition, _ in run.figures})
+            names = list(dict.fromkeys(name for _, name in run.figures))
+            lines += [f"### {run.corner}", "", "| figure | " + " | ".join(condition or "value" for condition in conditions) + " |",
+                      "|---|" + "---|" * len(conditions)]
+            for name in names:
+                cells = [f"{run.figures[(condition, name)]:.5g}" if (condition, name) in run.figures else ""
+                         for condition in conditions]
+                lines.append(f"| {name} | " + " | ".join(cells) + " |")
+            lines += [""] + [f"- row {name}: {status}, {text}" for name, status, text in run.rows] + [""]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2, help="runs at once, two cores each")
+    args = parser.parse_args()
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda run: simulate(*run[:3]), RUNS))
+    DOC.write_text(document(results), encoding="utf-8")
+    failed = sum(bool(run.error) for _, runs in results for run in runs)
+    print(f"review runs: {len(RUNS)} benches, {failed} failed runs; written to {DOC.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
