@@ -6,9 +6,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
+CORE_CONFIG := signoff/vr_core.toml
 BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
 
-.PHONY: all venv logic tables sim check test signoff tc-card sens mc clean
+.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -28,6 +29,15 @@ build/vr_ctrl.spice: rtl/vr_ctrl.sv synth/vr_ctrl.tcl
 	mkdir -p build
 	yosys -q -l build/vr_ctrl.yosys.log -c synth/vr_ctrl.tcl
 
+# Drawn core from its script (gdstk), and its picture
+layout: build/layout/vr_core.gds
+build/layout/vr_core.gds: layout/vr_core.py $(VENV)/.done
+	$(PY) layout/vr_core.py $@
+
+layout-png: build/layout/vr_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/vr_core_layout.png \
+	  -rd props=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # Truth table of the netlist on transistors (tt, 1.8 V, 27 C)
 logic-dc: build/vr_ctrl.spice
 	mkdir -p build/logic_dc
@@ -41,7 +51,7 @@ tables: venv
 	$(PY) sizing/gmid.py
 
 # Every bench once at the typical corner, and their rows in one table
-sim: venv logic
+sim: venv logic layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -51,12 +61,13 @@ sim: venv logic
 	done
 
 # What CI runs
-check: venv logic test signoff
+check: venv logic layout test signoff
 
 test: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv logic
+signoff: venv logic layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # Sensitivity of VOUT to one-device mismatch (DR-1)

@@ -54,13 +54,4 @@ xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=991.270   $ 349 kOhm
 xmpd1 V1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpd2 V2G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire loads
-* Estimated routing across a core of about 200 um: the V1 and V2G gate lines, the divider taps.
-cw1 V1 VSS 20f
-cw2 V2 VSS 20f
-cw2g V2G VSS 30f
-cwx VX VSS 10f
-cwy VY VSS 10f
-cw5 V5 VSS 10f
-cw6 V6 VSS 10f
 .ends vr_core

@@ -1,0 +1,398 @@
+# vr_core layout
+import os
+import sys
+import warnings
+
+import gdstk
+
+# Transistors: drain, gate, source, W, L, fingers (ip/vr_core.spice)
+MOS = {
+    "Mp1": ("V1", "V1", "VDD", 32, 4, 4),
+    "Mp2": ("V2", "V1", "VDD", 32, 4, 4),
+    "Mp3": ("V3", "V2G", "VDD", 160, 4, 8),
+    "Mp4": ("V4", "V2G", "VDD", 160, 4, 8),
+    "Mp5": ("V5", "V2G", "VDD", 384, 2, 16),
+    "Mp6": ("V6", "V2G", "VDD", 384, 2, 16),
+    "Mn1": ("V1", "V4", "VX", 32, 8, 4),
+    "Mn2": ("V2", "V3", "VY", 32, 8, 4),
+    "Mn3": ("V3", "V3", "VX", 160, 8, 8),
+    "Mn4": ("V4", "V4", "VY", 160, 8, 8),
+    "Mpd1": ("V1", "EN", "VDD", 0.42, 1, 1),
+    "Mpd2": ("V2G", "EN", "VDD", 0.42, 1, 1),
+}
+
+# res_xhigh_po: end A, end B, W, unit length, units in series
+RES = {
+    "R1": ("V6", "VE1", 5.73, 74.305, 2),
+    "R5A": ("V5", "VX", 5.73, 98.09, 6),
+    "R6A": ("V6", "VY", 5.73, 98.09, 6),
+    "R5B": ("VX", "VSS", 5.73, 99.125, 10),
+    "R6B": ("VY", "VSS", 5.73, 99.125, 10),
+}
+
+# Emitters of the 3 x 3 pnp array, Q2 at the centre
+PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
+PNP_EMITTER = [["VE1", "VE1", "VE1"], ["VE1", "V5", "VE1"], ["VE1", "VE1", "VE1"]]
+
+# Placement, bottom to top: mirror rows (pairs, then unmatched devices) and resistor groups
+PMOS_ROWS = [[("Mp1", "Mp2"), ("Mpd1",), ("Mpd2",)], [("Mp3", "Mp4")], [("Mp5", "Mp6")]]
+NMOS_ROWS = [[("Mn1", "Mn2")], [("Mn3", "Mn4")]]
+RES_GROUPS = [("R1",), ("R5A", "R6A"), ("R5B", "R6B")]
+
+PORTS = ["VDD", "VSS", "EN", "V1", "V2", "V2G", "V5", "VX", "V6", "VE1"]
+PROBED = ["VY"]
+TRUNKS = ["VSS", "VDD", "EN", "V1", "V2", "V2G", "V3", "V4", "V5", "V6", "VX", "VY", "VE1"]
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "pin3": (70, 16), "text3": (70, 5),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "urpm": (79, 20),
+}
+
+# Rules in nm (kit DRC deck and Magic's tech file)
+GRID = 5
+EXT = 600       # diffusion beside a gate, one contact column
+GAP = 600       # diffusion islands
+BAR = (-1000, -350)   # gate strap under the diffusion
+RING = 500      # guard ring tap width
+CLEAR = 1000    # devices to guard ring
+PITCH = 800     # metal 2 tracks
+RES_SPACE = 600
+
+
+def nm(value):
+    return int(round(value * 1000 / GRID)) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.buses = []   # (net, y, via x list)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), *LAYER[layer]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def ring(self, layer, x0, y0, x1, y1, width):
+        self.rect(layer, x0, y0, x1, y0 + width)
+        self.rect(layer, x0, y1 - width, x1, y1)
+        self.rect(layer, x0, y0, x0 + width, y1)
+        self.rect(layer, x1 - width, y0, x1, y1)
+
+    def column(self, layer, x, y0, y1, size, pitch):
+        """Cuts centred on x, spread evenly over y0..y1."""
+        count = max(1, (y1 - y0 - size) // pitch + 1)
+        start = snap((y0 + y1 - (count - 1) * pitch) / 2)
+        for k in range(count):
+            self.square(layer, x, start + k * pitch, size)
+        return start - size // 2, start + (count - 1) * pitch + size // 2
+
+    def bus(self, net, y, xs):
+        for x in xs:
+            self.square("via1", x, y, 150)
+        self.buses.append((net, y, list(xs)))
+
+    def guard_ring(self, x0, y0, x1, y1, tap_type):
+        """Tap ring around the box, contacted on local interconnect."""
+        self.ring("tap", x0 - RING, y0 - RING, x1 + RING, y1 + RING, RING)
+        self.ring(tap_type, x0 - RING - 125, y0 - RING - 125, x1 + RING + 125, y1 + RING + 125, RING + 250)
+        self.ring("li", x0 - RING + 85, y0 - RING + 85, x1 + RING - 85, y1 + RING - 85, 330)
+        middle = RING // 2
+        for x in range(x0 + 340, x1 - 339, 680):
+            self.square("licon", x, y0 - middle, 170)
+            self.square("licon", x, y1 + middle, 170)
+        for y in range(y0 + 340, y1 - 339, 680):
+            self.square("licon", x0 - middle, y, 170)
+            self.square("licon", x1 + middle, y, 170)
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def tracks(drawing, lines, y0):
+    """Metal 1 lines (net, x, y start) up to one metal 2 track per net from y0."""
+    nets = sorted({net for net, _, _ in lines})
+    for k, net in enumerate(nets):
+        y = y0 + k * PITCH
+        xs = [x for n, x, _ in lines if n == net]
+        for x in xs:
+            start = min(s for n, xx, s in lines if n == net and xx == x)
+            drawing.rect("met1", x - 165, start, x + 165, y + 200)
+        drawing.bus(net, y, xs)
+    return y0 + (len(nets) - 1) * PITCH
+
+
+def island(drawing, x, name, dummy_net=None):
+    """One diffusion island of one or two fingers, source on the outside."""
+    drain, gate, source, width, length, fingers = MOS[name]
+    if dummy_net:
+        drain = gate = source = dummy_net
+    wf, length = nm(width / fingers), nm(length)
+    nf = 2 if fingers % 2 == 0 else 1
+    nets = [source, drain, source][:nf + 1]
+    total = 2 * EXT + nf * length + (nf - 1) * EXT
+    drawing.rect("diff", x, 0, x + total, wf)
+    lines = []
+
+    # Contact columns
+    for k, net in enumerate(nets):
+        sx = x + EXT // 2 + k * (EXT + length)
+        low, high = drawing.column("licon", sx, 120, wf - 120, 170, 340)
+        drawing.rect("li", sx - 165, low - 80, sx + 165, high + 80)
+        low, _ = drawing.column("mcon", sx, low - 80, high + 80, 170, 360)
+        lines.append((net, sx, low - 60))
+
+    # Gates and their strap
+    for k in range(nf):
+        gx = x + EXT + k * (EXT + length)
+        drawing.rect("poly", gx, BAR[0], gx + length, wf + 200)
+    drawing.rect("poly", x + EXT, BAR[0], x + total - EXT, BAR[1])
+    gx, gy = x + EXT + length // 2, (BAR[0] + BAR[1]) // 2
+    drawing.square("licon", gx, gy, 170)
+    drawing.square("npc", gx, gy, 370)
+    drawing.square("li", gx, gy, 330)
+    drawing.square("mcon", gx, gy, 170)
+    lines.append((gate, gx, gy - 145))
+    return x + total, lines
+
+
+def interleave(first, second, count):
+    """ABBA order of count units each, common centroid along the row."""
+    order = []
+    for k in range(count):
+        order += [first, second] if k % 2 == 0 else [second, first]
+    return order
+
+
+def mos_row(name, groups, pmos):
+    drawing = Drawing(name)
+    bulk = "VDD" if pmos else "VSS"
+    x, lines, height = 0, [], 0
+    for group in groups:
+        islands_each = max(1, MOS[group[0]][5] // 2)
+        order = interleave(*group, islands_each) if len(group) == 2 else list(group) * islands_each
+        if len(group) == 2:
+            order = [None] + order + [None]
+        for name_ in order:
+            x, more = island(drawing, x, name_ or group[0], bulk if name_ is None else None)
+            lines += more
+            x += GAP
+        height = max(height, nm(MOS[group[0]][3] / MOS[group[0]][5]))
+        x += 2 * GAP
+    right = x - 3 * GAP
+
+    # Implants, threshold adjust, well
+    drawing.rect("psdm" if pmos else "nsdm", -125, -125, right + 125, height + 125)
+    if not pmos:
+        drawing.rect("lvtn", -180, -180, right + 180, height + 180)
+    x0, y0, x1, y1 = -CLEAR, BAR[0] - CLEAR, right + CLEAR, height + CLEAR
+    drawing.guard_ring(x0, y0, x1, y1, "nsdm" if pmos else "psdm")
+    if pmos:
+        drawing.rect("nwell", x0 - RING - 180, y0 - RING - 180, x1 + RING + 180, y1 + RING + 180)
+
+    # Ring taps at both top corners
+    for cx in (x0 - RING // 2, x1 + RING // 2):
+        drawing.square("mcon", cx, y1 + RING // 2, 170)
+        lines.append((bulk, cx, y1 + RING // 2 - 145))
+    tracks(drawing, lines, y1 + RING + 1000)
+    return drawing
+
+
+def res_units():
+    """Units along the array: device, bottom net, top net, length, x."""
+    units, x = [], 0
+    for group in RES_GROUPS:
+        width, length, count = RES[group[0]][2:]
+        order = interleave(*group, count) if len(group) == 2 else list(group) * count
+        seen = {name: 0 for name in group}
+        for name in [None] + order + [None]:
+            if name is None:
+                bottom = top = "VSS"
+            else:
+                k = seen[name]
+                seen[name] += 1
+                end_a, end_b = RES[name][:2]
+                bottom = end_a if k == 0 else f"{name}:b{(k + 1) // 2}" if k % 2 else f"{name}:b{k // 2}"
+                top = f"{name}:t{k // 2}"
+                if k == count - 1:
+                    if count % 2 == 0:
+                        bottom = end_b
+                    else:
+                        top = end_b
+            units.append((name, bottom, top, nm(length), nm(width), x))
+            x += nm(width) + RES_SPACE
+    return units
+
+
+def res_array():
+    drawing = Drawing("resistors")
+    units = res_units()
+    right = units[-1][5] + units[-1][4]
+    tallest = max(u[3] for u in units)
+    head = 2080
+    bottom_lines, top_lines = [], []
+    for _, bottom, top, length, width, x in units:
+        drawing.rect("poly", x, -head, x + width, length + head)
+        drawing.rect("polyres", x, 0, x + width, length)
+        count = max(1, (width - 570 - 190) // 710 + 1)
+        first = x + snap((width - (count - 1) * 710 - 190) / 2)
+        for k in range(count):
+            cx = first + k * 710
+            drawing.rect("licon", cx, length, cx + 190, length + 2000)
+            drawing.rect("licon", cx, -2000, cx + 190, 0)
+        for y0, y1 in ((length - 80, length + head), (-head, 80)):
+            drawing.rect("li", x, y0, x + width, y1)
+        for y0, y1 in ((length, length + 2020), (-2020, 0)):
+            drawing.rect("met1", x + 20, y0, x + width - 20, y1)
+            for cx in range(x + 200, x + width - 370, 360):
+                drawing.column("mcon", cx + 85, y0 + 100, y1 - 100, 170, 360)
+        middle = x + width // 2
+        bottom_lines.append((bottom, middle, -1000))
+        top_lines.append((top, middle, length + 1000))
+
+    # Implants and marker over the whole array
+    for layer, grow in (("urpm", 200), ("psdm", 110), ("npc", 95)):
+        drawing.rect(layer, -grow, -head - grow, right + grow, tallest + head + grow)
+    x0, y0, x1, y1 = -200 - CLEAR, -head - 200 - CLEAR, right + 200 + CLEAR, tallest + head + 200 + CLEAR
+    drawing.guard_ring(x0, y0, x1, y1, "psdm")
+    drawing.square("mcon", x0 - RING // 2, y0 - RING // 2, 170)
+    bottom_lines.append(("VSS", x0 - RING // 2, y0 - RING // 2 + 145))
+
+    # Series links on one track per device and side, terminals on buses
+    for lines, y_first, sign in ((top_lines, y1 + RING + 1000, 1), (bottom_lines, y0 - RING - 1000, -1)):
+        internal = sorted({n.split(":")[0] for n, _, _ in lines if ":" in n})
+        terminal = sorted({n for n, _, _ in lines if ":" not in n})
+        track = {key: y_first + sign * k * PITCH for k, key in enumerate(internal + terminal)}
+        for net in sorted({n for n, _, _ in lines}):
+            y = track[net.split(":")[0]]
+            xs = [x for n, x, _ in lines if n == net]
+            for n, x, start in lines:
+                if n == net:
+                    drawing.rect("met1", x - 200, min(start, y - 200), x + 200, max(start, y + 200))
+                    drawing.square("via1", x, y, 150)
+            if ":" in net:
+                drawing.rect("met2", min(xs) - 200, y - 200, max(xs) + 200, y + 200)
+            else:
+                drawing.buses.append((net, y, xs))
+    return drawing
+
+
+def pnp_array(kit_cell):
+    drawing = Drawing("pnp")
+    pitch, size, full = 7000, 6700, 20700
+    for i in range(3):
+        for j in range(3):
+            drawing.cell.add(gdstk.Reference(kit_cell, (i * pitch / 1000, j * pitch / 1000)))
+    for k in (1, 2):
+        gap = k * pitch - (pitch - size)
+        drawing.rect("psdm", gap, 0, k * pitch, full)
+        drawing.rect("psdm", 0, gap, full, k * pitch)
+
+    # Base and collector rings to one metal 1 mesh with the guard ring
+    mesh = gdstk.rectangle((-1.5, -1.5), ((full + 1500) / 1000, (full + 1500) / 1000))
+    holes = [gdstk.rectangle(((i * pitch + 1500) / 1000, (j * pitch + 1500) / 1000),
+                             ((i * pitch + 5200) / 1000, (j * pitch + 5200) / 1000))
+             for i in range(3) for j in range(3)]
+    for polygon in gdstk.boolean(mesh, holes, "not", layer=LAYER["met1"][0], datatype=LAYER["met1"][1]):
+        drawing.cell.add(polygon)
+    for i in range(3):
+        for j in range(3):
+            x, y = i * pitch, j * pitch
+            for along in range(1700, 5100, 500):
+                for across in (375, 1125, size - 1125, size - 375):
+                    drawing.square("mcon", x + along, y + across, 170)
+                    drawing.square("mcon", x + across, y + along, 170)
+    drawing.guard_ring(-1000, -1000, full + 1000, full + 1000, "psdm")
+    for along in range(-750, full + 750, 500):
+        for fixed in (-1250, full + 1250):
+            drawing.square("mcon", along, fixed, 170)
+            drawing.square("mcon", fixed, along, 170)
+
+    # Emitters: Q1 up to VE1, Q2 down to V5
+    top, bottom = full + 1500 + 1000, -1500 - 1000
+    for i in range(3):
+        x = i * pitch + 2200
+        drawing.rect("met2", x - 200, 1800, x + 200, top + 200)
+        for j in range(3):
+            if PNP_EMITTER[j][i] == "VE1":
+                drawing.column("via1", x, j * pitch + 2000, j * pitch + 4700, 150, 500)
+        if PNP_EMITTER[1][i] == "V5":
+            x5 = i * pitch + 4500
+            drawing.column("via1", x5, pitch + 2000, pitch + 4700, 150, 500)
+            drawing.rect("met2", x5 - 200, bottom - 200, x5 + 200, pitch + 4800)
+    drawing.buses.append(("VE1", top, [i * pitch + 2200 for i in range(3)]))
+    drawing.buses.append(("V5", bottom, [pitch + 4500]))
+    drawing.bus("VSS", full // 2, [-1250, -500])
+    return drawing
+
+
+def main(path):
+    # Read the kit's library quietly: gdstk warns once for each NODE record in it
+    saved = os.dup(2)
+    os.dup2(os.open(os.devnull, os.O_WRONLY), 2)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            kit = gdstk.read_gds(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"))
+    finally:
+        os.dup2(saved, 2)
+    kit_cell = next(c for c in kit.cells if c.name == PNP_CELL)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("vr_core")
+    library.add(top, kit_cell)
+
+    # Blocks stacked bottom to top, left edges aligned
+    blocks = [res_array(), pnp_array(kit_cell)]
+    blocks += [mos_row(f"nmos{k}", row, False) for k, row in enumerate(NMOS_ROWS)]
+    blocks += [mos_row(f"pmos{k}", row, True) for k, row in enumerate(PMOS_ROWS)]
+    cursor, buses = 0, []
+    for block in blocks:
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        dx, dy = -nm(x0), cursor - nm(y0)
+        for polygon in block.cell.polygons:
+            top.add(polygon.copy().translate(dx / 1000, dy / 1000))
+        for reference in block.cell.references:
+            top.add(gdstk.Reference(reference.cell, (reference.origin[0] + dx / 1000, reference.origin[1] + dy / 1000)))
+        buses += [(net, y + dy, [x + dx for x in xs]) for net, y, xs in block.buses]
+        cursor += nm(y1) - nm(y0) + 2000
+
+    # Trunks on metal 3 left of the blocks, one per net
+    height = cursor - 2000
+    drawing = Drawing("trunks")
+    trunk_x, x = {}, -2000
+    for net in TRUNKS:
+        width = 2000 if net in ("VDD", "VSS") else 800
+        x -= width // 2
+        trunk_x[net] = x
+        x -= width // 2 + 700
+        ys = [y for n, y, _ in buses if n == net]
+        drawing.rect("met3", trunk_x[net] - width // 2, min(ys) - 300, trunk_x[net] + width // 2, height + 1000)
+    for net, y, xs in buses:
+        drawing.rect("met2", trunk_x[net] - 300, y - 200, max(xs) + 300, y + 200)
+        drawing.square("via2", trunk_x[net], y, 200)
+        drawing.rect("met3", trunk_x[net] - 300, y - 300, trunk_x[net] + 300, y + 300)
+
+    # Port and probe labels at the top of the trunks
+    for net in PORTS + PROBED:
+        x, y = trunk_x[net], height + 600
+        layer = "pin3" if net in PORTS else "text3"
+        if net in PORTS:
+            drawing.rect("pin3", x - 300, y - 300, x + 300, y + 300)
+        drawing.cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=LAYER[layer][0], texttype=LAYER[layer][1]))
+    for polygon in drawing.cell.polygons:
+        top.add(polygon)
+    for label in drawing.cell.labels:
+        top.add(label)
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {path}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/vr_core.gds")
