@@ -7,16 +7,16 @@ import gdstk
 
 # Transistors: drain, gate, source, W, L, fingers (ip/vr_core.spice)
 MOS = {
-    "Mp1": ("V1", "V1", "VDD", 32, 4, 4),
-    "Mp2": ("V2", "V1", "VDD", 32, 4, 4),
-    "Mp3": ("V3", "V2G", "VDD", 160, 4, 8),
-    "Mp4": ("V4", "V2G", "VDD", 160, 4, 8),
-    "Mp5": ("V5", "V2G", "VDD", 384, 2, 16),
-    "Mp6": ("V6", "V2G", "VDD", 384, 2, 16),
-    "Mn1": ("V1", "V4", "VX", 32, 8, 4),
-    "Mn2": ("V2", "V3", "VY", 32, 8, 4),
-    "Mn3": ("V3", "V3", "VX", 160, 8, 8),
-    "Mn4": ("V4", "V4", "VY", 160, 8, 8),
+    "Mp1": ("V1", "V1", "VDD", 32, 4, 2),
+    "Mp2": ("V2", "V1", "VDD", 32, 4, 2),
+    "Mp3": ("V3", "V2G", "VDD", 160, 4, 10),
+    "Mp4": ("V4", "V2G", "VDD", 160, 4, 10),
+    "Mp5": ("V5", "V2G", "VDD", 384, 2, 6),
+    "Mp6": ("V6", "V2G", "VDD", 384, 2, 6),
+    "Mn1": ("V1", "V4", "VX", 32, 8, 2),
+    "Mn2": ("V2", "V3", "VY", 32, 8, 2),
+    "Mn3": ("V3", "V3", "VX", 160, 8, 10),
+    "Mn4": ("V4", "V4", "VY", 160, 8, 10),
     "Mpd1": ("V1", "EN", "VDD", 0.42, 1, 1),
     "Mpd2": ("V2G", "EN", "VDD", 0.42, 1, 1),
 }
@@ -53,7 +53,7 @@ LAYER = {
 # Rules in nm (kit DRC deck and Magic's tech file)
 GRID = 5
 EXT = 600       # diffusion beside a gate, one contact column
-GAP = 600       # diffusion islands
+TAP_SPACE = 400     # diffusion to tap column, implants abut halfway
 BAR = (-1000, -350)   # gate strap under the diffusion
 RING = 500      # guard ring tap width
 CLEAR = 1000    # devices to guard ring
@@ -126,16 +126,19 @@ def tracks(drawing, lines, y0):
     return y0 + (len(nets) - 1) * PITCH
 
 
-def island(drawing, x, name, dummy_net=None):
+def island(drawing, x, name, pmos, dummy_net=None):
     """One diffusion island of one or two fingers, source on the outside."""
     drain, gate, source, width, length, fingers = MOS[name]
     if dummy_net:
         drain = gate = source = dummy_net
     wf, length = nm(width / fingers), nm(length)
-    nf = 2 if fingers % 2 == 0 else 1
+    nf = 2 if fingers % 4 == 0 else 1
     nets = [source, drain, source][:nf + 1]
     total = 2 * EXT + nf * length + (nf - 1) * EXT
     drawing.rect("diff", x, 0, x + total, wf)
+    drawing.rect("psdm" if pmos else "nsdm", x - TAP_SPACE // 2, -125, x + total + TAP_SPACE // 2, wf + 125)
+    if not pmos:
+        drawing.rect("lvtn", x - 180, -180, x + total + 180, wf + 180)
     lines = []
 
     # Contact columns
@@ -170,27 +173,36 @@ def interleave(first, second, count):
 
 def mos_row(name, groups, pmos):
     drawing = Drawing(name)
-    bulk = "VDD" if pmos else "VSS"
-    x, lines, height = 0, [], 0
+    bulk, tap_type = ("VDD", "nsdm") if pmos else ("VSS", "psdm")
+    order, height = [], 0
     for group in groups:
-        islands_each = max(1, MOS[group[0]][5] // 2)
-        order = interleave(*group, islands_each) if len(group) == 2 else list(group) * islands_each
+        fingers = MOS[group[0]][5]
+        islands_each = fingers // 2 if fingers % 4 == 0 else fingers
         if len(group) == 2:
-            order = [None] + order + [None]
-        for name_ in order:
-            x, more = island(drawing, x, name_ or group[0], bulk if name_ is None else None)
-            lines += more
-            x += GAP
-        height = max(height, nm(MOS[group[0]][3] / MOS[group[0]][5]))
-        x += 2 * GAP
-    right = x - 3 * GAP
+            order += [(group[0], bulk)] + [(n, None) for n in interleave(*group, islands_each)] + [(group[0], bulk)]
+        else:
+            order += [(group[0], None)] * islands_each
+        height = max(height, nm(MOS[group[0]][3] / fingers))
+    x0, y0, x1 = -CLEAR, BAR[0] - CLEAR, 0
+    y1 = height + CLEAR
 
-    # Implants, threshold adjust, well
-    drawing.rect("psdm" if pmos else "nsdm", -125, -125, right + 125, height + 125)
-    if not pmos:
-        drawing.rect("lvtn", -180, -180, right + 180, height + 180)
-    x0, y0, x1, y1 = -CLEAR, BAR[0] - CLEAR, right + CLEAR, height + CLEAR
-    drawing.guard_ring(x0, y0, x1, y1, "nsdm" if pmos else "psdm")
+    # Islands with a tap column between each two
+    x, lines, columns = 0, [], []
+    for k, (device, dummy) in enumerate(order):
+        if k:
+            columns.append(x + TAP_SPACE)
+            x += 2 * TAP_SPACE + RING
+        x, more = island(drawing, x, device, pmos, dummy)
+        lines += more
+    x1 = x + CLEAR
+    for cx in columns:
+        drawing.rect("tap", cx, y0, cx + RING, y1)
+        drawing.rect(tap_type, cx - TAP_SPACE // 2, y0, cx + RING + TAP_SPACE // 2, y1)
+        drawing.rect("li", cx + 85, y0 - 85, cx + RING - 85, y1 + 85)
+        drawing.column("licon", cx + RING // 2, y0, y1, 170, 680)
+
+    # Guard ring and well
+    drawing.guard_ring(x0, y0, x1, y1, tap_type)
     if pmos:
         drawing.rect("nwell", x0 - RING - 180, y0 - RING - 180, x1 + RING + 180, y1 + RING + 180)
 
