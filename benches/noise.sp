@@ -40,30 +40,34 @@ ctp tp 0 30p
 * The kit's res_xhigh_po body is a behavioural element, silent in .noise. Each proxy is a plain
 * resistor of the body's value, shorted by a 0 V source, and a CCCS copies its 4kT/R noise current
 * across the body's inner nodes t1 and t2, so the proxies carry nothing at DC. The control block
-* sets each value to the body's V/I at the operating point. Rc carries no DC current, so its value
-* comes from the kit's body equation at its drawn W 1.41 L 35 and must follow vr_buf by hand.
+* sets the buffer's and trim string's proxies to their bodies' V/I at the operating point. Rc
+* carries no DC current, so its value comes from the kit's body equation at its drawn W 1.41 L 35
+* and must follow vr_buf by hand.
 * The test-mode replica resistors are left out, since they reach TP only through switches that
 * are off here.
 rnc pnc 0 {rbody(1.41,35)}
 vnc pnc 0 0
 fnc xdut.xana.xbuf.xrc.t1 xdut.xana.xbuf.xrc.t2 vnc {noise_on}
 
-* core: R1, R5A, R5B, R6A, R6B
-rn1 pn1 0 1meg
+* core: R1, R5A, R5B, R6A, R6B, each across its ends
+* The drawn core's resistors are series units named by extraction, so each proxy spans the whole
+* resistor, where its body's Norton noise current is the same, and takes the kit's body equation
+* at the schematic's W and L, which must follow vr_core by hand.
+rn1 pn1 0 {rbody(5.73,148.613)}
 vn1 pn1 0 0
-fn1 xdut.xana.xcore.xr1.t1 xdut.xana.xcore.xr1.t2 vn1 {noise_on}
-rn2 pn2 0 1meg
+fn1 xdut.xana.v6 xdut.xana.ve1 vn1 {noise_on}
+rn2 pn2 0 {rbody(5.73,588.529)}
 vn2 pn2 0 0
-fn2 xdut.xana.xcore.xr5a.t1 xdut.xana.xcore.xr5a.t2 vn2 {noise_on}
-rn3 pn3 0 1meg
+fn2 xdut.xana.v5 xdut.xana.vx vn2 {noise_on}
+rn3 pn3 0 {rbody(5.73,991.270)}
 vn3 pn3 0 0
-fn3 xdut.xana.xcore.xr5b.t1 xdut.xana.xcore.xr5b.t2 vn3 {noise_on}
-rn4 pn4 0 1meg
+fn3 xdut.xana.vx 0 vn3 {noise_on}
+rn4 pn4 0 {rbody(5.73,588.529)}
 vn4 pn4 0 0
-fn4 xdut.xana.xcore.xr6a.t1 xdut.xana.xcore.xr6a.t2 vn4 {noise_on}
-rn5 pn5 0 1meg
+fn4 xdut.xana.v6 xdut.xana.xcore.vy vn4 {noise_on}
+rn5 pn5 0 {rbody(5.73,991.270)}
 vn5 pn5 0 0
-fn5 xdut.xana.xcore.xr6b.t1 xdut.xana.xcore.xr6b.t2 vn5 {noise_on}
+fn5 xdut.xana.xcore.vy 0 vn5 {noise_on}
 
 * buffer: R7 (six units), R8, R4
 rn6 pn6 0 1meg
@@ -216,9 +220,8 @@ if v5_vx < 1.46
 end
 print v5_vx vr1_mv bipolar_on
 
-* set each proxy to its body's V/I
-set bodies = ( xdut.xana.xcore.xr1 xdut.xana.xcore.xr5a xdut.xana.xcore.xr5b xdut.xana.xcore.xr6a 
-+ xdut.xana.xcore.xr6b xdut.xana.xbuf.xr7a xdut.xana.xbuf.xr7b xdut.xana.xbuf.xr7c 
+* set the other proxies to their bodies' V/I
+set bodies = ( xdut.xana.xbuf.xr7a xdut.xana.xbuf.xr7b xdut.xana.xbuf.xr7c 
 + xdut.xana.xbuf.xr7d xdut.xana.xbuf.xr7e xdut.xana.xbuf.xr7f xdut.xana.xbuf.xr8 
 + xdut.xana.xbuf.xr4 xdut.xana.xtrim.xr0_0 xdut.xana.xtrim.xr1_0 xdut.xana.xtrim.xr1_1 
 + xdut.xana.xtrim.xr2_0 xdut.xana.xtrim.xr2_1 xdut.xana.xtrim.xr2_2 xdut.xana.xtrim.xr2_3 
@@ -229,7 +232,7 @@ set bodies = ( xdut.xana.xcore.xr1 xdut.xana.xcore.xr5a xdut.xana.xcore.xr5b xdu
 + xdut.xana.xtrim.xr4_8 xdut.xana.xtrim.xr4_9 xdut.xana.xtrim.xr4_10 xdut.xana.xtrim.xr4_11 
 + xdut.xana.xtrim.xr4_12 xdut.xana.xtrim.xr4_13 xdut.xana.xtrim.xr4_14 
 + xdut.xana.xtrim.xr4_15 )
-let index = 1
+let index = 6
 let bodies_set = 0
 foreach body $bodies
   let drop = v({$body}.t1) - v({$body}.t2)
@@ -241,7 +244,7 @@ foreach body $bodies
   end
   let index = index + 1
 end
-let bodies_listed = index - 1
+let bodies_listed = index - 6
 print bodies_listed bodies_set
 set set_count = $&bodies_set
 
@@ -278,7 +281,7 @@ set devices = $&onoise_total
 let vn_mos_uvrms = $devices * 1e6
 let excess = $total^2 - $devices^2
 let proxies_ok = 0
-if $set_count = 44
+if $set_count = 39
   if $body_ratio < 0.1
     if $proxy_error < 0.01
       if excess > 0

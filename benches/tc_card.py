@@ -23,7 +23,9 @@ CORNERS = {  # name: (process, vdd, temp, passive corner)
     "ff_hot": ("ff", 1.98, 100, "low"),
 }
 SHEET = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
-RESISTOR = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\s+w=(\S+)\s+l=(\S+)(.*)$", re.I)
+# The schematic names W; the extracted core names the fixed-width cell, as in res_xhigh_po_5p73
+RESISTOR = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?\s+(.*)$", re.I)
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -37,8 +39,13 @@ def card_resistors(text, sheet):
         if not match:
             out.append(line)
             continue
-        name, a, b, width, length = match.group(1, 2, 3, 4, 5)
-        width, length = float(width), float(length)
+        name, a, b = match.group(1, 2, 3)
+        values = {key.lower(): value for key, value in PARAMETER.findall(match.group(6))}
+        try:
+            width = float(f"{match.group(4)}.{match.group(5)}" if match.group(4) else values["w"])
+            length = float(values["l"])
+        except (KeyError, ValueError):
+            raise SystemExit(f"tc_card: no W and L in {line.strip()!r}") from None
         weff = width - 0.056
         head = 188.2 / (weff + 1.41)
         body = sheet * (length - 0.0592) / weff

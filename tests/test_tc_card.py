@@ -21,6 +21,26 @@ def test_body_and_heads_of_one_resistor():
     assert heads[0].split()[1] == "a" and heads[1].split()[2] == "b"
 
 
+def test_extracted_unit_takes_its_width_from_the_cell_name():
+    # 5.73 um from the name, against 2.85 um: a unit of the drawn core, as Magic names it
+    wide = tc_card.card_resistors("X12 a b VSS sky130_fd_pr__res_xhigh_po_5p73 l=98.09", 2000.0)
+    narrow = tc_card.card_resistors("X12 a b VSS sky130_fd_pr__res_xhigh_po_2p85 l=98.09", 2000.0)
+    bodies = [float(next(line for line in text.split("\n") if line.startswith("rX12_b ")).split()[3])
+              for text in (wide, narrow)]
+    assert bodies == pytest.approx([2000 * (98.09 - 0.0592) / 5.674, 2000 * (98.09 - 0.0592) / 2.794], rel=1e-6)
+    assert "sky130_fd_pr__res_xhigh_po" not in wide.split("\n", 2)[2]
+
+
+@pytest.mark.parametrize("line", [
+    "X12 a b VSS sky130_fd_pr__res_xhigh_po l=98.09",
+    "X12 a b VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73",
+    "xr1 a b VSS sky130_fd_pr__res_xhigh_po w=5.73 l=garbled",
+])
+def test_resistor_without_width_or_length_fails(line):
+    with pytest.raises(SystemExit):
+        tc_card.card_resistors(line, 2000.0)
+
+
 def test_card_tc1_follows_the_sheet_resistance():
     nominal = tc_card.card_resistors("", 2000.0)
     high = tc_card.card_resistors("", 2300.0)
