@@ -34,10 +34,18 @@ RES = {
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 PNP_EMITTER = [["VE1", "VE1", "VE1"], ["VE1", "V5", "VE1"], ["VE1", "VE1", "VE1"]]
 
-# Placement, bottom to top: mirror rows (pairs, then unmatched devices) and resistor groups
-PMOS_ROWS = [[("Mp1", "Mp2"), ("Mpd1",), ("Mpd2",)], [("Mp3", "Mp4")], [("Mp5", "Mp6")]]
-NMOS_ROWS = [[("Mn1", "Mn2")], [("Mn3", "Mn4")]]
+# Transistor rows (pairs, then unmatched devices) and resistor groups, left to right
+ROWS = {
+    "Mn1/Mn2": [("Mn1", "Mn2")],
+    "Mn3/Mn4": [("Mn3", "Mn4")],
+    "Mp1/Mp2": [("Mp1", "Mp2"), ("Mpd1",), ("Mpd2",)],
+    "Mp3/Mp4": [("Mp3", "Mp4")],
+    "Mp5/Mp6": [("Mp5", "Mp6")],
+}
 RES_GROUPS = [("R1",), ("R5A", "R6A"), ("R5B", "R6B")]
+
+# Floorplan: bands bottom to top, blocks left to right
+FLOORPLAN = [["resistors"], ["pnp", "Mn1/Mn2", "Mp1/Mp2"], ["Mn3/Mn4"], ["Mp3/Mp4", "Mp5/Mp6"]]
 
 PORTS = ["VDD", "VSS", "EN", "V1", "V2", "V2G", "V5", "VX", "V6", "VE1"]
 PROBED = ["VY"]
@@ -171,8 +179,10 @@ def interleave(first, second, count):
     return order
 
 
-def mos_row(name, groups, pmos):
+def mos_row(name):
     drawing = Drawing(name)
+    groups = ROWS[name]
+    pmos = name.startswith("Mp")
     bulk, tap_type = ("VDD", "nsdm") if pmos else ("VSS", "psdm")
     order, height = [], 0
     for group in groups:
@@ -357,20 +367,24 @@ def main(path):
     top = gdstk.Cell("vr_core")
     library.add(top, kit_cell)
 
-    # Blocks stacked bottom to top, left edges aligned
-    blocks = [res_array(), pnp_array(kit_cell)]
-    blocks += [mos_row(f"nmos{k}", row, False) for k, row in enumerate(NMOS_ROWS)]
-    blocks += [mos_row(f"pmos{k}", row, True) for k, row in enumerate(PMOS_ROWS)]
+    # Blocks in bands; the buses of a block pass over the blocks to its left, so they clear them
     cursor, buses = 0, []
-    for block in blocks:
-        (x0, y0), (x1, y1) = block.cell.bounding_box()
-        dx, dy = -nm(x0), cursor - nm(y0)
-        for polygon in block.cell.polygons:
-            top.add(polygon.copy().translate(dx / 1000, dy / 1000))
-        for reference in block.cell.references:
-            top.add(gdstk.Reference(reference.cell, (reference.origin[0] + dx / 1000, reference.origin[1] + dy / 1000)))
-        buses += [(net, y + dy, [x + dx for x in xs]) for net, y, xs in block.buses]
-        cursor += nm(y1) - nm(y0) + 2000
+    for band in FLOORPLAN:
+        x, covered = 0, cursor
+        for name in band:
+            block = {"resistors": res_array, "pnp": lambda: pnp_array(kit_cell)}.get(name, lambda: mos_row(name))()
+            (x0, y0), (x1, y1) = block.cell.bounding_box()
+            dx, dy = x - nm(x0), cursor - nm(y0)
+            if x:
+                dy = max(dy, covered + 2200 - min(y for _, y, _ in block.buses))
+            for polygon in block.cell.polygons:
+                top.add(polygon.copy().translate(dx / 1000, dy / 1000))
+            for reference in block.cell.references:
+                top.add(gdstk.Reference(reference.cell, (reference.origin[0] + dx / 1000, reference.origin[1] + dy / 1000)))
+            buses += [(net, y + dy, [x + dx for x in xs]) for net, y, xs in block.buses]
+            covered = max(covered, nm(y1) + dy)
+            x += nm(x1) - nm(x0) + 3000
+        cursor = covered + 2000
 
     # Trunks on metal 3 left of the blocks, one per net
     height = cursor - 2000
