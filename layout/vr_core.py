@@ -6,6 +6,9 @@ import warnings
 import gdstk
 
 # Transistors: drain, gate, source, W, L, fingers (ip/vr_core.spice)
+# Current per micron of a weakly inverted pfet_01v8 grows as fingers narrow (3.3 % from 64 to
+# 24 um at L 2), so Mp5/Mp6 use the 64 um width of vr_buf's Mp7/Mp8, which copy them, and each
+# cell pair is drawn from one finger width, so that K = 5 is a ratio of equal fingers.
 MOS = {
     "Mp1": ("V1", "V1", "VDD", 32, 4, 2),
     "Mp2": ("V2", "V1", "VDD", 32, 4, 2),
@@ -61,8 +64,8 @@ LAYER = {
 # Rules in nm (kit DRC deck and Magic's tech file)
 GRID = 5
 EXT = 600       # diffusion beside a gate, one contact column
-TAP_SPACE = 400     # diffusion to tap column, implants abut halfway
-BAR = (-1000, -350)   # gate strap under the diffusion
+TAP_SPACE = 400 # diffusion to tap column, implants abut halfway
+BAR = (-1000, -350)  # gate strap under the diffusion
 RING = 500      # guard ring tap width
 CLEAR = 1000    # devices to guard ring
 PITCH = 800     # metal 2 tracks

@@ -44,7 +44,8 @@ Blocks, pins and ports are listed in doc/blocks.md.
 `signoff run signoff/vetref.toml` on the schematic in ngspice, at the corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Every
 figure is from the schematic, with junction areas and estimated wire loads; none is from the model
-or an extracted layout yet. Worst over corners and loads unless stated. The whole run takes about
+or an extracted layout. This table predates the drawn core; the figures that the drawn core moves
+are under Drawn core below. Worst over corners and loads unless stated. The whole run takes about
 two minutes on eight cores. Outside it, `signoff sim signoff/vetref.toml trim --corner ss_cold
 --samples 30` (and ff_hot) gave 9.4 and 8.7 mV of untrimmed spread, with every sample trimmed
 within 0.99 mV.
@@ -75,15 +76,49 @@ The review of the plan and the run that shows each finding are in doc/review.md;
 on the way, with their causes and fixes, in doc/design-notes.md; the mismatch sensitivity of VOUT,
 pair by pair, in doc/sensitivity.md.
 
+## Drawn core
+
+The core is drawn by layout/vr_core.py, a gdstk script with every device size in one table at its
+top: a 3 x 3 common-centroid pnp array of the kit's fixed cell with Q2 at the centre, the mirror
+pairs interdigitated in the order ABBA with dummies at the ends and a tap column between every two
+islands, the divider halves R5A/R6A and R5B/R6B interleaved unit by unit with end dummies, R1
+beside them, and guard rings around each group. Every device group of a pair is drawn from one
+finger: 16 um for the cell pairs, 64 um for Mp5 and Mp6 (the width of Mp7 and Mp8, which copy them).
+signoff/vr_core.toml judges it alone, and every bench of signoff/vetref.toml simulates its
+extracted netlist. The picture is doc/vr_core_layout.png.
+
+| check or row | limit | result | run |
+|---|---|---|---|
+| DRC, Magic and KLayout | no error | clean | `signoff run signoff/vr_core.toml -j 2` |
+| LVS, netgen | match | matched | same |
+| Area | printed | 73,381 um2 | same (vr_core.area_um2) |
+| Extracted wiring capacitance | printed | 2,306 fF | same (vr_core.wiring_fF) |
+| PTAT drop across R1 against (kT/q) ln 8 | at most 2 mV | 0.60, 0.64, 0.88 mV at ss_cold, tt, ff_hot | same, core bench, extracted |
+| Planted layout fault (three Q1 emitters open) | caught | caught by lvs | same |
+| Output at typical, mid code | at most 5 mV | -11.07 mV | `signoff sim signoff/vetref.toml func --corner tt`, extracted core |
+| Output after trim, 30 samples at tt | at most 3 mV | 35.9 mV (sample 14 refused) | `signoff sim signoff/vetref.toml trim --corner tt`, extracted core |
+| Untrimmed temperature coefficient | at most 60 ppm/C | 26.3, 24.9, 26.5 ppm/C at tt, ss_cold, ff_hot | tc bench, extracted core |
+| Same with the card's resistor TC | at most 60 ppm/C | 45.8, 53.4, 41.1 ppm/C | tc_card bench, extracted core |
+| Supply rejection at 100 Hz | at least 40 dB | 46.7 dB at tt | psrr bench, extracted core |
+| Supply current, ladder excluded | at most 14 uA | 7.18 uA at tt | idd bench, extracted core |
+| Output noise, .noise estimate (stretch) | at most 60 uV | 291.6 uV at tt | noise bench, extracted core |
+
+The output sits 11 mV low because the schematic was centred with Mp5 as one 384 um device, which
+carries 1.7 % less current per micron than the 64 um Mp7 that copies it; doc/design-notes.md has
+the figures, and signoff/pending lists the rows it moves.
+
 ## Commands
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, Yosys with
-read_slang, and the sky130A kit under PDK_ROOT. Both commands install the Python packages they use
-(numpy, scipy, pytest, matplotlib) into `.venv` from PyPI.
+read_slang, Magic, netgen, KLayout, and the sky130A kit under PDK_ROOT. Both commands install the
+Python packages they use (numpy, scipy, pytest, matplotlib, gdstk) into `.venv` from PyPI.
 
 - `make` builds the logic netlist (`make logic`, Yosys to sky130_fd_sc_hd, written into build/),
   runs every bench once at the typical corner through `signoff sim`, and prints the table of results.
-- `make check` is what CI runs: the pytest tests, then `signoff run signoff/vetref.toml`, whole.
+- `make layout` writes the drawn core to build/layout/vr_core.gds; `make layout-png` redraws
+  doc/vr_core_layout.png from it with KLayout.
+- `make check` is what CI runs: the layout, the pytest tests, then `signoff run` on
+  signoff/vr_core.toml and signoff/vetref.toml, each whole.
 
 Longer runs outside CI: `make sens` (the sensitivity table), `make tc-card` (card-mode temperature
 characterisation at every corner), `make logic-dc` (the logic netlist's truth table on transistors).
@@ -94,7 +129,7 @@ off. While rows stand open it ends with SIGNOFF OPEN.
 ## Not met yet
 
 Everything open is listed in signoff/pending, which CI prints. In short: the Python model and its
-comparison with the transistors, the logic's own bench, reset test and OpenROAD flow, the drawn
-core with its extracted rows, the four planted faults, the datasheet, the crossings runs, the DR-5
-leakage run, the stretch rows (noise 330 uV, temperature coefficient 45.6 ppm/C), and the 8 mV
-mismatch budget of the plan (9.0 mV now).
+comparison with the transistors, the logic's own bench, reset test and OpenROAD flow, the output's
+centring and two trim samples with the drawn core, three of the four planted faults, the datasheet,
+the crossings runs, the DR-5 leakage run, the noise stretch row (330 uV on the schematic at ff_hot),
+and the 8 mV mismatch budget of the plan (10.6 mV at tt with the drawn core).

@@ -74,3 +74,24 @@ follows.
 - Figures that hold the change: supply rejection at least 20 dB at every frequency from 10 Hz to
   100 MHz with 10 and 100 pF at each corner, VOUT within 10 mV of its settled value while VDD falls
   10 % in 100 ns, holds 5 us and returns in 100 ns, and the locked phase-margin and psrr_100hz rows.
+
+## Drawn core
+
+layout/vr_core.py draws vr_core from one table of sizes at its top. Each group has its own guard
+ring, and its buses leave on metal 2 to one metal 3 trunk per net at the left edge, where the ports
+and the probed net VY are labelled.
+
+| group | drawn as |
+|---|---|
+| Q1, Q2 | 3 x 3 array of sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, Q2 at the centre, bases and collectors on one metal 1 mesh |
+| Mp1/Mp2, Mp3/Mp4 | fingers of W 16 L 4 (2 and 10 per device), ABBA, dummies at the ends |
+| Mp5/Mp6 | fingers of W 64 L 2 (6 per device), ABBA, dummies at the ends |
+| Mn1/Mn2, Mn3/Mn4 | fingers of W 16 L 8 (2 and 10 per device), ABBA, dummies at the ends |
+| Mpd1, Mpd2 | one finger each, beside Mp1/Mp2 |
+| R5A/R6A, R5B/R6B | units of 98.09 and 99.125 um (6 and 10 per resistor), ABBA, dummies at the ends |
+| R1 | two units of 74.305 um between dummies, beside the dividers |
+
+A tap column stands between every two diffusion islands, so no diffusion lies more than 15 um from
+a tap. Extraction names the resistor units sky130_fd_pr__res_xhigh_po_5p73, with their series
+nodes as plain nets; benches reach the core's nets by name (V5, VX, VY and the rest), never its
+devices.

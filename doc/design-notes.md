@@ -111,6 +111,60 @@ taken at the highest crossing over the whole sweep.
 top attribute before write_spice and builds its cell modules from the kit's SPICE subcircuit lines,
 so the power pins come in the order that the transistor netlists use.
 
+## Layout
+
+The core is drawn by layout/vr_core.py and judged alone by signoff/vr_core.toml; the whole-IP
+benches of signoff/vetref.toml simulate its extracted netlist. Figures below name their run.
+
+**All nine pnp bases floated, and LVS counted 22 nets against 13.** Cause: the fourth positional
+argument of gdstk.boolean is the precision, not the layer, so the metal 1 mesh over the base and
+collector rings came out empty. Fix: layer and datatype are passed by keyword.
+
+**Guard-ring contacts met at the ring corners** (KLayout licon.1 to licon.3, Magic licon.2). Cause:
+the contact rows of each side ran into the corner. Fix: the rows stop 0.34 um inside each corner.
+
+**Metal 2 enclosed the lowest emitter vias of the pnp array by 25 nm** (KLayout m2.4). Fix: the VE1
+lines start 0.2 um below the first via.
+
+**Diffusion lay more than 15 um from a tap** (Magic LU.2 with 40 um NMOS fingers, LU.3 with 64 um
+PMOS fingers). Cause: the only taps were in the guard rings. Fix: a tap column between every two
+diffusion islands, tied to the ring.
+
+**VOUT fell 23 mV at tt with the drawn core** (`signoff sim signoff/vetref.toml func --corner tt`,
+vout_mid_mv = -22.98 against +0.27 on the schematic). Cause: pfet_01v8 at L = 2 um in weak
+inversion carries more current per micron in narrower fingers, 2.612, 2.656, 2.710, 2.746 and
+2.820 x 1e-10 A/um at W = 384, 64, 32, 24 and 16 um (scratch operating point, tt, VSG 0.75 V,
+VSD 1.1 V). Mp5 and Mp6, drawn first as 16 fingers of 24 um, carried 3.3 % more per micron than
+Mp7 and Mp8 of vr_buf, one device of 64 um each, which copy Mp5 at one sixth. Fix: Mp5 and Mp6
+are drawn as six fingers of 64 um, so each copy is exactly one finger of the six. The cell pairs
+are drawn from one finger of 16 um, so K = 5 is a ratio of equal fingers.
+
+**VOUT is still 11 mV low with the drawn core, and one trim sample falls outside the trim range**
+(func bench: vout_mid_mv = -11.07, -12.79 and -11.40 mV at tt, ss_cold and ff_hot against the
+function_typ row's 5 mV; trim bench at tt, 30 samples: sample 14 at -35.9 mV untrimmed, refused,
+so vout_trimmed reads 35.9 mV). Cause:
+the schematic's Mp5, one device of W = 384 um, carries 1.7 % less per micron than Mp7 at W = 64 um,
+and the schematic was centred with that difference in it; no drawn finger reproduces it. Fix, not
+done yet: the schematic describes Mp5 and Mp6 as six units of W = 64 um, as drawn, and the output
+is centred again on it.
+
+**The noise bench failed on the extracted core** (singular matrix at xdut.xana.xcore.xr6a.t1,
+noise bench at tt). Cause: its proxies reached the bodies of R1, R5A, R5B, R6A and R6B by instance
+name, and extraction splits them into renumbered series units. Fix: each of these five proxies
+spans its resistor's ends and takes the kit's body equation at the schematic's W and L. The
+schematic reads 296.14 uVrms as before and the drawn core 291.64 uVrms (noise bench, tt).
+
+**The trim bench found no valid operating point for ss_cold sample 5 at code 14** (`signoff sim
+signoff/vetref.toml trim --corner ss_cold`, extracted core), after every retry pass; the schematic
+had passed all 30 samples there. Cause: not found yet; the bench stops so when each pass lands outside
+the windows of the true solution, as with the kit resistor's false solutions in the bench notes
+above. Fix: not done yet.
+
+**Card mode would have left the drawn core's resistors without their temperature coefficient.**
+Cause: benches/tc_card.py matched res_xhigh_po lines by w= and l=, and Magic writes the fixed-width
+cell res_xhigh_po_5p73 with l alone. Fix: the width comes from the cell's name, and a resistor line
+without W or L stops the run.
+
 ## Open
 
 **Output noise is 296 uVrms against the 60 uVrms stretch row** (noise bench, tt). The cell's PMOS
