@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,7 +24,12 @@ STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 SECTION = "tt"
 VDD = 1.8
-TEMP = 27
+TEMP = 27  # offset column
+COLD = 0  # tilt column: VOUT at HOT less VOUT at COLD
+HOT = 100
+TEMPS = (TEMP, COLD, HOT)
+BATCH = 8  # perturbed instances a deck; each deck also holds its own unperturbed instance
+JOBS = 2  # ngspice runs at once, one thread each
 MINUTES = 20
 
 # Perturbation sizes
@@ -96,6 +102,9 @@ WIDTH_LABELS = ("Mp1", "Mp2", "Mp3", "Mp4", "Mp5", "Mp6", "Mn1", "Mn2", "Mn3", "
 
 
 # Mismatch budget at VOUT (vetref architecture, Budgets: untrimmed spread), mV
+# The core's share of 5 mV leaves the buffer its 3 mV within the 7 mV total, with margin.
+CORE = ("Mp1/Mp2", "Mp3/Mp4", "Mp5/Mp6", "Mn1/Mn2", "Mn3/Mn4", "R5A/R6A", "R5B/R6B", "R1", "Q1/Q2")
+CORE_BUDGET = 5.0
 BUDGET = [
     ("Mn1/Mn2 and Mn3/Mn4", ("Mn1/Mn2", "Mn3/Mn4"), 4.0),
     ("Mp pairs and Mp5/Mp6", ("Mp1/Mp2", "Mp3/Mp4", "Mp5/Mp6"), 4.0),
@@ -103,7 +112,7 @@ BUDGET = [
     ("Q1/Q2 and R1", ("Q1/Q2", "R1"), 2.0),
     ("buffer", ("Mn7/Mn8", "Mn7c/Mn8c", "Mp7/Mp8", "R7/R8", "R4 and segment 4"), 3.0),
 ]
-TOTAL_BUDGET = 8.0
+TOTAL_BUDGET = 7.0
 
 
 def budget_rows(pairs):
@@ -115,16 +124,17 @@ def budget_rows(pairs):
             for name, members, limit in BUDGET]
 
 
-def perturbations():
-    """The reference instances first, then one perturbation of one device each."""
+def perturbations(pairs=None):
+    """The reference instances first, then one perturbation of one device each (of the named pairs)."""
     mn1 = BY_LABEL["Mn1"]
     runs = [Perturbation(mn1, "none", 0.0), Perturbation(mn1, "none", 0.0),
             Perturbation(mn1, "gate", 0.0), Perturbation(mn1, "gate", -GATE_MV)]
-    for item in DEVICES:
+    chosen = [item for item in DEVICES if pairs is None or item.pair in pairs]
+    for item in chosen:
         if item.label.startswith("M"):
             runs.append(Perturbation(item, "gate", GATE_MV))
-    runs += [Perturbation(BY_LABEL[label], "width", WIDTH_PERCENT) for label in WIDTH_LABELS]
-    for item in DEVICES:
+    runs += [Perturbation(item, "width", WIDTH_PERCENT) for item in chosen if item.label in WIDTH_LABELS]
+    for item in chosen:
         if item.label[0] in "RS":
             runs.append(Perturbation(item, "body", BODY_PERCENT))
         elif item.label[0] == "Q":
@@ -289,7 +299,8 @@ def parameter_sigma(item, kind, cells, kit):
     tokens = [lines[name.lower()] for name in item.instances]
     if kind == "gate":
         model = tokens[0][5].replace("sky130_fd_pr__", "")
-        return kit["mos_mv_um"][model] / math.sqrt(param(tokens[0], "w") * param(tokens[0], "l"))
+        unit = kit["mos_mv_um"][model] / math.sqrt(param(tokens[0], "w") * param(tokens[0], "l"))
+        return unit / math.sqrt(len(tokens))  # independent units, each shifted by the step
     if kind == "width":
         return 0.0  # the card draws threshold alone: no current-factor mismatch
     if kind == "body":
@@ -308,17 +319,25 @@ NODESETS = ("xana.v5=0.68 xana.v6=0.68 xana.vx=0.45 xana.xcore.vy=0.45 xana.ve1=
             "xana.vzb=0.4 xana.vt=0.56 xana.xbuf.v8=0.9 xana.xbuf.v7=0.85 xana.xbuf.vza=0.4").split()
 
 
-def deck(runs, cells, models):
-    """One deck: an instance of the whole IP for each perturbation, all at mid code."""
+def batches(count, size=BATCH):
+    """Instance numbers of each deck: 0, the unperturbed reference, then up to size others."""
+    return [[0, *range(start, min(start + size, count))] for start in range(1, count, size)] or [[0]]
+
+
+def deck(runs, cells, models, temp=TEMP, numbers=None):
+    """One deck at one temperature: an instance of the whole IP for each numbered perturbation, all
+    at mid code."""
+    numbers = list(range(len(runs))) if numbers is None else numbers
     # KLU halves the run time of this large operating point (it is unfit for .noise only)
-    parts = [f"* sens: {len(runs)} instances of vetref at mid code", *models, ".option klu",
-             f".temp {TEMP}", f".param vdd={VDD}", cells["logic"]]
+    parts = [f"* sens: {len(numbers)} instances of vetref at mid code, {temp} C", *models, ".option klu",
+             f".temp {temp}", f".param vdd={VDD}", cells["logic"]]
     parts += [cells[name] for name in CELLS]
     top = [f"vdd vdd 0 dc {VDD}", "vpd pdi 0 0", "rpd pdi pd 1k", f"vt4 t4i 0 {VDD}", "rt4 t4i t4 1k"]
     top += [f"vt{bit} t{bit}i 0 0\nrt{bit} t{bit}i t{bit} 1k" for bit in range(4)]
     top += ["vs1 s1i 0 0", "rs1 s1i s1 1k", "vs0 s0i 0 0", "rs0 s0i s0 1k"]
     control = [".control", "op"]
-    for index, run in enumerate(runs):
+    for index in numbers:
+        run = runs[index]
         suffix = f"_p{index:02d}"
         cell = perturb_cell(cells[run.device.cell], run.device.instances, run.kind, run.amount, suffix)
         analog = rename_use(cells["vr_analog"], run.device.cell, run.device.cell + suffix)
@@ -337,7 +356,7 @@ def deck(runs, cells, models):
         top += [".nodeset " + " ".join(sets[:8])] + ["+ " + " ".join(sets[start:start + 8])
                                                      for start in range(8, len(sets), 8)]
         probes = {"vout": f"vout{index:02d}", "v5": f"{dut}.xana.v5", "vx": f"{dut}.xana.vx",
-                  "v6": f"{dut}.xana.v6", "ve1": f"{dut}.xana.ve1"}
+                  "v6": f"{dut}.xana.v6", "ve1": f"{dut}.xana.ve1", "vt": f"{dut}.xana.vt"}
         control += [f"let {key}_p{index:02d} = v({node})" for key, node in probes.items()]
         control.append("print " + " ".join(f"{key}_p{index:02d}" for key in probes))
     control += [".endc", ".end"]
@@ -346,15 +365,23 @@ def deck(runs, cells, models):
 
 # Results
 
-ROW = re.compile(r"^\s*(vout|v5|vx|v6|ve1)_p(\d+)\s*=\s*(\S+)\s*$")
+PROBES = ("vout", "v5", "vx", "v6", "ve1", "vt")
+ROW = re.compile(r"^\s*(vout|v5|vx|v6|ve1|vt)_p(\d+)\s*=\s*(\S+)\s*$")
+# The kit resistor's false solution puts the trim string at volts or hundreds of volts.
+WINDOW = (0.3, 0.9)  # V, VOUT and the bottom of the trim string
+# Unperturbed instances of two decks at one temperature agree to about 20 uV (the core loop's
+# operating point is resolved no finer in double precision; a tighter reltol only sends Newton
+# into gmin stepping and onto the held or false states).
+SAME_V = 50e-6
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|"
                    r"^Undefined parameter|Unable to open input file|no such vector|"
                    r"^Too (few|many) parameters for subcircuit")
 
 
-def parse(text, count):
-    """{index: {probe: volts}} for every instance; anything missing or garbled raises."""
+def parse(text, numbers):
+    """{index: {probe: volts}} for every numbered instance; anything missing or garbled raises."""
+    numbers = range(numbers) if isinstance(numbers, int) else numbers
     rows = {}
     for line in text.splitlines():
         if ERROR.search(line):
@@ -367,13 +394,13 @@ def parse(text, count):
             value = float(match[3])
         except ValueError:
             raise SensError(f"not a voltage: {line.strip()!r}") from None
-        if not math.isfinite(value) or index >= count:
+        if not math.isfinite(value) or index not in numbers:
             raise SensError(f"not a reading: {line.strip()!r}")
         if match[1] in rows.setdefault(index, {}):
             raise SensError(f"second {match[1]} of instance {index}")
         rows[index][match[1]] = value
-    for index in range(count):
-        missing = {"vout", "v5", "vx", "v6", "ve1"} - set(rows.get(index, {}))
+    for index in numbers:
+        missing = set(PROBES) - set(rows.get(index, {}))
         if missing:
             raise SensError(f"instance {index} has no {', '.join(sorted(missing))}")
     return rows
@@ -383,92 +410,153 @@ def bipolars_on(row):
     return row["v5"] / row["vx"] < 1.46 and (row["v6"] - row["ve1"]) * 1e3 > 30
 
 
-def table(runs, rows, cells, kit):
-    """Rows of (perturbation, dVOUT mV, parameter sigma, sigma at VOUT mV) against instance 0."""
-    off = [index for index, row in rows.items() if not bipolars_on(row)]
-    if off:
-        raise SensError(f"bipolars off in instance {', '.join(map(str, off))}")
-    nominal = rows[0]["vout"]
+def in_window(row):
+    return all(WINDOW[0] < row[probe] < WINDOW[1] for probe in ("vout", "vt"))
+
+
+def changes(results, count):
+    """{temp: {index: dVOUT mV}} from {(temp, deck): rows}: each instance against the unperturbed
+    instance of its own deck; {temp: VOUT of that instance in V}; and the largest difference
+    between the unperturbed instances of two decks at one temperature, in mV.
+
+    Every instance must be read at every temperature of TEMPS, with its bipolars on and its trim
+    string inside the window."""
+    out, nominal, apart = {}, {}, 0.0
+    for (temp, _), rows in sorted(results.items()):
+        bad = [index for index, row in rows.items() if not (bipolars_on(row) and in_window(row))]
+        if bad:
+            raise SensError(f"false or zero-current operating point at {temp} C in instance "
+                            f"{', '.join(map(str, sorted(bad)))}")
+        if 0 not in rows:
+            raise SensError(f"a deck at {temp} C has no unperturbed instance")
+        reference = rows[0]["vout"]
+        if temp in nominal and abs(reference - nominal[temp]) > SAME_V:
+            raise SensError(f"the unperturbed instances at {temp} C differ by "
+                            f"{(reference - nominal[temp]) * 1e6:.3g} uV between decks")
+        apart = max(apart, abs(reference - nominal.setdefault(temp, reference)) * 1e3)
+        for index, row in rows.items():
+            out.setdefault(temp, {})[index] = (row["vout"] - reference) * 1e3
+    for temp in TEMPS:
+        missing = sorted(set(range(count)) - set(out.get(temp, {})))
+        if missing:
+            raise SensError(f"no reading at {temp} C of instance {', '.join(map(str, missing))}")
+    return out, nominal, apart
+
+
+def table(runs, change, cells, kit):
+    """Rows of (perturbation, dVOUT at TEMP, COLD and HOT in mV, tilt HOT less COLD in mV, parameter
+    sigma, sigma at VOUT and sigma of tilt in mV)."""
     out = []
     for index, run in enumerate(runs):
-        change = (rows[index]["vout"] - nominal) * 1e3
+        at = {temp: change[temp][index] for temp in TEMPS}
+        tilt = at[HOT] - at[COLD]
         sigma = parameter_sigma(run.device, run.kind, cells, kit) if run.kind != "none" else 0.0
-        at_vout = abs(change) / run.amount * sigma if run.amount else 0.0
-        out.append({"run": run, "dvout_mv": change, "sigma": sigma, "at_vout_mv": at_vout})
+        scale = sigma / abs(run.amount) if run.amount else 0.0
+        out.append({"run": run, "dvout_mv": at[TEMP], "cold_mv": at[COLD], "hot_mv": at[HOT],
+                    "tilt_mv": tilt, "sigma": sigma, "at_vout_mv": abs(at[TEMP]) * scale,
+                    "tilt_sigma_mv": abs(tilt) * scale})
     return out
 
 
-def pair_sigmas(entries):
-    """{pair: root-sum-square of its members' sigma at VOUT}, perturbations of kind gate, body, area."""
+def pair_sigmas(entries, key="at_vout_mv"):
+    """{pair: root-sum-square of its members' key}, perturbations of kind gate, body, area."""
     pairs = {}
     for entry in entries:
         run = entry["run"]
         if run.kind in ("gate", "body", "area") and run.amount > 0:
-            pairs[run.device.pair] = pairs.get(run.device.pair, 0.0) + entry["at_vout_mv"] ** 2
+            pairs[run.device.pair] = pairs.get(run.device.pair, 0.0) + entry[key] ** 2
     return {pair: math.sqrt(total) for pair, total in pairs.items()}
+
+
+def ranked(pairs, tilts):
+    """(pair, sigma mV, sigma of tilt mV), largest sigma first, then by name."""
+    return sorted(((pair, value, tilts[pair]) for pair, value in pairs.items()), key=lambda item: (-item[1], item[0]))
+
+
+def rss(values):
+    return math.sqrt(sum(value ** 2 for value in values))
 
 
 def spread_from(values_csv):
     """The 30-sample sigma from a signoff values.csv: (value mV, where)."""
     with open(values_csv, encoding="utf-8") as handle:
         for row in csv.DictReader(handle):
-            if row.get("row") == "vout_untrimmed_spread":
-                return float(row["value"]), row["where"]
-    raise SensError(f"{values_csv} has no vout_untrimmed_spread row")
+            if row.get("row") in ("untrimmed_sigma", "vout_untrimmed_spread"):
+                try:
+                    return float(row["value"]), row["where"]
+                except (KeyError, TypeError, ValueError):
+                    raise SensError(f"{values_csv}: not a figure: {row}") from None
+    raise SensError(f"{values_csv} has no untrimmed_sigma or vout_untrimmed_spread row")
 
 
-def markdown(entries, ident, spread=None):
+def markdown(entries, ident, nominal, apart, spread=None):
     """doc/sensitivity.md."""
     checks = entries[:4]
     rows = entries[4:]
     pairs = pair_sigmas(entries)
-    total = math.sqrt(sum(value ** 2 for value in pairs.values()))
+    tilts = pair_sigmas(entries, "tilt_sigma_mv")
+    total = rss(pairs.values())
     unit = {"gate": "mV", "width": "%", "body": "%", "area": "%"}
     lines = [
-        "# VOUT sensitivity to one-device mismatch (DR-1)",
+        "# VOUT sensitivity to one-device mismatch (DR-1, R-4)",
         "",
-        "Schematic, tt, 1.8 V, 27 C, mid code (10000), ladder on VOUT. Generated by scripts/sens.py "
-        f"(make sens) in one ngspice run of {len(entries)} instances of the whole IP, one perturbation "
-        f"each; netlist digest {ident} (SHA-256 of the IP's subcircuit texts and the logic netlist).",
+        f"Schematic, tt, 1.8 V, mid code (10000), ladder on VOUT, at {TEMP} C for the offset and at {COLD} "
+        f"and {HOT} C for the tilt. Generated by scripts/sens.py (make sens): {len(entries)} instances of "
+        "the whole IP, one perturbation each, in ngspice decks of up to "
+        f"{BATCH + 1} instances that each hold their own unperturbed instance; netlist digest {ident} "
+        "(SHA-256 of the IP's subcircuit texts and the logic netlist).",
         "",
-        "dVOUT is each instance's VOUT less that of the unperturbed instance. The kit sigma is the "
+        "dVOUT is each instance's VOUT less that of the unperturbed instance at the same temperature. "
+        f"The tilt is dVOUT at {HOT} C less dVOUT at {COLD} C: the slope that the perturbation adds to "
+        "the die, which a trim at one temperature leaves in place. The kit sigma is the "
         "card's per-device mismatch of the perturbed quantity: threshold "
-        "(sw_mm_vth0 / sqrt(W L)) for a gate, body resistance (sw_mm_res_xhigh_po / sqrt(W L), over "
-        "sqrt(n) for n units in series) for a resistor, IS and BF for a pnp (sqrt of 0.13 sw_mm_is "
-        "squared plus (0.45 sw_mm_bf / (1 + BF)) squared, over sqrt(n) for n devices in parallel). "
-        "The card has no current-factor mismatch, so width steps show sensitivity alone. "
-        "Sigma at VOUT is |dVOUT| / step x kit sigma; a pair's sigma is the root-sum-square of its "
-        "members. A gate step puts the gate 1 mV above its net (an NMOS threshold 1 mV lower, a PMOS "
-        "threshold 1 mV higher in magnitude).",
+        "(sw_mm_vth0 / sqrt(W L), over sqrt(n) for n units) for a gate, body resistance "
+        "(sw_mm_res_xhigh_po / sqrt(W L), over sqrt(n) for n units in series) for a resistor, IS and BF "
+        "for a pnp (sqrt of 0.13 sw_mm_is squared plus (0.45 sw_mm_bf / (1 + BF)) squared, over sqrt(n) "
+        "for n devices in parallel). The card has no current-factor mismatch, so width steps show "
+        "sensitivity alone. Sigma at VOUT is |dVOUT| / step x kit sigma, and the sigma of tilt is "
+        "|tilt| / step x kit sigma. A pair's sigma is the root-sum-square of its members. A gate step "
+        "puts the gate 1 mV above its net (an NMOS threshold 1 mV lower, a PMOS threshold 1 mV higher "
+        "in magnitude).",
         "",
         "Not perturbed: the start-up branch and the test multiplexer (gates only on core nodes), the "
-        "trim switches, Mpz, Rc and Cc, and the resistor heads (the card's head mismatch, 6.3 % / sqrt(W) "
-        "of 27 to 45 Ohm a head, adds under 1 % to any resistor's sigma here).",
+        "trim switches, the output device and its compensation, and the resistor heads (the card's "
+        "head mismatch, 6.3 % / sqrt(W) of 27 to 45 Ohm a head, adds under 1 % to any resistor's "
+        "sigma here).",
         "",
         "## Checks of the deck",
         "",
-        "| instance | dVOUT (mV) |",
-        "|---|---|",
+        "| instance | dVOUT (mV) | tilt (mV) |",
+        "|---|---|---|",
     ]
-    names = ["second unperturbed copy", "Mn1 gate source of 0 mV", "Mn1 gate -1 mV", ]
-    lines += [f"| {name} | {entry['dvout_mv']:+.4f} |" for name, entry in zip(names, checks[1:])]
+    names = ["second unperturbed copy", "Mn1 gate source of 0 mV", "Mn1 gate -1 mV"]
+    lines += [f"| {name} | {entry['dvout_mv']:+.4f} | {entry['tilt_mv']:+.4f} |"
+              for name, entry in zip(names, checks[1:])]
+    lines.append(f"| unperturbed instances of two decks, largest difference | {apart:.4f} | |")
+    lines += ["", "The unperturbed die: VOUT " + ", ".join(f"{nominal[temp] * 1e3:.2f} mV at {temp} C"
+                                                         for temp in (COLD, TEMP, HOT)) + "."]
     lines += ["", "## Perturbations", "",
-              "| pair | device | perturbation | dVOUT (mV) | kit sigma | sigma at VOUT (mV) |",
-              "|---|---|---|---|---|---|"]
+              f"| pair | device | perturbation | dVOUT (mV) | at {COLD} C | at {HOT} C | tilt (mV) | kit sigma "
+              "| sigma at VOUT (mV) | sigma of tilt (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for entry in rows:
         run = entry["run"]
         sigma = f"{entry['sigma']:.4g} {unit[run.kind]}" if entry["sigma"] else "none in the card"
         lines.append(f"| {run.device.pair} | {run.device.label} | {run.text} | {entry['dvout_mv']:+.4f} "
-                     f"| {sigma} | {entry['at_vout_mv']:.3f} |")
-    lines += ["", "## Sigma at VOUT by pair", "", "| pair | sigma (mV) |", "|---|---|"]
-    lines += [f"| {pair} | {value:.2f} |" for pair, value in sorted(pairs.items(), key=lambda item: -item[1])]
-    lines += [f"| root-sum-square | {total:.2f} |", ""]
+                     f"| {entry['cold_mv']:+.4f} | {entry['hot_mv']:+.4f} | {entry['tilt_mv']:+.4f} "
+                     f"| {sigma} | {entry['at_vout_mv']:.3f} | {entry['tilt_sigma_mv']:.3f} |")
+    lines += ["", "## Sigma at VOUT by pair", "", "| pair | sigma (mV) | sigma of tilt (mV) |", "|---|---|---|"]
+    lines += [f"| {pair} | {value:.2f} | {tilt:.2f} |" for pair, value, tilt in ranked(pairs, tilts)]
+    lines += [f"| root-sum-square | {total:.2f} | {rss(tilts.values()):.2f} |", ""]
     lines += ["## Against the budget", "",
-              "The budget is the untrimmed-spread row of the vetref architecture, Budgets.", "",
+              "The budget is the untrimmed-spread row of the vetref architecture, Budgets. The core's "
+              f"share of {CORE_BUDGET:g} mV leaves the buffer its 3 mV within the total.", "",
               "| group | sigma (mV) | budget (mV) | |", "|---|---|---|---|"]
     lines += [f"| {name} | {value:.2f} | {limit:g} | {'within' if value <= limit else 'over'} |"
               for name, value, limit in budget_rows(pairs)]
-    lines += [f"| all | {total:.2f} | {TOTAL_BUDGET:g} | {'within' if total <= TOTAL_BUDGET else 'over'} |", ""]
+    core = rss(pairs.get(pair, 0.0) for pair in CORE)
+    lines += [f"| core | {core:.2f} | {CORE_BUDGET:g} | {'within' if core <= CORE_BUDGET else 'over'} |",
+              f"| all | {total:.2f} | {TOTAL_BUDGET:g} | {'within' if total <= TOTAL_BUDGET else 'over'} |", ""]
     if spread:
         lines.append(f"Measured: sigma of the untrimmed error over mismatch samples, {spread[0]:.2f} mV "
                      f"({spread[1]}; {spread[2]}).")
@@ -477,25 +565,52 @@ def markdown(entries, ident, spread=None):
     return "\n".join(lines) + "\n", total
 
 
+def summary(entries):
+    """Pair table for the terminal, and the root-sum-squares."""
+    pairs = pair_sigmas(entries)
+    tilts = pair_sigmas(entries, "tilt_sigma_mv")
+    lines = [f"{'pair':<18} {'sigma mV':>9} {'tilt mV':>9}"]
+    lines += [f"{pair:<18} {value:9.3f} {tilt:9.3f}" for pair, value, tilt in ranked(pairs, tilts)]
+    core = [pair for pair in CORE if pair in pairs]
+    lines.append(f"{'core':<18} {rss(pairs[pair] for pair in core):9.3f} {rss(tilts[pair] for pair in core):9.3f}")
+    lines.append(f"{'all':<18} {rss(pairs.values()):9.3f} {rss(tilts.values()):9.3f}")
+    return "\n".join(lines)
+
+
 # Run
 
-def simulate(text):
-    BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / ".spiceinit").write_text(
+def simulate(text, name="sens"):
+    folder = BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n",
         encoding="ascii")
-    path = BUILD / "sens.sp"
+    path = folder / "sens.sp"
     path.write_text(text, encoding="ascii")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(BUILD))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    print(f"sens: ngspice {path.relative_to(ROOT)}", flush=True)
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=BUILD, env=env, stdout=subprocess.PIPE,
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
-        raise SensError(f"ngspice ran over {MINUTES} minutes") from None
-    (BUILD / "sens.log").write_text(done.stdout, encoding="utf-8")
+        raise SensError(f"ngspice ran over {MINUTES} minutes in {folder}") from None
+    (folder / "sens.log").write_text(done.stdout, encoding="utf-8")
     if done.returncode != 0:
-        raise SensError(f"ngspice exited with {done.returncode}; see {BUILD / 'sens.log'}")
+        raise SensError(f"ngspice exited with {done.returncode}; see {folder / 'sens.log'}")
     return done.stdout
+
+
+def run_all(runs, cells, models, jobs=JOBS):
+    """{(temp, deck number): rows} over every temperature of TEMPS and every batch of instances."""
+    work = [(temp, number, numbers) for temp in TEMPS for number, numbers in enumerate(batches(len(runs)))]
+
+    def one(item):
+        temp, number, numbers = item
+        text = simulate(deck(runs, cells, models, temp, numbers), f"t{temp}_d{number}")
+        return (temp, number), parse(text, numbers)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return dict(pool.map(one, work))
 
 
 def main(argv=None):
@@ -503,21 +618,35 @@ def main(argv=None):
     parser.add_argument("--spread", metavar="VALUES_CSV",
                         help="signoff values.csv of a trim run with samples, to compare with")
     parser.add_argument("--run", default="", help="words naming that run, for the document")
+    parser.add_argument("--pairs", help="comma-separated pairs (Mp3/Mp4,R1): print their rows and leave "
+                                        "doc/sensitivity.md as it is")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
+        pairs = None
+        if args.pairs:
+            pairs = {name.strip() for name in args.pairs.split(",") if name.strip()}
+            unknown = pairs - {item.pair for item in DEVICES}
+            if unknown or not pairs:
+                raise SensError(f"no such pair: {', '.join(sorted(unknown)) or args.pairs}")
         cells = netlists()
         kit = kit_mismatch()
-        runs = perturbations()
-        rows = parse(simulate(deck(runs, cells, kit_section(KIT / "sky130.lib.spice", SECTION))), len(runs))
-        entries = table(runs, rows, cells, kit)
+        runs = perturbations(pairs)
+        models = kit_section(KIT / "sky130.lib.spice", SECTION)
+        change, nominal, apart = changes(run_all(runs, cells, models, args.jobs), len(runs))
+        entries = table(runs, change, cells, kit)
+        if pairs:
+            print(summary(entries))
+            return 0
         spread = (*spread_from(args.spread), args.run or args.spread) if args.spread else None
-        text, total = markdown(entries, digest(cells), spread)
+        text, total = markdown(entries, digest(cells), nominal, apart, spread)
     except (SensError, OSError) as error:
         print(f"sens: {error}", file=sys.stderr)
         return 1
     DOC.parent.mkdir(exist_ok=True)
     DOC.write_text(text, encoding="utf-8")
     print(text)
+    print(summary(entries))
     print(f"sigma_vout_mv = {total:.4g}")
     return 0
 
