@@ -328,8 +328,11 @@ def deck(runs, cells, models, temp=TEMP, numbers=None):
     """One deck at one temperature: an instance of the whole IP for each numbered perturbation, all
     at mid code."""
     numbers = list(range(len(runs))) if numbers is None else numbers
-    # KLU halves the run time of this large operating point (it is unfit for .noise only)
-    parts = [f"* sens: {len(numbers)} instances of vetref at mid code, {temp} C", *models, ".option klu",
+    # KLU halves the run time of this large operating point (it is unfit for .noise only). At the
+    # default reltol Newton stops up to 0.3 mV from VOUT's solution, as much as a small tilt; a
+    # tighter one needs more iterations, or gmin stepping lands on the held state.
+    parts = [f"* sens: {len(numbers)} instances of vetref at mid code, {temp} C", *models,
+             ".option klu reltol=1e-4 itl1=500",
              f".temp {temp}", f".param vdd={VDD}", cells["logic"]]
     parts += [cells[name] for name in CELLS]
     top = [f"vdd vdd 0 dc {VDD}", "vpd pdi 0 0", "rpd pdi pd 1k", f"vt4 t4i 0 {VDD}", "rt4 t4i t4 1k"]
@@ -369,10 +372,7 @@ PROBES = ("vout", "v5", "vx", "v6", "ve1", "vt")
 ROW = re.compile(r"^\s*(vout|v5|vx|v6|ve1|vt)_p(\d+)\s*=\s*(\S+)\s*$")
 # The kit resistor's false solution puts the trim string at volts or hundreds of volts.
 WINDOW = (0.3, 0.9)  # V, VOUT and the bottom of the trim string
-# Unperturbed instances of two decks at one temperature agree to about 20 uV (the core loop's
-# operating point is resolved no finer in double precision; a tighter reltol only sends Newton
-# into gmin stepping and onto the held or false states).
-SAME_V = 50e-6
+SAME_V = 5e-6  # unperturbed instances of two decks at one temperature
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|"
                    r"^Undefined parameter|Unable to open input file|no such vector|"

@@ -89,17 +89,17 @@ def test_units_in_series_or_parallel_divide_the_sigma():
 
 
 def test_each_deck_is_measured_against_its_own_unperturbed_instance():
-    # the second deck's instances sit 10 uV higher, its own reference too
+    # the second deck's instances sit 3 uV higher, its own reference too
     vout = {temp: list(values) for temp, values in VOUT.items()}
     decks = ((0, 1, 2, 3), (0, 4, 5))
     data = results(vout, decks)
     for temp in vout:
         for index in (0, 4, 5):
-            data[(temp, 1)][index]["vout"] += 10e-6
+            data[(temp, 1)][index]["vout"] += 3e-6
     change, _, apart = sens.changes(data, len(RUNS))
     assert change[27][4] == pytest.approx(-10.0, abs=1e-9)
     assert change[100][5] == pytest.approx(1.7, abs=1e-9)
-    assert apart == pytest.approx(0.010, abs=1e-9)
+    assert apart == pytest.approx(0.003, abs=1e-9)
 
 
 def test_batches_hold_the_reference_first():
