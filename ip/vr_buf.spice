@@ -1,70 +1,68 @@
 * vr_buf output buffer
 .subckt vr_buf VDD VSS EN EN_B RDY V2G VOUT VZB VT
 
-* Current sources IZA and IZB
-* One sixth of Mp5 each (W 64 L 2 against W 384 L 2 on the V2G line), so each carries I5/6 = 0.33 uA.
-* A copy of Mp1 on V1 would follow IXA, whose share of IX drifts by 4.7 % over 0 to 100 C with the
-* DIBL of Mn1.
+* Current sources on the V2G line
+* Mp8 is a full copy of Mp5 (IZB = I5), since VOUT moves by about 0.6 V per unit of IZB's error
+* against I5: the W 64 copy of the plan gave 6 mV of sigma. Mp7 (IZA = I5/6) barely enters VOUT.
 xmp7 V7 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
-xmp8 V8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmp8 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6 ps=768.6
 
-* Matched common-gate pair, self-cascoded
-* The lower devices set the pair's offset (W x L = 64 um2 each). The wide upper devices hold the
-* lower drains about 50 mV above the sources, so the DIBL of Mn8 no longer follows V8 and VDD.
-* Lower: gm/ID 24 /V, ID/W 21 nA/um [row: nfet_01v8_lvt_tt n-tt-L4-g24]
-* Upper: gm/ID 28 /V, ID/W 8 nA/um [row: nfet_01v8_lvt_tt n-tt-L1-g28]
-xmn7 m7 V7 VZA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Cascode on Mp8
+xmp8c V8 VC P8 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* Cascode bias
+* The gate takes a tap of R7 through Rf, so at low frequency P8 sits at a fixed height above VSS,
+* where the change of Mp8's drain voltage with VDD partly matches that of Mp5 (V5 is also fixed).
+* Cf refers the gate to VDD above 1/(2 pi Rf Cf), about 8 kHz, so that a fast supply edge does not
+* reach V8 through Mp8's drain junction. VC is held at VSS until ready, which keeps the cascode on.
+xrf R7B VC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542
+xcf VC VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xmvc VC RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Common-gate pair, 1 : 6, self-cascoded
+* Mn8 carries IZB and Mn7 IZA at equal density, so VZB = VZA. The upper devices hold the lower
+* drains about 50 mV above the sources, so the DIBL of Mn8 does not follow V8.
+xmn7 m7 V7 VZA VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn7c V7 V7 m7 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmn8 m8 V7 VZB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn8c V8 V7 m8 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmn8 m8 V7 VZB VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=6 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xmn8c V8 V7 m8 VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* R7 = 6 x R8
-* One 200 kOhm unit for R8 and six for R7 set VZB = VZA = 0.40 V at IREF = 2 uA. Higher would cut
-* the offset gain 1 + R4/R8 (1.6 here) but leave Mn8 less than 0.2 V of VDS at ss, 0 C, 1.62 V.
-xr7a VZA r7a VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
-xr7b r7a r7b VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
-xr7c r7b r7c VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
-xr7d r7c r7d VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
-xr7e r7d r7e VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
-xr7f r7e VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
-xr8 VZB VSS VSS sky130_fd_pr__res_xhigh_po w=2.85 l=279.33
+* R7 = R8 = 250 kOhm
+* R8 carries IZB and R7 carries IZA + IZC, so IZC = IZB - IZA = 5/6 I5, 1.67 uA, and
+* VZ = I5 R8 = 0.50 V. R7 is six units in series, R8 one device of the same width.
+xr7a VZA R7A VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7b R7A R7B VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7c R7B R7C VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7d R7C R7D VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7e R7D R7E VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7f R7E VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr8 VZB VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=710
 
-* Fixed part of R4
-* About 120 kOhm in all at mid code, less segment 4 (19.2 kOhm) and the four closed switches; its
-* length centres VOUT at 0.600 V at tt (func bench).
-xr4 VT VZB VSS sky130_fd_pr__res_xhigh_po w=2.85 l=139.54
+* Fixed part of R4, returned to VZA
+* VOUT = VZ + IZC (R4 + string), so R4 and segment 4 carry the last 0.1 V at mid code.
+xr4 VT VZA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=140.33
 
-* Pass device
-* Carries the 5 uA ladder and IZC 1.67 uA at gm/ID 17 /V, VSG 0.98 V at ss, 0 C, so V8 stays
-* 0.24 V above VZB at 1.62 V. L = 0.5 keeps VSG low.
-xmpz VOUT V8 VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* Source follower
+* Carries the ladder's 5 uA and IZC in weak inversion. W/L = 100 keeps V8 at 1.13 V at ss, 0 C.
+xmnz VDD V8 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 
-* Miller compensation with nulling resistor (DR-3)
-* Cc about 7 pF puts the crossover near 70 kHz, below gmz / CL at 100 pF. Rc 52 kOhm moves the
-* zero into the left half plane. A smaller Cc (5 pF) let VOUT overshoot 2.6 % at 100 pF.
-xrc V8 nc VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35
-xcc nc VOUT sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-
-* Hold until ready, pull down when off (DR-7)
-* Either PMOS holds V8 at VDD, so Mpz is off, while RDY or EN is low.
-xmhold1 V8 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmhold2 V8 EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Compensation, V8 to VSS
+xcc1 V8 VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xcc2 V8 VSS sky130_fd_pr__cap_mim_m3_2 w=55 l=55
 
 * Local not-ready signal
 xmrip RDYB RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrin RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Clamp V7 and VOUT until ready (DR-7)
-* While the core starts, IZA can run several times its final value and lift V7; Mn8 would then
-* follow from V8 and drive VOUT through R4 although Mpz is off. Holding V7 at VSS keeps Mn8 off,
-* and VOUT rises from below once RDY is high.
-xmclamp7 V7 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Hold V8 and VOUT at VSS until ready and when off (DR-7)
+xmh8r V8 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmh8e V8 EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmclampo VOUT RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Wire loads
-* Estimated routing: V2G runs from the core, VOUT and VT to the trim string.
 cwire_v2g V2G VSS 10f
 cwire_vout VOUT VSS 10f
 cwire_vt VT VSS 5f
+cwire_v8 V8 VSS 5f
 .ends vr_buf
