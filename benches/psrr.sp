@@ -1,4 +1,4 @@
-* psrr: supply rejection at VOUT, mid code, ladder and CL
+* psrr: supply rejection at VOUT from 10 Hz to 100 MHz, mid code, ladder and CL
 .include ../ip/vetref.spice
 .include ../build/vr_ctrl.spice
 
@@ -40,11 +40,26 @@ set v5_vx = $&tmp
 let tmp = (v(xdut.xana.v6) - v(xdut.xana.ve1)) * 1000
 set vr1_mv = $&tmp
 
-* VOUT over VDD
-ac dec 20 1 1meg
+* VOUT over VDD, 20 points a decade
+ac dec 20 10 100meg
 meas ac gain_100hz_db find vdb(vout) at=100
 meas ac gain_1khz_db find vdb(vout) at=1k
 meas ac gain_10khz_db find vdb(vout) at=10k
+
+* worst point of the band, read from the samples
+let gain_db = vdb(vout)
+let count = length(gain_db)
+let worst = 0
+let index = 1
+while index < count
+  if gain_db[index] > gain_db[worst]
+    let worst = index
+  end
+  let index = index + 1
+end
+let psrr_band_db = -gain_db[worst]
+let psrr_band_hz = real(frequency[worst])
+let band_points = count
 
 * figures: rejection is positive
 let psrr_100hz_db = -gain_100hz_db
@@ -63,5 +78,6 @@ if v5_vx < 1.46
 end
 print v5_vx vr1_mv bipolar_on
 print vout_op psrr_100hz_db psrr_1khz_db psrr_10khz_db
+print psrr_band_db psrr_band_hz band_points
 .endc
 .end

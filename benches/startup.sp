@@ -186,5 +186,10 @@ print t_settle_us vout_peak_mv vout_final t_rdy_us rdy_final isu_na
 print bipolar_on_pd t_settle_pd_us vout_peak_pd_mv vout_final_pd t_rdy_pd_us
 print vsg_nom vsg_hold iref_frac_held v5_vx_held rdy_held
 print bipolar_on_ic t_settle_ic_us vout_peak_ic_mv vout_final_ic t_rdy_ic_us
+
+* worst of the three starts
+let vout_peak_pct = max(max(vout_peak_mv / vout_final, vout_peak_pd_mv / vout_final_pd), vout_peak_ic_mv / vout_final_ic) / 10
+let t_start_us = max(max(t_settle_us, t_settle_pd_us), t_settle_ic_us)
+print vout_peak_pct t_start_us
 .endc
 .end

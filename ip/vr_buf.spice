@@ -11,11 +11,11 @@ xmp8 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6
 xmp8c V8 VC P8 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * Cascode bias
-* The gate takes a tap of R7 through Rf, so at low frequency P8 sits at a fixed height above VSS,
-* where the change of Mp8's drain voltage with VDD partly matches that of Mp5 (V5 is also fixed).
-* Cf refers the gate to VDD above 1/(2 pi Rf Cf), about 8 kHz, so that a fast supply edge does not
-* reach V8 through Mp8's drain junction. VC is held at VSS until ready, which keeps the cascode on.
-xrf R7B VC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542
+* The gate takes the middle tap of R7 (0.25 V) through Rf, so at low frequency Mp8's drain moves
+* with VDD as Mp5's does, whose drain V5 is fixed too; P8 still leaves Mp8 0.34 V at ss, 0 C, 1.62 V.
+* Cf refers the gate to VDD above 1/(2 pi Rf Cf), about 20 kHz, so that a fast supply edge does
+* not reach V8 through Mp8's drain. VC is held at VSS until ready, which keeps the cascode on.
+xrf R7C VC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542
 xcf VC VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xmvc VC RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -40,15 +40,18 @@ xr8 VZB VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=710
 
 * Fixed part of R4, returned to VZA
 * VOUT = VZ + IZC (R4 + string), so R4 and segment 4 carry the last 0.1 V at mid code.
-xr4 VT VZA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=140.33
+xr4 VT VZA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=138.1
 
 * Source follower
 * Carries the ladder's 5 uA and IZC in weak inversion. W/L = 100 keeps V8 at 1.13 V at ss, 0 C.
 xmnz VDD V8 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 
 * Compensation, V8 to VSS
-xcc1 V8 VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-xcc2 V8 VSS sky130_fd_pr__cap_mim_m3_2 w=55 l=55
+* 13.5 pF, stacked. VOUT copies the core's current, so a supply edge that makes V2G lag VDD by a
+* few millivolts reaches V8 as a current; a larger Cc holds VOUT better through a supply step, but
+* the loop starts linearly from VOUT = 0 with tau = Cc / (beta Gm8), about 5 us at ss, 0 C.
+xcc1 V8 VSS sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+xcc2 V8 VSS sky130_fd_pr__cap_mim_m3_2 w=58 l=58
 
 * Local not-ready signal
 xmrip RDYB RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -48,23 +48,25 @@ xi3p ENBL EN VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xi3n ENBL EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Ready delay
-* RDY rises only after DL has charged from a copy of Ma's current, about 6 us at tt, because the
+* RDY rises only after DL has charged from a copy of Ma's current, about 1 us at tt, because the
 * kick leaves the core above IREF for a few microseconds after release, and a buffer released at
-* once would carry that overshoot to VOUT (DR-7). The second stage favours its NMOS, so RDY stays
+* once would carry that overshoot to VOUT (DR-7). The buffer's V8 then takes about 3 us to reach
+* its follower's threshold, which covers the rest of the core's recovery. The second stage favours its NMOS, so RDY stays
 * low while the supply is still below the PMOS threshold.
 xmdc DL DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdr DL SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdl DL VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ 0.17 pF
+xcdl DL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 0.08 pF
 xi4p DLB DL VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4n DLB DL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi5p RDY DLB VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi5n RDY DLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pull V2 down until bipolars conduct
-* Two L 15 devices in series limit the kick to 1.8 uA at tt with V2 at 0.9 V (a single L 20
-* nfet_01v8 has no converging operating point at ss in the kit). Off, they leave femtoamperes on V2.
-xmsua V2 SUG M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsub M1 SUG MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two L 7.5 devices in series limit the kick to 3.5 uA at tt with V2 at 0.9 V, 2.5 uA at ss, 0 C,
+* which discharges the V2G gate line in about 3 us (a single L 20 nfet_01v8 has no converging
+* operating point at ss in the kit). Off, they leave femtoamperes on V2.
+xmsua V2 SUG M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsub M1 SUG MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmse MID EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads

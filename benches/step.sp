@@ -1,0 +1,70 @@
+* step: VOUT while VDD falls 10 % in 100 ns, holds 5 us and returns, mid code, ladder and CL
+.include ../ip/vetref.spice
+.include ../build/vr_ctrl.spice
+
+.param vdd=1.8
+.param cload=10p
+
+* supply step from the operating point
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u {0.9*vdd} 15.1u {0.9*vdd} 15.2u {vdd})
+
+* pins through 1 kOhm: mid code, TSEL = 00
+rpd pd 0 1k
+vt4 t4i 0 {vdd}
+rt4 t4i t4 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+rs1 s1 0 1k
+rs0 s0 0 1k
+
+xdut vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout tp vetref
+
+* loads: monitors' ladder and CL, tester channel on TP
+rlad vout 0 120k
+cl vout 0 {cload}
+rtp tp 0 100meg
+ctp tp 0 30p
+
+.nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
++ v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
++ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
++ v(xdut.xana.xbuf.vza)=0.5
+
+.control
+* operating point and bipolar check
+op
+let tmp = v(xdut.xana.v5) / v(xdut.xana.vx)
+set v5_vx = $&tmp
+let tmp = (v(xdut.xana.v6) - v(xdut.xana.ve1)) * 1000
+set vr1_mv = $&tmp
+
+* step, and 25 us after the return
+tran 10n 40u
+meas tran vout_before find v(vout) at=10u
+meas tran vout_early find v(vout) at=5u
+meas tran vout_high max v(vout) from=10u to=40u
+meas tran vout_low min v(vout) from=10u to=40u
+meas tran vout_end find v(vout) at=40u
+
+* figures: excursions from the value settled before the step
+let step_up_mv = (vout_high - vout_before) * 1000
+let step_down_mv = (vout_before - vout_low) * 1000
+let step_mv = max(step_up_mv, step_down_mv)
+let drift_before_uv = abs(vout_before - vout_early) * 1e6
+let recovered_mv = abs(vout_end - vout_before) * 1000
+let v5_vx = $v5_vx
+let vr1_mv = $vr1_mv
+
+* bipolars conduct
+let bipolar_on = 0
+if v5_vx < 1.46
+  if vr1_mv > 30
+    let bipolar_on = 1
+  end
+end
+print v5_vx vr1_mv bipolar_on
+print vout_before drift_before_uv step_up_mv step_down_mv step_mv recovered_mv
+.endc
+.end
