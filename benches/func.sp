@@ -77,9 +77,14 @@ alterparam c1=0
 alterparam c0=0
 alterparam s1=1
 reset
+* Newton from the nodesets lands on the kit resistor's false solution here at ff_hot (VOUT at
+* 3.7 V); gmin stepping from the start finds the circuit's own.
+option noopiter
 op
 let tmp = v(tp)
 set tp_vbe = $&tmp
+let tmp = v(vout)
+set vout_tvbe = $&tmp
 let tmp = v(xdut.xana.v5)
 set v5_tvbe = $&tmp
 
@@ -95,6 +100,7 @@ let code0_mv = ($vout0 - $vout16) * 1000
 let code31_mv = ($vout31 - $vout16) * 1000
 let tp_vbe_err_mv = abs($tp_vbe - $v5_tvbe) * 1000
 let vr1_mv = $vr1 * 1000
+let vout_tvbe = $vout_tvbe
 
 * bipolars conduct: V5/VX below its linear-divider value (1 + R5A / (1.22 R5B) = 1.49) and a PTAT drop across R1
 let bipolar_on = 0
@@ -104,6 +110,6 @@ if v5_vx < 1.46
   end
 end
 print v5_vx vr1_mv bipolar_on
-print vout_err_mv vout_mid_mv vout_ramp_err_mv slope_mv slope_low_mv slope_high_mv code0_mv code31_mv tp_vbe_err_mv
+print vout_err_mv vout_mid_mv vout_ramp_err_mv slope_mv slope_low_mv slope_high_mv code0_mv code31_mv tp_vbe_err_mv vout_tvbe
 .endc
 .end
