@@ -37,6 +37,8 @@ set vdd_now = $&vdd_now
 set temps = ( 0 10 20 30 40 50 60 70 80 90 100 )
 
 * first pass, plain Newton iteration
+* A point is taken only with the trim string between VSS and VDD and VOUT within 0.3 to 0.9 V:
+* the false solution can keep the string in range and lift VOUT to over 1 V.
 set bad = 0
 set good1 = ( )
 set vout1 = ( )
@@ -54,6 +56,12 @@ foreach t $temps
     set good = 0
   end
   if vtrim < 0
+    set good = 0
+  end
+  if vnow > 0.9
+    set good = 0
+  end
+  if vnow < 0.3
     set good = 0
   end
   if $good = 0
@@ -89,6 +97,12 @@ if $bad = 1
       set good = 0
     end
     if vtrim < 0
+      set good = 0
+    end
+    if vnow > 0.9
+      set good = 0
+    end
+    if vnow < 0.3
       set good = 0
     end
     set good2 = ( $good2 $good )

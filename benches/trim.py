@@ -75,7 +75,9 @@ ctp tp 0 30p
 .nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
 + v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
 + v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
-+ v(xdut.xana.xbuf.vza)=0.5
++ v(xdut.xana.xbuf.vza)=0.5 v(xdut.xana.xbuf.vc)=0.25 v(xdut.xana.xbuf.p8)=1.3
++ v(xdut.xana.xbuf.r7a)=0.42 v(xdut.xana.xbuf.r7b)=0.33 v(xdut.xana.xbuf.r7c)=0.25
++ v(xdut.xana.xbuf.r7d)=0.17 v(xdut.xana.xbuf.r7e)=0.08
 {string}
 
 .control
