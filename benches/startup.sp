@@ -56,8 +56,8 @@ ctp tp 0 30p
 
 .nodeset v(xana.v5)=0.68 v(xana.v6)=0.68 v(xana.vx)=0.45 v(xana.xcore.vy)=0.45
 + v(xana.ve1)=0.63 v(v2)=0.8 v(xana.v1)=0.8 v(vout)=0.6
-+ v(xana.vzb)=0.4 v(xana.vt)=0.56 v(xana.xbuf.v8)=0.9 v(xana.xbuf.v7)=0.85
-+ v(xana.xbuf.vza)=0.4
++ v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.xbuf.v8)=1.1 v(xana.xbuf.v7)=0.95
++ v(xana.xbuf.vza)=0.5
 
 .control
 * start from the supply ramp
@@ -186,5 +186,10 @@ print t_settle_us vout_peak_mv vout_final t_rdy_us rdy_final isu_na
 print bipolar_on_pd t_settle_pd_us vout_peak_pd_mv vout_final_pd t_rdy_pd_us
 print vsg_nom vsg_hold iref_frac_held v5_vx_held rdy_held
 print bipolar_on_ic t_settle_ic_us vout_peak_ic_mv vout_final_ic t_rdy_ic_us
+
+* worst of the three starts
+let vout_peak_pct = max(max(vout_peak_mv / vout_final, vout_peak_pd_mv / vout_final_pd), vout_peak_ic_mv / vout_final_ic) / 10
+let t_start_us = max(max(t_settle_us, t_settle_pd_us), t_settle_ic_us)
+print vout_peak_pct t_start_us
 .endc
 .end

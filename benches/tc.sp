@@ -25,8 +25,8 @@ ctp tp 0 30p
 
 .nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
 + v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
-+ v(xdut.xana.vzb)=0.4 v(xdut.xana.vt)=0.56 v(xdut.xana.xbuf.v8)=0.9 v(xdut.xana.xbuf.v7)=0.85
-+ v(xdut.xana.xbuf.vza)=0.4
++ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
++ v(xdut.xana.xbuf.vza)=0.5
 
 .control
 * operating points from 0 to 100 C, each from the nodeset: a .dc temp sweep can walk onto the
@@ -37,6 +37,8 @@ set vdd_now = $&vdd_now
 set temps = ( 0 10 20 30 40 50 60 70 80 90 100 )
 
 * first pass, plain Newton iteration
+* A point is taken only with the trim string between VSS and VDD and VOUT within 0.3 to 0.9 V:
+* the false solution can keep the string in range and lift VOUT to over 1 V.
 set bad = 0
 set good1 = ( )
 set vout1 = ( )
@@ -54,6 +56,12 @@ foreach t $temps
     set good = 0
   end
   if vtrim < 0
+    set good = 0
+  end
+  if vnow > 0.9
+    set good = 0
+  end
+  if vnow < 0.3
     set good = 0
   end
   if $good = 0
@@ -89,6 +97,12 @@ if $bad = 1
       set good = 0
     end
     if vtrim < 0
+      set good = 0
+    end
+    if vnow > 0.9
+      set good = 0
+    end
+    if vnow < 0.3
       set good = 0
     end
     set good2 = ( $good2 $good )
