@@ -4,8 +4,14 @@
 * Current sources on the V2G line
 * Mp8 is a full copy of Mp5 (IZB = I5), since VOUT moves by about 0.6 V per unit of IZB's error
 * against I5: the W 64 copy of the plan gave 6 mV of sigma. Mp7 (IZA = I5/6) barely enters VOUT.
+* Mp8 is six W 64 units, as Mp5 is, so that both carry the same current per micron.
 xmp7 V7 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
-xmp8 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6 ps=768.6
+xmp8_1 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_2 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_3 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_4 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_5 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_6 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * Cascode on Mp8
 xmp8c V8 VC P8 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58

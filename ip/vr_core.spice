@@ -12,9 +12,21 @@ xmp2 V2 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=
 xmp3 V3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
 xmp4 V4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
 * Mp5 and Mp6 are the IREF branches. L 2 gives them about 4.5 times the cell unit's current
-* per width at the same gate voltage; W 384 keeps the pair's area at 768 um2 each.
-xmp5 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6 ps=768.6   $ I5 = IREF = 2.0 uA
-xmp6 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6 ps=768.6   $ I6 = IREF = 2.0 uA
+* per width at the same gate voltage; six units of W 64 keep the pair's area at 768 um2 each.
+* Each is six separate W 64 instances, as drawn: a single W 384 device carries about 1.7 % less
+* current per micron than W 64 fingers at the same gate voltage, and the buffer copies these units.
+xmp5_1 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ I5 = IREF = 2.0 uA, six units
+xmp5_2 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_3 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_4 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_5 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_6 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_1 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ I6 = IREF = 2.0 uA, six units
+xmp6_2 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_3 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_4 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_5 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_6 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * NMOS voltage mirror, cross-coupled, unit W 32 L 8 at 2.3 nA/um
 * Weak inversion, beyond row n-tt-L8-g28 (nfet_01v8_lvt_tt): VGS near 0.35 V fits the 1.62 V stack.

@@ -80,10 +80,11 @@ def device(label, pair, cell, *instances):
 DEVICES = [
     device("Mp1", "Mp1/Mp2", "vr_core"), device("Mp2", "Mp1/Mp2", "vr_core"),
     device("Mp3", "Mp3/Mp4", "vr_core"), device("Mp4", "Mp3/Mp4", "vr_core"),
-    device("Mp5", "Mp5/Mp6", "vr_core"), device("Mp6", "Mp5/Mp6", "vr_core"),
+    device("Mp5", "Mp5/Mp6", "vr_core", *(f"xmp5_{unit}" for unit in range(1, 7))),
+    device("Mp6", "Mp5/Mp6", "vr_core", *(f"xmp6_{unit}" for unit in range(1, 7))),
     device("Mn1", "Mn1/Mn2", "vr_core"), device("Mn2", "Mn1/Mn2", "vr_core"),
     device("Mn3", "Mn3/Mn4", "vr_core"), device("Mn4", "Mn3/Mn4", "vr_core"),
-    device("Mp7", "Mp7/Mp8", "vr_buf"), device("Mp8", "Mp7/Mp8", "vr_buf"),
+    device("Mp7", "Mp7/Mp8", "vr_buf"), device("Mp8", "Mp7/Mp8", "vr_buf", *(f"xmp8_{unit}" for unit in range(1, 7))),
     device("Mn7", "Mn7/Mn8", "vr_buf"), device("Mn8", "Mn7/Mn8", "vr_buf"),
     device("Mn7c", "Mn7c/Mn8c", "vr_buf"), device("Mn8c", "Mn7c/Mn8c", "vr_buf"),
     device("R5A", "R5A/R6A", "vr_core"), device("R6A", "R5A/R6A", "vr_core"),
