@@ -144,9 +144,10 @@ are drawn from one finger of 16 um, so K = 5 is a ratio of equal fingers.
 function_typ row's 5 mV; trim bench at tt, 30 samples: sample 14 at -35.9 mV untrimmed, refused,
 so vout_trimmed reads 35.9 mV). Cause:
 the schematic's Mp5, one device of W = 384 um, carries 1.7 % less per micron than Mp7 at W = 64 um,
-and the schematic was centred with that difference in it; no drawn finger reproduces it. Fix, not
-done yet: the schematic describes Mp5 and Mp6 as six units of W = 64 um, as drawn, and the output
-is centred again on it.
+and the schematic was centred with that difference in it; no drawn finger reproduces it. Fix: the
+schematic writes Mp5 and Mp6 (vr_core) and Mp8 (vr_buf, the full copy of Mp5) as six separate
+instances of W = 64 um each, as drawn; VOUT at tt, mid code, now reads -2.65 mV with the drawn core
+(`signoff sim signoff/vetref.toml func --corner tt`, extracted core).
 
 **The noise bench failed on the extracted core** (singular matrix at xdut.xana.xcore.xr6a.t1,
 noise bench at tt). Cause: its proxies reached the bodies of R1, R5A, R5B, R6A and R6B by instance
