@@ -1,4 +1,4 @@
-* tp_leak: leakage of the test multiplexer onto TP with the pin released
+* tp_leak: leakage of the test multiplexer onto TP with the pin released (TSEL = 00)
 .include ../ip/vetref.spice
 .include ../build/vr_ctrl.spice
 
@@ -24,6 +24,8 @@ rlad vout 0 120k
 cl vout 0 10p
 vtp tp 0 {vtp}
 
+* The core's nodesets alone: with the buffer's as well (those of the func bench), Newton lands on
+* the kit resistor's false solution at ss_cold (VOUT 1.0 V or 6.8 V), which the figure's guard refuses.
 .nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
 + v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
 
@@ -45,7 +47,6 @@ let leak_high_pa = abs(i(vtp)) * 1e12
 let vout_high = v(vout)
 let v5_vx_high = v(xdut.xana.v5) / v(xdut.xana.vx)
 let leak_low_pa = $leak_low
-let tp_leak_na = max(leak_low_pa, leak_high_pa) / 1000
 let vout_op = $vout_op
 let v5_vx = $v5_vx
 let vr1_mv = $vr1_mv
@@ -60,6 +61,14 @@ if v5_vx < 1.46
   end
 end
 let vout_ok = (abs(vout_op - 0.6) lt 0.05) and (abs(vout_high - 0.6) lt 0.05)
-print v5_vx vr1_mv bipolar_on vout_op vout_high vout_ok leak_low_pa leak_high_pa tp_leak_na
+print v5_vx vr1_mv bipolar_on vout_op vout_high vout_ok leak_low_pa leak_high_pa
+* the judged figure, worse of the two pin states, only from the conducting operating point; at any
+* other the figure is not printed and its row fails as not measured
+if bipolar_on and vout_ok
+  let tp_leak_pa = max(leak_low_pa, leak_high_pa)
+  print tp_leak_pa
+else
+  echo tp_leak: not the conducting operating point, no figure
+end
 .endc
 .end

@@ -37,9 +37,10 @@ xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=991.270   $ 349 kOhm, as R
 
 * Transmission gates onto TP
 * The pin sees 100 MOhm and 30 pF of tester channel, so a few kOhm of on resistance costs under
-* 0.1 mV. NMOS W 2 L 0.15 carries the 0.6 V output with 1.2 V of drive and leaks about 60 pA at
-* ff, 100 C with TP at VSS. The PMOS helps the 0.7 V VBE only when the supply is high; at L 0.15 it
-* leaks about 50 nA from a TP held at VDD at ff, 100 C (Vth roll-off), and at L 0.5 about 1 pA.
+* 0.1 mV. NMOS W 2 L 0.15 carries the 0.6 V output with 1.2 V of drive; the two leak 70 pA from the
+* buffer into a TP held at VSS at ff, 1.98 V, 100 C. The PMOS helps the 0.7 V VBE only when the
+* supply is high. At L 0.15 its threshold rolls off and it leaks 50 to 140 nA from a TP held at VDD
+* at ff, 100 C; at L 0.5 the whole multiplexer leaks 0.22 nA there (tp_leak bench).
 xton VOUT TOUT TP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtop VOUT TOUTB TP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtvn V5R TVBE TP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
