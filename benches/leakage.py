@@ -9,17 +9,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 MINUTES = 10
 
-# Off devices on the core's and the buffer's high-gain nodes, found by the nets at their terminals
+# Off devices on the core's and the buffer's nodes, found by the nets at their terminals
 # (block, gate net, drain net), so that the drawn core's extracted netlist is read as the schematic is.
+# The buffer holds V8 and VOUT at VSS until ready (RDYB) and while off (EN_B), and VC until ready;
+# the test multiplexer's gates from VOUT are off with TSEL = 00. V7 has no off device.
 TARGETS = (
     ("vr_core", "EN", "V1"),
     ("vr_core", "EN", "V2G"),
     ("vr_start", "SUG", "V2"),
-    ("vr_buf", "RDYB", "V7"),
-    ("vr_buf", "RDY", "V8"),
-    ("vr_buf", "EN", "V8"),
+    ("vr_buf", "RDYB", "V8"),
+    ("vr_buf", "EN_B", "V8"),
+    ("vr_buf", "RDYB", "VOUT"),
+    ("vr_buf", "EN_B", "VOUT"),
+    ("vr_buf", "RDYB", "VC"),
+    ("vr_tmux", "TOUT", "VOUT"),
+    ("vr_tmux", "TOUTB", "VOUT"),
 )
-NODES = ("V1", "V2G", "V2", "V7", "V8")
+# The high-gain nodes, held to 50 pA unmatched at ff, 1.98 V, 100 C (DR-5): leak_worst_pa is theirs.
+# VOUT (the ladder's 120 kOhm) and VC (the cascode gate) are printed beside them; dvout_uv shows
+# what all of them together move.
+HIGH_GAIN = ("V1", "V2G", "V2", "V8")
+NODES = HIGH_GAIN + ("VOUT", "VC")
 MOS = re.compile(r"^[xXmM]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)(.*)$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|no such vector|simulation\(s\) aborted", re.M)
@@ -145,12 +155,15 @@ def bipolars_on(figures):
 
 
 def summary(leaks, vout_with, vout_without):
-    """Figures from the ammeters' currents (A, by node) and the two outputs (V)."""
+    """Figures from the ammeters' currents (A, by node) and the two outputs (V). Each node's
+    figure is the sum of its devices' magnitudes, the worst case; a node with no ammeter is an error."""
     figures = {}
     for node in NODES:
-        currents = leaks.get(node, [])
-        figures[f"leak_{node.lower()}_pa"] = sum(abs(value) for value in currents) * 1e12 if currents else 0.0
-    figures["leak_worst_pa"] = max(figures[f"leak_{node.lower()}_pa"] for node in NODES)
+        currents = leaks.get(node)
+        if not currents:
+            raise LeakageError(f"no off device was metered on {node}")
+        figures[f"leak_{node.lower()}_pa"] = sum(abs(value) for value in currents) * 1e12
+    figures["leak_worst_pa"] = max(figures[f"leak_{node.lower()}_pa"] for node in HIGH_GAIN)
     figures["dvout_uv"] = abs(vout_with - vout_without) * 1e6
     return figures
 
@@ -193,7 +206,11 @@ def main():
     leaks = {}
     for index, (_, drain, _) in enumerate(names):
         leaks.setdefault(drain, []).append(with_figures[f"lk_{index}"])
-    figures = summary(leaks, with_figures["vout"], without_figures["vout"])
+    try:
+        figures = summary(leaks, with_figures["vout"], without_figures["vout"])
+    except LeakageError as error:
+        print(f"leakage: {error}", file=sys.stderr)
+        return 1
     figures["bipolar_on"] = 1
     figures["off_devices"] = len(targets)
     for name, value in figures.items():

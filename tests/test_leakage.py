@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import leakage  # noqa: E402
 
 CORE = """.subckt vr_core VDD VSS EN V1 V2G
@@ -48,13 +49,49 @@ def test_ammeters_go_in_the_drain_and_removal_keeps_the_rest(monkeypatch):
     assert out.startswith(".include kit.spice") and "* removed: xmpd1" in out and ".subckt other A" in out
 
 
+def every_node(**given):
+    """Ammeter currents for every node, 1 pA each unless given."""
+    return {node: given.get(node.lower(), [1e-12]) for node in leakage.NODES}
+
+
 def test_summary_sums_each_node_and_picks_the_worst():
-    first = leakage.summary({"V1": [20e-12, -30e-12], "V8": [5e-12]}, 0.6001, 0.6)
-    second = leakage.summary({"V1": [5e-12], "V8": [20e-12, -30e-12]}, 0.6, 0.6001)
+    first = leakage.summary(every_node(v1=[20e-12, -30e-12], v8=[5e-12]), 0.6001, 0.6)
+    second = leakage.summary(every_node(v1=[5e-12], v8=[20e-12, -30e-12]), 0.6, 0.6001)
     assert first["leak_v1_pa"] == pytest.approx(50.0) and first["leak_v8_pa"] == pytest.approx(5.0)
+    assert second["leak_v1_pa"] == pytest.approx(5.0) and second["leak_v8_pa"] == pytest.approx(50.0)
     assert first["leak_worst_pa"] == pytest.approx(50.0) and second["leak_worst_pa"] == pytest.approx(50.0)
     assert first["dvout_uv"] == pytest.approx(100.0) and second["dvout_uv"] == pytest.approx(100.0)
-    assert first["leak_v2g_pa"] == 0.0
+    assert first["leak_v2g_pa"] == pytest.approx(1.0)
+
+
+def test_the_worst_is_over_the_high_gain_nodes_alone():
+    figures = leakage.summary(every_node(vout=[400e-12], vc=[300e-12], v2g=[7e-12]), 0.6, 0.6)
+    assert figures["leak_vout_pa"] == pytest.approx(400.0) and figures["leak_vc_pa"] == pytest.approx(300.0)
+    assert figures["leak_worst_pa"] == pytest.approx(7.0)
+
+
+def test_a_node_with_no_ammeter_fails():
+    leaks = every_node()
+    del leaks["V8"]
+    with pytest.raises(leakage.LeakageError):
+        leakage.summary(leaks, 0.6, 0.6)
+
+
+def test_the_targets_follow_the_buffer():
+    assert ("vr_buf", "RDYB", "V8") in leakage.TARGETS and ("vr_buf", "EN_B", "V8") in leakage.TARGETS
+    assert ("vr_buf", "RDYB", "VOUT") in leakage.TARGETS and ("vr_buf", "EN_B", "VOUT") in leakage.TARGETS
+    assert ("vr_buf", "RDYB", "VC") in leakage.TARGETS
+    assert not any(drain == "V7" for _, _, drain in leakage.TARGETS)
+    assert set(leakage.NODES) == {drain for _, _, drain in leakage.TARGETS}
+
+
+def test_every_target_matches_the_product_netlists():
+    text = "\n".join((ROOT / "ip" / f"{block}.spice").read_text() for block in
+                     ("vr_core", "vr_start", "vr_buf", "vr_tmux"))
+    found = leakage.find_targets(leakage.subcircuits(leakage.joined(text)))
+    names = sorted(line.split()[0] for _, _, line in found)
+    assert names == sorted(["xmpd1", "xmpd2", "xmsua", "xmh8r", "xmh8e", "xmclampo", "xmoff", "xmvc",
+                            "xton", "xtop"])
 
 
 @pytest.mark.parametrize("stdout, code", [
