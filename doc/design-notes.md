@@ -165,6 +165,36 @@ Cause: benches/tc_card.py matched res_xhigh_po lines by w= and l=, and Magic wri
 cell res_xhigh_po_5p73 with l alone. Fix: the width comes from the cell's name, and a resistor line
 without W or L stops the run.
 
+## Test multiplexer and leakage
+
+**The test multiplexer leaked 194 nA onto TP at ff_hot** (tp_leak bench, `signoff sim
+sweeps/runs.toml tp_leak --corner ff_hot`, drawn core extracted, TP held at VDD with TSEL = 00;
+0.52 nA at tt), against the plan's 1 nA. Cause: the transmission gates' PMOS at L 0.15, whose
+threshold rolls off at minimum length; with the gate and source at VDD, xtop leaked 51 nA into VOUT
+and xtvp 143 nA into the idle replica's V5R at ff, 100 C. A lone pfet_01v8 of W 2 leaks 50 nA there
+at L 0.15 and about 1.4 pA at L 0.5 (device deck at ff, 100 C). Fix: both PMOS at L 0.5; the tp_leak
+bench reads 216 pA at ff_hot, 5.3 pA at tt and 3.6 pA at ss_cold (`signoff sim signoff/vetref.toml
+tp_leak --corner tt,ss_cold,ff_hot`), and the test-mode phase margin stays 76.7 deg worst (pm_test,
+ff_hot, 100 pF). The row tp_leakage holds it at each corner, and a planted fault puts the PMOS back
+at L 0.15.
+
+**TP with TSEL = 10 read 1.70 mV below V5** (func bench at tt; 1.72 at ss_cold, 1.64 at ff_hot,
+drawn core extracted), against DR-10's 1 mV. Cause: Q3 ran at 0.94 of Q2's current (an operating
+point of the func deck with TSEL = 10). Two parts: the replica's copy of Mp5 was one W 384 device,
+which carries about 1.7 % less current per micron than the six W 64 units that the core now has,
+and the copies were switched by PMOS with the gate at VSS and the body at VDD, which need about
+1.1 V of VSG and left the I5 copy 0.48 V less drain voltage than Mp5 has. Units as drawn alone gave
+0.69 mV; with NMOS drain switches (gate at TVBE) as well, 0.17 mV. Fix: Mp5's copy as six W 64 L 2
+units, the cell current's copy as twelve W 16 L 4 fingers as drawn, NMOS drain switches; the func
+bench reads 0.168, 0.192 and 0.184 mV at tt, ss_cold and ff_hot. What is left is the tester's
+100 MOhm, which takes 6.8 nA from Q3's 1 uA.
+
+**The tp_leak bench found a false operating point at ss_cold with the buffer's nodesets** (VOUT 1.0 V
+with TP at VDD; 6.8 V with the trim bench's set as well). Cause: the kit resistor's false solutions
+(Benches, above). Fix: the bench keeps the core's nodesets alone, which find the conducting state at
+all three corners, and prints its figure only from that state, so that a false one reads as not
+measured.
+
 ## Open
 
 **Output noise is 296 uVrms against the 60 uVrms stretch row** (noise bench, tt). The cell's PMOS
