@@ -102,6 +102,9 @@ extracted netlist. The picture is doc/vr_core_layout.png.
 | Supply rejection at 100 Hz | at least 40 dB | 46.7 dB at tt | psrr bench, extracted core |
 | Supply current, ladder excluded | at most 14 uA | 7.18 uA at tt | idd bench, extracted core |
 | Output noise, .noise estimate (stretch) | at most 60 uV | 291.6 uV at tt | noise bench, extracted core |
+| Test multiplexer's off leakage onto TP (project row) | at most 1 nA | 216, 5.3, 3.6 pA at ff_hot, tt, ss_cold | tp_leak bench, extracted core |
+| TP with TSEL = 10 against V5 (DR-10) | at most 1 mV | 0.184, 0.168, 0.192 mV at ff_hot, tt, ss_cold | func bench, extracted core |
+| Off-device leakage into V1, V2G, V2, V8 (DR-5) | at most 50 pA | 37.9 pA (V8) at ff_hot; VOUT moves 1.04 uV | `signoff sim sweeps/runs.toml leakage --corner ff_hot`, extracted core |
 
 The output sits 11 mV low because the schematic was centred with Mp5 as one 384 um device, which
 carries 1.7 % less current per micron than the 64 um Mp7 that copies it; doc/design-notes.md has
@@ -121,7 +124,8 @@ Python packages they use (numpy, scipy, pytest, matplotlib, gdstk) into `.venv` 
   signoff/vr_core.toml and signoff/vetref.toml, each whole.
 
 Longer runs outside CI: `make sens` (the sensitivity table), `make tc-card` (card-mode temperature
-characterisation at every corner), `make logic-dc` (the logic netlist's truth table on transistors).
+characterisation at every corner), `make logic-dc` (the logic netlist's truth table on transistors),
+`make mc` (the trim bench over 100 mismatch samples at tt, recorded in doc/mc.md).
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. While rows stand open it ends with SIGNOFF OPEN.
@@ -130,6 +134,6 @@ off. While rows stand open it ends with SIGNOFF OPEN.
 
 Everything open is listed in signoff/pending, which CI prints. In short: the Python model and its
 comparison with the transistors, the logic's own bench, reset test and OpenROAD flow, the output's
-centring and two trim samples with the drawn core, three of the four planted faults, the datasheet,
-the crossings runs, the DR-5 leakage run, the noise stretch row (330 uV on the schematic at ff_hot),
+centring and two trim samples with the drawn core, two of the four planted faults, the datasheet,
+the crossings runs, the noise stretch row (330 uV on the schematic at ff_hot),
 and the 8 mV mismatch budget of the plan (10.6 mV at tt with the drawn core).
