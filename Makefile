@@ -82,6 +82,10 @@ tc-card: venv logic
 crossings: venv logic layout
 	$(PY) scripts/crossings.py
 
+# The trim bench over 100 mismatch samples at tt, recorded in doc/mc.md (outside CI)
+mc: venv logic layout
+	$(PY) scripts/mc.py --samples 100 --jobs 2
+
 # The design review's own runs: DR-4 sweep and start-up samples, DR-5 leakage, test-pin leakage, DR-7 wait
 review-runs: venv logic layout
 	$(PY) scripts/review_runs.py

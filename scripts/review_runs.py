@@ -15,7 +15,7 @@ DOC = ROOT / "doc" / "review-runs.md"
 RUNS = (
     ("dr4_sweep", "tt,ss_cold,ff_hot", (), "DR-4: the core loop opened at V2 / V2G with the start-up unpowered"),
     ("startup", "tt", ("--samples", "30"), "DR-4: start-up over 30 mismatch samples"),
-    ("leakage", "ff_hot,ff_hot_rhigh,ff_cold_hv", (), "DR-5: off devices on V1, V2G, V2, V7 and V8"),
+    ("leakage", "ff_hot,ff_hot_rhigh,ff_cold_hv", (), "DR-5: off devices on V1, V2G, V2 and V8, and on VOUT and VC beside them"),
     ("tp_leak", "tt,ss_cold,ff_hot", (), "Test multiplexer: leakage onto TP with the pin released"),
     ("mode", "tt,ss_cold,ff_hot", ("--at", "cload=10p,100p"), "DR-7: the tester's wait after a code step"),
 )
@@ -38,11 +38,12 @@ def simulate(bench, corners, extra):
 
 
 def document(results):
+    """doc/review-runs.md from one (command, runs) per entry of RUNS, in its order; a missing one raises."""
     lines = ["# Review runs", "",
              "Runs that show the design review's findings, outside CI, on the netlists that signoff/vetref.toml "
              "simulates (the drawn core extracted where it has a layout, the rest schematic). Made by "
              "`make review-runs` (scripts/review_runs.py). Each table lists every figure that the bench printed.", ""]
-    for (bench, _, _, purpose), (command, runs) in zip(RUNS, results):
+    for (bench, _, _, purpose), (command, runs) in zip(RUNS, results, strict=True):
         lines += [f"## {bench}", "", purpose + ".", "", f"`{command}`", ""]
         for run in runs:
             if run.error:
