@@ -1,7 +1,8 @@
 """vetref Monte Carlo record: the trim bench over mismatch samples at tt, written to doc/mc.md
 
 Runs `signoff sim signoff/vetref.toml trim --corner tt --samples N -j J` (outside CI) and writes
-doc/mc.md from what signoff printed for each sample and from its row values (spec/values.csv):
+doc/mc.md from each sample's figures (spec/trim/tt_sample_N/command.log) and signoff's row values
+(spec/values.csv):
 the untrimmed spread, the worst untrimmed sample, every sample's trimmed error and code, and every
 miss (a refusal, a trimmed error over the limit, a sample that printed no figures)."""
 
@@ -25,8 +26,7 @@ BENCH = "trim"
 CORNER = "tt"
 # What each sample must print (benches/trim.py's report)
 NEEDED = ("err_untrimmed_mv", "err_trimmed_mv", "code_error_lsb", "code", "best_code", "refused")
-SAMPLE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.+-]+) sample (?P<sample>\d+): (?P<rest>.*)$")
-PAIR = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>.*?)\s*$")
 NETLIST_LINE = re.compile(r"^Not a sign-off\. (?P<what>.*?); runs in ")
 
 
@@ -38,7 +38,8 @@ class McError(Exception):
 class Sample:
     number: int
     figures: dict = field(default_factory=dict)
-    failure: str = ""  # why the sample printed no figures
+    failure: str = ""  # why the sample has no figures
+    remarks: list = field(default_factory=list)  # the bench's own comment lines (a refusal's reason)
 
     @property
     def refused(self):
@@ -54,45 +55,86 @@ def trimmed_limit(path=LIMITS):
     raise McError(f"{path} has no row vout_trimmed")
 
 
-def parse_samples(stdout, count, bench=BENCH, corner=CORNER):
-    """{sample: Sample} for samples 1 to count from signoff's printed lines.
+def parse_log(text, where):
+    """(figures, remarks, other lines) of one run's command.log. A 'name = value' line whose value is
+    not a finite number, or a name printed twice, raises."""
+    figures, remarks, other = {}, [], []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            remarks.append(line.lstrip("# "))
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            other.append(line)
+            continue
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise McError(f"{where}: not a number: {line!r}") from None
+        if not math.isfinite(value):
+            raise McError(f"{where}: not a finite number: {line!r}")
+        if match["name"] in figures:
+            raise McError(f"{where}: {match['name']} printed twice")
+        figures[match["name"]] = value
+    return figures, remarks, other
 
-    A line with figures must hold only name=number pairs, each of NEEDED among them; a sample
-    that printed no figure line is kept as a failure with what signoff said about it. A sample
-    printed twice, a number outside 1 to count or a garbled pair raises."""
+
+def read_run(folder, where):
+    """One run folder's Sample fields: figures with every NEEDED name, or a failure when it printed
+    none; some but not all of them is garbled and raises."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        return {}, [], f"no {log.name} in {folder}"
+    figures, remarks, other = parse_log(log.read_text(encoding="utf-8", errors="replace"), where)
+    missing = [name for name in NEEDED if name not in figures]
+    if len(missing) == len(NEEDED):
+        return {}, remarks, "no figures printed" + (f": {other[-1]}" if other else "")
+    if missing:
+        raise McError(f"{where}: no {', '.join(missing)}")
+    return figures, remarks, ""
+
+
+def read_samples(out, count, bench=BENCH, corner=CORNER):
+    """{sample: Sample} for samples 1 to count from OUT/spec/BENCH/CORNER_sample_N/command.log;
+    a folder beyond count is another run's and raises."""
+    runs = Path(out) / "spec" / bench
+    if not runs.is_dir():
+        raise McError(f"{runs} is missing")
+    numbers = sorted(int(path.name.rsplit("_", 1)[1]) for path in runs.glob(f"{corner}_sample_*")
+                     if path.name.rsplit("_", 1)[1].isdigit())
+    stray = [number for number in numbers if not 1 <= number <= count]
+    if stray:
+        raise McError(f"{runs} holds samples {stray} beyond 1 to {count}")
     samples = {}
-    for line in stdout.splitlines():
-        match = SAMPLE_LINE.match(line.strip())
-        if not match or match["bench"] != bench or match["corner"] != corner:
-            continue
-        number = int(match["sample"])
-        if not 1 <= number <= count:
-            raise McError(f"sample {number} outside 1 to {count}: {line.strip()!r}")
-        if number in samples:
-            raise McError(f"sample {number} printed twice")
-        pairs = [pair.strip() for pair in match["rest"].split(",")]
-        if not all(PAIR.match(pair) for pair in pairs):
-            if "=" in match["rest"]:
-                raise McError(f"sample {number}: garbled figures: {match['rest']!r}")
-            samples[number] = Sample(number, failure=match["rest"].strip())
-            continue
-        figures = {}
-        for pair in pairs:
-            found = PAIR.match(pair)
-            try:
-                value = float(found["value"])
-            except ValueError:
-                raise McError(f"sample {number}: not a number: {pair!r}") from None
-            if not math.isfinite(value):
-                raise McError(f"sample {number}: not a finite number: {pair!r}")
-            figures[found["name"]] = value
-        missing = [name for name in NEEDED if name not in figures]
-        if missing:
-            raise McError(f"sample {number} has no {', '.join(missing)}")
-        samples[number] = Sample(number, figures)
     for number in range(1, count + 1):
-        samples.setdefault(number, Sample(number, failure="no figures printed"))
-    return dict(sorted(samples.items()))
+        figures, remarks, failure = read_run(runs / f"{corner}_sample_{number}", f"sample {number}")
+        samples[number] = Sample(number, figures, failure, remarks)
+    return samples
+
+
+def read_nominal(out, bench=BENCH, corner=CORNER):
+    """The nominal die's figures at the corner (no mismatch), or None when that run is absent."""
+    folder = Path(out) / "spec" / bench / corner
+    if not folder.is_dir():
+        return None
+    figures, remarks, failure = read_run(folder, f"{corner}, nominal")
+    return Sample(0, figures, failure, remarks)
+
+
+def check_against_values(samples, values, corner=CORNER):
+    """signoff's per-sample vout_trimmed values must be the samples' err_trimmed_mv."""
+    for row, where, value, _, _ in values:
+        match = re.fullmatch(rf"{re.escape(corner)} sample (\d+)", where)
+        if row != "vout_trimmed" or not match or value is None:
+            continue
+        sample = samples.get(int(match[1]))
+        if sample is None or sample.failure:
+            raise McError(f"values.csv has vout_trimmed for {where}, which has no figures here")
+        if not math.isclose(sample.figures["err_trimmed_mv"], value, rel_tol=1e-5, abs_tol=1e-6):
+            raise McError(f"values.csv gives {value} for {where}; its log gives {sample.figures['err_trimmed_mv']}")
 
 
 def netlist_state(stdout):
@@ -142,8 +184,9 @@ def statistics_of(samples, limit):
         if sample.failure:
             misses.append((sample.number, f"no figures: {sample.failure}"))
         elif sample.refused:
+            reason = f" ({sample.remarks[0]})" if sample.remarks else ""
             misses.append((sample.number, f"refused by the tester procedure, untrimmed "
-                                          f"{sample.figures['err_untrimmed_mv']:+.2f} mV stays"))
+                                          f"{sample.figures['err_untrimmed_mv']:+.2f} mV stays{reason}"))
         elif sample.figures["err_trimmed_mv"] > limit:
             misses.append((sample.number, f"trimmed error {sample.figures['err_trimmed_mv']:.2f} mV over {limit:g} mV"))
     return {
@@ -157,28 +200,35 @@ def statistics_of(samples, limit):
     }
 
 
-def document(samples, values, stats, command, state, commit, limit):
+def document(samples, values, stats, command, state, commit, limit, nominal=None):
     """doc/mc.md's text."""
     worst = stats["worst_untrimmed"]
     lines = ["# Monte Carlo record", "",
-             f"The trim bench over {stats['count']} mismatch samples at tt (1.8 V, 27 C), made by `make mc` "
-             "(scripts/mc.py), outside CI. Every figure is from a transistor netlist, as the run below states: "
-             f"{state}. Each sample draws the kit's mismatch with signoff's fixed seeds; the tester procedure "
-             "reads TP at every code, chooses one, and the errors are VOUT's.", "",
+             f"The trim bench over {stats['count']} mismatch samples at tt (1.8 V, 27 C), made by scripts/mc.py "
+             "(`make mc` runs 100 samples), outside CI, from each sample's printed figures and signoff's row values. Every "
+             f"figure is from a transistor netlist; signoff's note on the netlists: {state} (a cell that it does "
+             "not name ran from its extracted layout). Each sample draws the kit's mismatch with signoff's fixed seeds; the "
+             "tester procedure reads TP at every code and chooses one; the errors are VOUT's.", "",
              f"Command: `{command}`", "",
              f"Netlist state: commit {commit}.", "",
              "## Summary", "",
              "| figure | value | from |", "|---|---|---|",
-             f"| samples with figures | {stats['measured']} of {stats['count']} | sample lines |",
-             f"| untrimmed error, mean | {stats['mean_mv']:+.2f} mV | sample lines |",
-             f"| untrimmed spread, one sigma (n - 1) | {stats['sigma_mv']:.2f} mV | sample lines |",
+             f"| samples with figures | {stats['measured']} of {stats['count']} | samples' logs |",
+             f"| untrimmed error, mean | {stats['mean_mv']:+.2f} mV | samples' logs |",
+             f"| untrimmed spread, one sigma (n - 1) | {stats['sigma_mv']:.2f} mV | samples' logs |",
              f"| worst untrimmed error | {worst.figures['err_untrimmed_mv']:+.2f} mV | sample {worst.number} |"]
     if stats["worst_trimmed"]:
         best = stats["worst_trimmed"]
         lines.append(f"| worst trimmed error, samples not refused | {best.figures['err_trimmed_mv']:.2f} mV "
                      f"(limit {limit:g} mV) | sample {best.number} |")
     lines.append(f"| misses | {len(stats['misses'])} | below |")
-    lines += ["", "## Rows as signoff judged them", "", "| row | where | value | unit | netlist |", "|---|---|---|---|---|"]
+    if nominal and not nominal.failure:
+        lines.append(f"| nominal die (no mismatch): untrimmed, trimmed, code | "
+                     f"{nominal.figures['err_untrimmed_mv']:+.2f} mV, {nominal.figures['err_trimmed_mv']:.2f} mV, "
+                     f"{nominal.figures['code']:.0f} | nominal run |")
+    elif nominal:
+        lines.append(f"| nominal die (no mismatch) | no figures: {nominal.failure} | nominal run |")
+    lines += ["", "## Rows as signoff judged them", "", "signoff's spec/values.csv of the run, as it stands.", "", "| row | where | value | unit | netlist |", "|---|---|---|---|---|"]
     for row, where, value, unit, netlist in values:
         lines.append(f"| {row} | {where} | {'' if value is None else f'{value:.6g}'} | {unit} | {netlist} |")
     lines += ["", "## Misses", ""]
@@ -214,25 +264,38 @@ def main():
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--jobs", "-j", type=int, default=2, help="cores for signoff")
     parser.add_argument("--doc", default=str(DOC), help="where to write the record")
+    parser.add_argument("--no-run", action="store_true",
+                        help="record the run already in the folder (its mc_stdout.log) without simulating")
     args = parser.parse_args()
     out = OUT
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", str(args.samples),
                "-j", str(args.jobs)]
     print("mc: " + " ".join(command), flush=True)
     state_before = commit_state()
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "mc_stdout.log").write_text(done.stdout + done.stderr, encoding="utf-8")
-    if done.returncode not in (0, 1):
-        print(f"mc: signoff exited with {done.returncode}; see {out / 'mc_stdout.log'}", file=sys.stderr)
-        return 1
+    if args.no_run:
+        log = out / "mc_stdout.log"
+        if not log.is_file():
+            print(f"mc: {log} is missing; run without --no-run first", file=sys.stderr)
+            return 1
+        stdout = log.read_text(encoding="utf-8")
+        state_before += " (when recorded; the run itself may be older)"
+    else:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "mc_stdout.log").write_text(done.stdout + done.stderr, encoding="utf-8")
+        if done.returncode not in (0, 1):
+            print(f"mc: signoff exited with {done.returncode}; see {out / 'mc_stdout.log'}", file=sys.stderr)
+            return 1
+        stdout = done.stdout
     try:
-        samples = parse_samples(done.stdout, args.samples)
+        samples = read_samples(out, args.samples)
+        nominal = read_nominal(out)
         values = read_values(out / "spec" / "values.csv")
-        state = netlist_state(done.stdout)
+        check_against_values(samples, values)
+        state = netlist_state(stdout)
         limit = trimmed_limit()
         stats = statistics_of(samples, limit)
-        text = document(samples, values, stats, " ".join(command), state, state_before, limit)
+        text = document(samples, values, stats, " ".join(command), state, state_before, limit, nominal)
     except McError as error:
         print(f"mc: {error}; see {out / 'mc_stdout.log'}", file=sys.stderr)
         return 1
