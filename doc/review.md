@@ -12,7 +12,7 @@ run. Nothing here is from an extracted layout unless the row says so.
 | DR-2 resistor TC dropped by ngspice | tc bench (row tc_untrimmed) and card-mode characterisation, command bench tc_card (project row tc_untrimmed_card), also `make tc-card` | ngspice: 42.0, 36.6, 45.6 ppm/C; card: 26.7, 36.4, 19.6 ppm/C at tt, ss_cold, ff_hot | met in both modes at every corner; the model's card mode and its unit test wait for the model |
 | DR-3 lead across R4 cannot hold 45 degrees | pm bench at 10, 30 and 100 pF (row buffer_pm); pm_test bench with TSEL = 01 and the tester's load at 10 and 100 pF (project row buffer_pm_test_mode) | worst 67.1 deg (ff_hot, 100 pF); test mode worst 62.4 deg (ff_hot, 100 pF) | met |
 | DR-4 start-up releasing in the neutral zone | startup bench: supply ramp, PD release, and a start from a held state at 0.31 IREF with V5/VX = 1.48 (the linear-divider value) and RDY low, at each corner | RDY and VOUT settle every time; settling 28.1 to 39.7 us from the ramp, 19.1 to 27.0 us from the held state; an .op of the whole IP with its nodesets removed (a scratch copy of the func deck) finds the conducting state at every corner, VOUT 0.5976 to 0.5997 V and V6 - VE1 49.5 to 67.7 mV | met at each corner; the 30-sample start-up and the forced-current sweep outside CI are not run yet |
-| DR-5 leakage into the core's high-gain nodes | leakage command bench (benches/leakage.py): an .op of the whole IP at ff, 1.98 V, 100 C with the ten off devices metered in their drains and again with them removed (`signoff sim sweeps/runs.toml leakage --corner ff_hot`, drawn core extracted) | V1 2.4 pA, V2G 2.4 pA, V2 3.2 pA, V8 37.9 pA; VOUT 91.7 pA and VC 6.4 pA beside them; VOUT moves 1.04 uV | met at ff_hot (rows dr5_leakage and dr5_dvout of the runs configuration); ff_hot_rhigh and ff_cold_hv come with `make review-runs` |
+| DR-5 leakage into the core's high-gain nodes | leakage command bench (benches/leakage.py): an .op of the whole IP at ff, 1.98 V, 100 C with the ten off devices metered in their drains and again with them removed (`signoff sim sweeps/runs.toml leakage --corner ff_hot`, then `--corner ff_hot_rhigh,ff_cold_hv`, drawn core extracted) | ff_hot: V1 2.4 pA, V2G 2.4 pA, V2 3.2 pA, V8 37.9 pA; VOUT 91.7 pA and VC 6.4 pA beside them; VOUT moves 1.04 uV. ff_hot_rhigh: V8 37.9 pA worst, VOUT moves 1.56 uV. ff_cold_hv: V8 2.2 pA worst, 2.25 uV | met at all three (rows dr5_leakage and dr5_dvout of the runs configuration, at most 50 pA and 200 uV) |
 | DR-5, test pin: off leakage of the test multiplexer onto TP | tp_leak bench: TSEL = 00, TP forced to VSS and to VDD (project row tp_leakage, at most 1 nA at each corner; `signoff sim signoff/vetref.toml tp_leak --corner tt,ss_cold,ff_hot`, drawn core extracted) | 193.95 nA at ff_hot with the gates' PMOS at L 0.15; at L 0.5: 216 pA at ff_hot, 5.3 pA at tt, 3.6 pA at ss_cold | met; a planted fault puts the PMOS back at L 0.15 |
 | DR-6 loops not measurable through the top | core_loop bench: vr_analog with its pairs closed at DC against vetref (project row split_top_match) | at most 0.0023 uV | met; LVS of the drawn core with V2 and V2G as two pins waits for the layout |
 | DR-7 VOUT can only be pulled down by its loads | startup bench: VOUT's peak over its final value at 10 and 100 pF, from the ramp, PD release and the held state | at most 2.7 mV from the ramp and PD release; 10.7 mV (1.8 %) from the held state at ff_hot with 100 pF | the ramp and PD starts meet the 1 % of the plan; the held-state start at ff_hot does not; the code and TSEL step transient is not run yet |
