@@ -176,7 +176,8 @@ at L 0.15 and about 1.4 pA at L 0.5 (device deck at ff, 100 C). Fix: both PMOS a
 bench reads 216 pA at ff_hot, 5.3 pA at tt and 3.6 pA at ss_cold (`signoff sim signoff/vetref.toml
 tp_leak --corner tt,ss_cold,ff_hot`), and the test-mode phase margin stays 76.7 deg worst (pm_test,
 ff_hot, 100 pF). The row tp_leakage holds it at each corner, and a planted fault puts the PMOS back
-at L 0.15.
+at L 0.15: `signoff run signoff/vetref.toml --only faults` reports it caught by spec:tp_leakage at
+193,948 pA at ff_hot, with the row met on the clean copy.
 
 **TP with TSEL = 10 read 1.70 mV below V5** (func bench at tt; 1.72 at ss_cold, 1.64 at ff_hot,
 drawn core extracted), against DR-10's 1 mV. Cause: Q3 ran at 0.94 of Q2's current (an operating
