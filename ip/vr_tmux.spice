@@ -4,16 +4,16 @@
 * VBE replica of the core's left half (DR-10)
 * Q3 sits on copies of R5A and R5B and receives copies of I5 and of the cell current IX, so the
 * replica solves the core's own equations and Q3 runs at Q2's current IQ, PTAT, not at I5.
-* The copies are drawn as the core is: Mp5 as six W 64 L 2 units and the cell's IX (Mp1 + Mp3,
-* six W 32 L 4 units) as twelve W 16 L 4 fingers. A single W 384 device carries about 1.7 % less
+* The copies take the drawn core's fingers: Mp5 as six W 64 L 2 units, and the cell's IX (Mp1 +
+* Mp3, W 192 L 4 in all) as twelve W 16 L 4 fingers. A single W 384 device carries about 1.7 % less
 * current per micron than W 64 units at the same gate voltage, and IREF's copy sets Q3's current.
-xmr5_1 D5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ copy of Mp5, six units as drawn
+xmr5_1 D5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ copy of Mp5, six units
 xmr5_2 D5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmr5_3 D5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmr5_4 D5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmr5_5 D5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmr5_6 D5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmrx_1 DX V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ copy of Mp1 + Mp3, twelve W 16 fingers as drawn
+xmrx_1 DX V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ copy of Mp1 + Mp3, twelve fingers
 xmrx_2 DX V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmrx_3 DX V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmrx_4 DX V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
