@@ -97,10 +97,10 @@ def read_run(folder, where):
     return figures, remarks, ""
 
 
-def read_samples(out, count, bench=BENCH, corner=CORNER):
-    """{sample: Sample} for samples 1 to count from OUT/spec/BENCH/CORNER_sample_N/command.log;
-    a folder beyond count is another run's and raises."""
-    runs = Path(out) / "spec" / bench
+def read_samples(spec, count, bench=BENCH, corner=CORNER):
+    """{sample: Sample} for samples 1 to count from SPEC/BENCH/CORNER_sample_N/command.log, SPEC being
+    the run's spec folder; a folder beyond count is another run's and raises."""
+    runs = Path(spec) / bench
     if not runs.is_dir():
         raise McError(f"{runs} is missing")
     numbers = sorted(int(path.name.rsplit("_", 1)[1]) for path in runs.glob(f"{corner}_sample_*")
@@ -115,9 +115,9 @@ def read_samples(out, count, bench=BENCH, corner=CORNER):
     return samples
 
 
-def read_nominal(out, bench=BENCH, corner=CORNER):
+def read_nominal(spec, bench=BENCH, corner=CORNER):
     """The nominal die's figures at the corner (no mismatch), or None when that run is absent."""
-    folder = Path(out) / "spec" / bench / corner
+    folder = Path(spec) / bench / corner
     if not folder.is_dir():
         return None
     figures, remarks, failure = read_run(folder, f"{corner}, nominal")
@@ -288,8 +288,8 @@ def main():
             return 1
         stdout = done.stdout
     try:
-        samples = read_samples(out, args.samples)
-        nominal = read_nominal(out)
+        samples = read_samples(out / "spec", args.samples)
+        nominal = read_nominal(out / "spec")
         values = read_values(out / "spec" / "values.csv")
         check_against_values(samples, values)
         state = netlist_state(stdout)

@@ -21,13 +21,13 @@ STDOUT = (CASE / "stdout.log").read_text(encoding="utf-8")
 
 @pytest.fixture
 def run(tmp_path):
-    """A copy of the case run that a test may change."""
+    """A copy of the case run's spec folder that a test may change."""
     shutil.copytree(CASE, tmp_path / "run")
     return tmp_path / "run"
 
 
 def sample_log(run, number):
-    return run / "spec" / "trim" / f"tt_sample_{number}" / "command.log"
+    return run / "trim" / f"tt_sample_{number}" / "command.log"
 
 
 def edit(run, number, old, new):
@@ -53,7 +53,7 @@ def test_known_answers():
 
 def test_sigma_is_the_sample_sigma_that_signoff_prints():
     stats = mc.statistics_of(mc.read_samples(CASE, 4), 3.0)
-    signoff = [value for row, _, value, _, _ in mc.read_values(CASE / "spec" / "values.csv") if row == "untrimmed_sigma"]
+    signoff = [value for row, _, value, _, _ in mc.read_values(CASE / "values.csv") if row == "untrimmed_sigma"]
     assert stats["sigma_mv"] == pytest.approx(signoff[0]) and stats["sigma_mv"] != pytest.approx(30 ** 0.5)
 
 
@@ -128,7 +128,7 @@ def test_the_nominal_die_is_read():
 
 
 def test_values_are_read_and_a_bad_file_fails(tmp_path):
-    rows = mc.read_values(CASE / "spec" / "values.csv")
+    rows = mc.read_values(CASE / "values.csv")
     assert ("untrimmed_sigma", "tt, sigma of 4 samples", pytest.approx(SIGMA), "mV", "schematic") in rows
     with pytest.raises(McError):
         mc.read_values(tmp_path / "missing.csv")
@@ -142,7 +142,7 @@ def test_values_are_read_and_a_bad_file_fails(tmp_path):
 
 def test_values_must_agree_with_the_samples(run):
     samples = mc.read_samples(run, 4)
-    values = mc.read_values(run / "spec" / "values.csv")
+    values = mc.read_values(run / "values.csv")
     mc.check_against_values(samples, values)
     changed = [(row, where, 0.35 if where == "tt sample 2" else value, unit, netlist)
                for row, where, value, unit, netlist in values]
@@ -163,7 +163,7 @@ def test_the_limit_is_the_locked_rows():
 def test_document_lists_every_sample_and_miss():
     samples = mc.read_samples(CASE, 4)
     stats = mc.statistics_of(samples, 3.0)
-    text = mc.document(samples, mc.read_values(CASE / "spec" / "values.csv"), stats, "signoff sim x",
+    text = mc.document(samples, mc.read_values(CASE / "values.csv"), stats, "signoff sim x",
                        "Schematic of a", "abc, sources as committed", 3.0, mc.read_nominal(CASE))
     assert "| untrimmed spread, one sigma (n - 1) | 6.32 mV |" in text
     assert "| worst untrimmed error | -8.00 mV | sample 4 |" in text
