@@ -39,7 +39,7 @@ rs3b s3b_drive s3b 1k
 rs4b s4b_drive s4b 1k
 
 * Blocks under test
-xbuf vdd 0 en en_b rdy v1 vout vzb vt vr_buf
+xbuf vdd 0 en en_b rdy v1 vout vzb vt v2f vr_buf
 xtrim vfb vt 0 s0 s1 s2 s3 s4 s0b s1b s2b s3b s4b vr_rtrim
 
 * Loop break for the Tian probe

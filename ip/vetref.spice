@@ -10,9 +10,9 @@
 .subckt vr_analog VDD VSS VDDS EN EN_B V2 V2G VOUT VFB TP S0 S1 S2 S3 S4 S0B S1B S2B S3B S4B TOUT TOUTB TVBE TVBEB RDY
 xcore VDD VSS EN V1 V2 V2G V5 VX V6 VE1 vr_core
 xstart VDDS VSS EN V2 V6 VE1 RDY vr_start
-xbuf VDD VSS EN EN_B RDY V2G VOUT VZB VT vr_buf
+xbuf VDD VSS EN EN_B RDY V2G VOUT VZB VT V2F vr_buf
 xtrim VFB VT VSS S0 S1 S2 S3 S4 S0B S1B S2B S3B S4B vr_rtrim
-xtmux VDD VSS VOUT V2G TP TOUT TOUTB TVBE TVBEB vr_tmux
+xtmux VDD VSS VOUT V2F TP TOUT TOUTB TVBE TVBEB vr_tmux
 .ends vr_analog
 
 * The IP: analog blocks and control logic, loops closed

@@ -1,17 +1,65 @@
 * vr_buf output buffer
-.subckt vr_buf VDD VSS EN EN_B RDY V2G VOUT VZB VT
+.subckt vr_buf VDD VSS EN EN_B RDY V2G VOUT VZB VT V2F
 
-* Current sources on the V2G line
+* Current sources on the filtered gate line V2F
 * Mp8 is a full copy of Mp5 (IZB = I5), since VOUT moves by about 0.6 V per unit of IZB's error
 * against I5: the W 64 copy of the plan gave 6 mV of sigma. Mp7 (IZA = I5/6) barely enters VOUT.
 * Mp8 is six W 64 units, as Mp5 is, so that both carry the same current per micron.
-xmp7 V7 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
-xmp8_1 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp8_2 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp8_3 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp8_4 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp8_5 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp8_6 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp7 V7 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmp8_1 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_2 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_3 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_4 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_5 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_6 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* Gate filter, V2G to V2F
+* Above the core loop's bandwidth the core's own current follows VDD (I5 moves about 5 % in a 10 %
+* supply step and recovers over about 5 us), and a copy on V2G carries that to VOUT. V2F follows V2G
+* through Rg and is held to VDD by Cg, the copies' gate capacitance (about 2.5 pF in weak inversion,
+* the model's cgg at the operating point) and the test multiplexer's Mp5 and cell copies, which
+* vr_analog also hangs on V2F (about 4 pF that V2G carried anyway). With about 9 pF, tau = Rg C is
+* about 35 us, so V2F keeps a fixed VSG through a supply step or a droop in the band, while the DC
+* copy stays exact: only gate leakage flows in Rg. V2F is exported for that reason alone.
+* A wire's 10 fF to VSS is a divider against C that moves V2F with a fast supply edge, so C is as
+* large as start-up allows. Rg lies over an n-well at VDD, so its body capacitance refers V2F to VDD
+* as Cg does (with Rg and Rf over the substrate psrr_band read 2.1 dB lower at tt). Cg is held to
+* 2 pF: it sits on V2G while the bypass is closed, and 4 or 10 pF slowed the core's recovery from the
+* kick so much that VOUT overshot 1.7 or 13 % at start-up.
+xrg V2G V2F VDD sky130_fd_pr__res_xhigh_po w=0.35 l=542
+xcg V2F VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Filter bypass, closed until about 25 us after ready
+* The core settles from the kick within about 10 us of RDY (0.1 mV of VSG at tt); Rg is shorted
+* until well after, so the copies follow V2G at once through start-up, from power-down and from
+* the held state, and V2F is within 0.1 mV of V2G when the bypass opens.
+* A transmission gate of standard-VT devices (DR-5: no lvt off switch on V2G) is on at every
+* corner: the NMOS sees the core's VSG, 0.8 to 1.0 V, the PMOS sees V2G. Off, both sit with no
+* voltage across them, so only their junctions leak onto V2G. W 4: with W 1, V2F's 9 pF lagged V2G
+* by up to 30 mV during the kick, the core then settled from the high-current side over 10 us, and
+* VOUT followed it 2.3 % over at ff_hot, 100 pF.
+* When the gate opens, its channel charge lands partly on V2F and stays there for tau. At ss_cold
+* the NMOS carries nearly all of it (the PMOS has little drive at V2G = 0.66 V): 0.83 mV on V2F and
+* VOUT 1.1 % over (PD release, 100 pF). Mswd, an NMOS of half the switch's width with its source and
+* drain on V2F, takes half of that charge back as SWP rises: -0.55 mV at ss_cold, +0.26 mV at
+* ff_hot, where the PMOS carries more. On, it adds 8 fF from V2F to SWP, which is VDD.
+xmswn V2G SWN V2F VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmswp V2G SWP V2F VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmswd V2F SWP V2F VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bypass delay
+* DT charges from a narrow, long copy on V2G (about 7 nA at tt once the core has settled, several
+* times that while the kick's overshoot lasts) into 0.3 pF, and crosses the inverter's threshold
+* about 25 us after RDY at tt; W 0.42 L 1 into 0.08 pF crossed it within 2 us, during the
+* overshoot. RDYB holds DT at VSS until ready and when off. The copy scales with the core's
+* current, so the delay is longer where the core is slower.
+xmdc DT V2G VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdr DT RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdt DT VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF
+xi6p SWN DT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi6n SWN DT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi7p SWP SWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi7n SWP SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Cascode on Mp8
 xmp8c V8 VC P8 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -19,11 +67,17 @@ xmp8c V8 VC P8 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 
 * Cascode bias
 * The gate takes the middle tap of R7 (0.25 V) through Rf, so at low frequency Mp8's drain moves
 * with VDD as Mp5's does, whose drain V5 is fixed too; P8 still leaves Mp8 0.34 V at ss, 0 C, 1.62 V.
-* Cf refers the gate to VDD above 1/(2 pi Rf Cf), about 20 kHz, so that a fast supply edge does
-* not reach V8 through Mp8's drain. VC is held at VSS until ready, which keeps the cascode on.
-xrf R7C VC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542
-xcf VC VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Cf refers the gate to VDD above 1/(2 pi Rf Cf), about 1.3 kHz (11 MOhm x 10.5 pF = 120 us), below
+* the gate filter's corner: where P8 still moved against VDD while V2F was held, the core no longer
+* corrected Mp8's output conductance through its VSG, and IZB followed VDD (with Cg 10 pF,
+* psrr_band read 24.9 dB with Rf Cf = 8 us and 29.3 dB with 40 us). Rf lies over an n-well at VDD.
+* VC is held at VSS until ready, and then takes the tap through Mvcb until the gate filter's bypass
+* opens, so that it does not charge through Rf for hundreds of microseconds.
+xrf R7C VC VDD sky130_fd_pr__res_xhigh_po w=0.35 l=1626
+xcf1 VC VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf2 VC VDD sky130_fd_pr__cap_mim_m3_2 w=50 l=50
 xmvc VC RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmvcb R7C SWN VC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Common-gate pair, 1 : 6, self-cascoded
 * Mn8 carries IZB and Mn7 IZA at equal density, so VZB = VZA. The upper devices hold the lower
@@ -71,6 +125,7 @@ xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 
 * Wire loads
 cwire_v2g V2G VSS 10f
+cwire_v2f V2F VSS 10f
 cwire_vout VOUT VSS 10f
 cwire_vt VT VSS 5f
 cwire_v8 V8 VSS 5f
