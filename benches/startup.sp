@@ -54,10 +54,9 @@ cl vout 0 {cload}
 rtp tp 0 100meg
 ctp tp 0 30p
 
-.nodeset v(xana.v5)=0.68 v(xana.v6)=0.68 v(xana.vx)=0.45 v(xana.xcore.vy)=0.45
-+ v(xana.ve1)=0.63 v(v2)=0.8 v(xana.v1)=0.8 v(vout)=0.6
-+ v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.xbuf.v8)=1.1 v(xana.xbuf.v7)=0.95
-+ v(xana.xbuf.vza)=0.5
+* No nodesets: the three starts begin unpowered, powered down and held, none of them near the
+* operating point that the other benches' nodesets describe; with them, Newton's first iterates of
+* the unpowered start at ss_cold took R7's body expression out of range (an ngspice error).
 
 .control
 * start from the supply ramp
