@@ -15,9 +15,10 @@ TARGETS = (
     ("vr_core", "EN", "V1"),
     ("vr_core", "EN", "V2G"),
     ("vr_start", "SUG", "V2"),
-    ("vr_buf", "RDYB", "V7"),
-    ("vr_buf", "RDY", "V8"),
-    ("vr_buf", "EN", "V8"),
+    ("vr_buf", "RDYB", "V8"),
+    ("vr_buf", "EN_B", "V8"),
+    ("vr_buf", "SWN", "V2G"),
+    ("vr_buf", "SWP", "V2G"),
 )
 NODES = ("V1", "V2G", "V2", "V7", "V8")
 MOS = re.compile(r"^[xXmM]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)(.*)$")

@@ -40,14 +40,18 @@ ctp tp 0 30p
 * The kit's res_xhigh_po body is a behavioural element, silent in .noise. Each proxy is a plain
 * resistor of the body's value, shorted by a 0 V source, and a CCCS copies its 4kT/R noise current
 * across the body's inner nodes t1 and t2, so the proxies carry nothing at DC. The control block
-* sets the buffer's and trim string's proxies to their bodies' V/I at the operating point. Rc
-* carries no DC current, so its value comes from the kit's body equation at its drawn W 1.41 L 35
-* and must follow vr_buf by hand.
+* sets the buffer's and trim string's proxies to their bodies' V/I at the operating point. Rg and
+* Rf carry no DC current, so their values come from the kit's body equation at their drawn W 0.35
+* and L 542 and 1626 and must follow vr_buf by hand; at W 0.35 the kit adds a current-crowding term
+* that rbody leaves out (about 8 % more resistance, so the proxies are about 4 % noisier).
 * The test-mode replica resistors are left out, since they reach TP only through switches that
 * are off here.
-rnc pnc 0 {rbody(1.41,35)}
-vnc pnc 0 0
-fnc xdut.xana.xbuf.xrc.t1 xdut.xana.xbuf.xrc.t2 vnc {noise_on}
+rng png 0 {rbody(0.35,542)}
+vng png 0 0
+fng xdut.xana.xbuf.xrg.t1 xdut.xana.xbuf.xrg.t2 vng {noise_on}
+rnf pnf 0 {rbody(0.35,1626)}
+vnf pnf 0 0
+fnf xdut.xana.xbuf.xrf.t1 xdut.xana.xbuf.xrf.t2 vnf {noise_on}
 
 * core: R1, R5A, R5B, R6A, R6B, each across its ends
 * The drawn core's resistors are series units named by extraction, so each proxy spans the whole
