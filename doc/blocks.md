@@ -25,7 +25,7 @@ Digital pins are CMOS levels of VDD.
 |---|---|
 | vr_core | VDD VSS EN V1 V2 V2G V5 VX V6 VE1 |
 | vr_start | VDDS VSS EN V2 V6 VE1 RDY |
-| vr_buf | VDD VSS EN EN_B RDY V2G VOUT VZB VT |
+| vr_buf | VDD VSS EN EN_B RDY V2G VOUT VZB VT V2F |
 | vr_rtrim | VFB VT VSS S0 S1 S2 S3 S4 S0B S1B S2B S3B S4B |
 | vr_tmux | VDD VSS VOUT V2G TP TOUT TOUTB TVBE TVBEB |
 | vr_ctrl | VDD VSS pd trim4..trim0 tsel1 tsel0 en en_b s4..s0 sb4..sb0 tout toutb tvbe tvbeb |
@@ -41,6 +41,9 @@ Digital pins are CMOS levels of VDD.
 - vr_start has no V1. Its comparator takes its bias from V2, which the kick moves at once.
 - vr_buf takes V2G in place of V1. Its current sources copy Mp5 (I5 = IREF), not Mp1 (IXA), because
   IXA's share of the cell current drifts by 4.7 % over 0 to 100 C with the drain voltage of Mn1.
+- vr_buf brings out V2F, its filtered copy of V2G, and vr_analog wires vr_tmux's V2G port to it: the
+  test multiplexer's Mp5 and cell copies then add their gate capacitance to the filter instead of
+  to the core's loop node. In test mode they copy the core's DC current as before.
 - vr_rtrim leaves S0B to S4B unconnected inside: its switches are NMOS alone, since the string sits
   between 0.54 and 0.60 V, where a PMOS has no gate drive. The ports stay so that a later
   transmission-gate switch needs no change above.
@@ -69,6 +72,19 @@ follows.
 - Offsets: Mp8 now sets VZ, so dVOUT = (1 + R4 / R7) (VZ + n UT) dIZB / IZB
   - [R4 IZ + (1 + R4 / R7) n UT] dIZA / IZA, and R8 / R7 enters as (1 + R4 / R7) VZ; Mn7/Mn8's
   offset is gained by 1 + R4 / R7 as before.
+- Gate filter: Mp7 and Mp8 take their gates from V2F, which follows V2G through Rg (3.8 MOhm) and is
+  held to VDD by Cg (2 pF), the copies' own gate capacitance and the test multiplexer's copies,
+  about 9 pF, tau about 35 us. Above the core
+  loop's bandwidth the core's current follows VDD; the copies now keep a fixed VSG through a supply
+  step or a droop in the band, and copy I5 exactly at DC. The cascode bias VC is referred to VDD
+  above about 1.3 kHz, below the filter's corner, so that Mp8's drain no longer moves against VDD
+  where V2F is held: there the core no longer corrects Mp8's output conductance through its VSG.
+  Rg and Rf lie over n-wells at VDD.
+- Start-up with the filter: a transmission gate of standard-VT devices (W 4) shorts Rg, and Mvcb
+  ties VC to R7's tap, from power-down and until about 25 us after RDY (DT charged from a small copy
+  on V2G), so the copies follow the core at once through every start; the bypass opens when the
+  core has settled to about 0.1 mV of VSG, and V2F then keeps the settled value. A half-width NMOS
+  dummy on V2F takes back part of the gate's channel charge as it opens.
 - Until RDY and in power-down, V8 and VOUT are held at VSS. On release V8 slews up at IZ / Cc and
   VOUT rises from below; its only sinks are the ladder and the trim string, as before (DR-7).
 - Headroom at ss, 1.62 V, 0 C: V8 = VOUT + VGS of Mnz with 0.6 V of source-body voltage, about 1.2

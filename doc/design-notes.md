@@ -83,6 +83,55 @@ cut.) Cause: Mn1 had 0.11 V of drain voltage at 1.62 V and 0 C, and IZA followed
 Fix: the smaller cell current lowers the PMOS VSG by about 50 mV, which leaves Mn1 0.15 V; the row
 now reads 43.1 dB at ss_cold.
 
+**VOUT fell 14.6 mV in the supply step and psrr_band read 19.5 dB at tt.** (step and psrr benches,
+tt, extracted core, before the gate filter.) Cause: above the core loop's bandwidth the core's own
+current follows VDD (about 5 % in the 10 % step, recovering over about 5 us), and Mp7/Mp8 copied it
+from V2G. Fix: Mp7/Mp8 sit on V2F, behind Rg (3.8 MOhm) with Cg (2 pF) and their own gate
+capacitance to VDD, tau about 36 us; a transmission gate shorts Rg until about 25 us after RDY, so
+start-up is not slowed. Attempts on the way, each a probe copy of vr_buf in the step, psrr or
+startup deck at tt with 100 pF (10 pF for startup), extracted core:
+- Rg 3.8 MOhm with Cg 10 pF, cascode bias unchanged: step 4.7 mV, but psrr_band fell to 24.9 dB
+  and psrr_100hz to 52 dB. Cause: Mp8's drain P8 still moved against VDD below the cascode bias's
+  20 kHz corner, where V2F was already held, so the core's VSG no longer corrected Mp8's output
+  conductance and IZB followed VDD.
+- The same with Cf 10.5 pF (cascode corner 4 kHz): psrr_band 29.3 dB, step 4.0 mV, but the ramp
+  start settled in 147 us with VOUT 74 % over its final value. Causes: the delay copy (W 0.42 L 1
+  into 0.08 pF) opened the bypass within 2 us of RDY, during the kick's overshoot, so V2F kept a
+  wrong VSG for its 60 us; and VC, held at VSS until RDY, took Rf Cf to reach its tap. Fixes: W 0.42
+  L 8 into 0.3 pF, and VC takes the tap through Mvcb until the bypass opens.
+- With both fixes and Cg 10 pF: settled at 44 us with VOUT 13 % over (ramp). Cause: Cg loads V2G
+  while the bypass is closed and slowed the core's recovery from the kick, and the copies carried
+  its longer overshoot. Cg 4.2 pF still left a 10.2 mV (1.7 %) peak at 35.9 us; Cg 2 pF settles in
+  28.6 us with a 0.94 mV peak.
+- Cg 2 pF with Rg 7.6 MOhm: psrr_band 21.3 dB, step 9.9 mV. Cause: the same output-conductance
+  path, and a wire's 10 fF to VSS against less capacitance on V2F. Fix: Rf raised to 11 MOhm (cascode corner 1.3 kHz, below the gate
+  filter's 4.4 kHz), Rg back to 3.8 MOhm: 22.5 dB, step 9.2 mV.
+- Rg and Rf over an n-well at VDD in place of the substrate, so that their body capacitance refers
+  V2F and VC to VDD: psrr_band 24.6 dB, step 7.4 mV at tt; at every corner (signoff sim, psrr and
+  step, extracted core) psrr_band 24.1 to 25.0 dB, but supply_step 10.5 to 10.7 mV at ff_hot and
+  10.1 to 10.3 mV at ss_cold from 1.62 V. Cause: a wire's 10 fF to VSS on V2F against only about
+  4.6 pF (the copies' gate capacitance in weak inversion is 0.36 pF a unit, the model's cgg, far
+  below W L Cox), so a fast edge moved V2F and the error decayed with tau. Fix: vr_analog hangs the
+  test multiplexer's Mp5 and cell copies on V2F (about 4 pF that V2G carried anyway, so start-up
+  sees no more load): psrr_band 30.0 dB and step 6.8 mV at ff_hot.
+- Then startup_peak read 1.005 % at tt and 3.06 % at ff_hot with 100 pF (ramp and PD release;
+  startup bench), and the ss_cold run stopped on an ngspice error. Causes: the bypass of W 1 let
+  V2F's 9 pF lag V2G by up to 30 mV during the kick, the core then settled from the high-current
+  side over about 10 us, and VOUT, which Mvcb now lets rise within a few microseconds, followed it
+  (probe copy at ff_hot, 100 pF: 13.5 mV over at 22 us); the error was Newton's first iterate of the
+  unpowered start taking R7's body expression out of range from the bench's nodesets. Fixes: the
+  bypass devices W 4 (probe: 0.59 mV over, 0.04 mV of feedthrough on V2F), and the startup bench
+  without nodesets, which matched none of its three initial states.
+- With W 4, startup_margin read 52.6 us and startup_peak 1.11 % at ss_cold with 100 pF (PD release;
+  startup bench). Cause: when the bypass opened, the NMOS's channel charge left V2F 0.83 mV low
+  (probe copy), and VOUT stood 6.6 mV high for tau. Fix: Mswd, a half-width NMOS dummy on V2F
+  driven by SWP; probe copies: V2F -0.55 mV and VOUT 4.2 mV over, settled 24.4 us after release at
+  ss_cold; +0.26 mV and 1.2 mV at ff_hot (ramp).
+- Result (signoff sim of psrr, step and startup at tt, ss_cold and ff_hot, extracted core):
+  psrr_band 29.0 to 29.3 dB, supply_step at most 7.3 mV and supply_step_in_range at most 7.4 mV,
+  startup_margin at most 39.5 us (ss_cold, 10 pF, ramp) and startup_peak at most 0.70 %. From
+  1.62 V at ss_cold VOUT is still 4.3 mV low 25 us after the return, while V2F recovers.
+
 ## Benches
 
 **ngspice's operating point landed on the kit resistor model's false solution.** The
@@ -167,7 +216,8 @@ without W or L stops the run.
 
 ## Open
 
-**Output noise is 296 uVrms against the 60 uVrms stretch row** (noise bench, tt). The cell's PMOS
-noise reaches VOUT through the same gain as its mismatch, and the 1/f part between 10 and 100 Hz
-alone is over 100 uVrms. Larger cell devices and a filter on the buffer's gate line are the next
-steps; the row is a stretch row and gates nothing.
+**Output noise is 237 uVrms against the 60 uVrms stretch row** (noise bench, tt, extracted core,
+with the buffer's gate filter; 296 before it). The bench splits it into 207 uVrms from the resistor
+bodies and 116 from the devices. Noise at V2G reaches VOUT through the same gain as the cell's
+mismatch; the gate filter removes the core's noise above its corner and adds Rg's own. Larger cell
+devices are the next step; the row is a stretch row and gates nothing.
