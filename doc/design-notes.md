@@ -103,6 +103,13 @@ startup deck at tt with 100 pF (10 pF for startup), extracted core:
   while the bypass is closed and slowed the core's recovery from the kick, and the copies carried
   its longer overshoot. Cg 4.2 pF still left a 10.2 mV (1.7 %) peak at 35.9 us; Cg 2 pF settles in
   28.6 us with a 0.94 mV peak.
+- Cg 10 pF kept, with the ready delay's capacitor in vr_start raised from 6 x 6 to 14 x 14 um so
+  that the buffer starts after the core: RDY came 19 us later and the ramp start settled in 62.6 us
+  (probe, tt, 10 pF); 20 x 20 um, 103 us. Dropped.
+- Cg 10 pF behind a 0.4 or 0.8 MOhm resistor in series with the bypass, to hide it from the kick:
+  the core parked at a low current with RDY high, for 65 us with 0.4 MOhm and to the end of the
+  run with 0.8 MOhm (probe, tt, 10 pF, ramp). Cause: V2F's charge flowed into V2G against the
+  kick. Dropped: it is a new zero-state trap of the kind DR-4 forbids.
 - Cg 2 pF with Rg 7.6 MOhm: psrr_band 21.3 dB, step 9.9 mV. Cause: the same output-conductance
   path, and a wire's 10 fF to VSS against less capacitance on V2F. Fix: Rf raised to 11 MOhm (cascode corner 1.3 kHz, below the gate
   filter's 4.4 kHz), Rg back to 3.8 MOhm: 22.5 dB, step 9.2 mV.
