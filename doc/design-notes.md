@@ -86,10 +86,12 @@ now reads 43.1 dB at ss_cold.
 **VOUT fell 14.6 mV in the supply step and psrr_band read 19.5 dB at tt.** (step and psrr benches,
 tt, extracted core, before the gate filter.) Cause: above the core loop's bandwidth the core's own
 current follows VDD (about 5 % in the 10 % step, recovering over about 5 us), and Mp7/Mp8 copied it
-from V2G. Fix: Mp7/Mp8 sit on V2F, behind Rg (3.8 MOhm) with Cg (2 pF) and their own gate
-capacitance to VDD, tau about 36 us; a transmission gate shorts Rg until about 25 us after RDY, so
+from V2G. Fix: Mp7/Mp8 and the test multiplexer's copies sit on V2F, behind Rg (3.8 MOhm) with Cg
+(2 pF) to VDD, tau about 35 us; a transmission gate shorts Rg until about 25 us after RDY, so
 start-up is not slowed. Attempts on the way, each a probe copy of vr_buf in the step, psrr or
-startup deck at tt with 100 pF (10 pF for startup), extracted core:
+startup deck at tt with 100 pF (10 pF for startup), extracted core, unless named otherwise; the
+probes before the ss_cold error below ran ngspice without the sign-off's own settings (one thread,
+hsa compatibility), so their figures are close to, not equal to, the sign-off's:
 - Rg 3.8 MOhm with Cg 10 pF, cascode bias unchanged: step 4.7 mV, but psrr_band fell to 24.9 dB
   and psrr_100hz to 52 dB. Cause: Mp8's drain P8 still moved against VDD below the cascode bias's
   20 kHz corner, where V2F was already held, so the core's VSG no longer corrected Mp8's output
@@ -111,8 +113,8 @@ startup deck at tt with 100 pF (10 pF for startup), extracted core:
   run with 0.8 MOhm (probe, tt, 10 pF, ramp). Cause: V2F's charge flowed into V2G against the
   kick. Dropped: it is a new zero-state trap of the kind DR-4 forbids.
 - Cg 2 pF with Rg 7.6 MOhm: psrr_band 21.3 dB, step 9.9 mV. Cause: the same output-conductance
-  path, and a wire's 10 fF to VSS against less capacitance on V2F. Fix: Rf raised to 11 MOhm (cascode corner 1.3 kHz, below the gate
-  filter's 4.4 kHz), Rg back to 3.8 MOhm: 22.5 dB, step 9.2 mV.
+  path, and a wire's 10 fF to VSS against less capacitance on V2F. Fix: Rf raised to 11 MOhm
+  (cascode corner 1.3 kHz, below the gate filter's), Rg back to 3.8 MOhm: 22.5 dB, step 9.2 mV.
 - Rg and Rf over an n-well at VDD in place of the substrate, so that their body capacitance refers
   V2F and VC to VDD: psrr_band 24.6 dB, step 7.4 mV at tt; at every corner (signoff sim, psrr and
   step, extracted core) psrr_band 24.1 to 25.0 dB, but supply_step 10.5 to 10.7 mV at ff_hot and
