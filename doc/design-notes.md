@@ -137,9 +137,10 @@ hsa compatibility), so their figures are close to, not equal to, the sign-off's:
   driven by SWP; probe copies: V2F -0.55 mV and VOUT 4.2 mV over, settled 24.4 us after release at
   ss_cold; +0.26 mV and 1.2 mV at ff_hot (ramp).
 - The tc bench's 30 mismatch samples at tt then lost samples 3, 11 and 12 to an ngspice range error
-  in the first op (8 of 30 at ff_hot): the deck sets no nodeset on V2F, VC, DT, SWP or P8, so
-  Newton began with V2F at 0 V and the copies at full VSG. Nodesets on those nodes in a copy of the
-  deck clear all three; the tc bench is outside this block, so the fix stands on the pending list.
+  in the first op (8 of 30 at ff_hot); the old buffer runs sample 3 clean (probe copies). Cause:
+  the deck sets no nodeset on the new nodes V2F, VC, DT, SWP and P8 (a nodeset on V2F alone did not
+  help). Nodesets on all five in a copy of the deck clear all three samples; the tc bench is
+  outside this block, so the fix stands on the pending list.
 - Result (signoff sim of psrr, step and startup at tt, ss_cold and ff_hot, extracted core):
   psrr_band 29.0 to 29.3 dB, supply_step at most 7.3 mV and supply_step_in_range at most 7.4 mV,
   startup_margin at most 39.5 us (ss_cold, 10 pF, ramp) and startup_peak at most 0.70 %. From
