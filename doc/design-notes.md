@@ -144,7 +144,9 @@ hsa compatibility), so their figures are close to, not equal to, the sign-off's:
 - Result (signoff sim of psrr, step and startup at tt, ss_cold and ff_hot, extracted core):
   psrr_band 29.0 to 29.3 dB, supply_step at most 7.3 mV and supply_step_in_range at most 7.4 mV,
   startup_margin at most 39.5 us (ss_cold, 10 pF, ramp) and startup_peak at most 0.70 %. From
-  1.62 V at ss_cold VOUT is still 4.3 mV low 25 us after the return, while V2F recovers.
+  1.62 V at ss_cold VOUT is still 4.3 mV low 25 us after the return, while V2F recovers. At
+  ss_cold the bypass opens only 17.5 us after RDY, while V2G still moves 0.5 mV, and VOUT keeps a
+  +0.42 % tail for about 60 us (probe copy, ramp, 10 pF); a larger DT capacitor would open it later.
 
 ## Benches
 
