@@ -12,7 +12,9 @@ MINUTES = 10
 # Off devices on the core's and the buffer's nodes, found by the nets at their terminals
 # (block, gate net, drain net), so that the drawn core's extracted netlist is read as the schematic is.
 # The buffer holds V8 and VOUT at VSS until ready (RDYB) and while off (EN_B), and VC until ready;
-# the test multiplexer's gates from VOUT are off with TSEL = 00. V7 has no off device.
+# the test multiplexer's gates from VOUT are off with TSEL = 00. Once the gate filter's bypass has
+# opened, its transmission gate (SWN, SWP) is off between V2G and V2F, and so is the switch that tied
+# VC to R7's tap (SWN). V7 has no off device.
 TARGETS = (
     ("vr_core", "EN", "V1"),
     ("vr_core", "EN", "V2G"),
@@ -24,6 +26,9 @@ TARGETS = (
     ("vr_buf", "RDYB", "VC"),
     ("vr_tmux", "TOUT", "VOUT"),
     ("vr_tmux", "TOUTB", "VOUT"),
+    ("vr_buf", "SWN", "V2G"),
+    ("vr_buf", "SWP", "V2G"),
+    ("vr_buf", "SWN", "VC"),
 )
 # The high-gain nodes, held to 50 pA unmatched at ff, 1.98 V, 100 C (DR-5): leak_worst_pa is theirs.
 # VOUT (the ladder's 120 kOhm) and VC (the cascode gate) are printed beside them; dvout_uv shows
