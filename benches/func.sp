@@ -55,6 +55,9 @@ let tmp = v(xdut.xana.vx)
 set vx = $&tmp
 let tmp = v(xdut.xana.v6) - v(xdut.xana.ve1)
 set vr1 = $&tmp
+* the buffer's filtered gate line against V2G: leakage on V2F through Rg moves the copies' VSG
+let tmp = (v(xdut.v2) - v(xdut.xana.v2f)) * 1e6
+set v2f_drop_uv = $&tmp
 alterparam c4=0
 reset
 op
@@ -101,6 +104,7 @@ let code31_mv = ($vout31 - $vout16) * 1000
 let tp_vbe_err_mv = abs($tp_vbe - $v5_tvbe) * 1000
 let vr1_mv = $vr1 * 1000
 let vout_tvbe = $vout_tvbe
+let v2f_drop_uv = $v2f_drop_uv
 
 * bipolars conduct: V5/VX below its linear-divider value (1 + R5A / (1.22 R5B) = 1.49) and a PTAT drop across R1
 let bipolar_on = 0
@@ -111,5 +115,6 @@ if v5_vx < 1.46
 end
 print v5_vx vr1_mv bipolar_on
 print vout_err_mv vout_mid_mv vout_ramp_err_mv slope_mv slope_low_mv slope_high_mv code0_mv code31_mv tp_vbe_err_mv vout_tvbe
+print v2f_drop_uv
 .endc
 .end
