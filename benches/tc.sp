@@ -28,6 +28,22 @@ ctp tp 0 30p
 + v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
 + v(xdut.xana.xbuf.vza)=0.5
 
+* Every other node near its solution too. Left free, the buffer's inner nodes and the trim string
+* took steps of thousands of volts in the first Newton iterations of some mismatch samples: the
+* kit resistor's body turns negative beyond about 25 V across one 3.3 um trim unit, and ngspice
+* stopped with "out of range for ^" in its equation (10 of 30 samples at tt, at the first point after 27 C).
+* Mid code shorts segments 0 to 3, so their nodes sit at VOUT and segment 4 spans VOUT to VT.
+.nodeset v(xdut.xana.xtrim.t1)=0.6 v(xdut.xana.xtrim.t2)=0.6 v(xdut.xana.xtrim.t3)=0.6 v(xdut.xana.xtrim.t4)=0.6 v(xdut.xana.xtrim.u1_1)=0.6 v(xdut.xana.xtrim.u2_1)=0.6 v(xdut.xana.xtrim.u2_2)=0.6 v(xdut.xana.xtrim.u2_3)=0.6
++ v(xdut.xana.xtrim.u3_1)=0.6 v(xdut.xana.xtrim.u3_2)=0.6 v(xdut.xana.xtrim.u3_3)=0.6 v(xdut.xana.xtrim.u3_4)=0.6 v(xdut.xana.xtrim.u3_5)=0.6 v(xdut.xana.xtrim.u3_6)=0.6 v(xdut.xana.xtrim.u3_7)=0.6
++ v(xdut.xana.xtrim.u4_1)=0.598 v(xdut.xana.xtrim.u4_2)=0.596 v(xdut.xana.xtrim.u4_3)=0.594 v(xdut.xana.xtrim.u4_4)=0.592 v(xdut.xana.xtrim.u4_5)=0.590 v(xdut.xana.xtrim.u4_6)=0.588 v(xdut.xana.xtrim.u4_7)=0.586 v(xdut.xana.xtrim.u4_8)=0.584
++ v(xdut.xana.xtrim.u4_9)=0.582 v(xdut.xana.xtrim.u4_10)=0.580 v(xdut.xana.xtrim.u4_11)=0.578 v(xdut.xana.xtrim.u4_12)=0.576 v(xdut.xana.xtrim.u4_13)=0.574 v(xdut.xana.xtrim.u4_14)=0.572 v(xdut.xana.xtrim.u4_15)=0.570
++ v(xdut.xana.xbuf.p8)=1.25 v(xdut.xana.xbuf.m7)=0.53 v(xdut.xana.xbuf.m8)=0.53 v(xdut.xana.xbuf.vc)=0.24
++ v(xdut.xana.xbuf.r7a)=0.4 v(xdut.xana.xbuf.r7b)=0.32 v(xdut.xana.xbuf.r7c)=0.24
++ v(xdut.xana.xbuf.r7d)=0.16 v(xdut.xana.xbuf.r7e)=0.08 v(xdut.xana.xcore.v3)=0.9 v(xdut.xana.xcore.v4)=0.9
++ v(xdut.xana.xstart.ok)={vdd-0.05} v(xdut.xana.xstart.sug)=0 v(xdut.xana.xstart.dl)={vdd}
++ v(xdut.xana.xstart.dlb)=0 v(xdut.xana.xstart.da)=0.92 v(xdut.xana.xstart.s)=0.22
++ v(xdut.xana.xstart.td)=0.34 v(xdut.rdy)={vdd}
+
 .control
 * operating points from 0 to 100 C, each from the nodeset: a .dc temp sweep can walk onto the
 * resistor model's false solution, whose voltage coefficient turns negative at hundreds of volts

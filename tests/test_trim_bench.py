@@ -464,8 +464,17 @@ def test_kit_section_is_expanded(tmp_path):
 
 
 def sens_rows(vouts):
-    return {index: {"vout": vout, "v5": 0.68, "vx": 0.486, "v6": 0.685, "ve1": 0.630}
+    return {index: {"vout": vout, "v5": 0.68, "vx": 0.486, "v6": 0.685, "ve1": 0.630, "vt": 0.57}
             for index, vout in enumerate(vouts)}
+
+
+def sens_results(vouts, tilt=0.0):
+    """{(temp, deck): rows} of one deck at each temperature of the tilt column; instance i moves by
+    tilt x i mV from the cold to the hot end."""
+    cold, hot = sens.COLD, sens.HOT
+    return {(sens.TEMP, 0): sens_rows(vouts),
+            (cold, 0): sens_rows([vout - tilt * index * 0.5e-3 for index, vout in enumerate(vouts)]),
+            (hot, 0): sens_rows([vout + tilt * index * 0.5e-3 for index, vout in enumerate(vouts)])}
 
 
 def test_table_scales_each_change_by_its_kit_sigma():
@@ -473,20 +482,24 @@ def test_table_scales_each_change_by_its_kit_sigma():
     r5b = sens.Device("R5B", "R5B/R6B", "vr_core", ("xr5b",))
     runs = [sens.Perturbation(mp1, "none", 0.0), sens.Perturbation(mp1, "gate", 1.0),
             sens.Perturbation(r5b, "body", 0.1)]
-    entries = sens.table(runs, sens_rows([0.600, 0.585, 0.605]), {"vr_core": CORE}, sens.kit_mismatch())
+    change, _, _ = sens.changes(sens_results([0.600, 0.585, 0.605], tilt=2.0), len(runs))
+    entries = sens.table(runs, change, {"vr_core": CORE}, sens.kit_mismatch())
     assert entries[1]["dvout_mv"] == pytest.approx(-15.0)
     assert entries[1]["at_vout_mv"] == pytest.approx(15.0 * 5.856 / 128 ** 0.5)  # 7.77 mV
+    assert entries[1]["tilt_mv"] == pytest.approx(2.0)  # hot less cold, not the other way
+    assert entries[1]["tilt_sigma_mv"] == pytest.approx(2.0 * 5.856 / 128 ** 0.5)
     assert entries[2]["dvout_mv"] == pytest.approx(5.0)
     assert entries[2]["at_vout_mv"] == pytest.approx(5.0 / 0.1 * 4.64 / (5.73 * 445.317) ** 0.5)
+    assert entries[2]["tilt_mv"] == pytest.approx(4.0)
 
 
 def test_table_refuses_an_instance_whose_bipolars_are_off():
     mp1 = sens.Device("Mp1", "Mp1/Mp2", "vr_core", ("xmp1",))
-    rows = sens_rows([0.600, 0.585])
-    rows[1]["vx"] = 0.34
+    runs = [sens.Perturbation(mp1, "none", 0.0), sens.Perturbation(mp1, "gate", 1.0)]
+    results = sens_results([0.600, 0.585])
+    results[(sens.HOT, 0)][1]["vx"] = 0.34
     with pytest.raises(SensError, match="instance 1"):
-        sens.table([sens.Perturbation(mp1, "none", 0.0), sens.Perturbation(mp1, "gate", 1.0)],
-                   rows, {"vr_core": CORE}, KIT)
+        sens.changes(results, len(runs))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -502,7 +515,7 @@ def test_pair_sigma_is_the_root_sum_square_of_its_members(order):
 
 def test_sens_log_missing_garbled_or_failed_fails():
     good = "\n".join(f"{probe}_p{index:02d} = 6.0e-01" for index in range(2)
-                     for probe in ("vout", "v5", "vx", "v6", "ve1"))
+                     for probe in ("vout", "v5", "vx", "v6", "ve1", "vt"))
     assert sens.parse(good, 2)[1]["vout"] == pytest.approx(0.6)
     with pytest.raises(SensError, match="instance 2"):
         sens.parse(good, 3)
