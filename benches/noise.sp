@@ -53,19 +53,19 @@ fnc xdut.xana.xbuf.xrc.t1 xdut.xana.xbuf.xrc.t2 vnc {noise_on}
 * The drawn core's resistors are series units named by extraction, so each proxy spans the whole
 * resistor, where its body's Norton noise current is the same, and takes the kit's body equation
 * at the schematic's W and L, which must follow vr_core by hand.
-rn1 pn1 0 {rbody(5.73,148.613)}
+rn1 pn1 0 {rbody(5.73,148.74)}
 vn1 pn1 0 0
 fn1 xdut.xana.v6 xdut.xana.ve1 vn1 {noise_on}
-rn2 pn2 0 {rbody(5.73,588.529)}
+rn2 pn2 0 {rbody(5.73,582.066)}
 vn2 pn2 0 0
 fn2 xdut.xana.v5 xdut.xana.vx vn2 {noise_on}
-rn3 pn3 0 {rbody(5.73,991.270)}
+rn3 pn3 0 {rbody(5.73,980.35)}
 vn3 pn3 0 0
 fn3 xdut.xana.vx 0 vn3 {noise_on}
-rn4 pn4 0 {rbody(5.73,588.529)}
+rn4 pn4 0 {rbody(5.73,582.066)}
 vn4 pn4 0 0
 fn4 xdut.xana.v6 xdut.xana.xcore.vy vn4 {noise_on}
-rn5 pn5 0 {rbody(5.73,991.270)}
+rn5 pn5 0 {rbody(5.73,980.35)}
 vn5 pn5 0 0
 fn5 xdut.xana.xcore.vy 0 vn5 {noise_on}
 

@@ -49,16 +49,20 @@ xq1g VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq1h VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT resistor and folded dividers, res_xhigh_po W 5.73 (about 353 Ohm/um)
-* R1 52.4 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S/R1 = 10.6 is centred midway between the
-* ratio that is flat in ngspice, which drops the resistor TC, and the one that is flat with the
-* card's tc1 and tc2 (benches/tc_card.py: tilts of -2.5 and +1.6 mV over 0 to 100 C at tt).
-* With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 207 k and R5B 349 k give IREF = 2.0 uA
-* and VX = 0.48 V (0.51 V cold). W 5.73 gives sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
-xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=148.613   $ 52.4 kOhm
-xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=588.529   $ 207 kOhm
-xr5b VX VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=991.270   $ 349 kOhm
-xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=588.529   $ 207 kOhm
-xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=991.270   $ 349 kOhm
+* R1 52.45 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S/R1 = 10.48 sits between the ratio that
+* is flat in ngspice, which drops the resistor TC, and the one that is flat with the card's tc1 and
+* tc2 (benches/tc_card.py), a little nearer the card's: over 0 to 100 C at tt the drawn core tilts
+* by -1.19 mV in ngspice and +2.98 mV with the card, and a mismatch sample's own tilt (sigma about
+* 1 mV, tc bench) then stays inside 60 ppm/C in ngspice while the card's worst corner, ss_cold
+* (+3.44 mV), does too. At S/R1 = 10.61 they were -0.0 and +4.0 mV: the card's row missed.
+* With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 204.7 k and R5B 345.2 k give IREF = 2.0 uA,
+* VOUT within 1 mV of 0.600 V at tt on the drawn core, and VX = 0.49 V (0.52 V cold). W 5.73 gives
+* sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
+xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=148.74   $ 52.45 kOhm
+xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm
+xr5b VX VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
+xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm
+xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
 
 * Power-down
 * Standard-VT PMOS with L 1, not lvt, pull V1 and V2G to VDD when EN is low, so that their off

@@ -26,11 +26,11 @@ MOS = {
 
 # res_xhigh_po: end A, end B, W, unit length, units in series
 RES = {
-    "R1": ("V6", "VE1", 5.73, 74.305, 2),
-    "R5A": ("V5", "VX", 5.73, 98.09, 6),
-    "R6A": ("V6", "VY", 5.73, 98.09, 6),
-    "R5B": ("VX", "VSS", 5.73, 99.125, 10),
-    "R6B": ("VY", "VSS", 5.73, 99.125, 10),
+    "R1": ("V6", "VE1", 5.73, 74.37, 2),
+    "R5A": ("V5", "VX", 5.73, 97.011, 6),
+    "R6A": ("V6", "VY", 5.73, 97.011, 6),
+    "R5B": ("VX", "VSS", 5.73, 98.035, 10),
+    "R6B": ("VY", "VSS", 5.73, 98.035, 10),
 }
 
 # Emitters of the 3 x 3 pnp array, Q2 at the centre

@@ -96,8 +96,8 @@ and the probed net VY are labelled.
 | Mp5/Mp6 | fingers of W 64 L 2 (6 per device), ABBA, dummies at the ends |
 | Mn1/Mn2, Mn3/Mn4 | fingers of W 16 L 8 (2 and 10 per device), ABBA, dummies at the ends |
 | Mpd1, Mpd2 | one finger each, beside Mp1/Mp2 |
-| R5A/R6A, R5B/R6B | units of 98.09 and 99.125 um (6 and 10 per resistor), ABBA, dummies at the ends |
-| R1 | two units of 74.305 um between dummies, beside the dividers |
+| R5A/R6A, R5B/R6B | units of 97.011 and 98.035 um (6 and 10 per resistor), ABBA, dummies at the ends |
+| R1 | two units of 74.37 um between dummies, beside the dividers |
 
 A tap column stands between every two diffusion islands, so no diffusion lies more than 15 um from
 a tap. Extraction names the resistor units sky130_fd_pr__res_xhigh_po_5p73, with their series
