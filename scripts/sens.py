@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from trim import STRING_NODESET, string_nodes  # noqa: E402  the trim string's nodes, defined once
+from trim import string_nodes  # noqa: E402  the trim string's nodes, defined once
 BUILD = ROOT / "build" / "sens"
 DOC = ROOT / "doc" / "sensitivity.md"
 CELLS = ("vr_core", "vr_start", "vr_buf", "vr_rtrim", "vr_tmux")
@@ -316,8 +316,49 @@ def parameter_sigma(item, kind, cells, kit):
 
 # Deck
 
-NODESETS = ("xana.v5=0.68 xana.v6=0.68 xana.vx=0.45 xana.xcore.vy=0.45 xana.ve1=0.63 v2=0.8 xana.v1=0.8 "
-            "xana.vzb=0.4 xana.vt=0.56 xana.xbuf.v8=0.9 xana.xbuf.v7=0.85 xana.xbuf.vza=0.4").split()
+# Nodesets at mid code, tt, 1.8 V: the unperturbed die's solution at each temperature of TEMPS (tc
+# bench, drawn core), on every node that can stray. With the cell's nodes alone set, one instance
+# (Mp8 width +1 %) came to rest at 0 C on the resistor model's false solution, VOUT 6.9 V.
+NODESETS = {
+    27: {"xana.v5": 0.681, "xana.v6": 0.681, "xana.vx": 0.486, "xana.xcore.vy": 0.486, "xana.ve1": 0.626,
+         "v2": 0.900, "xana.v1": 0.900, "xana.xcore.v3": 0.899, "xana.xcore.v4": 0.899, "xana.vt": 0.569,
+         "xana.vzb": 0.491, "xana.xbuf.vza": 0.490, "xana.xbuf.v7": 0.968, "xana.xbuf.v8": 1.088,
+         "xana.xbuf.p8": 1.257, "xana.xbuf.m7": 0.540, "xana.xbuf.m8": 0.541, "xana.xbuf.vc": 0.245,
+         "xana.xstart.da": 0.917, "xana.xstart.s": 0.221, "xana.xstart.td": 0.342},
+    0: {"xana.v5": 0.729, "xana.v6": 0.729, "xana.vx": 0.515, "xana.xcore.vy": 0.515, "xana.ve1": 0.680,
+        "v2": 0.842, "xana.v1": 0.844, "xana.xcore.v3": 0.956, "xana.xcore.v4": 0.956, "xana.vt": 0.569,
+        "xana.vzb": 0.490, "xana.xbuf.vza": 0.490, "xana.xbuf.v7": 0.988, "xana.xbuf.v8": 1.108,
+        "xana.xbuf.p8": 1.303, "xana.xbuf.m7": 0.535, "xana.xbuf.m8": 0.536, "xana.xbuf.vc": 0.245,
+        "xana.xstart.da": 0.862, "xana.xstart.s": 0.234, "xana.xstart.td": 0.368},
+    100: {"xana.v5": 0.544, "xana.v6": 0.544, "xana.vx": 0.403, "xana.xcore.vy": 0.403, "xana.ve1": 0.476,
+          "v2": 1.047, "xana.v1": 1.044, "xana.xcore.v3": 0.742, "xana.xcore.v4": 0.742, "xana.vt": 0.568,
+          "xana.vzb": 0.489, "xana.xbuf.vza": 0.489, "xana.xbuf.v7": 0.913, "xana.xbuf.v8": 1.034,
+          "xana.xbuf.p8": 1.137, "xana.xbuf.m7": 0.553, "xana.xbuf.m8": 0.555, "xana.xbuf.vc": 0.244,
+          "xana.xstart.da": 1.058, "xana.xstart.s": 0.181, "xana.xstart.td": 0.272},
+}
+# R7's taps divide VZA in sixths; the start-up's logic rests at its rails once RDY is up.
+R7_TAPS = ("xana.xbuf.r7a", "xana.xbuf.r7b", "xana.xbuf.r7c", "xana.xbuf.r7d", "xana.xbuf.r7e")
+RAILS = {"xana.xstart.ok": VDD - 0.06, "xana.xstart.dl": VDD, "xana.xstart.dlb": 0.0,
+         "xana.xstart.sug": 0.0, "rdy": VDD}
+VOUT_SET = 0.600  # V
+
+
+def nodesets(temp):
+    """{node below the instance: volts} at mid code: segments 0 to 3 shorted at VOUT, segment 4's
+    sixteen units from VOUT down to VT."""
+    if temp not in NODESETS:
+        raise SensError(f"no nodesets for {temp} C")
+    sets = dict(NODESETS[temp])
+    sets.update({tap: sets["xana.xbuf.vza"] * (5 - k) / 6 for k, tap in enumerate(R7_TAPS)})
+    sets.update(RAILS)
+    vt = sets["xana.vt"]
+    for node in string_nodes():
+        if node.startswith("u4_"):
+            unit = int(node.split("_")[1])
+            sets[f"xana.xtrim.{node}"] = VOUT_SET - unit * (VOUT_SET - vt) / 16
+        else:
+            sets[f"xana.xtrim.{node}"] = VOUT_SET
+    return sets
 
 
 def batches(count, size=BATCH):
@@ -354,9 +395,8 @@ def deck(runs, cells, models, temp=TEMP, numbers=None):
         dut = f"xdut{index:02d}"
         top += [f"{dut} vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout{index:02d} tp{index:02d} vetref{suffix}",
                 f"rlad{index:02d} vout{index:02d} 0 120k", f"rtp{index:02d} tp{index:02d} 0 100meg"]
-        sets = [f"v({dut}.{item.split('=')[0]})={item.split('=')[1]}" for item in NODESETS]
-        sets += [f"v({dut}.xana.xtrim.{node})={STRING_NODESET}" for node in string_nodes()]
-        sets.append(f"v(vout{index:02d})=0.6")
+        sets = [f"v({dut}.{node})={value:.4g}" for node, value in nodesets(temp).items()]
+        sets.append(f"v(vout{index:02d})={VOUT_SET}")
         top += [".nodeset " + " ".join(sets[:8])] + ["+ " + " ".join(sets[start:start + 8])
                                                      for start in range(8, len(sets), 8)]
         probes = {"vout": f"vout{index:02d}", "v5": f"{dut}.xana.v5", "vx": f"{dut}.xana.vx",

@@ -115,6 +115,26 @@ def test_deck_runs_at_the_given_temperature_and_instances():
     assert f"print vout_p{len(runs) - 1:02d}" in text and "vout_p01" not in text
 
 
+def test_nodesets_follow_mid_code_and_the_temperature():
+    cold = sens.nodesets(0)
+    assert cold["xana.xtrim.t1"] == pytest.approx(0.600)  # segments 0 to 3 shorted at VOUT
+    assert cold["xana.xtrim.u3_7"] == pytest.approx(0.600)
+    assert cold["xana.xtrim.u4_8"] == pytest.approx(0.600 - 8 * (0.600 - 0.569) / 16)  # halfway to VT
+    assert cold["xana.xtrim.u4_15"] < cold["xana.xtrim.u4_1"]  # falling towards VT, not rising
+    assert cold["xana.xbuf.r7c"] == pytest.approx(0.490 / 2)
+    assert cold["xana.v5"] > sens.nodesets(100)["xana.v5"]  # VEB falls as it warms
+    with pytest.raises(SensError, match="50 C"):
+        sens.nodesets(50)
+
+
+def test_deck_sets_every_inner_node_of_each_instance():
+    cells = sens.netlists()
+    runs = sens.perturbations({"R1"})
+    text = sens.deck(runs, cells, [], 0, [0])
+    assert "v(xdut00.xana.xbuf.p8)=1.303" in text
+    assert "v(xdut00.xana.xtrim.u4_15)=" in text and "v(vout00)=0.6" in text
+
+
 def test_partial_run_keeps_the_reference_instances():
     runs = sens.perturbations({"R1", "Mp5/Mp6"})
     assert [run.kind for run in runs[:4]] == ["none", "none", "gate", "gate"]
