@@ -37,6 +37,51 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"^Undefined parameter|Unable to open input file|no such vector|"
                    r"^Too (few|many) parameters for subcircuit")
 
+# Nodes that start each code's operating point: (parameter, node, start value). Mid code starts
+# from these values; each further code from its neighbour's solution one LSB nearer mid code, when
+# that lay in the windows. From fixed nodesets alone, 11 of 30 samples at ss_cold (drawn core) found no valid
+# operating point at some code: one code step moves VOUT by 2 mV, but a start from fixed values
+# let Newton's first steps run the 3.3 um trim units into the resistor body's negative region.
+FOLLOW = [("ns_vout", "vout", "0.6"), ("ns_v2", "xdut.v2", "0.8"), ("ns_v1", "xdut.xana.v1", "0.8"),
+          ("ns_v5", "xdut.xana.v5", "0.68"), ("ns_v6", "xdut.xana.v6", "0.68"),
+          ("ns_ve1", "xdut.xana.ve1", "0.63"), ("ns_vx", "xdut.xana.vx", "0.45"),
+          ("ns_vy", "xdut.xana.xcore.vy", "0.45"), ("ns_v3", "xdut.xana.xcore.v3", "0.9"),
+          ("ns_v4", "xdut.xana.xcore.v4", "0.9"), ("ns_vt", "xdut.xana.vt", "0.57"),
+          ("ns_vzb", "xdut.xana.vzb", "0.5"), ("ns_vza", "xdut.xana.xbuf.vza", "0.5"),
+          ("ns_v7", "xdut.xana.xbuf.v7", "0.95"), ("ns_v8", "xdut.xana.xbuf.v8", "1.1"),
+          ("ns_p8", "xdut.xana.xbuf.p8", "{vdd-0.55}"), ("ns_m7", "xdut.xana.xbuf.m7", "0.53"),
+          ("ns_m8", "xdut.xana.xbuf.m8", "0.53"), ("ns_vc", "xdut.xana.xbuf.vc", "0.25"),
+          ("ns_r7a", "xdut.xana.xbuf.r7a", "0.42"), ("ns_r7b", "xdut.xana.xbuf.r7b", "0.33"),
+          ("ns_r7c", "xdut.xana.xbuf.r7c", "0.25"), ("ns_r7d", "xdut.xana.xbuf.r7d", "0.17"),
+          ("ns_r7e", "xdut.xana.xbuf.r7e", "0.08"), ("ns_da", "xdut.xana.xstart.da", "{vdd-0.88}"),
+          ("ns_s", "xdut.xana.xstart.s", "0.22"), ("ns_td", "xdut.xana.xstart.td", "0.34"),
+          ("ns_ok", "xdut.xana.xstart.ok", "{vdd-0.06}"), ("ns_dl", "xdut.xana.xstart.dl", "{vdd}"),
+          ("ns_dlb", "xdut.xana.xstart.dlb", "0"), ("ns_sug", "xdut.xana.xstart.sug", "0"),
+          ("ns_rdy", "xdut.rdy", "{vdd}")]
+
+
+def follow_params():
+    """.param lines with each followed node's start value."""
+    items = [f"{name}={start}" for name, _, start in FOLLOW]
+    return "\n".join((".param " if start == 0 else "+ ") + " ".join(items[start:start + 6])
+                     for start in range(0, len(items), 6))
+
+
+def follow_nodesets():
+    """.nodeset lines that read the parameters."""
+    items = [f"v({node})={{{name}}}" for name, node, _ in FOLLOW]
+    return "\n".join((".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + 4])
+                     for start in range(0, len(items), 4))
+
+
+def follow_step():
+    """Control lines that set each parameter to its node's present solution."""
+    lines = []
+    for name, node, _ in FOLLOW:
+        lines += [f"let value = v({node})", "set value = $&value", f"alterparam {name}=$value"]
+    return "\n".join(lines)
+
+
 DECK = """\
 * trim: whole IP, 32 codes by operating points, test pin with TSEL = 01
 .include {header}
@@ -72,12 +117,8 @@ rtp tp 0 100meg
 ctp tp 0 30p
 
 {option}
-.nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
-+ v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
-+ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
-+ v(xdut.xana.xbuf.vza)=0.5 v(xdut.xana.xbuf.vc)=0.25 v(xdut.xana.xbuf.p8)=1.3
-+ v(xdut.xana.xbuf.r7a)=0.42 v(xdut.xana.xbuf.r7b)=0.33 v(xdut.xana.xbuf.r7c)=0.25
-+ v(xdut.xana.xbuf.r7d)=0.17 v(xdut.xana.xbuf.r7e)=0.08
+{follow_params}
+{follow_nodesets}
 {string}
 
 .control
@@ -100,6 +141,15 @@ let v6_c{code:02d} = v(xdut.xana.v6)
 let ve1_c{code:02d} = v(xdut.xana.ve1)
 let vt_c{code:02d} = v(xdut.xana.vt)
 print vout_c{code:02d} tp_c{code:02d} v5_c{code:02d} vx_c{code:02d} v6_c{code:02d} ve1_c{code:02d} vt_c{code:02d}
+if vout_c{code:02d} > 0.3
+  if vout_c{code:02d} < 0.9
+    if vt_c{code:02d} > 0.3
+      if vt_c{code:02d} < 0.9
+{follow}
+      end
+    end
+  end
+end
 """
 
 
@@ -136,13 +186,39 @@ def string_nodeset():
     return "\n".join("+ " + " ".join(terms[start:start + 6]) for start in range(0, len(terms), 6))
 
 
+MID_START = 16  # the path's first code: 16 up to 31, then 15 down to 0
+
+
+def code_path():
+    """Codes in the order the deck runs them: from mid code outwards, one LSB a step."""
+    return [*range(MID_START, CODES), *range(MID_START - 1, -1, -1)]
+
+
+def keep_step():
+    """Control lines that keep the present solution of each followed node (mid code's)."""
+    lines = ["set keep_ok = 1"]
+    for name, node, _ in FOLLOW:
+        lines += [f"let value = v({node})", f"set keep_{name} = $&value"]
+    return "\n".join(lines)
+
+
+def restore_step():
+    """Control lines that start the downward half from mid code's solution, if it was a true one."""
+    lines = ["if $keep_ok = 1"] + [f"  alterparam {name}=$keep_{name}" for name, _, _ in FOLLOW] + ["end"]
+    return "\n".join(lines) + "\n"
+
+
 def deck(header, netlist, top, option=""):
-    """The deck: every code in turn by alterparam, reset and op."""
-    steps = []
-    for code in range(CODES):
+    """The deck: every code in turn by alterparam, reset and op, each from its neighbour's solution."""
+    steps = ["set keep_ok = 0\n" + "\n".join(f"set keep_{name} = 0" for name, _, _ in FOLLOW) + "\n"]
+    for code in code_path():
         params = "\n".join(f"alterparam c{bit}={code >> bit & 1}" for bit in range(4, -1, -1))
-        steps.append(STEP.format(code=code, params=params))
+        if code == MID_START - 1:
+            steps.append(restore_step())
+        follow = follow_step() + ("\n" + keep_step() if code == MID_START else "")
+        steps.append(STEP.format(code=code, params=params, follow=follow))
     return DECK.format(header=header, netlist=netlist, top=top, string=string_nodeset(), option=option,
+                       follow_params=follow_params(), follow_nodesets=follow_nodesets(),
                        steps="".join(steps))
 
 

@@ -542,3 +542,12 @@ def test_budget_groups_take_the_root_sum_square_and_refuse_a_stray_pair():
     assert rows[4][1] == 0.0
     with pytest.raises(SensError, match="Mx9/Mx10"):
         sens.budget_rows({"Mx9/Mx10": 1.0})
+
+
+def test_code_path_starts_at_mid_code_and_steps_one_lsb_from_a_code_already_run():
+    path = trim.code_path()
+    assert path[0] == 16 and sorted(path) == list(range(32))
+    for index, code in enumerate(path[1:], start=1):
+        assert code + 1 in path[:index] or code - 1 in path[:index]
+    text = trim.deck("h.spice", "n.spice", ".subckt vetref\n.ends")
+    assert text.index("* code 31\n") < text.index("alterparam ns_v5=$keep_ns_v5") < text.index("* code 15\n")
