@@ -89,23 +89,28 @@ extracted netlist. The picture is doc/vr_core_layout.png.
 
 | check or row | limit | result | run |
 |---|---|---|---|
-| DRC, Magic and KLayout | no error | clean | `signoff run signoff/vr_core.toml -j 2` |
+| DRC, Magic and KLayout | no error | clean | `signoff run signoff/vr_core.toml --only drc,lvs` |
 | LVS, netgen | match | matched | same |
-| Area | printed | 73,381 um2 | same (vr_core.area_um2) |
-| Extracted wiring capacitance | printed | 2,306 fF | same (vr_core.wiring_fF) |
-| PTAT drop across R1 against (kT/q) ln 8 | at most 2 mV | 0.60, 0.64, 0.88 mV at ss_cold, tt, ff_hot | same, core bench, extracted |
-| Planted layout fault (three Q1 emitters open) | caught | caught by lvs | same |
-| Output at typical, mid code | at most 5 mV | -11.07 mV | `signoff sim signoff/vetref.toml func --corner tt`, extracted core |
-| Output after trim, 30 samples at tt | at most 3 mV | 35.9 mV (sample 14 refused) | `signoff sim signoff/vetref.toml trim --corner tt`, extracted core |
-| Untrimmed temperature coefficient | at most 60 ppm/C | 26.3, 24.9, 26.5 ppm/C at tt, ss_cold, ff_hot | tc bench, extracted core |
-| Same with the card's resistor TC | at most 60 ppm/C | 45.8, 53.4, 41.1 ppm/C | tc_card bench, extracted core |
-| Supply rejection at 100 Hz | at least 40 dB | 46.7 dB at tt | psrr bench, extracted core |
-| Supply current, ladder excluded | at most 14 uA | 7.18 uA at tt | idd bench, extracted core |
-| Output noise, .noise estimate (stretch) | at most 60 uV | 291.6 uV at tt | noise bench, extracted core |
+| Area | printed | 73,076 um2 | same (vr_core.area_um2) |
+| Extracted wiring capacitance | printed | 2,305 fF | `signoff run signoff/vr_core.toml --only pex` (vr_core.wiring_fF) |
+| PTAT drop across R1 against (kT/q) ln 8 | at most 2 mV | 0.62, 0.64, 0.88 mV at ss_cold, tt, ff_hot | `signoff sim signoff/vr_core.toml core --corner C`, extracted |
+| Planted layout fault (three Q1 emitters open) | caught | caught by lvs | `signoff run signoff/vr_core.toml --only faults` |
+| Output at typical, mid code | at most 5 mV | 0.67 mV | `signoff sim signoff/vetref.toml func --corner tt`, extracted core |
+| Output at each corner, mid code | at most 28 mV | 0.67, 0.20 mV at ss_cold, ff_hot | same bench at those corners |
+| Output after trim, 30 samples | at most 3 mV | 0.98, 1.05, 1.02 mV at tt, ss_cold, ff_hot | `signoff sim signoff/vetref.toml trim --corner C --samples 30 -j 2`, extracted core |
+| Untrimmed spread, one sigma over 30 samples | at most 7 mV | 5.37, 5.51, 5.34 mV at tt, ss_cold, ff_hot | same |
+| Untrimmed temperature coefficient | at most 60 ppm/C | 25.5, 25.1, 24.5 ppm/C at tt, ss_cold, ff_hot | `signoff sim signoff/vetref.toml tc --corner C`, extracted core |
+| Same, every one of 30 mismatch samples at tt | at most 60 ppm/C | 54.6 ppm/C (sample 5; tilt -3.3 to +1.4 mV) | `signoff sim signoff/vetref.toml tc --corner tt --samples 30 -j 2`, extracted core |
+| Same with the card's resistor TC | at most 60 ppm/C | 49.5, 57.2, 45.8 ppm/C at tt, ss_cold, ff_hot | tc_card bench, extracted core |
+| Same with the card, 30 samples at tt (printed) | 60 ppm/C | 76.5 ppm/C, 8 of 30 over | `signoff sim signoff/vetref.toml tc_card --corner tt --samples 30 -j 2`, extracted core |
+| Supply rejection at 100 Hz | at least 40 dB | 60.2 dB at tt | `signoff sim signoff/vetref.toml psrr --corner tt`, extracted core |
+| Worst supply rejection, 10 Hz to 100 MHz | at least 20 dB | 19.50 dB at tt, 100 pF: missed | same |
+| Supply current, ladder excluded | at most 14 uA | 8.83 uA at tt | `signoff sim signoff/vetref.toml idd --corner tt`, extracted core |
+| Output noise, .noise estimate (stretch) | at most 60 uV | not measured: the bench stops (signoff/pending) | noise bench, extracted core |
 
-The output sits 11 mV low because the schematic was centred with Mp5 as one 384 um device, which
-carries 1.7 % less current per micron than the 64 um Mp7 that copies it; doc/design-notes.md has
-the figures, and signoff/pending lists the rows it moves.
+The divider resistors are 1.1 % shorter and R1 0.1 % longer than in the first drawing (S/R1 from
+10.61 to 10.48): with Mp5 and Mp6 as six units the card-mode tilt had grown to 67 ppm/C at tt,
+and the output returns to 0.600 V with the same change. doc/design-notes.md has the figures.
 
 ## Commands
 
@@ -129,7 +134,9 @@ off. While rows stand open it ends with SIGNOFF OPEN.
 ## Not met yet
 
 Everything open is listed in signoff/pending, which CI prints. In short: the Python model and its
-comparison with the transistors, the logic's own bench, reset test and OpenROAD flow, the output's
-centring and two trim samples with the drawn core, three of the four planted faults, the datasheet,
-the crossings runs, the DR-5 leakage run, the noise stretch row (330 uV on the schematic at ff_hot),
-and the 8 mV mismatch budget of the plan (10.6 mV at tt with the drawn core).
+comparison with the transistors, the logic's own bench, reset test and OpenROAD flow, three of the
+four planted faults, the datasheet, the crossings runs, the DR-5 leakage run, the supply-rejection
+band at tt (19.5 dB against 20), the noise bench, which stops on the drawn core, and the noise
+stretch row (330 uV on the schematic at ff_hot), the card-mode mismatch stretch row (76.5 ppm/C worst
+over 30 samples at tt), and the 7 mV mismatch budget of the plan by the sensitivity table (7.21 mV;
+the 30-sample spread is 5.4 to 5.5 mV).

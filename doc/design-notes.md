@@ -35,6 +35,19 @@ over 0 to 100 C (benches/tc_card.py at tt: -2.5 mV in ngspice, +1.6 mV with the 
 centred midway, so both read 20 to 46 ppm/C at every corner, and a project row holds the card-mode
 figure to the same 60 ppm/C as the locked row.
 
+**The card-mode row missed once Mp5 and Mp6 became six units.** tc_card bench at tt: 67.1 ppm/C
+(tilt +4.0 mV over 0 to 100 C), 74.7 at ss_cold and 63.4 at ff_hot against 60, while the tc bench
+read 14.9 ppm/C (tilt -0.1 mV), extracted core, S/R1 = 10.61. Cause: the balance between the
+two models was set before Mp5 and Mp6 became six W 64 units (the drawn core then read 26.3 and
+45.8 ppm/C at tt, README, Drawn core); with them the tilt moved towards the card's side. Fix: R1 1.2 % longer for the tilt and every
+divider resistor 1.1 % shorter for the level (S/R1 = 10.48, R5A 204.7 k, R5B 345.2 k): tt reads
+25.5 ppm/C (tilt -1.19 mV) in ngspice and 49.5 (+2.98 mV) with the card, ss_cold 57.2 with the
+card, and VOUT at mid code 0.67 mV from 0.600 V (tc, tc_card and func benches, extracted core).
+The trial with R1 alone 1.3 % longer gave -1.33 and +2.79 mV of tilt and left VOUT 3.9 mV lower.
+The point is not midway: a die's own mismatch tilt (sigma 1.0 mV over 30 samples) must stay inside
+60 ppm/C in ngspice while the card's nominal tilt does at ss_cold, and the midpoint puts the worst
+samples over.
+
 ## Start-up
 
 **A latched kick started in the wrong state.** The first start-up gated its kick with RDY, whose
@@ -99,6 +112,51 @@ vectors made with let. Fix: results are carried across in shell variables (set n
 **A .dc temperature sweep walked onto the false solution between points.** Fix: one operating point
 per temperature from the nodeset, as above.
 
+**Ten of 30 tc samples gave no value: ngspice stopped with "out of range for ^"** (`signoff sim
+signoff/vetref.toml tc --corner tt --samples 30 -j 2`, extracted core; 7 of 30 at ss_cold, 3 at
+ff_hot). Cause: the nodesets covered the cell and a few buffer nodes only; from the free nodes
+(the buffer's cascodes and R7 taps, the trim string) the first Newton steps reached thousands of
+volts, and a 3.3 um trim unit's body turns negative beyond about 25 V, where its equation
+overflows. It struck at the first point after 27 C and wherever gmin stepping followed. Nodesets
+on every inner node, at their 27 C values, cleared tt but not ss_cold and ff_hot. Fix: every
+node that can stray has a nodeset through a parameter; the first point, 27 C, starts from set
+values, and each further point from its neighbour's solution, 10 C away (alterparam and reset,
+which keep the sample's mismatch), on a path from 27 C down to 0 C and from 27 C up to 100 C.
+All 90 samples of tt, ss_cold and ff_hot now give a value; one (ss_cold sample 19) needed gmin
+stepping and no point was refused.
+
+**Eleven of 30 trim samples at ss_cold found no valid operating point at some code** (`signoff sim
+signoff/vetref.toml trim --corner ss_cold --samples 30 -j 2`, extracted core, after the resistor
+change under Core; before it, sample 5 alone). Cause: each code started from fixed nodesets on
+part of the nodes, and every pass, gmin stepping included, could land outside the windows. First
+attempt: nodesets on the remaining inner nodes (m7, m8, V3, V4, the start-up); samples 1 and 2
+then passed but the nominal die failed at code 26. Second attempt: each code from the previous
+code's solution, codes 0 to 31 in order; 2 of 30 still failed, both at code 0, the first and
+farthest from the set values. Fix: mid code starts from the set values and the path runs up to
+31 and down to 0, each code from its neighbour's solution: 30 of 30 at ss_cold, tt and ff_hot,
+in about a quarter of the former time (same bench, extracted core).
+
+**Tc points moved by up to 0.1 mV with their starting point.** With the path above, VOUT at 10 C
+read 0.59692 V from one start and 0.59702 V from another at the default reltol of 1e-3 (tt, tc
+deck by hand), as much as a small tilt. Fix: the tc deck runs at reltol 1e-5; 1e-4 and 1e-5 then
+agree within 10 uV.
+
+**The sensitivity deck put one instance on the false solution** (`make sens` at 0 C: Mp8 width
++1 %, VOUT 6.87 V, VT -1.0 V). Cause: as in the tc bench, its nodesets covered the cell alone,
+and one value served all three temperatures. Fix: nodesets on every inner node, taken from the
+unperturbed die at 27, 0 and 100 C, with the trim string set as mid code lays it out.
+
+**Three sensitivity tests called the deck's first interface** (pytest, tests/test_trim_bench.py:
+KeyError 27 in scripts/sens.py). Cause: the deck gained the tilt column, which takes changes at
+three temperatures and a VT probe, and these tests still passed one temperature's rows. Fix: the
+tests build readings at 27, 0 and 100 C through sens.changes, and also check the tilt's sign.
+
+**A mismatch sample is not the same die after a layout change.** Extraction numbers the devices
+anew when a length changes, so each seed's draws land on other devices: after the resistor change
+above the 30-sample spread at tt read 5.37 mV, against 6.64 mV from the same bench on the layout
+before it (extracted core). Compare two layouts through doc/sensitivity.md, which perturbs one
+device at a time, not through two sample sets.
+
 **Noise notes of ngspice landed inside printed numbers.** Fix: ngspice runs line-buffered (stdbuf).
 
 ## Tables and logic
@@ -144,9 +202,10 @@ are drawn from one finger of 16 um, so K = 5 is a ratio of equal fingers.
 function_typ row's 5 mV; trim bench at tt, 30 samples: sample 14 at -35.9 mV untrimmed, refused,
 so vout_trimmed reads 35.9 mV). Cause:
 the schematic's Mp5, one device of W = 384 um, carries 1.7 % less per micron than Mp7 at W = 64 um,
-and the schematic was centred with that difference in it; no drawn finger reproduces it. Fix, not
-done yet: the schematic describes Mp5 and Mp6 as six units of W = 64 um, as drawn, and the output
-is centred again on it.
+and the schematic was centred with that difference in it; no drawn finger reproduces it. Fix: the
+schematic describes Mp5 and Mp6 as six units of W = 64 um, as drawn (VOUT then -2.65 mV at tt),
+and the divider resistors were shortened by 1.1 % with the tilt change of the card-mode note under
+Core: func bench, extracted core, 0.67, 0.67 and 0.20 mV at tt, ss_cold and ff_hot.
 
 **The noise bench failed on the extracted core** (singular matrix at xdut.xana.xcore.xr6a.t1,
 noise bench at tt). Cause: its proxies reached the bodies of R1, R5A, R5B, R6A and R6B by instance
@@ -158,7 +217,7 @@ schematic reads 296.14 uVrms as before and the drawn core 291.64 uVrms (noise be
 signoff/vetref.toml trim --corner ss_cold`, extracted core), after every retry pass; the schematic
 had passed all 30 samples there. Cause: not found yet; the bench stops so when each pass lands outside
 the windows of the true solution, as with the kit resistor's false solutions in the bench notes
-above. Fix: not done yet.
+above. Fix: see the trim bench's path from mid code under Benches.
 
 **Card mode would have left the drawn core's resistors without their temperature coefficient.**
 Cause: benches/tc_card.py matched res_xhigh_po lines by w= and l=, and Magic writes the fixed-width
