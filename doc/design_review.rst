@@ -1,24 +1,226 @@
-Design review
-=============
+Design review table
+===================
 
-The first review of the plan and its findings DR-1 to DR-10 are kept in doc/review.md with the
-test or run that covers each. A second review of the plan, by reading the requirements and the
-plan only, brought the case below; it held for the plan and was fixed as shown.
+Every finding of the design reviews of vetref, with the case that fails without its fix, its
+severity, the fix, the test or run that covers it, and its state. Three reviews stand behind it:
+
+* DR-1 to DR-10: the review of the plan, by reading only, before any circuit existed.
+* SR-1: the second review of the plan, by reading the requirements and the plan only.
+* R-1 to R-4 and R-5: the review of the first cut, by reading its netlists, benches and results and by
+  the runs that each finding names; R-5 holds the reviewer's two cases that were not yet shown.
+* B-1 to B-4: the review of the changed output stage (the nfet follower with its compensation to
+  VSS), by one reviewer who had no part in it, reading only the specification and the changed plan,
+  before it was built. B-5 to B-10: the same kind of review of the buffer's gate filter and its
+  start-up bypass, after they were built.
+
+Unless a row says otherwise, a figure comes from a transistor-level ngspice run with the drawn core's
+extracted netlist and every other block's schematic, at the corners of the specification (tt: 1.8 V,
+27 C; ss_cold: ss, 1.62 V, 0 C, resistors and capacitors high; ff_hot: ff, 1.98 V, 100 C, low). The
+run is named in each row: ``signoff run`` is the whole ``signoff run signoff/vetref.toml`` of CI;
+``signoff sim`` names one bench and corner; ``runs`` is the configuration sweeps/runs.toml of the
+runs outside CI (``make crossings``, ``make review-runs``).
 
 .. list-table::
    :header-rows: 1
+   :widths: 8 22 6 22 22 20
 
-   * - Failing case
+   * - Finding
+     - Failing case
      - Severity
      - Fix
      - Test or run
-   * - The binding temperature-coefficient row was planned to stand pending. Centred flat for the
-       kit's card, the netlist that ngspice runs tilts by about 4 mV over 0 to 100 C, which with
-       curvature and corner spread reads over 60 ppm/C, although one centring meets the row in
-       both models.
-     - High: a binding row pending bars a release.
-     - R1 is centred midway between the ratio that is flat in ngspice and the one that is flat
-       with the card's tc1 and tc2, before layout. The locked row and a card-mode row of the
-       project's own configuration are both held to 60 ppm/C at every corner.
-     - tc bench (row tc_untrimmed): 42.0, 36.6 and 45.6 ppm/C; tc_card command bench (row
-       tc_untrimmed_card): 26.7, 36.4 and 19.6 ppm/C at tt, ss_cold and ff_hot, on the schematic.
+     - State
+   * - DR-1 Untrimmed mismatch spread beyond the trim range
+     - vout_trimmed at tt over 30 samples: first cut 26.5 mV sigma, 7 of 30 samples out of the trim
+       range
+     - high
+     - VX raised to about 0.5 V; cell current cut to I5/4.5; pair sizes from the sensitivity table
+       (doc/sensitivity.md)
+     - trim bench, 30 samples at every corner in ``signoff run`` (rows vout_trimmed,
+       vout_untrimmed_spread, trim_code, untrimmed_sigma); ``make sens``; ``make mc`` (doc/mc.md)
+     - @DR1@
+   * - DR-2 Resistor TC that ngspice drops
+     - tc_untrimmed: the card's tc1 moves VEB2 through IQ = VT ln 8 / R1, worth about 60 ppm/C
+     - high
+     - S/R1 centred between the ngspice and the card tilt; card-mode characterisation bench
+     - tc bench (row tc_untrimmed) and the command bench tc_card (project row tc_untrimmed_card) in
+       ``signoff run``; ``make tc-card``
+     - @DR2@
+   * - DR-3 A lead across R4 cannot hold 45 degrees from 10 to 100 pF
+     - buffer_pm at 10 and 100 pF
+     - high
+     - Compensation at V8 (now Cc from V8 to VSS, see B-2); test-mode row with the tester's load
+     - pm bench at 10, 30 and 100 pF (row buffer_pm); pm_test bench (project row
+       buffer_pm_test_mode) in ``signoff run``
+     - @DR3@
+   * - DR-4 Start-up releasing in the neutral zone
+     - ss_cold ramp or PD release with the core parked where Q1 and Q2 are off
+     - high
+     - Release on a PTAT drop across R1 (Q1 conducts); every bench checks V5/VX and V6 - VE1
+     - startup bench from the ramp, PD release and a held 0.3 IREF state at each corner (rows
+       startup_time, startup_margin, startup_peak); ``runs`` dr4_sweep (forced V2G with the
+       start-up off) and startup over 30 samples at tt (``make review-runs``, doc/review-runs.md)
+     - @DR4@
+   * - DR-5 Leakage into the core's high-gain nodes at ff and 100 C
+     - tc_untrimmed at ff_hot: 1 nA into V2 or VX is 2 to 4 mV at VOUT
+     - medium
+     - No lvt off switch on the core's nodes; standard-VT power-down devices of L 1
+     - leakage command bench (benches/leakage.py): an .op at ff, 1.98 V, 100 C with every off
+       device metered in its drain, and again without them (``runs`` rows dr5_leakage, dr5_dvout
+       at ff_hot, ff_hot_rhigh and ff_cold_hv)
+     - @DR5@
+   * - DR-5, test pin: the test multiplexer's off leakage onto TP
+     - TP at VDD, TSEL = 00, ff_hot: 193.9 nA through the transmission gates' PMOS at L 0.15
+     - medium
+     - Transmission-gate PMOS at L 0.5
+     - tp_leak bench, project row tp_leakage (at most 1 nA at each corner) in ``signoff run``;
+       planted fault tests/faults/tmux_tg_pmos_min_length.patch, caught by tp_leakage
+     - @DR5TP@
+   * - DR-6 Loops not measurable through the top
+     - core_loop and pm benches could not break a loop inside vetref
+     - medium
+     - vr_analog with its loop pairs as ports; vetref ties them
+     - core_loop bench (project row split_top_match) in ``signoff run``; LVS of the drawn core with
+       V2 and V2G as two pins (``signoff run signoff/vr_core.toml``)
+     - @DR6@
+   * - DR-7 VOUT can only be pulled down by its loads
+     - startup at 100 pF, ff_hot and ss_cold: an overshoot takes tens of us to bleed
+     - high
+     - V8 and VOUT held at VSS until ready; VOUT rises from below
+     - startup bench (rows startup_peak at 10 and 100 pF); ``runs`` mode bench (code 31 to 0 with
+       TSEL 10 to 01, then 0 to 31, TP precharged) at 10 and 100 pF, the tester's wait
+     - @DR7@
+   * - DR-8 Trim step scales with IREF
+     - a sample 29 mV high with 2.10 mV steps: one code too many
+     - medium
+     - The tester procedure measures the step from two codes and checks the neighbours
+     - pytest tests/test_tester.py (known answers, readings in both orders, missing and garbled
+       readings); trim bench (row trim_code)
+     - @DR8@
+   * - DR-9 Inverted trim slope
+     - trim_code and vout_trimmed with the switch closed on TRIM[k] = 1
+     - high
+     - s[k] = !trim[k] & !pd
+     - func bench: VOUT at codes 0, 16 and 31 and the slope, in ``signoff run``
+     - @DR9@
+   * - DR-10 VBE replica at the wrong density
+     - TSEL = 10: TP about 17 mV from V5
+     - low
+     - Replica at Q2's density: copies of Mp5 and of the cell current drawn as the core's units,
+       NMOS drain switches
+     - func bench, project row tp_vbe_error (TP with TSEL = 10 within 1 mV of V5 at each corner)
+     - @DR10@
+   * - SR-1 The binding temperature-coefficient row was planned to stand pending
+     - tc_untrimmed: centred flat for the kit's card, the netlist that ngspice runs tilts by about
+       4 mV over 0 to 100 C, which with curvature and corner spread reads over 60 ppm/C
+     - high (a binding row pending bars a release)
+     - R1 centred midway between the ratio that is flat in ngspice and the one that is flat with
+       the card's tc1 and tc2; the locked row and a card-mode project row both held to 60 ppm/C
+     - tc bench (row tc_untrimmed) and tc_card bench (project row tc_untrimmed_card) at every
+       corner in ``signoff run``
+     - @SR1@
+   * - R-1 Untrimmed spread leaves parts untrimmable
+     - trim bench, 60 samples at tt, first cut: sigma 10.05 mV, one part at -31.9 mV refused
+     - high
+     - Mp8 a full copy of Mp5 (six units each, as drawn); mirror pairs resized (see the notes)
+     - project row untrimmed_sigma (trim bench, 30 samples, sigma at most 7 mV); ``make sens``
+       (doc/sensitivity.md); ``make mc``, 100 samples at tt (doc/mc.md)
+     - @R1@
+   * - R-2 VOUT follows VDD through the droop band
+     - psrr deck to 100 MHz at tt: 1.4 dB at 300 kHz; a fast supply step moves VOUT by most of
+       the step
+     - high
+     - nfet_01v8_lvt source follower with Cc to VSS (B-1 to B-4), then Mp7/Mp8 on a filtered gate
+       line V2F (B-5 to B-10)
+     - psrr bench over 10 Hz to 100 MHz (project row psrr_band, at least 20 dB, 10 and 100 pF);
+       step bench (project rows supply_step, supply_step_in_range, at most 10 mV) in
+       ``signoff run``
+     - @R2@
+   * - R-3 Start-up margin and peak
+     - start-up 39.7 us at ss_cold with 10 pF; 1.8 % peak at ff_hot, 100 pF, held start
+     - medium
+     - Stronger kick and shorter ready delay; filter bypass timed after ready
+     - startup bench (project rows startup_margin at most 40 us, startup_peak at most 1 %, 10 and
+       100 pF) in ``signoff run``; startup at the crossings (``make crossings``, doc/crossings.md)
+     - @R3@
+   * - R-4 Mismatch leaves each die a temperature slope
+     - tc bench over 30 samples at tt, first cut: 12.0 to 84.6 ppm/C, 4 of 30 over 60
+     - high
+     - Tilt column in the sensitivity deck; the pairs that lead it sized (see the notes)
+     - project row tc_untrimmed_mismatch (tc bench, 30 samples at tt, every sample at most 60
+       ppm/C) with tc_card_mismatch printed beside it, in ``signoff run``; ``make sens``
+     - @R4@
+   * - R-5 The reviewer's cases not yet shown: the start-up where the kick is strongest (ff,
+       1.98 V, 0 C), and V7 in the DR-5 leakage run
+     - start-up overshoot with the strongest kick; an off leakage of a V7 clamp moved VOUT by
+       about 1.9 mV per nA
+     - medium
+     - The V7 clamp is gone with the new output stage; V7 has no off device
+     - startup at the crossing ff_cold_hv (``make crossings``); leakage bench (targets follow the
+       product netlists, tests/test_leakage.py checks that no V7 device is missed)
+     - @R5@
+   * - B-1 Mp8's output conductance carries VDD into IZB
+     - psrr_100hz at ss_cold: with V8 no longer following VDD, Mp8's VSD moves with the supply
+     - high
+     - Mp8 cascoded (xmp8c), its gate from R7's tap, referred to VDD at high frequency
+     - psrr bench (row psrr_100hz, project row psrr_band) in ``signoff run``
+     - @B1@
+   * - B-2 A series Rc lets VDD into V8
+     - psrr_band above the loop's crossover
+     - low
+     - Cc from V8 to VSS without a series resistor
+     - psrr bench (project row psrr_band); pm bench (row buffer_pm)
+     - @B2@
+   * - B-3 The offset formula left out n UT and R7/R8
+     - the untrimmed budget of the buffer understated
+     - low
+     - Offset terms corrected in doc/blocks.md (Output stage for the droop band)
+     - ``make sens`` (the buffer's pairs in doc/sensitivity.md)
+     - @B3@
+   * - B-4 A 10 % step from 1.62 V leaves the specified range
+     - supply_step at ss_cold: VDD falls to 1.46 V, where the core's pfets need about 1.6 V
+     - medium
+     - Step rows from each corner's supply and also from 1.8 and 1.98 V
+     - step bench, project rows supply_step and supply_step_in_range in ``signoff run``
+     - @B4@
+   * - B-5 Leakage on V2F through Rg shifts VOUT at the hot end
+     - ff, 1.98 V, 100 C: 10 pA net on V2F is 38 uV across Rg and about 0.5 mV at VOUT (reviewer's
+       arithmetic)
+     - high
+     - none beyond the present sizes while the run shows it small
+     - func bench prints V2G - V2F (v2f_drop_uv); tc bench at ff_hot (row tc_untrimmed)
+     - @B5@
+   * - B-6 Charge injection when the bypass opens
+     - start-up: about 3 fC onto 9 pF, about 1 % of VOUT, near the end of the start-up window
+       (reviewer's arithmetic)
+     - high
+     - Half-width NMOS dummy on V2F; bypass timed from a copy of V2G
+     - startup bench: the last exit of VOUT from its 1 % band is the figure (rows startup_margin,
+       startup_peak) at every corner and at the crossings
+     - @B6@
+   * - B-7 The test copies on V2F kick VOUT on every TSEL change
+     - TSEL 10 to 01: the replica's channel charge lands on V2F and VOUT recovers with the filter's
+       35 us time constant
+     - high
+     - @B7FIX@
+     - ``runs`` mode bench (wait_down_us and vout_wait_down_us at tt, ss_cold and ff_hot)
+     - @B7@
+   * - B-8 V2F's capacitance to nodes other than VDD eats the step row
+     - 1.98 V, 0 C, 10 % step: 3.7 mV at VOUT per 0.1 % of V2F's capacitance to fixed nodes
+       (reviewer's arithmetic)
+     - medium
+     - Rg and Rf over n-wells at VDD; Cg to VDD
+     - step bench (project rows supply_step, supply_step_in_range) at every corner and crossing
+     - @B8@
+   * - B-9 Rg's noise at VOUT
+     - kT/C of 9 pF through the copies' gain: about 0.36 mVrms (reviewer's arithmetic)
+     - medium
+     - none: the stretch row stays unmet
+     - noise bench with proxies for Rg and Rf (stretch row noise_stretch, .noise estimate)
+     - @B9@
+   * - B-10 V2F keeps a stale value after brown-outs, short PD pulses and slow ramps
+     - VDD dips, 1 us PD pulses, 1 ms ramps: VOUT recovers with the filter's time constant
+     - medium
+     - @B10FIX@
+     - @B10RUN@
+     - @B10@
