@@ -264,6 +264,43 @@ measured.
 
 ## Open
 
+**Larger cell mirror pairs broke start-up at ss_cold, so the untrimmed spread stays at 7.19 mV
+(root-sum-square).** scripts/sens.py reads 7.19 mV at tt with the sizes above (schematic), against
+the 7 mV row; Mp3/Mp4 3.79, Mp5/Mp6 3.26 and Mp1/Mp2 3.20 mV lead. Each attempt scaled W and L of a
+pair together (same W/L, so the same headroom at ss_cold) and was run through the startup bench at
+ss_cold on the schematic (`signoff sim signoff/vetref.toml startup --corner ss_cold --schematic`,
+startup_margin at most 40 us, startup_peak at most 1 %; the sizes above read 38.87 us and 0.73 %).
+The sigma is from scripts/sens.py where marked, otherwise the sensitivity table's pair sigma scaled
+by 1/sqrt(area), an estimate.
+
+| attempt | sigma, RSS (mV) | startup_margin (us) | startup_peak (%) |
+|---|---|---|---|
+| Mp1/Mp2 W 64 L 8, Mn1/Mn2 W 64 L 16 | 6.41 (sens.py) | 143.2 | 52.1 |
+| Mp1/Mp2 W 64 L 8 | 6.64 (estimate) | 135.3 | 38.0 |
+| Mn1/Mn2 W 64 L 16 | 6.98 (estimate) | 114.4 | 27.5 |
+| Mp1/Mp2 W 48 L 6, Mn1/Mn2 W 48 L 12 | 6.62 (estimate) | 95.5 | 28.3 |
+| Mp3/Mp4 W 240 L 6 | 6.62 (estimate) | 103.1 | 6.3 |
+| Mp3/Mp4 W 200 L 5 | 6.83 (estimate) | 79.6 | 2.4 |
+| Mp3/Mp4 W 240 L 6, kick devices L 5 (stronger) | 6.62 (estimate) | 109.4 | 11.3 |
+| Mp3/Mp4 W 200 L 5, kick devices L 10 | 6.83 (estimate) | 71.7 | 1.5 |
+| Mp3/Mp4 W 200 L 5, kick devices L 15 | 6.83 (estimate) | 48.95, held start not settled (VOUT 6.73 V, a false state) | 0.86 |
+| Mp1/Mp2 W 48 L 6, Mn1/Mn2 W 48 L 12, kick devices L 15 | 6.62 (estimate) | 150 (held start at VOUT -0.61 V, a false state) | 13.7 |
+| Mp1/Mp2 W 48 L 6, kick devices L 15 | 6.79 (estimate) | 40.42 | 1.69 |
+| Mp1/Mp2 W 48 L 6, kick devices L 10 | 6.79 (estimate) | 46.9 | 7.8 |
+| Mp1/Mp2 W 48 L 6, kick devices L 12 | 6.79 (estimate) | 150 (held start at VOUT -0.61 V, a false state) | 4.7 |
+
+Cause, from the waveforms of the first attempt (supply ramp, 10 pF, ss_cold, the bench's deck run
+alone with the nodes written out): V1 stayed near VDD about 4 us longer after the kick, the core ran
+at about 3.5 times its final current until 20 us and then undershot to 42.6 nA against 64 nA in the
+replica at 30 us. The buffer's gate-filter bypass, whose delay shortens while the core's current is
+high, opened at about 29 us with V2G still moving, and V2F kept the error: VOUT 0.643 V at 150 us
+in the bench. With the sizes above V2G is within 0.4 mV of its final value when the bypass opens
+(about 34 us), and VOUT is within 1 % at 38.87 us. Any gate area
+added on V1, V3/V4 or V2G slows this recovery; a weaker kick (longer kick devices) cuts the
+overshoot but delays RDY, and no step tried kept both rows at ss_cold. Fix still to make: a bypass
+delay or a kick release that waits for the core's settled state (vr_buf and vr_start), after which
+the pair sizes above can grow; the sizes stay as they are until then.
+
 **Output noise is 237 uVrms against the 60 uVrms stretch row** (noise bench, tt, extracted core,
 with the buffer's gate filter; 296 before it). The bench splits it into 207 uVrms from the resistor
 bodies and 116 from the devices. Noise at V2G reaches VOUT through the same gain as the cell's
