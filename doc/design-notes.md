@@ -266,7 +266,9 @@ measured.
 
 **Larger cell mirror pairs broke start-up at ss_cold, so the untrimmed spread stays at 7.19 mV
 (root-sum-square).** scripts/sens.py reads 7.19 mV at tt with the sizes above (schematic), against
-the 7 mV row; Mp3/Mp4 3.79, Mp5/Mp6 3.26 and Mp1/Mp2 3.20 mV lead. Each attempt scaled W and L of a
+the 7 mV row; Mp3/Mp4 3.79, Mp5/Mp6 3.26 and Mp1/Mp2 3.20 mV lead. The trim bench reads 8.59 mV
+over 30 samples at tt on the same schematic (`signoff sim signoff/vetref.toml trim --corner tt
+--samples 30 --schematic`). Each attempt scaled W and L of a
 pair together (same W/L, so the same headroom at ss_cold) and was run through the startup bench at
 ss_cold on the schematic (`signoff sim signoff/vetref.toml startup --corner ss_cold --schematic`,
 startup_margin at most 40 us, startup_peak at most 1 %; the sizes above read 38.87 us and 0.73 %).
@@ -287,6 +289,8 @@ by 1/sqrt(area), an estimate.
 | Mp1/Mp2 W 48 L 6, Mn1/Mn2 W 48 L 12, kick devices L 15 | 6.62 (estimate) | 150 (held start at VOUT -0.61 V, a false state) | 13.7 |
 | Mp1/Mp2 W 48 L 6, kick devices L 15 | 6.79 (estimate) | 40.42 | 1.69 |
 | Mp1/Mp2 W 48 L 6, kick devices L 10 | 6.79 (estimate) | 46.9 | 7.8 |
+| Mp1/Mp2 W 48 L 6, kick devices L 15, ready delay 0.11 pF (from 0.08) | 6.79 (estimate) | 58.3 | 0 |
+| Mp1/Mp2 W 48 L 6, kick devices L 15, ready delay 0.05 pF | 6.79 (estimate) | 50.1 | 7.3 |
 | Mp1/Mp2 W 48 L 6, kick devices L 12 | 6.79 (estimate) | 150 (held start at VOUT -0.61 V, a false state) | 4.7 |
 
 Cause, from the waveforms of the first attempt (supply ramp, 10 pF, ss_cold, the bench's deck run
@@ -297,7 +301,8 @@ high, opened at about 29 us with V2G still moving, and V2F kept the error: VOUT 
 in the bench. With the sizes above V2G is within 0.4 mV of its final value when the bypass opens
 (about 34 us), and VOUT is within 1 % at 38.87 us. Any gate area
 added on V1, V3/V4 or V2G slows this recovery; a weaker kick (longer kick devices) cuts the
-overshoot but delays RDY, and no step tried kept both rows at ss_cold. Fix still to make: a bypass
+overshoot but delays RDY, a longer or shorter ready delay moved the miss between the two rows,
+and no step tried kept both rows at ss_cold. Fix still to make: a bypass
 delay or a kick release that waits for the core's settled state (vr_buf and vr_start), after which
 the pair sizes above can grow; the sizes stay as they are until then.
 
