@@ -273,7 +273,8 @@ pair together (same W/L, so the same headroom at ss_cold) and was run through th
 ss_cold on the schematic (`signoff sim signoff/vetref.toml startup --corner ss_cold --schematic`,
 startup_margin at most 40 us, startup_peak at most 1 %; the sizes above read 38.87 us and 0.73 %).
 The sigma is from scripts/sens.py where marked, otherwise the sensitivity table's pair sigma scaled
-by 1/sqrt(area), an estimate.
+by 1/sqrt(area), an estimate. The kick devices are vr_start's two kick devices in series, L 7.5
+each in the design; the ready delay is vr_start's DL capacitor.
 
 | attempt | sigma, RSS (mV) | startup_margin (us) | startup_peak (%) |
 |---|---|---|---|
