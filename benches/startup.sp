@@ -186,6 +186,41 @@ print bipolar_on_pd t_settle_pd_us vout_peak_pd_mv vout_final_pd t_rdy_pd_us
 print vsg_nom vsg_hold iref_frac_held v5_vx_held rdy_held
 print bipolar_on_ic t_settle_ic_us vout_peak_ic_mv vout_final_ic t_rdy_ic_us
 
+* each start must end in the working state: VOUT inside 0.55 to 0.65 V and the three finals within
+* 1 % of each other; a start that ends elsewhere has not started, and counts as the whole window
+let final_ok = 1
+if vout_final < 0.55
+  let final_ok = 0
+end
+if vout_final > 0.65
+  let final_ok = 0
+end
+if vout_final_pd < 0.55
+  let final_ok = 0
+end
+if vout_final_pd > 0.65
+  let final_ok = 0
+end
+if vout_final_ic < 0.55
+  let final_ok = 0
+end
+if vout_final_ic > 0.65
+  let final_ok = 0
+end
+if abs(vout_final_pd - vout_final) > 0.01 * vout_final
+  let final_ok = 0
+end
+if abs(vout_final_ic - vout_final) > 0.01 * vout_final
+  let final_ok = 0
+end
+if final_ok = 0
+  let t_settle_us = 150
+  let t_settle_pd_us = 150
+  let t_settle_ic_us = 150
+  let vout_peak_mv = 1000 * vout_final
+end
+print final_ok
+
 * worst of the three starts
 let vout_peak_pct = max(max(vout_peak_mv / vout_final, vout_peak_pd_mv / vout_final_pd), vout_peak_ic_mv / vout_final_ic) / 10
 let t_start_us = max(max(t_settle_us, t_settle_pd_us), t_settle_ic_us)

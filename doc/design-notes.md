@@ -163,6 +163,13 @@ hsa compatibility), so their figures are close to, not equal to, the sign-off's:
 
 ## Benches
 
+**The start-up bench passed a start that ended in a false state.** A trial of larger cell pairs
+(Mp3/Mp4 at W 200 L 5 with kick devices of L 15, not the design) ended the held 0.3 IREF start at
+ss_cold with VOUT at 6.73 V, and startup_margin and startup_peak still read it as met (startup
+bench, schematic), because each start was timed against its own final value. Fix: each start must
+end with VOUT inside 0.55 to 0.65 V and the three finals within 1 % of each other (final_ok), or every
+start counts as the whole window; the design reads final_ok = 1 at tt (startup bench, extracted core).
+
 **ngspice's operating point landed on the kit resistor model's false solution.** The
 res_xhigh_po body's voltage coefficient turns negative at hundreds of volts, and Newton iteration
 from a nodeset sometimes finds a state with the trim string at 325 V (tc bench, ss_cold at 10 C;
