@@ -9,7 +9,8 @@
 .param tpd=40u trel=40u
 
 * supply ramp
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* dc 0: the operating point before each start is the unpowered circuit, as at t = 0
+vdd vdd 0 dc 0 pwl(0 0 10u {vdd})
 
 * pins through 1 kOhm: mid code, TSEL = 00
 vpd pdi 0 dc 0 pwl(0 0 10u {vdd*pdh} {tpd} {vdd*pdh} {tpd+10n} 0)
