@@ -53,6 +53,17 @@ def crossing_corners(config=ROOT / CONFIG):
     return corners
 
 
+def figure_value(text):
+    """One printed figure: a number, or 'low..high' where signoff prints the range of several values."""
+    low, dots, high = text.strip().partition("..")
+    if not dots:
+        return float(low)
+    low, high = float(low), float(high)
+    if low > high:
+        raise ValueError(f"range {text!r} runs backwards")
+    return (low, high)
+
+
 def parse(bench, corner, stdout, code, rows_needed=True):
     """Rows and figures of one `signoff sim` run; a run with nothing to read is an error."""
     run = Run(bench, corner, code)
@@ -64,7 +75,7 @@ def parse(bench, corner, stdout, code, rows_needed=True):
             for pair in match["pairs"].split(", "):
                 name, _, value = pair.partition("=")
                 try:
-                    run.figures[(match["condition"].strip(), name.strip())] = float(value)
+                    run.figures[(match["condition"].strip(), name.strip())] = figure_value(value)
                 except ValueError as error:
                     raise CrossingsError(f"{bench} at {corner}: unreadable figure {pair!r}") from error
     if not run.figures:

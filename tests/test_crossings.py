@@ -76,3 +76,17 @@ def test_sample_lines_keep_their_sample():
             "row startup_time, met on the schematic: 31.5 us (at most 50) at tt cload=10p sample 4\n")
     run = crossings.parse("startup", "tt", text, 0)
     assert run.figures == {("cload=10p sample 3", "t_settle_us"): 30.5, ("sample 4 cload=10p", "t_settle_us"): 31.5}
+
+
+def test_a_range_figure_is_read_as_its_ends():
+    text = "startup tt cload=10p: vout_final=0.59993..0.60112, isu=2.8e-08\nrow startup_time, met on the schematic: 30 us (at most 50) at tt\n"
+    run = crossings.parse("startup", "tt", text, 0)
+    assert run.figures[("cload=10p", "vout_final")] == (0.59993, 0.60112)
+    assert run.figures[("cload=10p", "isu")] == 2.8e-08
+    assert not run.error
+
+
+@pytest.mark.parametrize("value", ["0.6..", "..0.6", "0.7..0.6", "0.6..x"])
+def test_a_garbled_range_fails(value):
+    with pytest.raises(crossings.CrossingsError):
+        crossings.parse("startup", "tt", f"startup tt: vout_final={value}\n", 0)
