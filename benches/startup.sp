@@ -9,7 +9,9 @@
 .param tpd=40u trel=40u
 
 * supply ramp
-* dc 0: the operating point before each start is the unpowered circuit, as at t = 0
+* dc 0, and uic on each start: every start begins from the unpowered circuit, as at t = 0 (an
+* operating point of the unpowered circuit printed range errors from the kit resistors before its
+* gmin stepping found it, and signoff voids a run on any ngspice error)
 vdd vdd 0 dc 0 pwl(0 0 10u {vdd})
 
 * pins through 1 kOhm: mid code, TSEL = 00
@@ -62,7 +64,7 @@ ctp tp 0 30p
 .control
 * start from the supply ramp
 * Settling is read from the samples: the last time |VOUT - final| exceeds 1 % of final.
-tran 20n 150u
+tran 20n 150u uic
 meas tran vout_final find v(vout) at=150u
 meas tran vout_max max v(vout)
 meas tran isu avg i(visu) from=130u to=150u
@@ -98,7 +100,7 @@ set irhold = $&irhold
 * start from PD release
 alterparam pdh=1
 reset
-tran 20n 190u
+tran 20n 190u uic
 meas tran vout_final_pd find v(vout) at=190u
 meas tran vout_max_pd max v(vout) from=40u to=190u
 meas tran v5_pd find v(xana.v5) at=190u
@@ -124,7 +126,7 @@ alterparam pdh=0
 alterparam hold=1
 alterparam irhold=$irhold
 reset
-tran 20n 190u
+tran 20n 190u uic
 meas tran v5_held find v(xana.v5) at=39u
 meas tran vx_held find v(xana.vx) at=39u
 meas tran rdy_held find v(rdy) at=39u
