@@ -256,6 +256,48 @@ units, the cell current's copy as twelve W 16 L 4 fingers as drawn, NMOS drain s
 bench reads 0.168, 0.192 and 0.184 mV at tt, ss_cold and ff_hot. What is left is the tester's
 100 MOhm, which takes 6.8 nA from Q3's 1 uA.
 
+**VOUT stays off for 263 us after TSEL leaves 10** (mode bench, `signoff sim sweeps/runs.toml mode
+--corner tt`, code 31 to 0 with TSEL 10 to 01 at 150 us, 100 pF, drawn core extracted:
+wait_down_us 262.8 us and vout_wait_down_us 262.8 us, wait_up_us 25.8 us, against 32.8 us before
+the buffer's gate filter).
+Cause: the replica's copies hang on V2F, and their NMOS drain switches move them between no drain
+voltage and saturation. Their channel and overlap charge lands on V2F's 9 pF and decays with the
+filter's 35 us. VOUT moves about 0.6 V per unit of IZB's relative error, so 30 uV of VSG on Mp8 in
+weak inversion (0.3 fC on V2F) already moves it 0.5 mV (estimate). Not fixed; the row stands in
+signoff/pending. Attempts, each a probe copy at the corners named, drawn core extracted:
+- Copies back on V2G, with Cg raised from 2 to 6 pF (mim W 55 L 55) so that V2F keeps its
+  capacitance to VDD for the supply step (`signoff sim signoff/vetref.toml startup --corner
+  ss_cold`): startup_margin 92.4 us at 10 pF and startup_peak 5.15 % at 100 pF. Cause: the bypass
+  puts Cg on V2G during start-up, as with 4.2 and 10 pF above. Dropped.
+- The replica running at every TSEL, without drain switches, so that only the transmission gates
+  onto TP switch and no device on V2F changes state. The mode bench then read wait_down_us 21.9,
+  32.0 and 14.8 us at tt, ss_cold and ff_hot (vout_wait_down_us 21.9, 31.9 and 14.8; wait_up_us
+  25.9, 31.9 and 19.4), and supply_current rose from 8.78, 7.63 and 10.37 uA to 11.21, 9.73 and
+  13.24 uA (idd bench). But supply_step read 13.3 mV at ff_hot and 9.87 mV at ss_cold (step bench),
+  psrr_band fell from 29.0 to 22.0 to 22.2 dB at every corner (psrr bench), and startup_margin read
+  42.5 us at ss_cold with 10 pF (startup bench, ramp). Causes: the running copies' drains sit on V5R
+  and VXR, which are referred to VSS, so the copies' gate-drain overlap is a capacitance from V2F to
+  VSS, where the idle copies had their drains at VDD; a copy with 10 nF from V5R and VXR to VDD (a
+  diagnosis, not a circuit) read psrr_band 28.4 dB at tt. The start-up loses to the replica running
+  during the kick: with the drain switches driven by RDY in place of TVBE, startup_margin read
+  39.4 us and startup_peak 0.47 % at ss_cold, but the step and psrr losses stay. Dropped.
+- Copies running at every TSEL and cascoded by pfet_01v8_lvt (W 64 and W 16, L 1) with the gates
+  at the buffer's cascode bias VC, which is referred to VDD above 1.3 kHz, so that the copies'
+  drains follow VDD in the band: psrr_band 28.0 dB at tt and 27.7 dB at ff_hot, tp_vbe_error 0.34,
+  0.44 and 0.27 mV at tt, ss_cold and ff_hot (the copies' drains no longer sit at V5's voltage),
+  supply_step 9.27 mV and supply_step_in_range 9.40 mV at ff_hot (against 6.8
+  with the switched copies). At ss_cold the psrr bench's operating point landed on the kit resistor's
+  false solution (VOUT 6.76 V, psrr_band 6.9 dB), since the deck sets no nodesets on the new drain
+  nodes. Not taken: start-up, mode and the benches' nodesets on D5 and DX are still to be run and
+  set, and it costs the replica's current (2.4 uA at tt) at all times.
+
+**A 1 us power-down pulse restarts cleanly.** PD (EN low) pulls OK low in the start-up branch,
+so RDY falls 10 ns after PD, RDYB discharges DT and SWN closes the filter's bypass 23 ns after PD.
+After the pulse the whole sequence runs again: RDY rises 4.7 us after release, the bypass opens
+28.0 us after RDY (26.9 us after RDY from the ramp), and VOUT is back within 1 % 23.7 us after
+release (probe transient at tt, 100 pF, PD high from 150 to 151 us, drawn core extracted, run in
+ngspice outside signoff with the netlists and models of its idd run).
+
 **The tp_leak bench found a false operating point at ss_cold with the buffer's nodesets** (VOUT 1.0 V
 with TP at VDD; 6.8 V with the trim bench's set as well). Cause: the kit resistor's false solutions
 (Benches, above). Fix: the bench keeps the core's nodesets alone, which find the conducting state at
