@@ -15,7 +15,7 @@ run. Nothing here is from an extracted layout unless the row says so.
 | DR-5 leakage into the core's high-gain nodes | leakage command bench (benches/leakage.py): an .op of the whole IP at ff, 1.98 V, 100 C with the ten off devices metered in their drains and again with them removed (`signoff sim sweeps/runs.toml leakage --corner ff_hot`, then `--corner ff_hot_rhigh,ff_cold_hv`, drawn core extracted) | ff_hot: V1 2.4 pA, V2G 2.4 pA, V2 3.2 pA, V8 37.9 pA; VOUT 91.7 pA and VC 6.4 pA beside them; VOUT moves 1.04 uV. ff_hot_rhigh: V8 37.9 pA worst, VOUT moves 1.56 uV. ff_cold_hv: V8 2.2 pA worst, 2.25 uV | met at all three (rows dr5_leakage and dr5_dvout of the runs configuration, at most 50 pA and 200 uV) |
 | DR-5, test pin: off leakage of the test multiplexer onto TP | tp_leak bench: TSEL = 00, TP forced to VSS and to VDD (project row tp_leakage, at most 1 nA at each corner; `signoff sim signoff/vetref.toml tp_leak --corner tt,ss_cold,ff_hot`, drawn core extracted) | 193.95 nA at ff_hot with the gates' PMOS at L 0.15; at L 0.5: 216 pA at ff_hot, 5.3 pA at tt, 3.6 pA at ss_cold | met; a planted fault puts the PMOS back at L 0.15 |
 | DR-6 loops not measurable through the top | core_loop bench: vr_analog with its pairs closed at DC against vetref (project row split_top_match) | at most 0.0023 uV | met; LVS of the drawn core with V2 and V2G as two pins waits for the layout |
-| DR-7 VOUT can only be pulled down by its loads | startup bench: VOUT's peak over its final value at 10 and 100 pF, from the ramp, PD release and the held state | at most 2.7 mV from the ramp and PD release; 10.7 mV (1.8 %) from the held state at ff_hot with 100 pF | the ramp and PD starts meet the 1 % of the plan; the held-state start at ff_hot does not. Mode bench (code 31 to 0 with TSEL 10 to 01, then 0 to 31 on VOUT; `signoff sim sweeps/runs.toml mode --corner tt` and `--corner ss_cold,ff_hot`, 100 pF, drawn core extracted): the tester waits 32.8, 39.3 and 28.3 us at tt, ss_cold and ff_hot for TP within 0.5 mV; 10 pF not run yet |
+| DR-7 VOUT can only be pulled down by its loads | startup bench: VOUT's peak over its final value at 10 and 100 pF, from the ramp, PD release and the held state | at most 2.7 mV from the ramp and PD release; 10.7 mV (1.8 %) from the held state at ff_hot with 100 pF | the ramp and PD starts meet the 1 % of the plan; the held-state start at ff_hot does not. Mode bench (code 31 to 0 with TSEL 10 to 01, then 0 to 31 on VOUT; `signoff sim sweeps/runs.toml mode --corner tt` and `--corner ss_cold,ff_hot`, 100 pF, drawn core extracted): the tester waits 32.8, 39.3 and 28.3 us at tt, ss_cold and ff_hot for TP within 0.5 mV before the buffer's gate filter, and 262.8, 305.3 and 223.4 us with it, since the replica's drain switches leave charge on V2F (signoff/pending, mode-wait-filter); 10 pF not run yet |
 | DR-8 trim step scales with IREF | pytest tests/test_tester.py: +29 mV with 2.10 mV steps picks code 2, -29 mV with 1.90 mV steps picks code 31, readings in both orders, missing and garbled readings refused; trim bench | 54 cases pass; the trim bench picks the best code at every corner and in every sample (row trim_code, 0 LSB) | met |
 | DR-9 inverted trim slope | func bench: VOUT at codes 0, 16 and 31 and the slope | slope 1.981 to 1.996 mV a code, code 0 at -31.8 to -32.0 mV and code 31 at +29.6 to +29.9 mV from mid code | met; the known-answer case in the logic's own bench waits for that bench |
 | DR-10 VBE replica at the wrong density | func bench: TP with TSEL = 10 against V5 (`signoff sim signoff/vetref.toml func --corner tt,ss_cold,ff_hot`, drawn core extracted) | 1.70 mV at tt with the drawn core and the replica's single W 384 copy of Mp5; with copies drawn as the core's units and NMOS drain switches, 0.168, 0.192 and 0.184 mV at tt, ss_cold and ff_hot | met (within 1 mV) |
