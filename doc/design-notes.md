@@ -264,7 +264,8 @@ Cause: the replica's copies hang on V2F, and their NMOS drain switches move them
 voltage and saturation. Their channel and overlap charge lands on V2F's 9 pF and decays with the
 filter's 35 us. VOUT moves about 0.6 V per unit of IZB's relative error, so 30 uV of VSG on Mp8 in
 weak inversion (0.3 fC on V2F) already moves it 0.5 mV (estimate). Not fixed; the row stands in
-signoff/pending. Attempts, each a probe copy at the corners named, drawn core extracted:
+signoff/pending. Attempts, each a copy of the circuit run by signoff sim at the corners named,
+drawn core extracted:
 - Copies back on V2G, with Cg raised from 2 to 6 pF (mim W 55 L 55) so that V2F keeps its
   capacitance to VDD for the supply step (`signoff sim signoff/vetref.toml startup --corner
   ss_cold`): startup_margin 92.4 us at 10 pF and startup_peak 5.15 % at 100 pF. Cause: the bypass
@@ -285,10 +286,10 @@ signoff/pending. Attempts, each a probe copy at the corners named, drawn core ex
   at the buffer's cascode bias VC, which is referred to VDD above 1.3 kHz, so that the copies'
   drains follow VDD in the band: psrr_band 28.0 dB at tt and 27.7 dB at ff_hot, tp_vbe_error 0.34,
   0.44 and 0.27 mV at tt, ss_cold and ff_hot (the copies' drains no longer sit at V5's voltage),
-  supply_step 9.27 mV and supply_step_in_range 9.40 mV at ff_hot (against 6.8
-  with the switched copies). At ss_cold the psrr bench's operating point landed on the kit resistor's
-  false solution (VOUT 6.76 V, psrr_band 6.9 dB), since the deck sets no nodesets on the new drain
-  nodes. Not taken: start-up, mode and the benches' nodesets on D5 and DX are still to be run and
+  supply_step 9.27 mV and supply_step_in_range 9.40 mV at ff_hot (against 6.8 with the switched
+  copies). At ss_cold the psrr bench's operating point landed on the kit resistor's false solution
+  (VOUT 6.76 V, psrr_band 6.9 dB), since the deck sets no nodesets on the new drain nodes. Not
+  taken: start-up, mode and the benches' nodesets on D5 and DX are still to be run and
   set, and it costs the replica's current (2.4 uA at tt) at all times.
 
 **A 1 us power-down pulse restarts cleanly.** PD (EN low) pulls OK low in the start-up branch,
