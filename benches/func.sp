@@ -82,10 +82,31 @@ alterparam c1=0
 alterparam c0=0
 alterparam s1=1
 reset
-* Newton from the nodesets lands on the kit resistor's false solution here at ff_hot (VOUT at
-* 3.7 V); gmin stepping from the start finds the circuit's own.
-option noopiter
+* Newton from the nodesets can land on the kit resistor's false solution here (VOUT at 3.7 V at
+* ff_hot), and gmin stepping from the start can too (VOUT at 2.5 V at ss_cold). The point is taken
+* only with VOUT inside 0.3 to 0.9 V: plain Newton first, then gmin stepping; a point that neither
+* finds reads tvbe_op_ok = 0 and an error of 1000 mV, which fails the row.
 op
+let tvbe_ok = 1
+if v(vout) > 0.9
+  let tvbe_ok = 0
+end
+if v(vout) < 0.3
+  let tvbe_ok = 0
+end
+if tvbe_ok = 0
+  option noopiter
+  reset
+  op
+  let tvbe_ok = 1
+  if v(vout) > 0.9
+    let tvbe_ok = 0
+  end
+  if v(vout) < 0.3
+    let tvbe_ok = 0
+  end
+end
+set tvbe_op_ok = $&tvbe_ok
 let tmp = v(tp)
 set tp_vbe = $&tmp
 let tmp = v(vout)
@@ -103,7 +124,11 @@ let slope_low_mv = ($vout16 - $vout0) / 16 * 1000
 let slope_high_mv = ($vout31 - $vout16) / 15 * 1000
 let code0_mv = ($vout0 - $vout16) * 1000
 let code31_mv = ($vout31 - $vout16) * 1000
+let tvbe_op_ok = $tvbe_op_ok
 let tp_vbe_err_mv = abs($tp_vbe - $v5_tvbe) * 1000
+if tvbe_op_ok = 0
+  let tp_vbe_err_mv = 1000
+end
 let vr1_mv = $vr1 * 1000
 let vout_tvbe = $vout_tvbe
 let v2f_drop_uv = $v2f_drop_uv
@@ -117,6 +142,6 @@ if v5_vx < 1.46
 end
 print v5_vx vr1_mv bipolar_on
 print vout_err_mv vout_mid_mv vout_ramp_err_mv slope_mv slope_low_mv slope_high_mv code0_mv code31_mv tp_vbe_err_mv vout_tvbe
-print v2f_drop_uv
+print v2f_drop_uv tvbe_op_ok
 .endc
 .end
