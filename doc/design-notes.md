@@ -161,7 +161,39 @@ hsa compatibility), so their figures are close to, not equal to, the sign-off's:
   ss_cold the bypass opens only 17.5 us after RDY, while V2G still moves 0.5 mV, and VOUT keeps a
   +0.42 % tail for about 60 us (probe copy, ramp, 10 pF); a larger DT capacitor would open it later.
 
+**Leakage on the filtered gate line is measured, not estimated.** The review of the gate filter
+(B-5 in doc/design_review.rst) put 10 pA net on V2F at ff, 100 C at about 0.5 mV of VOUT. The func
+bench now prints V2G - V2F at the operating point: 7.2 uV at tt and 39.8 uV at ff_hot (extracted
+core), which through the copies' gm/ID (about 23 /V at 100 C) and VOUT's 0.6 V per unit of relative
+current is about 0.55 mV of VOUT at ff_hot and 0.13 mV at tt. It is inside the tc bench's run at
+ff_hot (tc_untrimmed), which stays met.
+
 ## Benches
+
+**The start-up bench began each start from a powered operating point.** Its supply source held
+the corner's VDD as its dc value, so ngspice took the operating point at full supply and then
+dropped VDD to 0 at t = 0; at the crossing ff_cold_hv that operating point printed range errors from
+the kit resistors (`signoff sim sweeps/runs.toml startup --corner ff_cold_hv --samples 0`), which
+void the run. Fix: dc 0 and uic on every start, so each begins from the unpowered circuit. The
+figures move a little: startup_margin at ss_cold with 10 pF reads 40.25 us (38.9 to 39.5 us before),
+with RDY at 17.4 us and the last exit from the 1 % band 22.8 us later (startup bench, extracted core).
+
+**The func bench read TP 452 mV from V5 at ss_cold with TSEL = 10** (`signoff sim
+signoff/vetref.toml func --corner ss_cold`, vout_tvbe = 2.53 V). Cause: its gmin-stepped operating
+point landed on the kit resistor's false solution, and nothing checked VOUT there. Fix: the point is
+taken only with VOUT inside 0.3 to 0.9 V, Newton first and then gmin stepping, and a point that
+neither finds reads 1000 mV; 0.171, 0.163 and 0.124 mV at tt, ss_cold and ff_hot. At the crossing
+ss_cold_rlow plain Newton prints a range error, which voids the run (listed in doc/crossings.md).
+
+**The benches had no nodesets on the buffer's filter nodes** (V2F, VC, P8, the bypass delay DT and
+its drivers), and the func bench's operating point at ss_cold_rlow and the pm_test bench's at
+fs_cold_lv ran the kit resistors out of range or onto a false solution (VOUT 5.44 V). Fix: nodesets
+on those nodes in every bench that has nodesets.
+
+**The crossings script failed every start-up run** (`make crossings`: "unreadable figure
+'vout_final=0.59993..0.59993'"): signoff prints a range where a figure has several values, and the
+script read only plain numbers. Fix: a range is read as its two ends, and a garbled or backward range
+fails; tests in tests/test_crossings.py.
 
 **The start-up bench passed a start that ended in a false state.** A trial of larger cell pairs
 (Mp3/Mp4 at W 200 L 5 with kick devices of L 15, not the design) ended the held 0.3 IREF start at
