@@ -405,6 +405,16 @@ measured.
 
 ## Open
 
+**startup_margin misses at ss_cold by 0.25 us since every start begins unpowered.** startup bench at
+ss_cold, 10 pF, ramp start: 40.25 us against 40 (RDY at 17.4 us, the last exit from the 1 % band 22.8
+us later; extracted core). Attempts: (1) the ready-delay capacitor in vr_start from 0.08 to 0.06 pF:
+RDY comes while the core is still recovering from the kick, 48.9 us and a 2.48 % peak at 100 pF; (2) to
+0.11 pF: 46.7 us with a 0.27 % peak; (3) the buffer's and the pair trials recorded above and below
+(the bypass delay, Cg, the kick's length) moved it the same way or further. The delay of 0.08 pF
+stays; the row stands in signoff/pending. The time from RDY to the end of settling is set by the
+filter bypass opening after ready; a release timed on the core's own settling, rather than a fixed
+delay from a copy of its current, is the next step.
+
 **Larger cell mirror pairs broke start-up at ss_cold, so the untrimmed spread stays at 7.19 mV
 (root-sum-square).** scripts/sens.py reads 7.19 mV at tt with the sizes above (schematic), against
 the 7 mV row; Mp3/Mp4 3.79, Mp5/Mp6 3.26 and Mp1/Mp2 3.20 mV lead. The trim bench reads 8.59 mV
