@@ -72,7 +72,9 @@ def parse(bench, corner, stdout, code, rows_needed=True):
             status = match["status"] + (match["schematic"] or "")
             run.rows.append((match["name"], status, match["text"]))
         elif (match := FIGURE_LINE.match(line.strip())) and match["bench"] == bench and match["corner"] == corner:
-            for pair in match["pairs"].split(", "):
+            # signoff shortens a long line to its first figures and " and N more"
+            pairs = re.sub(r" and \d+ more$", "", match["pairs"])
+            for pair in pairs.split(", "):
                 name, _, value = pair.partition("=")
                 try:
                     run.figures[(match["condition"].strip(), name.strip())] = figure_value(value)

@@ -90,3 +90,11 @@ def test_a_range_figure_is_read_as_its_ends():
 def test_a_garbled_range_fails(value):
     with pytest.raises(crossings.CrossingsError):
         crossings.parse("startup", "tt", f"startup tt: vout_final={value}\n", 0)
+
+
+def test_a_shortened_line_keeps_its_figures():
+    text = ("startup tt cload=10p: vout_final=0.6, vr1_mv=49.549 and 18 more\n"
+            "row startup_time, met on the schematic: 30 us (at most 50) at tt\n")
+    run = crossings.parse("startup", "tt", text, 0)
+    assert run.figures[("cload=10p", "vr1_mv")] == 49.549
+    assert not run.error
