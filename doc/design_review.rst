@@ -38,21 +38,21 @@ runs outside CI (``make crossings``, ``make review-runs``).
        (doc/sensitivity.md)
      - trim bench, 30 samples at every corner in ``signoff run`` (rows vout_trimmed,
        vout_untrimmed_spread, trim_code, untrimmed_sigma); ``make sens``; ``make mc`` (doc/mc.md)
-     - @DR1@
+     - met: vout_trimmed 1.09 mV worst over 30 samples at tt (``signoff run``); ``make mc``: every one of 100 samples trimmed within 1.36 mV, no refusal. The spread itself stays open under R-1
    * - DR-2 Resistor TC that ngspice drops
      - tc_untrimmed: the card's tc1 moves VEB2 through IQ = VT ln 8 / R1, worth about 60 ppm/C
      - high
      - S/R1 centred between the ngspice and the card tilt; card-mode characterisation bench
      - tc bench (row tc_untrimmed) and the command bench tc_card (project row tc_untrimmed_card) in
        ``signoff run``; ``make tc-card``
-     - @DR2@
+     - ngspice: 17.3 to 18.8 ppm/C (met); card mode: 49.9 to 63.1 ppm/C, missed at ss_cold (63.1 against 60), pending: the card tilt rose from 57.2 ppm/C with the buffer's gate filter, and re-centring toward the card would take tc_untrimmed_mismatch (59.5) over 60
    * - DR-3 A lead across R4 cannot hold 45 degrees from 10 to 100 pF
      - buffer_pm at 10 and 100 pF
      - high
      - Compensation at V8 (now Cc from V8 to VSS, see B-2); test-mode row with the tester's load
      - pm bench at 10, 30 and 100 pF (row buffer_pm); pm_test bench (project row
        buffer_pm_test_mode) in ``signoff run``
-     - @DR3@
+     - met: buffer_pm 78.8 deg worst (ff_hot, 100 pF), buffer_pm_test_mode 76.8 deg worst
    * - DR-4 Start-up releasing in the neutral zone
      - ss_cold ramp or PD release with the core parked where Q1 and Q2 are off
      - high
@@ -68,21 +68,21 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - leakage command bench (benches/leakage.py): an .op at ff, 1.98 V, 100 C with every off
        device metered in its drain, and again without them (``runs`` rows dr5_leakage, dr5_dvout
        at ff_hot, ff_hot_rhigh and ff_cold_hv)
-     - @DR5@
+     - met: ff_hot 37.9 pA worst (into V8), VOUT moves 1.04 uV; ff_hot_rhigh 37.9 pA; ff_cold_hv 2.2 pA (``runs`` leakage, doc/review-runs.md)
    * - DR-5, test pin: the test multiplexer's off leakage onto TP
      - TP at VDD, TSEL = 00, ff_hot: 193.9 nA through the transmission gates' PMOS at L 0.15
      - medium
      - Transmission-gate PMOS at L 0.5
      - tp_leak bench, project row tp_leakage (at most 1 nA at each corner) in ``signoff run``;
        planted fault tests/faults/tmux_tg_pmos_min_length.patch, caught by tp_leakage
-     - @DR5TP@
+     - met: 216 pA at ff_hot, 5.3 pA at tt, 3.6 pA at ss_cold; the fault is caught at ff_hot (193.9 nA)
    * - DR-6 Loops not measurable through the top
      - core_loop and pm benches could not break a loop inside vetref
      - medium
      - vr_analog with its loop pairs as ports; vetref ties them
      - core_loop bench (project row split_top_match) in ``signoff run``; LVS of the drawn core with
        V2 and V2G as two pins (``signoff run signoff/vr_core.toml``)
-     - @DR6@
+     - met: at most 4.79 uV; LVS of the drawn core matches with V2 and V2G as two pins
    * - DR-7 VOUT can only be pulled down by its loads
      - startup at 100 pF, ff_hot and ss_cold: an overshoot takes tens of us to bleed
      - high
@@ -96,20 +96,20 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - The tester procedure measures the step from two codes and checks the neighbours
      - pytest tests/test_tester.py (known answers, readings in both orders, missing and garbled
        readings); trim bench (row trim_code)
-     - @DR8@
+     - met: the pytest cases pass; trim_code 0 LSB at every corner and sample
    * - DR-9 Inverted trim slope
      - trim_code and vout_trimmed with the switch closed on TRIM[k] = 1
      - high
      - s[k] = !trim[k] & !pd
      - func bench: VOUT at codes 0, 16 and 31 and the slope, in ``signoff run``
-     - @DR9@
+     - met: slope 1.93 to 1.94 mV a code at every corner; the known-answer case in the logic's own bench waits for that bench
    * - DR-10 VBE replica at the wrong density
      - TSEL = 10: TP about 17 mV from V5
      - low
      - Replica at Q2's density: copies of Mp5 and of the cell current drawn as the core's units,
        NMOS drain switches
      - func bench, project row tp_vbe_error (TP with TSEL = 10 within 1 mV of V5 at each corner)
-     - @DR10@
+     - met: 0.171, 0.163 and 0.124 mV at tt, ss_cold and ff_hot
    * - SR-1 The binding temperature-coefficient row was planned to stand pending
      - tc_untrimmed: centred flat for the kit's card, the netlist that ngspice runs tilts by about
        4 mV over 0 to 100 C, which with curvature and corner spread reads over 60 ppm/C
@@ -118,14 +118,14 @@ runs outside CI (``make crossings``, ``make review-runs``).
        the card's tc1 and tc2; the locked row and a card-mode project row both held to 60 ppm/C
      - tc bench (row tc_untrimmed) and tc_card bench (project row tc_untrimmed_card) at every
        corner in ``signoff run``
-     - @SR1@
+     - ngspice row met with margin (18.8 ppm/C); the card-mode row missed at ss_cold (63.1 ppm/C), pending (see DR-2)
    * - R-1 Untrimmed spread leaves parts untrimmable
      - trim bench, 60 samples at tt, first cut: sigma 10.05 mV, one part at -31.9 mV refused
      - high
      - Mp8 a full copy of Mp5 (six units each, as drawn); mirror pairs resized (see the notes)
      - project row untrimmed_sigma (trim bench, 30 samples, sigma at most 7 mV); ``make sens``
        (doc/sensitivity.md); ``make mc``, 100 samples at tt (doc/mc.md)
-     - @R1@
+     - missed, pending: 7.11 mV over CI's 30 samples, 7.30 mV over 100 (``make mc``), 7.19 mV by the sensitivity table; every sample is trimmed. Fifteen recorded trials of larger cell pairs each slowed the core's recovery from the kick and missed the start-up rows at ss_cold (doc/design-notes.md, Open)
    * - R-2 VOUT follows VDD through the droop band
      - psrr deck to 100 MHz at tt: 1.4 dB at 300 kHz; a fast supply step moves VOUT by most of
        the step
@@ -135,7 +135,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - psrr bench over 10 Hz to 100 MHz (project row psrr_band, at least 20 dB, 10 and 100 pF);
        step bench (project rows supply_step, supply_step_in_range, at most 10 mV) in
        ``signoff run``
-     - @R2@
+     - met at every corner with 10 and 100 pF: psrr_band 29.0 dB worst, supply_step 7.38 mV worst, from 1.8 and 1.98 V 7.47 mV worst; psrr_100hz 46.1 dB; the crossings add misses (doc/crossings.md)
    * - R-3 Start-up margin and peak
      - start-up 39.7 us at ss_cold with 10 pF; 1.8 % peak at ff_hot, 100 pF, held start
      - medium
@@ -149,7 +149,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Tilt column in the sensitivity deck; the pairs that lead it sized (see the notes)
      - project row tc_untrimmed_mismatch (tc bench, 30 samples at tt, every sample at most 60
        ppm/C) with tc_card_mismatch printed beside it, in ``signoff run``; ``make sens``
-     - @R4@
+     - met, thinly: 59.5 ppm/C worst (sample 5), 11.6 to 59.5 ppm/C over 30 samples; card mode beside it 36.3 to 81.1 ppm/C, 12 of 30 over 60 (stretch, printed)
    * - R-5 The reviewer's cases not yet shown: the start-up where the kick is strongest (ff,
        1.98 V, 0 C), and V7 in the DR-5 leakage run
      - start-up overshoot with the strongest kick; an off leakage of a V7 clamp moved VOUT by
@@ -164,32 +164,32 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - high
      - Mp8 cascoded (xmp8c), its gate from R7's tap, referred to VDD at high frequency
      - psrr bench (row psrr_100hz, project row psrr_band) in ``signoff run``
-     - @B1@
+     - met: psrr_100hz 46.1 dB worst (ss_cold)
    * - B-2 A series Rc lets VDD into V8
      - psrr_band above the loop's crossover
      - low
      - Cc from V8 to VSS without a series resistor
      - psrr bench (project row psrr_band); pm bench (row buffer_pm)
-     - @B2@
+     - met: psrr_band 29.0 dB, buffer_pm 78.8 deg worst
    * - B-3 The offset formula left out n UT and R7/R8
      - the untrimmed budget of the buffer understated
      - low
      - Offset terms corrected in doc/blocks.md (Output stage for the droop band)
      - ``make sens`` (the buffer's pairs in doc/sensitivity.md)
-     - @B3@
+     - done: the buffer's pairs stand in doc/sensitivity.md (Mp8 against Mp5 2.5 mV, the largest of the buffer)
    * - B-4 A 10 % step from 1.62 V leaves the specified range
      - supply_step at ss_cold: VDD falls to 1.46 V, where the core's pfets need about 1.6 V
      - medium
      - Step rows from each corner's supply and also from 1.8 and 1.98 V
      - step bench, project rows supply_step and supply_step_in_range in ``signoff run``
-     - @B4@
+     - met: 7.38 mV worst from the corner's supply (from 1.62 V at ss_cold 5.7 to 6.0 mV), 7.47 mV from 1.8 and 1.98 V
    * - B-5 Leakage on V2F through Rg shifts VOUT at the hot end
      - ff, 1.98 V, 100 C: 10 pA net on V2F is 38 uV across Rg and about 0.5 mV at VOUT (reviewer's
        arithmetic)
      - high
      - none beyond the present sizes while the run shows it small
      - func bench prints V2G - V2F (v2f_drop_uv); tc bench at ff_hot (row tc_untrimmed)
-     - @B5@
+     - measured: V2G - V2F is 7.2 uV at tt and 39.8 uV at ff_hot, about 0.13 and 0.55 mV of VOUT; tc_untrimmed at ff_hot stays met (18.8 ppm/C)
    * - B-6 Charge injection when the bypass opens
      - start-up: about 3 fC onto 9 pF, about 1 % of VOUT, near the end of the start-up window
        (reviewer's arithmetic)
@@ -217,10 +217,10 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - medium
      - none: the stretch row stays unmet
      - noise bench with proxies for Rg and Rf (stretch row noise_stretch, .noise estimate)
-     - @B9@
+     - noise_stretch 232 to 254.5 uVrms (stretch, missed as before the filter, when it read 291.6 at tt)
    * - B-10 V2F keeps a stale value after brown-outs, short PD pulses and slow ramps
      - VDD dips, 1 us PD pulses, 1 ms ramps: VOUT recovers with the filter's time constant
      - medium
-     - @B10FIX@
-     - @B10RUN@
-     - @B10@
+     - PD resets the bypass delay and closes the bypass at once (checked); no fix for brown-outs
+     - scratch transient at tt, 100 pF, PD high for 1 us (doc/design-notes.md); the brown-out and slow-ramp cases are not run
+     - 1 us PD pulse: RDY falls 10 ns after PD, the bypass closes 23 ns after, VOUT back within 1 % 23.7 us after release; brown-outs and slow ramps open, listed in signoff/pending

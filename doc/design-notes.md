@@ -405,6 +405,21 @@ measured.
 
 ## Open
 
+**Start-up misses at most crossings with the gate filter's bypass** (`make crossings`,
+doc/crossings.md, extracted core): VOUT's peak reaches 10.4 % at ff_cold_hv, 9.1 % at sf_cold_lv,
+8.7 % at ss_cold_rlow and 3.2 % at fs_cold_lv with 100 pF, and settling takes 69 us at ss_cold_rlow
+and 42 to 44 us at sf_cold_lv, fs_cold_lv and ff_hot_rhigh. A probe copy of the start-up deck at
+ss_cold_rlow with 100 pF shows the sequence: RDY at about 18 us while the core is still coming down
+from the kick (V5 0.750 V at 20 us, 0.7295 V settled), VOUT up to 0.634 V at 25 us with it, and the
+bypass opening at about 28 us; just after it V2F sits 1.62 mV below V2G, which the copies carry to
+VOUT as about +25 mV, and which decays only with the filter's 35 us. Cause: the bypass opens on a
+fixed delay from a copy of the core's current, which is shortest exactly where the core runs fast
+and overshoots, and its channel charge at 1.62 V, where the NMOS side carries most of it, is not
+cancelled by the half-width dummy. Fix, not made: open the bypass in two steps (a large switch, then
+a small one a few microseconds later, so that the first one's charge is shared back through the
+second) and time the release on the core's settling, not on a fixed delay; the crossings stay listed
+in signoff/pending until then.
+
 **startup_margin misses at ss_cold by 0.25 us since every start begins unpowered.** startup bench at
 ss_cold, 10 pF, ramp start: 40.25 us against 40 (RDY at 17.4 us, the last exit from the 1 % band 22.8
 us later; extracted core). Attempts: (1) the ready-delay capacitor in vr_start from 0.08 to 0.06 pF:
