@@ -142,7 +142,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Stronger kick and shorter ready delay; filter bypass timed after ready
      - startup bench (project rows startup_margin at most 40 us, startup_peak at most 1 %, 10 and
        100 pF) in ``signoff run``; startup at the crossings (``make crossings``, doc/crossings.md)
-     - @R3@
+     - at the three corners: startup_peak 0.62 % worst (met), startup_margin 40.25 us at ss_cold with 10 pF (missed by 0.25 us, pending); at the crossings (doc/crossings.md) start-up misses at 7 of 9, peaks up to 10.4 % (ff_cold_hv, 100 pF) and settling up to 69.4 us (ss_cold_rlow): open, pending (row crossings)
    * - R-4 Mismatch leaves each die a temperature slope
      - tc bench over 30 samples at tt, first cut: 12.0 to 84.6 ppm/C, 4 of 30 over 60
      - high
@@ -158,7 +158,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - The V7 clamp is gone with the new output stage; V7 has no off device
      - startup at the crossing ff_cold_hv (``make crossings``); leakage bench (targets follow the
        product netlists, tests/test_leakage.py checks that no V7 device is missed)
-     - @R5@
+     - the strongest kick (ff_cold_hv) settles in 27.9 us but peaks 10.4 % with 100 pF: missed, pending (row crossings); V7 carries no off device, and the leakage bench fails if a listed node has none
    * - B-1 Mp8's output conductance carries VDD into IZB
      - psrr_100hz at ss_cold: with V8 no longer following VDD, Mp8's VSD moves with the supply
      - high
@@ -197,7 +197,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Half-width NMOS dummy on V2F; bypass timed from a copy of V2G
      - startup bench: the last exit of VOUT from its 1 % band is the figure (rows startup_margin,
        startup_peak) at every corner and at the crossings
-     - @B6@
+     - confirmed at the crossings: at ss_cold_rlow V2F sits 1.62 mV below V2G just after the bypass opens (probe copy of the startup deck), VOUT about +25 mV, decaying with 35 us; start-up misses at 7 of 9 crossings; open, pending (rows crossings and vetref:spec:startup_margin); a two-step release is the fix not yet made
    * - B-7 The test copies on V2F kick VOUT on every TSEL change
      - TSEL 10 to 01: the replica's channel charge lands on V2F and VOUT recovers with the filter's
        35 us time constant
@@ -211,7 +211,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - medium
      - Rg and Rf over n-wells at VDD; Cg to VDD
      - step bench (project rows supply_step, supply_step_in_range) at every corner and crossing
-     - @B8@
+     - met at the three corners (7.38 mV worst); missed at ss_cold_rlow (12.2 mV) and sf_cold_lv (14.3 mV), pending (row crossings)
    * - B-9 Rg's noise at VOUT
      - kT/C of 9 pF through the copies' gain: about 0.36 mVrms (reviewer's arithmetic)
      - medium
