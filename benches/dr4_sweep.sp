@@ -31,6 +31,12 @@ cl vout 0 10p
 rtp tp 0 100meg
 ctp tp 0 30p
 
+* Newton's start for the first point: the buffer and trim nodes near the powered state, so that the
+* kit resistors stay inside their range (without them the first point stops with a range error)
+.nodeset v(vout)=0.6 v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.xbuf.v8)=1.1 v(xana.xbuf.v7)=0.95
++ v(xana.xbuf.vza)=0.5 v(xana.v2f)={vdd-0.5} v(xana.xbuf.vc)=0.25 v(xana.xbuf.p8)={vdd-0.4}
++ v(xana.xbuf.dt)={vdd} v(xana.xbuf.swp)={vdd} v(xana.xbuf.swn)=0
+
 .control
 * gate line swept from nearly off to beyond the conducting state
 dc vgate 0.5 1.1 0.005

@@ -60,7 +60,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - startup bench from the ramp, PD release and a held 0.3 IREF state at each corner (rows
        startup_time, startup_margin, startup_peak); ``runs`` dr4_sweep (forced V2G with the
        start-up off) and startup over 30 samples at tt (``make review-runs``, doc/review-runs.md)
-     - @DR4@
+     - met: every start settles at each corner (startup bench); over 30 samples at tt the worst start takes 35.1 us (``runs`` row startup_time_samples, 60 values); the sweep with the start-up off finds one equilibrium (VSG 0.905, 0.965 and 0.755 V at tt, ss_cold and ff_hot) and a neutral zone of 23 to 24 points from 0.33 to 3.5 uA whose weakest drive is 6.1, 2.7 and 15.9 mV (doc/review-runs.md). At the crossings the start-up misses its margin and peak (R-3)
    * - DR-5 Leakage into the core's high-gain nodes at ff and 100 C
      - tc_untrimmed at ff_hot: 1 nA into V2 or VX is 2 to 4 mV at VOUT
      - medium
@@ -89,7 +89,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - V8 and VOUT held at VSS until ready; VOUT rises from below
      - startup bench (rows startup_peak at 10 and 100 pF); ``runs`` mode bench (code 31 to 0 with
        TSEL 10 to 01, then 0 to 31, TP precharged) at 10 and 100 pF, the tester's wait
-     - @DR7@
+     - the ramp, PD and held starts meet the 1 % peak at the three corners (0.62 % worst); the tester waits 263.2, 305.9 and 223.6 us after TSEL leaves 10 (mode bench, 10 and 100 pF), 25.8 to 31.7 us after a code step alone: the long wait is B-7's, open, pending
    * - DR-8 Trim step scales with IREF
      - a sample 29 mV high with 2.10 mV steps: one code too many
      - medium
@@ -202,9 +202,9 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - TSEL 10 to 01: the replica's channel charge lands on V2F and VOUT recovers with the filter's
        35 us time constant
      - high
-     - @B7FIX@
+     - not found yet: copies back on V2G with Cg 6 pF missed start-up (92.4 us at ss_cold); the replica always on met the wait (14.8 to 32.0 us) but missed supply_step (13.3 mV at ff_hot) and psrr_band fell to 22 dB; always on and cascoded from VC is unfinished (doc/design-notes.md)
      - ``runs`` mode bench (wait_down_us and vout_wait_down_us at tt, ss_cold and ff_hot)
-     - @B7@
+     - confirmed and open, pending (rows mode-wait-filter, dr7-step-transient): 263.2, 305.9 and 223.6 us at tt, ss_cold and ff_hot
    * - B-8 V2F's capacitance to nodes other than VDD eats the step row
      - 1.98 V, 0 C, 10 % step: 3.7 mV at VOUT per 0.1 % of V2F's capacitance to fixed nodes
        (reviewer's arithmetic)

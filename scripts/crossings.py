@@ -65,7 +65,10 @@ def figure_value(text):
 
 
 def parse(bench, corner, stdout, code, rows_needed=True):
-    """Rows and figures of one `signoff sim` run; a run with nothing to read is an error."""
+    """Rows and figures of one `signoff sim` run; a run with nothing to read is an error.
+
+    code None: the exit code was not recorded (a saved output read again), so it is not judged.
+    """
     run = Run(bench, corner, code)
     for line in stdout.splitlines():
         if match := ROW_LINE.match(line.strip()):
@@ -84,7 +87,7 @@ def parse(bench, corner, stdout, code, rows_needed=True):
         run.error = f"no figures printed (exit {code})"
     elif rows_needed and not run.rows:
         run.error = f"no rows judged (exit {code})"
-    elif code not in (0, 1):
+    elif code is not None and code not in (0, 1):
         run.error = f"signoff exited with {code}"
     return run
 

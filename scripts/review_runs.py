@@ -28,13 +28,35 @@ def simulate(bench, corners, extra):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "stdout.log").write_text(done.stdout + done.stderr, encoding="utf-8")
+    (out / "exit_code").write_text(f"{done.returncode}\n", encoding="utf-8")
+    return " ".join(command), read(bench, corners, done.stdout, done.returncode)
+
+
+def saved(bench, corners, extra):
+    """The output that an earlier simulate() left in build/review_runs; a missing one raises."""
+    out = OUT / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "-j", "2", "--out", str(out), *extra]
+    stdout = (out / "stdout.log").read_text(encoding="utf-8")
+    code_file = out / "exit_code"
+    code = int(code_file.read_text(encoding="utf-8")) if code_file.exists() else None
+    return " ".join(command), read(bench, corners, stdout, code)
+
+
+def read(bench, corners, stdout, code):
     runs = []
     for corner in corners.split(","):
         try:
-            runs.append(parse(bench, corner, done.stdout, done.returncode, rows_needed=False))
+            runs.append(parse(bench, corner, stdout, code, rows_needed=False))
         except CrossingsError as error:
-            runs.append(Run(bench, corner, done.returncode, error=str(error)))
-    return " ".join(command), runs
+            runs.append(Run(bench, corner, code, error=str(error)))
+    return runs
+
+
+def cell(value):
+    """One figure for the tables: a number, or the range 'low..high' that signoff printed."""
+    if isinstance(value, tuple):
+        return f"{value[0]:.5g}..{value[1]:.5g}"
+    return f"{value:.5g}"
 
 
 def document(results):
@@ -45,6 +67,8 @@ def document(results):
              "`make review-runs` (scripts/review_runs.py). Each table lists every figure that the bench printed.", ""]
     for (bench, _, _, purpose), (command, runs) in zip(RUNS, results, strict=True):
         lines += [f"## {bench}", "", purpose + ".", "", f"`{command}`", ""]
+        if any(run.code is None for run in runs):
+            lines += ["Read again from the run's saved output, whose exit code was not recorded.", ""]
         for run in runs:
             if run.error:
                 lines += [f"- {run.corner}: run failed: {run.error}", ""]
@@ -54,7 +78,7 @@ def document(results):
             lines += [f"### {run.corner}", "", "| figure | " + " | ".join(condition or "value" for condition in conditions) + " |",
                       "|---|" + "---|" * len(conditions)]
             for name in names:
-                cells = [f"{run.figures[(condition, name)]:.5g}" if (condition, name) in run.figures else ""
+                cells = [cell(run.figures[(condition, name)]) if (condition, name) in run.figures else ""
                          for condition in conditions]
                 lines.append(f"| {name} | " + " | ".join(cells) + " |")
             lines += [""] + [f"- row {name}: {status}, {text}" for name, status, text in run.rows] + [""]
@@ -64,9 +88,13 @@ def document(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="runs at once, two cores each")
+    parser.add_argument("--no-run", action="store_true", help="record the outputs already in build/review_runs")
     args = parser.parse_args()
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda run: simulate(*run[:3]), RUNS))
+    if args.no_run:
+        results = [saved(*run[:3]) for run in RUNS]
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(lambda run: simulate(*run[:3]), RUNS))
     DOC.write_text(document(results), encoding="utf-8")
     failed = sum(bool(run.error) for _, runs in results for run in runs)
     print(f"review runs: {len(RUNS)} benches, {failed} failed runs; written to {DOC.relative_to(ROOT)}")

@@ -195,6 +195,18 @@ on those nodes in every bench that has nodesets.
 script read only plain numbers. Fix: a range is read as its two ends, and a garbled or backward range
 fails; tests in tests/test_crossings.py.
 
+**The forced-current sweep stopped at tt and ss_cold with range errors** (`make review-runs`,
+dr4_sweep bench), and at ff_hot it walked onto 32 false points of 121. Cause: the deck set no Newton
+start for the buffer and the trim string, whose kit resistors left their range on the first point.
+Fix: nodesets on those nodes; now no false point at any corner, one equilibrium (VSG 0.905, 0.965 and
+0.755 V at tt, ss_cold and ff_hot), and the neutral zone's weakest drive is 6.1, 2.7 and 15.9 mV
+(doc/review-runs.md).
+
+**The review runs' record crashed on a range figure** (`make review-runs`, after 60 minutes of runs:
+"unsupported format string passed to tuple"), once the crossings reader returned signoff's ranges
+as their two ends. Fix: ranges print as low..high; each run now keeps its exit code beside its saved
+output, and `--no-run` records saved outputs again, saying where an exit code was not recorded.
+
 **The start-up bench passed a start that ended in a false state.** A trial of larger cell pairs
 (Mp3/Mp4 at W 200 L 5 with kick devices of L 15, not the design) ended the held 0.3 IREF start at
 ss_cold with VOUT at 6.73 V, and startup_margin and startup_peak still read it as met (startup
