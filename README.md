@@ -125,7 +125,10 @@ Python packages they use (numpy, scipy, pytest, matplotlib, gdstk) into `.venv` 
 
 Longer runs outside CI: `make sens` (the sensitivity table), `make tc-card` (card-mode temperature
 characterisation at every corner), `make logic-dc` (the logic netlist's truth table on transistors),
-`make mc` (the trim bench over 100 mismatch samples at tt, recorded in doc/mc.md).
+`make mc` (the trim bench over 100 mismatch samples at tt, recorded in doc/mc.md), `make crossings`
+(every block's shortest bench at the nine crossings of the specification's ranges, in doc/crossings.md;
+about 30 minutes on six cores) and `make review-runs` (the design review's own runs, in
+doc/review-runs.md; about an hour, most of it the 30-sample start-up).
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. While rows stand open it ends with SIGNOFF OPEN.
