@@ -32,7 +32,9 @@ xcg V2F VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Filter bypass, closed until about 25 us after ready
 * The core settles from the kick within about 10 us of RDY (0.1 mV of VSG at tt); Rg is shorted
 * until well after, so the copies follow V2G at once through start-up, from power-down and from
-* the held state, and V2F is within 0.1 mV of V2G when the bypass opens.
+* the held state, and V2F is within 0.1 mV of V2G when the bypass opens at tt. The delay is fixed,
+* not timed on the core's settling: at the crossing ss_cold_rlow the bypass opens while VOUT is
+* still 4 % high and leaves V2F 1.6 mV below V2G, and start-up misses there (doc/crossings.md).
 * A transmission gate of standard-VT devices (DR-5: no lvt off switch on V2G) is on at every
 * corner: the NMOS sees the core's VSG, 0.8 to 1.0 V, the PMOS sees V2G. Off, both sit with no
 * voltage across them, so only their junctions leak onto V2G. W 4: with W 1, V2F's 9 pF lagged V2G

@@ -53,8 +53,10 @@ xq1h VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * is flat in ngspice, which drops the resistor TC, and the one that is flat with the card's tc1 and
 * tc2 (benches/tc_card.py), a little nearer the card's: over 0 to 100 C at tt the drawn core tilts
 * by -1.19 mV in ngspice and +2.98 mV with the card, and a mismatch sample's own tilt (sigma about
-* 1 mV, tc bench) then stays inside 60 ppm/C in ngspice while the card's worst corner, ss_cold
-* (+3.44 mV), does too. At S/R1 = 10.61 they were -0.0 and +4.0 mV: the card's row missed.
+* 1 mV, tc bench) then stays inside 60 ppm/C in ngspice (59.5 ppm/C worst of 30 samples at tt). The
+* card's worst corner, ss_cold, read 57.2 ppm/C with the buffer before its gate filter and reads
+* 63.1 with it, over the 60 of its row (signoff/pending). At S/R1 = 10.61 the tilts were -0.0 and
+* +4.0 mV: the card's row missed.
 * With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 204.7 k and R5B 345.2 k give IREF = 2.0 uA,
 * VOUT within 1 mV of 0.600 V at tt on the drawn core, and VX = 0.49 V (0.52 V cold). W 5.73 gives
 * sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
@@ -66,7 +68,8 @@ xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
 
 * Power-down
 * Standard-VT PMOS with L 1, not lvt, pull V1 and V2G to VDD when EN is low, so that their off
-* leakage into the high-gain nodes stays small (DR-5; its run at ff, 100 C is still to come).
+* leakage into the high-gain nodes stays small (DR-5, leakage bench at ff, 1.98 V, 100 C: 2.4 pA
+* into V1; 15.5 pA into V2G with the buffer's filter bypass, against 50).
 xmpd1 V1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpd2 V2G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
