@@ -68,14 +68,14 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - leakage command bench (benches/leakage.py): an .op at ff, 1.98 V, 100 C with every off
        device metered in its drain, and again without them (``runs`` rows dr5_leakage, dr5_dvout
        at ff_hot, ff_hot_rhigh and ff_cold_hv)
-     - met: ff_hot 37.9 pA worst (into V8), VOUT moves 1.04 uV; ff_hot_rhigh 37.9 pA; ff_cold_hv 2.2 pA (``runs`` leakage, doc/review-runs.md)
+     - met: ff_hot 37.9 pA worst (into V8; 2.4 pA into V1, 15.5 into V2G with the filter bypass), VOUT moves 92.8 uV; ff_hot_rhigh 37.9 pA and 130.1 uV; ff_cold_hv 2.9 pA and 5.4 uV (``runs`` leakage in ``make review-runs``, doc/review-runs.md)
    * - DR-5, test pin: the test multiplexer's off leakage onto TP
      - TP at VDD, TSEL = 00, ff_hot: 193.9 nA through the transmission gates' PMOS at L 0.15
      - medium
      - Transmission-gate PMOS at L 0.5
      - tp_leak bench, project row tp_leakage (at most 1 nA at each corner) in ``signoff run``;
        planted fault tests/faults/tmux_tg_pmos_min_length.patch, caught by tp_leakage
-     - met: 216 pA at ff_hot, 5.3 pA at tt, 3.6 pA at ss_cold; the fault is caught at ff_hot (193.9 nA)
+     - met: 216 pA at ff_hot (``signoff run``), 5.3 pA at tt and 3.6 pA at ss_cold (``signoff sim``); the fault is caught at ff_hot (193.9 nA, ``signoff run --only faults``)
    * - DR-6 Loops not measurable through the top
      - core_loop and pm benches could not break a loop inside vetref
      - medium
@@ -109,7 +109,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Replica at Q2's density: copies of Mp5 and of the cell current drawn as the core's units,
        NMOS drain switches
      - func bench, project row tp_vbe_error (TP with TSEL = 10 within 1 mV of V5 at each corner)
-     - met: 0.171, 0.163 and 0.124 mV at tt, ss_cold and ff_hot
+     - met: 0.156, 0.187 and 0.149 mV at tt, ss_cold and ff_hot (``signoff run``)
    * - SR-1 The binding temperature-coefficient row was planned to stand pending
      - tc_untrimmed: centred flat for the kit's card, the netlist that ngspice runs tilts by about
        4 mV over 0 to 100 C, which with curvature and corner spread reads over 60 ppm/C
@@ -182,7 +182,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - medium
      - Step rows from each corner's supply and also from 1.8 and 1.98 V
      - step bench, project rows supply_step and supply_step_in_range in ``signoff run``
-     - met: 7.38 mV worst from the corner's supply (from 1.62 V at ss_cold 5.7 to 6.0 mV), 7.47 mV from 1.8 and 1.98 V
+     - met: 7.38 mV worst from the corner's supply (from 1.62 V at ss_cold 5.8 and 6.0 mV), 7.47 mV from 1.8 and 1.98 V
    * - B-5 Leakage on V2F through Rg shifts VOUT at the hot end
      - ff, 1.98 V, 100 C: 10 pA net on V2F is 38 uV across Rg and about 0.5 mV at VOUT (reviewer's
        arithmetic)
@@ -204,7 +204,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - high
      - not found yet: copies back on V2G with Cg 6 pF missed start-up (92.4 us at ss_cold); the replica always on met the wait (14.8 to 32.0 us) but missed supply_step (13.3 mV at ff_hot) and psrr_band fell to 22 dB; always on and cascoded from VC is unfinished (doc/design-notes.md)
      - ``runs`` mode bench (wait_down_us and vout_wait_down_us at tt, ss_cold and ff_hot)
-     - confirmed and open, pending (rows mode-wait-filter, dr7-step-transient): 263.2, 305.9 and 223.6 us at tt, ss_cold and ff_hot
+     - confirmed and open, pending (row mode-wait-filter): 263.2, 305.9 and 223.6 us at tt, ss_cold and ff_hot
    * - B-8 V2F's capacitance to nodes other than VDD eats the step row
      - 1.98 V, 0 C, 10 % step: 3.7 mV at VOUT per 0.1 % of V2F's capacitance to fixed nodes
        (reviewer's arithmetic)

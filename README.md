@@ -74,7 +74,7 @@ runs take about 9 minutes on eight cores.
 | Function at each corner, mid code | at most 28 mV | 0.76 mV | tt (0.24 to 0.76) | extracted core | met |
 | Split top against vetref (project row) | at most 10 uV | 4.79 uV | ss_cold | extracted core | met |
 | Test multiplexer's off leakage onto TP (project row) | at most 1 nA | 216 pA | ff_hot | extracted core | met |
-| TP with TSEL = 10 against V5 (project row, DR-10) | at most 1 mV | 0.171 mV | tt (0.124 to 0.171) | extracted core | met |
+| TP with TSEL = 10 against V5 (project row, DR-10) | at most 1 mV | 0.187 mV | ss_cold (0.149 to 0.187) | extracted core | met |
 | Temperature coefficient (stretch) | at most 30 ppm/C | 18.8 ppm/C | ff_hot | extracted core | met in ngspice; the card mode reads 63.1 |
 | Card-mode coefficient over 30 samples (stretch) | at most 60 ppm/C | 81.1 ppm/C | tt sample 28, 12 of 30 over | extracted core | missed, stretch |
 | Output noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uV | 254.5 uV | ff_hot (232 to 254.5) | extracted core | missed, stretch |
@@ -127,7 +127,7 @@ Longer runs outside CI: `make sens` (the sensitivity table), `make tc-card` (car
 characterisation at every corner), `make logic-dc` (the logic netlist's truth table on transistors),
 `make mc` (the trim bench over 100 mismatch samples at tt, recorded in doc/mc.md), `make crossings`
 (every block's shortest bench at the nine crossings of the specification's ranges, in doc/crossings.md;
-about 30 minutes on six cores) and `make review-runs` (the design review's own runs, in
+about 15 minutes with six runs at once) and `make review-runs` (the design review's own runs, in
 doc/review-runs.md; about an hour, most of it the 30-sample start-up).
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed

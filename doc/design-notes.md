@@ -182,7 +182,10 @@ with RDY at 17.4 us and the last exit from the 1 % band 22.8 us later (startup b
 signoff/vetref.toml func --corner ss_cold`, vout_tvbe = 2.53 V). Cause: its gmin-stepped operating
 point landed on the kit resistor's false solution, and nothing checked VOUT there. Fix: the point is
 taken only with VOUT inside 0.3 to 0.9 V, Newton first and then gmin stepping, and a point that
-neither finds reads 1000 mV; 0.171, 0.163 and 0.124 mV at tt, ss_cold and ff_hot. At the crossing
+neither finds reads 1000 mV; 0.171, 0.163 and 0.124 mV at tt, ss_cold and ff_hot. The replica's copies of R5A
+and R5B then still had the lengths from before the core's re-centring (207 and 349 kOhm against 204.7
+and 345.2); at the core's lengths TP reads 0.156, 0.187 and 0.149 mV from V5 (func bench, signoff
+sim at each corner, extracted core). At the crossing
 ss_cold_rlow plain Newton prints a range error, which voids the run (listed in doc/crossings.md).
 
 **The benches had no nodesets on the buffer's filter nodes** (V2F, VC, P8, the bypass delay DT and
