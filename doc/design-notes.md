@@ -185,7 +185,8 @@ taken only with VOUT inside 0.3 to 0.9 V, Newton first and then gmin stepping, a
 neither finds reads 1000 mV; 0.171, 0.163 and 0.124 mV at tt, ss_cold and ff_hot. The replica's copies of R5A
 and R5B then still had the lengths from before the core's re-centring (207 and 349 kOhm against 204.7
 and 345.2); at the core's lengths TP reads 0.156, 0.187 and 0.149 mV from V5 (func bench, signoff
-sim at each corner, extracted core). At the crossing
+sim at each corner, extracted core). doc/crossings.md and doc/review-runs.md were made before this change, which
+moves only the figures taken with TSEL = 10. At the crossing
 ss_cold_rlow plain Newton prints a range error, which voids the run (listed in doc/crossings.md).
 
 **The benches had no nodesets on the buffer's filter nodes** (V2F, VC, P8, the bypass delay DT and
