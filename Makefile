@@ -9,7 +9,7 @@ CONFIG := signoff/vetref.toml
 CORE_CONFIG := signoff/vr_core.toml
 BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
 
-.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs clean
+.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs plots area datasheet clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -89,6 +89,21 @@ mc: venv logic layout
 # The design review's own runs: DR-4 sweep and start-up samples, DR-5 leakage, test-pin leakage, DR-7 wait
 review-runs: venv logic layout
 	$(PY) scripts/review_runs.py
+
+# The datasheet's curves (doc/*.png and doc/plots.md), from bench runs at the corners (outside CI)
+plots: venv logic layout
+	$(PY) scripts/plots.py --jobs 2
+	$(MAKE) layout-png
+
+# Device area of each schematic block and the logic's cell area (the datasheet's area table)
+area: venv logic
+	$(PY) scripts/area.py
+
+# The datasheet's table of rows from the last whole sign-off run of both configurations
+# (make signoff first); RUN names that run in the datasheet.
+RUN ?= signoff run of both configurations in build/signoff
+datasheet: venv
+	$(PY) scripts/datasheet.py --run "Figures from: $(RUN)."
 
 clean:
 	rm -rf build spec
