@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -9,7 +11,7 @@ CONFIG := signoff/vetref.toml
 CORE_CONFIG := signoff/vr_core.toml
 BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
 
-.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs clean
+.PHONY: all venv logic logic-sim flow layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -28,6 +30,14 @@ logic: build/vr_ctrl.spice
 build/vr_ctrl.spice: rtl/vr_ctrl.sv synth/vr_ctrl.tcl
 	mkdir -p build
 	yosys -q -l build/vr_ctrl.yosys.log -c synth/vr_ctrl.tcl
+
+# The logic's Icarus bench and reset test, on the RTL and on the netlist (signoff bench logic)
+logic-sim: build/vr_ctrl.spice
+	python3 benches/logic.py
+
+# The logic through the stock OpenROAD flow into build/flow, timed at slow and fast (signoff bench flow)
+flow:
+	python3 flow/run.py
 
 # Drawn core from its script (gdstk), and its picture
 layout: build/layout/vr_core.gds

@@ -174,6 +174,9 @@ def run_flow(flow_home, pdk):
     WORK.mkdir(parents=True, exist_ok=True)
     log = WORK / "orfs.log"
     env = dict(os.environ, PDK_ROOT=str(pdk))
+    # A caller's make (make flow, make check) must not pass its flags or variables to the flow's make
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
     cmd = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
            f"NUM_CORES={THREADS}"]
     with open(log, "w") as out:

@@ -419,6 +419,42 @@ with TP at VDD; 6.8 V with the trim bench's set as well). Cause: the kit resisto
 all three corners, and prints its figure only from that state, so that a false one reads as not
 measured.
 
+## Logic and flow
+
+The logic bench (tb/vr_ctrl_tb.sv, run by benches/logic.py: `signoff sim signoff/vetref.toml logic
+--corner tt`) reads 0 failures and 0 unknown outputs on the RTL and on the Yosys netlist with the
+kit's cell models; the flow (flow/run.py: `signoff sim signoff/vetref.toml flow --corner tt`, about
+a minute) reads 0.9771 ns at the slow Liberty and 0.3470 ns at the fast one (the worse of setup and
+hold, hold at both; setup 37.18 and 39.09 ns) and 0 violations, on the routed block with its
+extracted parasitics.
+
+**The bench did not compile: Icarus refused the supply ports.** VDD and VSS are inout ports, and a
+variable cannot drive an inout port. Fix: the bench drives them through wires, each assigned from
+a variable.
+
+**OpenSTA crashed (signal 11) counting max fanout violations** at both Liberty corners
+(sta::max_fanout_violation_count on the final database). Cause: the kit's sky130_fd_sc_hd Liberty
+sets no fanout limit (the flow's own metric reads the limit as 0), and the count fails without one.
+Fix: flow/sta.tcl counts max slew and max capacitance only; the flow's own final max fanout count
+still adds to violations.
+
+**`signoff run signoff/vetref.toml --only faults` started a clean run of every row** (the trim
+bench's mismatch samples among them) before planting the faults: the length of a whole run, which
+was stopped. The planted logic fault was checked instead by applying it to a copy of the project,
+rebuilding the netlist (`make -B logic`) and running benches/logic.py: 256 failures on the RTL and
+256 on the netlist (0 and 0 without it). The whole run judges the [[fault]] entry.
+
+**Slow Liberty chosen by timing, not by name.** At 1.60 V the kit has ss views at -40 and 100 C:
+on the same routed database with the 5 % derate, setup slack reads 37.1809 ns with
+ss_100C_1v60 and 37.1855 ns with ss_n40C_1v60, so the flow's slow corner is the hot one. The fast
+corner is ff_n40C_1v95, the fastest view near 1.98 V: hold is the fast corner's check.
+
+The flow's port buffers are clkdlybuf4s15_1 cells (the flow's buffer_ports picks them, and its
+repair resized the five trim outputs, which drive 120 fF, to buf_2); on the slowest path at the
+slow corner they add 0.77 and 0.91 ns, and the hold slack at the fast corner is 0.35 ns. The routed
+block is ORFS's own synthesis of rtl/vr_ctrl.sv; the analog benches simulate synth/vr_ctrl.tcl's
+netlist of the same RTL.
+
 ## Open
 
 **Start-up misses at most crossings with the gate filter's bypass** (`make crossings`,
