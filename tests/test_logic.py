@@ -1,5 +1,6 @@
 """Tests of the logic bench's and the flow script's readers (benches/logic.py, flow/run.py)"""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,10 +9,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "flow"))
 
 import logic  # noqa: E402
-import run as flow  # noqa: E402
+
+# flow/run.py under a name of its own, so that no other module called run can stand in for it
+_spec = importlib.util.spec_from_file_location("vr_ctrl_flow", ROOT / "flow" / "run.py")
+flow = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(flow)
 
 
 def bench(name):

@@ -453,7 +453,8 @@ The flow's port buffers are clkdlybuf4s15_1 cells (the flow's buffer_ports picks
 repair resized the five trim outputs, which drive 120 fF, to buf_2); on the slowest path at the
 slow corner they add 0.77 and 0.91 ns, and the hold slack at the fast corner is 0.35 ns. The routed
 block is ORFS's own synthesis of rtl/vr_ctrl.sv; the analog benches simulate synth/vr_ctrl.tcl's
-netlist of the same RTL.
+netlist of the same RTL. Its GDS is not run through Magic's or KLayout's rule deck: the violations
+figure is the detailed router's DRC count, the antenna checks and the flow's timing rule counts.
 
 ## Open
 
