@@ -44,10 +44,11 @@ class PlotError(Exception):
 
 
 def signoff_sim(bench, corner, out, at=None, jobs=1):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", str(jobs), "--samples", "0"]
+    shown = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(shown), "-j", str(jobs), "--samples", "0"]
     if at:
         command += ["--at", at]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command[:7] + [str(out)] + command[8:], cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise PlotError(f"{' '.join(command)} failed (exit {done.returncode}); see {out}.log")
@@ -234,8 +235,10 @@ def save(fig, ax, name, lines):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=str(ROOT / "build" / "plots"))
+    # every curve at once, so that doc/plots.md names the runs of every PNG
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--only", nargs="+", default=["tc", "psrr", "startup", "noise", "trim", "branches"])
+    parser.add_argument("--only", nargs="+", default=["tc", "psrr", "startup", "noise", "trim", "branches"],
+                        help="a subset, while working: doc/plots.md is then written to build/plots/ instead")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -251,7 +254,7 @@ def main(argv=None):
                 for folder in run_folders(where, "tc"):
                     temps, volts = read_echo_points(rerun(folder, "tc"))
                     ax.plot(temps, volts, marker="o", markersize=3, label=label(folder))
-                record.append(f"- vout_temp.png: `{command}` for each corner")
+                record.append(f"- vout_temp.png: `{command}`")
             save(fig, ax, "vout_temp.png", made)
         if "psrr" in args.only:
             import math
@@ -263,7 +266,7 @@ def main(argv=None):
                     rerun(folder, "psrr")
                     freq, gain = read_columns(folder / "curve.dat", 1)
                     ax.semilogx(freq, [-g for g in gain], label=label(folder))
-                record.append(f"- psrr.png: `{command}` for each corner")
+                record.append(f"- psrr.png: `{command}`")
             save(fig, ax, "psrr.png", made)
         if "startup" in args.only:
             fig, ax = figure("Start-up on a 10 us supply ramp, tt (extracted core)", "time (us)", "volts (V)")
@@ -319,7 +322,8 @@ def main(argv=None):
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    (ROOT / "doc" / "plots.md").write_text("# Runs behind the datasheet's curves\n\n" + "\n".join(record) + "\n")
+    everything = {"tc", "psrr", "startup", "noise", "trim", "branches"} <= set(args.only)
+    (ROOT / "doc" / "plots.md" if everything else out / "plots.md").write_text("# Runs behind the datasheet's curves\n\n" + "\n".join(record) + "\n")
     print("plots written: " + ", ".join(made))
     return 0
 

@@ -18,6 +18,7 @@ RUNS = (
     ("leakage", "ff_hot,ff_hot_rhigh,ff_cold_hv", (), "DR-5: off devices on V1, V2G, V2 and V8, and on VOUT and VC beside them"),
     ("tp_leak", "tt,ss_cold,ff_hot", (), "Test multiplexer: leakage onto TP with the pin released"),
     ("mode", "tt,ss_cold,ff_hot", ("--at", "cload=10p,100p"), "DR-7: the tester's wait after a code step"),
+    ("brownout", "tt,ss_cold,ff_hot", (), "B-10: supply dips to 0.9 V and 0.3 V and a 1 ms supply ramp, 100 pF"),
 )
 
 
