@@ -106,11 +106,26 @@ if v5_vx < 1.46
   end
 end
 print v5_vx vr1_mv v5_vx_ref vr1_ref_mv bipolar_on vout_v
-let dr6_delta_uv = $delta_op
-print dr6_delta_uv
 let dc_gain_db = db(mag[0])
 let dc_phase_deg = phase_deg[0]
 print dc_gain_db dc_phase_deg
+
+* the circuit's state: the bipolars conduct and VOUT lies inside 0.55 to 0.65 V at mid code;
+* the loop of any other operating point is not this circuit's, and its margin is not printed
+let state_ok = bipolar_on
+if vout_v < 0.55
+  let state_ok = 0
+end
+if vout_v > 0.65
+  let state_ok = 0
+end
+print state_ok
+if state_ok = 1
+  let dr6_delta_uv = $delta_op
+  print dr6_delta_uv
+else
+  echo "not the circuit's state: dr6_delta_uv not measured"
+end
 
 * Measure the crossing only when one exists, since a failed measure keeps an old value.
 let crossings = 0
@@ -124,14 +139,15 @@ while index < count
   let index = index + 1
 end
 print crossings
-if crossings > 0
+let measurable = crossings * state_ok
+if measurable > 0
   meas ac ugf_hz when mag=1 fall=1
   meas ac phase_ugf find phase_deg when mag=1 fall=1
   let ugf_khz = ugf_hz / 1000
   let pm_deg = 180 + phase_ugf
   print ugf_khz pm_deg
 else
-  echo "no unity-gain crossing: pm_deg not measured"
+  echo "no unity-gain crossing, or not the circuit's state: pm_deg not measured"
 end
 .endc
 .end

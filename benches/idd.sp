@@ -58,7 +58,21 @@ if v5_vx < 1.46
     let bipolar_on = 1
   end
 end
-print v5_vx vr1_mv bipolar_on
-print idd_ua idd_total_ua ilad_ua
+print v5_vx vr1_mv bipolar_on vout_end
+* the circuit's state: the bipolars conduct and VOUT lies inside 0.55 to 0.65 V at mid code;
+* figures of any other operating point are not this circuit's, and are not printed
+let state_ok = bipolar_on
+if vout_end < 0.55
+  let state_ok = 0
+end
+if vout_end > 0.65
+  let state_ok = 0
+end
+print state_ok
+if state_ok = 1
+  print idd_ua idd_total_ua ilad_ua
+else
+  echo "not the circuit's state: idd_ua not measured"
+end
 .endc
 .end

@@ -223,7 +223,19 @@ if v5_vx < 1.46
     let bipolar_on = 1
   end
 end
-print v5_vx vr1_mv bipolar_on
+let vout_v = v(vout)
+print v5_vx vr1_mv bipolar_on vout_v
+* the circuit's state: the bipolars conduct and VOUT lies inside 0.55 to 0.65 V at mid code;
+* figures of any other operating point are not this circuit's, and are not printed
+let state_ok = bipolar_on
+if vout_v < 0.55
+  let state_ok = 0
+end
+if vout_v > 0.65
+  let state_ok = 0
+end
+print state_ok
+set state_ok = $&state_ok
 
 * set the other proxies to their bodies' V/I
 set bodies = ( xdut.xana.xbuf.xr7a xdut.xana.xbuf.xr7b xdut.xana.xbuf.xr7c 
@@ -296,12 +308,13 @@ if $set_count = 39
   end
 end
 print proxies_ok
-if proxies_ok = 1
+let measurable = proxies_ok * $state_ok
+if measurable = 1
   let vn_res_uvrms = sqrt(excess) * 1e6
   let vn_uvrms = $total * 1e6
   print vn_mos_uvrms vn_res_uvrms vn_uvrms
 else
-  echo "body proxies incomplete or wrong: noise not reported"
+  echo "body proxies incomplete or wrong, or not the circuit's state: noise not reported"
 end
 .endc
 .end

@@ -98,6 +98,17 @@ print tp_err_mv test_mode_on
 let dc_gain_db = db(mag[0])
 print dc_gain_db
 
+* the circuit's state: the bipolars conduct and VOUT lies inside 0.55 to 0.65 V at mid code and TP follows VOUT;
+* the loop of any other operating point is not this circuit's, and its margin is not printed
+let state_ok = bipolar_on * test_mode_on
+if vout_v < 0.55
+  let state_ok = 0
+end
+if vout_v > 0.65
+  let state_ok = 0
+end
+print state_ok
+
 * Measure the crossing only when one exists, since a failed measure keeps an old value.
 let crossings = 0
 let index = 1
@@ -110,14 +121,15 @@ while index < count
   let index = index + 1
 end
 print crossings
-if crossings > 0
+let measurable = crossings * state_ok
+if measurable > 0
   meas ac ugf_hz when mag=1 fall=1
   meas ac phase_ugf find phase_deg when mag=1 fall=1
   let ugf_khz = ugf_hz / 1000
   let pm_deg = 180 + phase_ugf
   print ugf_khz pm_deg
 else
-  echo "no unity-gain crossing: pm_deg not measured"
+  echo "no unity-gain crossing, or not the circuit's state: pm_deg not measured"
 end
 .endc
 .end

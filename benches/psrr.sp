@@ -77,8 +77,22 @@ if v5_vx < 1.46
     let bipolar_on = 1
   end
 end
-print v5_vx vr1_mv bipolar_on
-print vout_op psrr_100hz_db psrr_1khz_db psrr_10khz_db
-print psrr_band_db psrr_band_hz band_points
+print v5_vx vr1_mv bipolar_on vout_op
+* the circuit's state: the bipolars conduct and VOUT lies inside 0.55 to 0.65 V at mid code;
+* figures of any other operating point are not this circuit's, and are not printed
+let state_ok = bipolar_on
+if vout_op < 0.55
+  let state_ok = 0
+end
+if vout_op > 0.65
+  let state_ok = 0
+end
+print state_ok
+if state_ok = 1
+  print psrr_100hz_db psrr_1khz_db psrr_10khz_db
+  print psrr_band_db psrr_band_hz band_points
+else
+  echo "not the circuit's state: psrr figures not measured"
+end
 .endc
 .end

@@ -65,7 +65,21 @@ if v5_vx < 1.46
     let bipolar_on = 1
   end
 end
-print v5_vx vr1_mv bipolar_on
-print vout_before drift_before_uv step_up_mv step_down_mv step_mv recovered_mv
+print v5_vx vr1_mv bipolar_on vout_before
+* the circuit's state: the bipolars conduct and VOUT lies inside 0.55 to 0.65 V at mid code;
+* figures of any other operating point are not this circuit's, and are not printed
+let state_ok = bipolar_on
+if vout_before < 0.55
+  let state_ok = 0
+end
+if vout_before > 0.65
+  let state_ok = 0
+end
+print state_ok
+if state_ok = 1
+  print drift_before_uv step_up_mv step_down_mv step_mv recovered_mv
+else
+  echo "not the circuit's state: step_mv not measured"
+end
 .endc
 .end
