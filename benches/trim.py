@@ -346,6 +346,13 @@ def readings_csv(rows):
     return "\n".join(lines) + "\n"
 
 
+def both_csv(rows):
+    """VOUT and TP at every code, for the procedure to be applied again offline (make trim-sweep)."""
+    lines = ["# VOUT and TP with TSEL = 01 at every code, written by benches/trim.py", "code,vout,tp"]
+    lines += [f"{code},{rows[code]['vout']:.9f},{rows[code]['tp']:.9f}" for code in range(CODES)]
+    return "\n".join(lines) + "\n"
+
+
 # Run
 
 def simulate(folder, header, netlist, option="", name="trim"):
@@ -400,6 +407,7 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 1
     (folder / "trim_tp.csv").write_text(readings_csv(rows), encoding="ascii")
+    (folder / "trim_readings.csv").write_text(both_csv(rows), encoding="ascii")
     print("\n".join(report(rows)))
     print(f"op_retried = {retried}")
     return 0

@@ -14,6 +14,7 @@ STEP_NOMINAL = 2.000e-3  # V per code
 STEP_MIN = 1.5e-3  # V per code; below this the trim is flat or inverted
 STEP_MAX = 2.5e-3  # V per code
 VDD_MAX = 1.98  # V; no reading of the test pin can exceed the supply
+TRIMMED_MAX = 3.0e-3  # V; the specification's output after trim, 0.600 V within 3 mV
 
 # Codes read for the step: the two ends span all five segments and divide the
 # reading error by 31.
@@ -37,7 +38,7 @@ class StepError(TrimError):
 
 
 class TrimRangeError(TrimError):
-    """The target lies outside the trim range."""
+    """The target lies outside the trim range, and the end code reads beyond 3 mV of it."""
 
 
 @dataclass
@@ -47,6 +48,7 @@ class TrimResult:
     step: float  # V per code, measured
     estimate: float  # code that the mid reading and the step predict
     log: list = field(default_factory=list)  # (code, volts) in reading order
+    beyond: bool = False  # the target lay beyond the end code's reading, within the limit
 
     @property
     def readings(self):
@@ -79,13 +81,15 @@ def measure_step(v_low, v_high, code_low=STEP_CODES[0], code_high=STEP_CODES[1])
 
 
 def nearest_code(v_mid, step, target=TARGET):
-    """code* = 16 + (target - V(16)) / step, refused beyond half a step outside 0..31."""
+    """code* = 16 + (target - V(16)) / step, rounded half up and held to 0..31."""
     estimate = MID_CODE + (target - v_mid) / step
-    if estimate < -0.5 or estimate > CODES - 0.5:
-        raise TrimRangeError(
-            f"target needs code {estimate:.2f}, outside 0 to {CODES - 1} by more than half a step")
     code = math.floor(estimate + 0.5)  # half up, not Python's half to even
     return min(max(code, 0), CODES - 1), estimate
+
+
+def beyond_end(code, volts, target=TARGET):
+    """Whether the target lies beyond an end code's reading, outside the trim range."""
+    return (code == 0 and volts > target) or (code == CODES - 1 and volts < target)
 
 
 def choose_code(read, target=TARGET):
@@ -110,8 +114,16 @@ def choose_code(read, target=TARGET):
     # Best of the estimate and its neighbours
     candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
     best = min(candidates, key=lambda c: (abs(reading(c) - target), c))
+
+    # Refuse beyond the range by the end code's own reading, which is what the part will hold;
+    # the estimate rests on the mid reading and the mean step.
+    beyond = beyond_end(best, cache[best], target)
+    if beyond and abs(cache[best] - target) > TRIMMED_MAX:
+        raise TrimRangeError(
+            f"target needs code {estimate:.2f}, beyond 0 to {CODES - 1}, and code {best} reads "
+            f"{(cache[best] - target) * 1e3:+.2f} mV from it, beyond {TRIMMED_MAX * 1e3:.0f} mV")
     return TrimResult(code=best, error=cache[best] - target, step=step,
-                      estimate=estimate, log=log)
+                      estimate=estimate, log=log, beyond=beyond)
 
 
 def table_reader(table):
@@ -175,6 +187,9 @@ def main(argv=None):
           f"(test-pin reading at code {result.code} minus {args.target:.3f} V)")
     print(f"step = {result.step * 1e3:.3f} mV, estimate = {result.estimate:.2f}, "
           f"readings = {result.readings} at codes {' '.join(str(c) for c, _ in result.log)}")
+    if result.beyond:
+        print(f"note: the target lies beyond code {result.code}'s reading, which is within "
+              f"{TRIMMED_MAX * 1e3:.0f} mV of it")
     return 0
 
 

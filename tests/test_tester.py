@@ -187,11 +187,66 @@ def test_target_within_half_a_step_of_the_range_is_trimmed(offset, code):
     assert choose_code(table_reader(rule(offset, 0.002))).code == code
 
 
-@pytest.mark.parametrize("offset", [0.0332, -0.0312])
-def test_target_beyond_half_a_step_of_the_range_is_refused(offset):
-    # +33.2 mV needs code -0.6; -31.2 mV needs code 31.6
-    with pytest.raises(TrimRangeError):
+@pytest.mark.parametrize("offset, code, error_mv", [(0.0332, 0, 1.2), (-0.0312, 31, -1.2)])
+def test_target_beyond_half_a_step_but_within_3mv_of_the_end_code_is_trimmed(offset, code, error_mv):
+    # +33.2 mV needs code -0.6 and code 0 reads +1.2 mV; -31.2 mV needs code 31.6 and code 31
+    # reads -1.2 mV. Until the end code's reading decided, both were refused on the estimate.
+    result = choose_code(table_reader(rule(offset, 0.002)))
+    assert result.code == code
+    assert result.beyond
+    assert mv(result.error) == pytest.approx(error_mv, abs=1e-3)
+
+
+# The range edge: the end code's reading against the specification's 3 mV
+
+@pytest.mark.parametrize("offset, code, error_mv, estimate", [
+    (0.0349, 0, 2.9, -1.45),    # +34.9 mV: V(0) = 0.6029 V
+    (-0.0329, 31, -2.9, 32.45),  # -32.9 mV: V(31) = 0.5971 V
+])
+def test_end_code_that_leaves_2p9mv_is_trimmed(offset, code, error_mv, estimate):
+    result = choose_code(table_reader(rule(offset, 0.002)))
+    assert result.code == code
+    assert result.beyond
+    assert result.estimate == pytest.approx(estimate, abs=1e-3)
+    assert mv(result.error) == pytest.approx(error_mv, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset, code, reads", [
+    (0.0351, 0, "+3.10 mV"),    # +35.1 mV: V(0) = 0.6031 V
+    (-0.0331, 31, "-3.10 mV"),  # -33.1 mV: V(31) = 0.5969 V
+])
+def test_end_code_that_leaves_3p1mv_is_refused(offset, code, reads):
+    with pytest.raises(TrimRangeError, match=f"code {code} reads \\{reads[0]}{reads[1:]}"):
         choose_code(table_reader(rule(offset, 0.002)))
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_range_edge_in_either_reading_order(descending):
+    # The same +34.9 and +35.1 mV parts with their readings listed from code 31 down
+    for offset, trimmed in ((0.0349, True), (0.0351, False)):
+        table = dict(sorted(rule(offset, 0.002).items(), reverse=descending))
+        if trimmed:
+            assert choose_code(table_reader(table)).code == 0
+        else:
+            with pytest.raises(TrimRangeError):
+                choose_code(table_reader(table))
+
+
+def test_end_reading_decides_where_the_estimate_alone_would_not():
+    # +33.2 mV with 2 mV steps, but code 0 reads 2.0 mV high (its segment error): V(0) = 0.6032 V,
+    # step (0.6632 - 0.6032) / 31 = 1.935 mV, estimate 16 - 33.2 / 1.935 = -1.15. Codes 0 and 1
+    # both read +3.2 mV, so the part is refused although a linear part at +33.2 mV is trimmed.
+    table = rule(0.0332, 0.002)
+    table[0] = round(table[0] + 0.002, 6)
+    with pytest.raises(TrimRangeError, match=r"code 0 reads \+3\.20 mV"):
+        choose_code(table_reader(table))
+    # With code 0 reading 2.0 mV low instead (0.5992 V), the target lies inside the range and
+    # code 0 is kept at -0.8 mV; step 2.065 mV, estimate 16 - 33.2 / 2.065 = -0.08.
+    table[0] = round(table[0] - 0.004, 6)
+    result = choose_code(table_reader(table))
+    assert result.code == 0
+    assert not result.beyond
+    assert mv(result.error) == pytest.approx(-0.8, abs=1e-3)
 
 
 def test_part_40mv_high_is_refused():

@@ -266,6 +266,10 @@ def test_main_prints_figures_and_readings(monkeypatch, tmp_path, capsys):
     readings = (tmp_path / "trim_tp.csv").read_text().splitlines()
     assert readings[1] == "code,volts"
     assert readings[2] == "0,0.587700000"
+    both = (tmp_path / "trim_readings.csv").read_text().splitlines()
+    assert both[1] == "code,vout,tp"
+    assert both[2] == "0,0.587700000,0.587700000"
+    assert both[-1] == "31,0.652800000,0.652800000"
     assert (tmp_path / "trim.sp").exists()
 
 
