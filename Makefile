@@ -9,7 +9,7 @@ CONFIG := signoff/vetref.toml
 CORE_CONFIG := signoff/vr_core.toml
 BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
 
-.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs clean
+.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs trim-sweep clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -85,6 +85,10 @@ crossings: venv logic layout
 # The trim bench over 100 mismatch samples at tt, recorded in doc/mc.md (outside CI)
 mc: venv logic layout
 	$(PY) scripts/mc.py --samples 100 --jobs 2
+
+# The tester procedure at every corner and crossing and over 100 mismatch samples (doc/trim-sweep.md)
+trim-sweep: venv logic layout
+	$(PY) scripts/trim_sweep.py --samples 100 --jobs 2 $(ARGS)
 
 # The design review's own runs: DR-4 sweep and start-up samples, DR-5 leakage, test-pin leakage, DR-7 wait
 review-runs: venv logic layout
