@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -28,6 +29,7 @@ BENCH = "trim"
 MC_CORNER = "tt"
 READINGS = "trim_readings.csv"
 HEADER = "code,vout,tp"
+ROW_MISSED = re.compile(r"^row [\w.+-]+, missed\b")
 
 
 class SweepError(Exception):
@@ -195,6 +197,7 @@ class Record:
     state: str = ""
     failure: str = ""
     runs: list = field(default_factory=list)
+    rows_missed: list = field(default_factory=list)  # signoff's own verdicts, as printed
 
 
 def read_plan(plan, out=None):
@@ -215,6 +218,7 @@ def read_plan(plan, out=None):
             record.code = int(exit_code.read_text(encoding="utf-8"))
         except ValueError:
             raise SweepError(f"{exit_code}: not an exit code") from None
+    record.rows_missed = [line.strip()[4:] for line in text.splitlines() if ROW_MISSED.match(line.strip())]
     try:
         record.state = netlist_state(text)
     except McError as error:
@@ -290,6 +294,18 @@ def document(records, trimmed_max, code_max, command):
     for record in records:
         exit_text = "not run" if record.failure == "not run" else ("" if record.code is None else str(record.code))
         lines.append(f"| {record.plan.name} | `{record.command}` | {record.started} | {exit_text} |")
+    verdicts = [(record.plan.name, row) for record in records for row in record.rows_missed]
+    if verdicts:
+        lines += ["", "signoff exits with 1 when a row of the run misses. Rows that signoff judged missed in these "
+                  "runs (each is its own open item, not a miss of the procedure):", ""]
+        lines += [f"- {name}: {row}" for name, row in verdicts]
+
+    measured = [run for run in runs if not run.failure and not run.refusal]
+    if measured:
+        codes = [run.figures["code"] for run in measured]
+        beyond = sum(bool(run.figures["beyond"]) for run in measured)
+        lines += ["", f"The procedure chose codes {min(codes)} to {max(codes)} over the {len(measured)} dies it trimmed; "
+                  f"{beyond} of them lay beyond an end code's reading."]
 
     lines += ["", "## Summary", "",
               "| group | dies | with readings | refused | worst trimmed at VOUT (mV) | worst untrimmed (mV) | "
@@ -360,6 +376,8 @@ def main(argv=None):
     parser.add_argument("--doc", default=str(DOC))
     args = parser.parse_args(argv)
     command = f"make trim-sweep (python3 scripts/trim_sweep.py --samples {args.samples} --jobs {args.jobs})"
+    if args.no_run:
+        command += ", recorded again from the saved runs with --no-run"
     try:
         trimmed_max, code_max = limits()
         chosen = plans(args.samples, args.jobs)

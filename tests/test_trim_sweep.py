@@ -228,6 +228,22 @@ def test_document_lists_every_miss_and_die():
     assert "2026-12-25 12:00 UTC" in text
 
 
+def test_rows_that_signoff_missed_are_printed_apart(out):
+    (out / "mc_tt" / "stdout.log").write_text(
+        "row vout_trimmed, met on the schematic: 2.9 mV (at most 3) at tt sample 2\n"
+        "row untrimmed_sigma, missed on the schematic: 7.3 mV (at most 7) at tt, sigma of 5 samples\n"
+        f"{STATE}\n")
+    (out / "mc_tt" / "exit_code").write_text("1\n")
+    records = [trim_sweep.read_plan(CORNER, out), trim_sweep.read_plan(MISMATCH, out)]
+    assert records[1].failure == "" and records[1].code == 1
+    assert records[1].rows_missed == ["untrimmed_sigma, missed on the schematic: 7.3 mV (at most 7) at tt, sigma of 5 samples"]
+    text = trim_sweep.document(records, 3.0, 1.0, "make trim-sweep")
+    assert "- mc_tt: untrimmed_sigma, missed on the schematic" in text
+    assert "vout_trimmed, met" not in text
+    # Dies trimmed: tt (14) and samples 1 (20), 2 (0, beyond) and 5 (14)
+    assert "chose codes 0 to 20 over the 4 dies it trimmed; 1 of them lay beyond" in text
+
+
 # Missing and garbled output
 
 @pytest.mark.parametrize("old, new", [

@@ -419,6 +419,36 @@ with TP at VDD; 6.8 V with the trim bench's set as well). Cause: the kit resisto
 all three corners, and prints its figure only from that state, so that a false one reads as not
 measured.
 
+## Tester procedure
+
+**The procedure refused parts that the end code would have trimmed within 3 mV.** model/tester.py
+refused every part whose estimate (mid reading and measured step) lay more than half a step beyond
+code 0 or 31. Half a step is about 1 mV, while the specification allows 3 mV after trim, so a part
+up to about 2 mV further out was refused although its end code held it. The open item for this
+rule listed three first-cut samples at tt (13, 17 and 27) that their end codes would have brought
+to -1.33, -2.32 and +1.57 mV; those runs are no longer kept and the figures were not derived again.
+Cause: the range was decided from the estimate alone. Fix: the procedure takes the best of the
+estimate and its neighbours as before, and when that is an end code with the target beyond its
+reading, it keeps the part only if the test-pin reading there lies within 3 mV; otherwise it
+refuses it. Tests: pytest known answers with 2 mV steps, +34.9 and -32.9 mV trimmed at codes 0 and
+31 (2.9 mV left), +35.1 and -33.1 mV refused (3.1 mV), in both reading orders, and a part whose
+end code reads 2 mV off its line, which the end reading refuses although the linear part at the
+same offset is trimmed. An older test expected +33.2 and -31.2 mV to be refused on the estimate;
+it now expects codes 0 and 31 with 1.2 mV left.
+
+**The trim bench kept only the test-pin readings.** trim_tp.csv held TP at each code, so the
+procedure could not be applied again offline against the best code, which is VOUT's. Fix: the bench
+also writes trim_readings.csv with VOUT and TP at all 32 codes; `make trim-sweep` reads these, and
+its `--no-run` records the saved runs again without simulating.
+
+**The first sweep's mismatch run exited with 1** (`make trim-sweep`, 100 samples at tt, extracted
+core). Cause: signoff's own verdict on untrimmed_sigma, 7.30 mV against 7 over the 100 samples,
+which is an open item of its own; every sample printed its readings. Fix: doc/trim-sweep.md lists
+the rows that signoff judged missed beside each run's exit code, apart from the procedure's misses.
+The sweep found no miss of the procedure: codes 7 to 26 over 112 dies, worst trimmed error
++1.36 mV (sample 62), every code equal to the best code. No die lay beyond the range, so the edge
+rule above is held by its known-answer tests alone.
+
 ## Open
 
 **Start-up misses at most crossings with the gate filter's bypass** (`make crossings`,
