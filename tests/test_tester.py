@@ -345,6 +345,18 @@ def test_command_line_prints_code_and_error(capsys):
     assert out[1].startswith("predicted trimmed error = -0.40 mV")
 
 
+def test_command_line_notes_a_part_beyond_the_range(tmp_path, capsys):
+    for offset, status in ((0.0349, 0), (0.0351, 1)):
+        path = tmp_path / f"edge_{status}.csv"
+        path.write_text("code,volts\n" + "".join(f"{code},{volts:.6f}\n" for code, volts in rule(offset, 0.002).items()))
+        assert tester.main([str(path)]) == status
+    out, err = capsys.readouterr()
+    assert out.splitlines()[0] == "code = 0"
+    assert out.splitlines()[1].startswith("predicted trimmed error = +2.90 mV")
+    assert out.splitlines()[3] == "note: the target lies beyond code 0's reading, which is within 3 mV of it"
+    assert err.startswith("refused: target needs code -1.55, beyond 0 to 31, and code 0 reads +3.10 mV")
+
+
 def test_command_line_refuses_with_status_1(capsys):
     assert tester.main([str(CASES / "trim_inverted.csv")]) == 1
     assert capsys.readouterr().err.startswith("refused: measured step")
