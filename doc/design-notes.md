@@ -441,6 +441,11 @@ procedure could not be applied again offline against the best code, which is VOU
 also writes trim_readings.csv with VOUT and TP at all 32 codes; `make trim-sweep` reads these, and
 its `--no-run` records the saved runs again without simulating.
 
+**The trim sweep's test cases were left out of the commit.** Their saved runs copy signoff's layout
+(a spec folder under each run), and the ignore rule for signoff's own spec output matched them, so
+a clean clone had none of their readings. Fix: .gitignore keeps spec folders under tests/cases; the
+tests pass in a fresh clone of the branch.
+
 **The first sweep's mismatch run exited with 1** (`make trim-sweep`, 100 samples at tt, extracted
 core). Cause: signoff's own verdict on untrimmed_sigma, 7.30 mV against 7 over the 100 samples,
 which is an open item of its own; every sample printed its readings. Fix: doc/trim-sweep.md lists
