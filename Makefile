@@ -116,7 +116,8 @@ area: venv logic
 # The datasheet's table of rows from the last whole sign-off run of both configurations
 # (make signoff first); RUN names that run in the datasheet.
 RUN ?= signoff run of both configurations in build/signoff
-datasheet: venv
+datasheet: venv logic
+	$(PY) scripts/area.py > build/area.md
 	$(PY) scripts/datasheet.py --run "Figures from: $(RUN)."
 
 clean:

@@ -20,6 +20,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- rows: written by scripts/datasheet.py (make datasheet); do not edit by hand -->"
 END = "<!-- end of rows -->"
+# Other tables spliced in from files: (begin marker, end marker, option)
+TABLES = [
+    ("<!-- area: written from make area -->", "<!-- end of area -->", "area",
+     "From `make area` (scripts/area.py): device area summed from the block netlists in ip/ (schematic)."),
+    ("<!-- branches: written from make plots -->", "<!-- end of branches -->", "branches", ""),
+]
 
 # What each bench's figure comes from. The whole-IP benches simulate the drawn core's extracted
 # netlist and the other blocks' schematics.
@@ -145,13 +151,24 @@ def table(rows, values, figures):
     return "\n".join(lines)
 
 
-def splice(document, rows_table, run_line):
+def splice(document, rows_table, run_line, begin=BEGIN, end=END):
     """The document with the text between the markers replaced."""
-    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
-        raise DatasheetError("doc/datasheet.md must hold each marker once, in order")
-    head, rest = document.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{run_line}\n\n{rows_table}\n{END}{tail}"
+    if document.count(begin) != 1 or document.count(end) != 1 or document.index(begin) > document.index(end):
+        raise DatasheetError(f"doc/datasheet.md must hold each of {begin} and {end} once, in order")
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{run_line}\n\n{rows_table}\n{end}{tail}"
+
+
+def table_file(path, what):
+    """A markdown table from a file, with the line above it that names its run; an empty one fails."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise DatasheetError(f"no {what} table at {path}")
+    text = path.read_text().strip()
+    if "|---" not in text:
+        raise DatasheetError(f"{path}: no table")
+    return text
 
 
 def main(argv=None):
@@ -159,6 +176,9 @@ def main(argv=None):
     parser.add_argument("--build", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--run", required=True, help="words naming the run, written above the table")
+    parser.add_argument("--area", default=str(ROOT / "build" / "area.md"), help="make area's table")
+    parser.add_argument("--branches", default=str(ROOT / "build" / "plots" / "branches.md"),
+                        help="make plots' table of supply current by branch")
     args = parser.parse_args(argv)
     build = pathlib.Path(args.build)
     try:
@@ -174,8 +194,10 @@ def main(argv=None):
                     "about": "Drawn core's area (LVS)"}
         text = table(rows, values, {}) + "\n" + "\n".join(
             table(core_rows + [area_row], core_values, figures).split("\n")[2:])
-        document = pathlib.Path(args.doc).read_text()
-        pathlib.Path(args.doc).write_text(splice(document, text, args.run))
+        document = splice(pathlib.Path(args.doc).read_text(), text, args.run)
+        for begin, end, option, line in TABLES:
+            document = splice(document, table_file(getattr(args, option), option), line, begin, end)
+        pathlib.Path(args.doc).write_text(document)
     except (DatasheetError, OSError, json.JSONDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -319,6 +319,9 @@ def main(argv=None):
                 record.append(f"- supply current by branch (uA; a negative sign is current into VDD): `{command}`, "
                               "the deck copied with an ammeter in each block's supply, PD low and PD high")
             record += ["", *table, ""]
+            (out / "branches.md").write_text(
+                f"From `make plots` on {datetime.date.today().isoformat()}: the idd bench's deck at each corner "
+                "(extracted core), one ammeter in each block's supply.\n\n" + "\n".join(table) + "\n")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -75,3 +75,14 @@ def test_splice_needs_both_markers_once():
         datasheet.splice("head\n" + datasheet.END + "\n" + datasheet.BEGIN, "T", "r")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.splice("head only", "T", "r")
+
+
+def test_table_file_needs_a_table(tmp_path):
+    path = tmp_path / "area.md"
+    path.write_text("| a | b |\n|---|---|\n| 1 | 2 |\n")
+    assert datasheet.table_file(path, "area").startswith("| a |")
+    path.write_text("area: no kit device\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table_file(path, "area")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table_file(tmp_path / "none.md", "area")

@@ -194,6 +194,23 @@ its drivers), and the func bench's operating point at ss_cold_rlow and the pm_te
 fs_cold_lv ran the kit resistors out of range or onto a false solution (VOUT 5.44 V). Fix: nodesets
 on those nodes in every bench that has nodesets.
 
+**Most benches judged a figure from whatever operating point ngspice found.** The core's state
+(V5/VX, V6 - VE1) was printed by every bench, and the trim, tc and func benches also held VOUT to a
+window, but pm, pm_test, core_loop, psrr, step, idd and noise printed their figures from any state,
+so a false operating point (VOUT 5.44 V in pm_test at fs_cold_lv, doc/crossings.md) gave a phase
+margin. Fix: each of them prints state_ok (bipolars conducting and VOUT inside 0.55 to 0.65 V at mid
+code, TP following VOUT in pm_test) and prints its row's figures only from that state, so that any
+other state reads as not measured and fails its row. At tt every figure is unchanged (signoff sim of
+each bench at tt, extracted core); pm_test at fs_cold_lv now finds the circuit's state, VOUT 0.603 V
+and 81.2 degrees with 100 pF (`signoff sim sweeps/runs.toml pm_test --corner fs_cold_lv`).
+
+**The datasheet's noise curve was written from the wrong plot.** scripts/plots.py reruns a bench's
+deck with a few lines that write the curve; for the noise bench they first went after the output
+noise's analysis and switched plots before the deck read the integral from the current plot, which
+then failed ("no such variable"), and a plot named by count (noise7) did not exist, since a
+single-point noise analysis makes one plot, not two. Fix: the lines go after the deck reads the
+integral and take the spectrum with `setplot previous`; any error line in the rerun fails the script.
+
 **The crossings script failed every start-up run** (`make crossings`: "unreadable figure
 'vout_final=0.59993..0.59993'"): signoff prints a range where a figure has several values, and the
 script read only plain numbers. Fix: a range is read as its two ends, and a garbled or backward range
