@@ -94,7 +94,7 @@ def walks(edges, start):
                 break
             following = [other for other in edges if node in other[:2] and id(other) not in used]
             if len(following) != 1:
-                raise BenchError(f"vr_core: resistor net {node} branches")
+                raise BenchError(f"vr_core: resistor net {node} ends or branches")
             edge = following[0]
         result.append((node, units))
     return result
@@ -407,9 +407,14 @@ def report(params, measured):
     for temp, value, reference in zip(TEMPERATURES, predicted, measured):
         lines.append(f"# {temp:3d} C  model {value * 1e3:9.4f} mV  transistors {reference * 1e3:9.4f} mV  "
                      f"difference {(value - reference) * 1e3:+7.4f} mV")
+    card = model.vout_curve(params, mode="card")
     lines += [f"vout_model_27c_mv = {model.vout(params, 27.0) * 1e3:.6g}",
               f"tc_model_ppm = {model.box_tc_ppm(predicted):.6g}",
               f"tc_transistors_ppm = {model.box_tc_ppm(measured):.6g}",
+              f"tilt_model_mv = {(predicted[-1] - predicted[0]) * 1e3:.6g}",
+              f"tilt_transistors_mv = {(measured[-1] - measured[0]) * 1e3:.6g}",
+              f"tc_card_model_ppm = {model.box_tc_ppm(card):.6g}",
+              f"tilt_card_model_mv = {(card[-1] - card[0]) * 1e3:.6g}",
               f"max_dev_temp_c = {TEMPERATURES[index]}",
               f"max_dev_mv = {deviation:.6g}"]
     return lines
