@@ -7,9 +7,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
 CORE_CONFIG := signoff/vr_core.toml
-BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
+BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim model
 
-.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs clean
+.PHONY: all venv logic layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs model-records clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -89,6 +89,10 @@ mc: venv logic layout
 # The design review's own runs: DR-4 sweep and start-up samples, DR-5 leakage, test-pin leakage, DR-7 wait
 review-runs: venv logic layout
 	$(PY) scripts/review_runs.py
+
+# Model records: fits and comparison at each corner, card mode, spreads, noise, trim linearity (doc/model.md)
+model-records: venv logic layout
+	$(PY) scripts/model_records.py
 
 clean:
 	rm -rf build spec

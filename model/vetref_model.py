@@ -15,11 +15,9 @@ LN8 = math.log(8.0)
 T_REF = 27.0  # C, reference of every temperature fit
 CODES = 32
 MID_CODE = 16
-TARGET = 0.600  # V
 SEGMENTS = 5
 UNIT_LENGTH = 3.313  # um, one trim unit of res_xhigh_po W 5.73
 WIDTH = 5.73  # um, every resistor of the core, buffer and string
-LENGTH_LOSS = 0.0592  # um, the kit's leff = l - 0.0592
 R1_DESIGN = 52.45e3  # Ohm, sets the bipolar replicas' current VT ln8 / R1
 TEMPERATURES = tuple(range(0, 101, 10))  # C
 
@@ -61,6 +59,10 @@ def card_veb_shift(temp_c, sheet=SHEET["nom"]):
 
 def polynomial(coefficients, temp_c):
     """c0 + c1 (T - 27) + c2 (T - 27)^2 ..."""
+    if not isinstance(coefficients, (tuple, list)) or not coefficients:
+        raise ModelError(f"no coefficients: {coefficients!r}")
+    if not all(isinstance(c, (int, float, np.floating)) and math.isfinite(c) for c in coefficients):
+        raise ModelError(f"garbled coefficients: {coefficients!r}")
     delta = np.asarray(temp_c, dtype=float) - T_REF
     return sum(c * delta ** power for power, c in enumerate(coefficients))
 

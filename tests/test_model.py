@@ -77,6 +77,15 @@ def test_mirror_offset_is_held_between_the_halves():
     assert solution["i5"] != pytest.approx(model.solve_core(hand_parameters(), 27.0)["i5"], rel=1e-3)
 
 
+@pytest.mark.parametrize("field,value", [("alpha", ()), ("alpha", (float("nan"), 0.0)), ("r5b", None),
+                                         ("offset", ("1e-3",))])
+def test_missing_or_garbled_parameter_fails(field, value):
+    params = hand_parameters()
+    setattr(params.core, field, value)
+    with pytest.raises(model.ModelError):
+        model.vout(params, 27.0)
+
+
 def test_string_resistance_by_code():
     assert model.string_resistance(0, 1000.0, 0.0) == 0.0
     assert model.string_resistance(16, 1000.0, 0.0) == pytest.approx(16000.0)

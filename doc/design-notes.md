@@ -419,6 +419,31 @@ with TP at VDD; 6.8 V with the trim bench's set as well). Cause: the kit resisto
 all three corners, and prints its figure only from that state, so that a false one reads as not
 measured.
 
+## Model
+
+**The first fit missed model_match by almost three times.** With the bipolars' ideality and the
+ratio of Q1's and Q2's VEB difference to VT ln 8 each taken as one mean over 0 to 100 C, the model
+read 2.84 mV from the whole IP at 100 C at tt, and its IREF 0.46 % from the Mp5 copy's current
+(`signoff sim signoff/vetref.toml model --corner tt`). Cause: both drift with temperature (the
+difference from 1.0116 to 1.0130 of VT ln 8), so the model's VE1 erred by 0.03 to 0.05 mV at the
+ends, and an error between the halves reaches VOUT multiplied by about 12 (design review, DR-1).
+Fix: both are fitted in temperature, and every fitted parameter is a cubic over the 11 points:
+0.139 mV at tt, IREF within 0.009 %.
+
+**At ff_hot the match held by only 0.12 mV.** The bench read 0.877 mV at 100 C, with IREF 0.13 %
+off, while tt read 0.139 (`signoff sim signoff/vetref.toml model --corner ff_hot`). Cause: the
+bipolar replicas ran at VT ln 8 over R1's nominal value, and at the low resistor corner the core's
+bipolars carry 17 % more, where Q1's eight emitters no longer follow Q2's ideality. Fix: the
+replicas run at VT ln 8 over R1's design value at the corner's sheet: 0.148 mV at ff_hot and
+0.141 mV at ss_cold.
+
+**The planted fault's check started a clean run of every row.** `signoff run signoff/vetref.toml
+--only faults` first runs every row on a clean copy (the 30-sample trim and tc runs among them),
+which is the whole sign-off run, so it was stopped. The fault was checked instead by applying
+tests/faults/rtrim_segment4_unit_skipped.patch to a copy of the project and running the model
+bench there at each corner: model_match read 2.08, 2.07 and 2.09 mV at tt, ss_cold and ff_hot
+against 1 mV, and 0.139, 0.141 and 0.148 mV on the unpatched netlists.
+
 ## Open
 
 **Start-up misses at most crossings with the gate filter's bypass** (`make crossings`,
