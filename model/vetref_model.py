@@ -96,6 +96,7 @@ class Bipolar:
     veb0: float  # V, VEB2 at T_REF and the replica's current
     ideality: tuple  # n in n VT ln(I), polynomial in T
     delta_gain: tuple  # (VEB2 - VEB1) / (VT ln8) at equal currents, polynomial in T
+    reference_sheet: float = SHEET["nom"]  # Ohm/sq that set the replicas' current
 
     def veb2(self, temp_c, current, reference_current):
         """Q2's VEB at current, where the replica ran at reference_current (PTAT)."""
@@ -131,7 +132,7 @@ def fit_bipolar(temp_c, veb2, veb2_double, veb1, sheet=SHEET["nom"]):
     solution, *_ = np.linalg.lstsq(design, veb2, rcond=None)
     vg0, veb0, eta_less_one = solution
     bipolar = Bipolar(vg0=float(vg0), eta=float(eta_less_one + 1.0), veb0=float(veb0),
-                      ideality=ideality, delta_gain=delta_gain)
+                      ideality=ideality, delta_gain=delta_gain, reference_sheet=sheet)
     reference = replica_current(temp_c, sheet)
     residual = veb2 - bipolar.veb2(temp_c, reference, reference)
     delta_residual = (veb2 - veb1) - (bipolar.veb2(temp_c, reference, reference) - bipolar.veb1(temp_c, reference, reference))
@@ -224,7 +225,7 @@ def solve_core(params, temp_c, mode="ngspice"):
     alpha_y = polynomial(core.alpha_y, temp_c)
     mismatch = polynomial(core.mismatch, temp_c)
     offset = polynomial(core.offset, temp_c)
-    reference = float(replica_current(temp_c, params.sheet))
+    reference = float(replica_current(temp_c, bipolar.reference_sheet))
     if min(r1, r5a, r5b) <= 0:
         raise ModelError(f"a core resistor is not positive at {temp_c} C")
 

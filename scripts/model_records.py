@@ -204,8 +204,8 @@ def document(runs, card, samples_tc, samples_card, pairs, noise, commit):
             "largest deviation from the whole IP's VOUT over 0 to 100 C as model.max_dev_mv (row "
             "model_match, at most 1 mV). Every figure below is marked model or transistors. The transistor "
             "figures come from the extracted core with the other blocks as schematics, as in CI.", ""]
-    out += [f"Written by scripts/model_records.py (`make model-records`) at commit {commit}; each run's command is "
-            "given with its figures.", ""]
+    out += [f"Written by scripts/model_records.py (`make model-records`) on the sources of commit {commit}; "
+            "each run's command is given with its figures.", ""]
 
     out += ["## Equations", "",
             "Q2's emitter-base voltage at a PTAT current follows VEB2(T) = VG0 - (VG0 - VEB0) T/T0 - "
@@ -256,7 +256,7 @@ def document(runs, card, samples_tc, samples_card, pairs, noise, commit):
              ("max_dev_mv", "model_match: worst deviation (mV, limit 1)"), ("max_dev_temp_c", "at (C)")]
     for key, label in names:
         rows.append([label] + [f"{runs[corner]['printed'][key]:.5g}" for corner in CORNERS])
-    out += [table(["figure (model)"] + list(CORNERS), rows), ""]
+    out += [table(["figure (model, except where marked transistors)"] + list(CORNERS), rows), ""]
     out += ["Commands: `signoff sim signoff/vetref.toml model --corner tt`, the same with `--corner ss_cold` "
             "and `--corner ff_hot`.", ""]
     rows = []
@@ -280,18 +280,19 @@ def document(runs, card, samples_tc, samples_card, pairs, noise, commit):
 
     out += ["## Resistor spread", ""]
     rows = []
-    nominal_curve = model.vout_curve(tt)
     for label, sheet in (("low, 1700 Ohm/sq", 1700.0), ("nominal, 2000 Ohm/sq", 2000.0), ("high, 2300 Ohm/sq", 2300.0)):
         scaled = scaled_resistors(tt, sheet / model.SHEET["nom"])
         curve = model.vout_curve(scaled)
-        rows.append([label, f"{model.vout(scaled, 27.0) * 1e3:.2f}", f"{(curve - nominal_curve)[2] * 1e3:+.2f}",
-                     f"{model.box_tc_ppm(curve):.1f}"])
-    out += [table(["sheet (model, tt devices)", "VOUT at 27 C (mV)", "against nominal at 20 C (mV)",
-                   "box coefficient (ppm/C)"], rows), ""]
+        rows.append([label, f"{model.vout(scaled, 27.0) * 1e3:.2f}",
+                     f"{(model.vout(scaled, 27.0) - model.vout(tt, 27.0)) * 1e3:+.2f}",
+                     f"{(curve[-1] - curve[0]) * 1e3:+.2f}", f"{model.box_tc_ppm(curve):.1f}"])
+    out += [table(["sheet (model, tt devices)", "VOUT at 27 C (mV)", "against nominal (mV)",
+                   "tilt 0 to 100 C (mV)", "box coefficient (ppm/C)"], rows), ""]
     out += ["Every resistor of the tt fit is scaled by the sheet's ratio, heads and all, with the devices "
             "held at tt. VOUT is a resistor ratio, so only the bipolars' current moves: VEB2 changes by "
-            "VT ln(1/ratio) and reaches VOUT at about VOUT/VBG. The corners ss_cold and ff_hot combine the "
-            "sheet with process, supply and temperature (table above).", ""]
+            "VT ln(1/ratio), which is PTAT, so it moves the level by about VOUT/VBG of that and the tilt "
+            "with it. The corners ss_cold and ff_hot combine the sheet with process, supply and "
+            "temperature (tables above).", ""]
 
     sigma_offset = model.spread(value[0] for value in pairs.values())
     sigma_tilt = model.spread(value[1] for value in pairs.values())
@@ -330,8 +331,8 @@ def document(runs, card, samples_tc, samples_card, pairs, noise, commit):
         frequency, density = record["frequency"], record["density"]
         rows.append([corner] + [f"{at(frequency, density, value) * 1e9:.0f}" for value in (10, 100, 1e3, 1e4, 1e5)]
                     + [f"{record['integral'] * 1e6:.1f}", f"{record['printed']['vn_uvrms']:.1f}"])
-    out += [table(["corner", "10 Hz", "100 Hz", "1 kHz", "10 kHz", "100 kHz (nV/rtHz)",
-                   "10 Hz to 100 kHz, model's integral (uVrms)", "noise bench (uVrms)"], rows), ""]
+    out += [table(["corner", "at 10 Hz (nV/rtHz)", "100 Hz", "1 kHz", "10 kHz", "100 kHz",
+                   "10 Hz to 100 kHz, integral of the density (uVrms)", "noise bench's own integral (uVrms)"], rows), ""]
     out += ["An estimate from ngspice's .noise, which knows nothing of a clocked circuit and leaves the kit's "
             "resistor bodies silent. The density is the noise bench's output spectrum with its body proxies "
             "(`signoff sim signoff/vetref.toml noise --corner CORNER`, then the run's own deck once more "
