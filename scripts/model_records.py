@@ -243,7 +243,7 @@ def document(runs, card, samples_tc, samples_card, pairs, noise, commit):
 
     out += ["## Parameters and the comparison with the transistors", ""]
     rows = []
-    names = [("vg0_v", "VG0 (V)"), ("eta", "eta"), ("veb2_27c_v", "VEB2 at 27 C (V)"), ("ideality", "n at 27 C"),
+    names = [("vg0_v", "VG0 (V)"), ("eta", "eta"), ("veb2_27c_v", "VEB2 at 27 C, replica current (V)"), ("ideality", "n at 27 C"),
              ("delta_veb_gain", "g at 27 C"), ("r1_kohm", "R1 (kOhm)"), ("r5a_kohm", "R5A (kOhm)"),
              ("r5b_kohm", "R5B (kOhm)"), ("s_over_r1", "S/R1"), ("alpha", "a = IX/I5 at 27 C"),
              ("mirror_mismatch_pct", "I6/I5 - 1 at 27 C (%)"), ("mirror_offset_mv", "VY - VX at 27 C (mV)"),
