@@ -41,8 +41,8 @@ V5_VX_MAX = 1.46
 VR1_MIN = 0.030  # V
 VOUT_WINDOW = (0.3, 0.9)  # V
 
-BLOCK_PROBES = ("v5", "vx", "v6", "ve1", "vy", "v2", "i5", "i6", "e2", "e2d", "e1",
-                "ir5a", "ir5b", "ir1", "ir6a", "ir6b", "vunit", "vswitch", "vt0", "izc", "vzb")
+BLOCK_PROBES = ("v5", "vx", "v6", "ve1", "vy", "i5", "i6", "e2", "e2d", "e1",
+                "ir5a", "ir5b", "ir1", "ir6a", "ir6b", "vunit", "vswitch", "vt0", "izc")
 
 
 class BenchError(Exception):
@@ -176,7 +176,6 @@ let vx = v(vx)
 let v6 = v(v6)
 let ve1 = v(ve1)
 let vy = v(xcore.vy)
-let v2 = v(v2)
 let i5 = i(vi5)
 let i6 = i(vi6)
 let e2 = v(e2)
@@ -191,8 +190,7 @@ let vunit = v(unit) - v(level)
 let vswitch = v(swd) - v(level)
 let vt0 = v(vt)
 let izc = i(vizc)
-let vzb = v(vzb)
-print v5 vx v6 ve1 vy v2 i5 i6 e2 e2d e1 ir5a ir5b ir1 ir6a ir6b vunit vswitch vt0 izc vzb
+print v5 vx v6 ve1 vy i5 i6 e2 e2d e1 ir5a ir5b ir1 ir6a ir6b vunit vswitch vt0 izc
 """
 
 MIRROR = "\n".join(

@@ -287,3 +287,11 @@ def test_core_chain_that_branches_or_is_missing_fails():
 def test_bench_outside_signoff_exits_non_zero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 2
+
+
+@pytest.mark.parametrize("line,failed", [
+    ("Error: no such vector v5", True), ("doAnalyses: TRAN:  Timestep too small", True),
+    ("simulation(s) aborted", True), ("Undefined parameter [vdd]", True),
+    ("v5 = 7.2935448730e-01", False), ("Warning: singular matrix:  check node xcore.v3", False)])
+def test_ngspice_log_errors(line, failed):
+    assert bool(bench.ERROR.search(line)) == failed
