@@ -442,7 +442,13 @@ replicas run at VT ln 8 over R1's design value at the corner's sheet: 0.148 mV a
 which is the whole sign-off run, so it was stopped. The fault was checked instead by applying
 tests/faults/rtrim_segment4_unit_skipped.patch to a copy of the project and running the model
 bench there at each corner: model_match read 2.08, 2.07 and 2.09 mV at tt, ss_cold and ff_hot
-against 1 mV, and 0.139, 0.141 and 0.148 mV on the unpatched netlists.
+against 1 mV, and 0.139, 0.141 and 0.148 mV on the unpatched netlists. `--only` takes groups
+alone (`--only spec:model_match` is refused), so no narrower signoff run holds the fault.
+
+**The records script stopped at the tc_card run at ss_cold** (`make model-records`). Cause:
+`signoff sim` exits 1 when a row misses, as tc_untrimmed_card does there (signoff/pending), and the
+script took that for a failed simulation. Fix: an exit of 0 or 1 is read, and the figures printed in
+the run's own logs decide; a run that printed none still fails.
 
 ## Open
 
