@@ -9,9 +9,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
 CORE_CONFIG := signoff/vr_core.toml
-BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim
+BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim model
 
-.PHONY: all venv logic logic-sim flow layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs trim-sweep plots area datasheet clean
+.PHONY: all venv logic logic-sim flow layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs trim-sweep model-records plots area datasheet clean
 
 # Logic netlist, typical-corner benches, table of results
 all: venv logic sim
@@ -119,6 +119,10 @@ RUN ?= signoff run of both configurations in build/signoff
 datasheet: venv logic
 	$(PY) scripts/area.py > build/area.md
 	$(PY) scripts/datasheet.py --run "Figures from: $(RUN)."
+
+# Model records: fits and comparison at each corner, card mode, spreads, noise, trim linearity (doc/model.md)
+model-records: venv logic layout
+	$(PY) scripts/model_records.py
 
 clean:
 	rm -rf build spec
