@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Every finding of the design reviews of vetref, with the case that fails without its fix, its
-severity, the fix, the test or run that covers it, and its state. Three reviews stand behind it:
+severity, the fix, the test or run that covers it, and its state. These reviews and runs stand behind it:
 
 * DR-1 to DR-10: the review of the plan, by reading only, before any circuit existed.
 * SR-1: the second review of the plan, by reading the requirements and the plan only.
@@ -12,6 +12,7 @@ severity, the fix, the test or run that covers it, and its state. Three reviews 
   VSS), by one reviewer who had no part in it, reading only the specification and the changed plan,
   before it was built. B-5 to B-10: the same kind of review of the buffer's gate filter and its
   start-up bypass, after they were built.
+* C-1: a finding of the runs at the crossings of the specification's ranges (``make crossings``).
 
 Unless a row says otherwise, a figure comes from a transistor-level ngspice run with the drawn core's
 extracted netlist and every other block's schematic, at the corners of the specification (tt: 1.8 V,
@@ -44,8 +45,11 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - high
      - S/R1 centred between the ngspice and the card tilt; card-mode characterisation bench
      - tc bench (row tc_untrimmed) and the command bench tc_card (project row tc_untrimmed_card) in
-       ``signoff run``; ``make tc-card``
-     - ngspice: 17.3 to 18.8 ppm/C (met); card mode: 49.9 to 63.1 ppm/C, missed at ss_cold (63.1 against 60), pending: the card tilt rose from 57.2 ppm/C with the buffer's gate filter, and re-centring toward the card would take tc_untrimmed_mismatch (59.5) over 60
+       ``signoff run``; ``make tc-card``; the model's card mode against tc_card (``make
+       model-records``, doc/model.md) and its known answers in pytest
+       (tests/test_model.py: VEB2 -1.45 mV at 0 C and +6.0 mV at 100 C through IQ = VT ln 8 / R1)
+     - ngspice: 17.3 to 18.8 ppm/C (met); model against tc_card at tt, ss_cold, ff_hot: 53.2/54.5,
+       62.5/63.1, 48.2/49.9 ppm/C (model/transistors); card mode: 49.9 to 63.1 ppm/C, missed at ss_cold (63.1 against 60), pending: the card tilt rose from 57.2 ppm/C with the buffer's gate filter, and re-centring toward the card would take tc_untrimmed_mismatch (59.5) over 60
    * - DR-3 A lead across R4 cannot hold 45 degrees from 10 to 100 pF
      - buffer_pm at 10 and 100 pF
      - high
@@ -95,8 +99,11 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - medium
      - The tester procedure measures the step from two codes and checks the neighbours
      - pytest tests/test_tester.py (known answers, readings in both orders, missing and garbled
-       readings); trim bench (row trim_code)
-     - met: the pytest cases pass; trim_code 0 LSB at every corner and sample
+       readings, the range edge at 2.9 and 3.1 mV at both ends); trim bench (row trim_code);
+       ``make trim-sweep`` (doc/trim-sweep.md)
+     - met: the pytest cases pass; trim_code 0 LSB at every corner and sample; the procedure on 112
+       transistor runs (3 corners, 9 crossings, 100 samples at tt) picks the best code every time,
+       worst trimmed error +1.36 mV; beyond the range the end code's reading decides against 3 mV
    * - DR-9 Inverted trim slope
      - trim_code and vout_trimmed with the switch closed on TRIM[k] = 1
      - high
@@ -222,5 +229,22 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - VDD dips, 1 us PD pulses, 1 ms ramps: VOUT recovers with the filter's time constant
      - medium
      - PD resets the bypass delay and closes the bypass at once (checked); no fix for brown-outs
-     - scratch transient at tt, 100 pF, PD high for 1 us (doc/design-notes.md); the brown-out and slow-ramp cases are not run
-     - 1 us PD pulse: RDY falls 10 ns after PD, the bypass closes 23 ns after, VOUT back within 1 % 23.7 us after release; brown-outs and slow ramps open, listed in signoff/pending
+     - scratch transient at tt, 100 pF, PD high for 1 us (doc/design-notes.md); brownout bench in
+       ``make review-runs`` (runs rows b10_brownout_settle and b10_brownout_peak, doc/review-runs.md):
+       10 us dips to 0.9 V and 0.3 V and a 1 ms ramp, 100 pF, at tt, ss_cold and ff_hot
+     - 1 us PD pulse: RDY falls 10 ns after PD, the bypass closes 23 ns after, VOUT back within 1 %
+       23.7 us after release; dips: back within 1 % in 15.1 to 40.4 us (40.4 at ss_cold, 0.9 V);
+       1 ms ramp: 85.0 us after the ramp ends at ss_cold against the plan's 40 (missed, open in
+       signoff/pending); peaks 0.25 to 0.48 %
+   * - C-1 Benches judged a figure from a false operating point (found by ``make crossings``)
+     - pm_test at the crossing fs_cold_lv printed a phase margin from an operating point with VOUT at
+       5.44 V (doc/crossings.md); pm, pm_test, core_loop, psrr, step, idd and noise checked only the
+       core's state
+     - medium
+     - each of these benches prints state_ok (bipolars conducting, VOUT inside 0.55 to 0.65 V at mid
+       code, TP following VOUT in pm_test) and its row's figures only from that state, so that any
+       other state fails its row as not measured
+     - every row of these benches in ``signoff run``; ``signoff sim sweeps/runs.toml pm_test --corner
+       fs_cold_lv``
+     - met: figures at tt unchanged; pm_test at fs_cold_lv finds the circuit's state (VOUT 0.603 V,
+       81.2 degrees with 100 pF)

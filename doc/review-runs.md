@@ -270,3 +270,105 @@ Read again from the run's saved output, whose exit code was not recorded.
 | wait_us | 223.46 | 223.61 |
 
 
+## brownout
+
+B-10: supply dips to 0.9 V and 0.3 V and a 1 ms supply ramp, 100 pF.
+
+`signoff sim sweeps/runs.toml brownout --corner tt,ss_cold,ff_hot -j 2 --out /work/main/build/review_runs/brownout`
+
+### tt
+
+| figure | value |
+|---|---|
+| vf_a | 0.60075..0.60075 |
+| vmax_a | 0.60075 |
+| v5_a | 0.68053 |
+| vx_a | 0.48595 |
+| vf_b | 0.60075..0.60075 |
+| vmax_b | 0.60215 |
+| v5_b | 0.68053 |
+| vx_b | 0.48595 |
+| vf_c | 0.60071 |
+| vmax_c | 0.60223 |
+| v5_c | 0.68053 |
+| vx_c | 0.48595 |
+| ratio_a | 1.4004 |
+| ratio_b | 1.4004 |
+| ratio_c | 1.4004 |
+| final_ok | 1 |
+| dip_settle_us | 22.386 |
+| dip_peak_pct | 0 |
+| deep_settle_us | 15.125 |
+| deep_peak_pct | 0.23249 |
+| ramp_settle_us | 0 |
+| ramp_peak_pct | 0.25428 |
+| brownout_settle_us | 22.386 |
+| brownout_peak_pct | 0.25428 |
+
+- row b10_brownout_settle: missed on the schematic, 84.975 us (at most 40) at ss_cold; 3 values from 17.363 to 84.975, 1 outside
+- row b10_brownout_peak: met on the schematic, 0.4845288 % (at most 1) at ff_hot; 3 values from 0.25428 to 0.48453
+
+### ss_cold
+
+| figure | value |
+|---|---|
+| vf_a | 0.59945..0.59945 |
+| vmax_a | 0.5999 |
+| v5_a | 0.72985 |
+| vx_a | 0.51586 |
+| vf_b | 0.59947..0.59947 |
+| vmax_b | 0.60168 |
+| v5_b | 0.72985 |
+| vx_b | 0.51586 |
+| vf_c | 0.59916 |
+| vmax_c | 0.59916 |
+| v5_c | 0.72985 |
+| vx_c | 0.51586 |
+| ratio_a | 1.4148 |
+| ratio_b | 1.4148 |
+| ratio_c | 1.4148 |
+| final_ok | 1 |
+| dip_settle_us | 40.437 |
+| dip_peak_pct | 0.075636 |
+| deep_settle_us | 28.034 |
+| deep_peak_pct | 0.36757 |
+| ramp_settle_us | 84.975 |
+| ramp_peak_pct | 0 |
+| brownout_settle_us | 84.975 |
+| brownout_peak_pct | 0.36757 |
+
+- row b10_brownout_settle: missed on the schematic, 84.975 us (at most 40) at ss_cold; 3 values from 17.363 to 84.975, 1 outside
+- row b10_brownout_peak: met on the schematic, 0.4845288 % (at most 1) at ff_hot; 3 values from 0.25428 to 0.48453
+
+### ff_hot
+
+| figure | value |
+|---|---|
+| vf_a | 0.60022 |
+| vmax_a | 0.6004 |
+| v5_a | 0.54337 |
+| vx_a | 0.40238 |
+| vf_b | 0.60022..0.60022 |
+| vmax_b | 0.60038 |
+| v5_b | 0.54337 |
+| vx_b | 0.40238 |
+| vf_c | 0.60025 |
+| vmax_c | 0.60316 |
+| v5_c | 0.54337 |
+| vx_c | 0.40238 |
+| ratio_a | 1.3504 |
+| ratio_b | 1.3504 |
+| ratio_c | 1.3504 |
+| final_ok | 1 |
+| dip_settle_us | 17.363 |
+| dip_peak_pct | 0.029773 |
+| deep_settle_us | 16.34 |
+| deep_peak_pct | 0.02609 |
+| ramp_settle_us | 0 |
+| ramp_peak_pct | 0.48453 |
+| brownout_settle_us | 17.363 |
+| brownout_peak_pct | 0.48453 |
+
+- row b10_brownout_settle: missed on the schematic, 84.975 us (at most 40) at ss_cold; 3 values from 17.363 to 84.975, 1 outside
+- row b10_brownout_peak: met on the schematic, 0.4845288 % (at most 1) at ff_hot; 3 values from 0.25428 to 0.48453
+
