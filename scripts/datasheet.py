@@ -132,7 +132,8 @@ def source_of(row):
 
 
 def number(value):
-    return f"{value:.4g}"
+    """Four significant figures; areas and other large figures in whole units."""
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 def table(rows, values, figures):
@@ -157,7 +158,8 @@ def splice(document, rows_table, run_line, begin=BEGIN, end=END):
         raise DatasheetError(f"doc/datasheet.md must hold each of {begin} and {end} once, in order")
     head, rest = document.split(begin)
     _, tail = rest.split(end)
-    return f"{head}{begin}\n{run_line}\n\n{rows_table}\n{end}{tail}"
+    lead = f"{run_line}\n\n" if run_line else ""
+    return f"{head}{begin}\n{lead}{rows_table}\n{end}{tail}"
 
 
 def table_file(path, what):

@@ -310,18 +310,24 @@ def main(argv=None):
                         text = rerun(folder, "idd", branch_deck((folder / "run.sp").read_text(), power_down),
                                      "branches_pd" if power_down else "branches")
                         found = read_branches(text)
-                        idd = re.search(r"^idd_ua\s*=\s*(\S+)", text, re.M)
-                        if not idd:
-                            raise PlotError(f"idd: no idd_ua in the branch run at {corner}")
                         total = sum(found.values())
+                        if power_down:
+                            # the bench prints idd_ua only from the working state, which PD leaves
+                            idd_text = "-"
+                        else:
+                            idd = re.search(r"^idd_ua\s*=\s*(\S+)", text, re.M)
+                            if not idd:
+                                raise PlotError(f"idd: no idd_ua in the branch run at {corner}")
+                            idd_text = f"{float(idd.group(1)):.4g}"
                         table.append(f"| {corner} | {int(power_down)} | " + " | ".join(
-                            f"{found[n]:.4g}" for _, _, n in BRANCHES) + f" | {total:.4g} | {float(idd.group(1)):.4g} |")
+                            f"{found[n]:.4g}" for _, _, n in BRANCHES) + f" | {total:.4g} | {idd_text} |")
                 record.append(f"- supply current by branch (uA; a negative sign is current into VDD): `{command}`, "
                               "the deck copied with an ammeter in each block's supply, PD low and PD high")
             record += ["", *table, ""]
             (out / "branches.md").write_text(
-                f"From `make plots` on {datetime.date.today().isoformat()}: the idd bench's deck at each corner "
-                "(extracted core), one ammeter in each block's supply.\n\n" + "\n".join(table) + "\n")
+                f"From `make plots` on {datetime.date.today().isoformat()}: the deck of `signoff sim signoff/vetref.toml "
+                "idd --corner tt` (and ff_hot, `--samples 0`, extracted core) run again with one ammeter in each "
+                "block's supply, PD low and PD high; uA.\n\n" + "\n".join(table) + "\n")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -113,22 +113,31 @@ bench of signoff/vetref.toml simulates its extracted netlist. The picture is doc
 ## Commands
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, Yosys with
-read_slang, Magic, netgen, KLayout, and the sky130A kit under PDK_ROOT. Both commands install the
-Python packages they use (numpy, scipy, pytest, matplotlib, gdstk) into `.venv` from PyPI.
+read_slang, Magic, netgen, KLayout, Icarus Verilog (iverilog, vvp), OpenROAD with the
+OpenROAD-flow-scripts tree under FLOW_HOME (its sky130hd platform), and the sky130A kit under
+PDK_ROOT. Both commands install the Python packages they use (numpy, scipy, pytest, matplotlib,
+gdstk) into `.venv` from PyPI.
 
 - `make` builds the logic netlist (`make logic`, Yosys to sky130_fd_sc_hd, written into build/),
   runs every bench once at the typical corner through `signoff sim`, and prints the table of results.
 - `make layout` writes the drawn core to build/layout/vr_core.gds; `make layout-png` redraws
   doc/vr_core_layout.png from it with KLayout.
-- `make check` is what CI runs: the layout, the pytest tests, then `signoff run` on
-  signoff/vr_core.toml and signoff/vetref.toml, each whole.
+- `make logic-sim` runs the logic's self-checking bench and reset test in Icarus (RTL and netlist);
+  `make flow` runs the kit's stock OpenROAD flow on vr_ctrl into build/flow (about a minute).
+- `make check` is what CI runs (`.ci/run` installs what it needs and calls it): the layout, the
+  pytest tests, then `signoff run` on signoff/vr_core.toml and signoff/vetref.toml, each whole.
 
-Longer runs outside CI: `make sens` (the sensitivity table), `make tc-card` (card-mode temperature
-characterisation at every corner), `make logic-dc` (the logic netlist's truth table on transistors),
-`make mc` (the trim bench over 100 mismatch samples at tt, recorded in doc/mc.md), `make crossings`
-(every block's shortest bench at the nine crossings of the specification's ranges, in doc/crossings.md;
-about 15 minutes with six runs at once) and `make review-runs` (the design review's own runs, in
-doc/review-runs.md; about an hour, most of it the 30-sample start-up).
+Longer runs outside CI, each recorded in doc/ with its failures: `make sens` (the sensitivity
+table), `make tc-card` (card-mode temperature characterisation at every corner), `make logic-dc` (the
+logic netlist's truth table on transistors), `make mc` (the trim bench over 100 mismatch samples at
+tt, doc/mc.md), `make crossings` (every block's shortest bench at the nine crossings of the
+specification's ranges, doc/crossings.md; about 15 minutes with six runs at once), `make
+review-runs` (the design review's own runs, doc/review-runs.md; about an hour, most of it the
+30-sample start-up), `make trim-sweep` (the tester procedure on the trim bench at the corners, the
+crossings and 100 mismatch samples, doc/trim-sweep.md; about 15 minutes), `make model-records` (the
+model's fits and records at each corner, doc/model.md; about 4 minutes), and for the datasheet
+`make plots` (its curves, doc/*.png, with doc/plots.md naming their runs), `make area` and `make
+datasheet RUN="..."` (its tables from the last whole sign-off run).
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. While rows stand open it ends with SIGNOFF OPEN.
