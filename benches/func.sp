@@ -38,6 +38,8 @@ ctp tp 0 30p
 + v(xdut.xana.xbuf.vza)=0.5 v(xdut.xana.v2f)=0.8 v(xdut.xana.xbuf.vc)=0.25 v(xdut.xana.xbuf.p8)={vdd-0.4}
 + v(xdut.xana.xbuf.dt)={vdd} v(xdut.xana.xbuf.swp)={vdd} v(xdut.xana.xbuf.swn)=0
 
+* Operating points to 6 uV (default reltol 1e-3 leaves up to 0.4 mV on VOUT)
+.option reltol=1e-5
 .control
 * start from the ramp at mid code
 * uic: the ramp starts from the unpowered circuit, as the supply does at t = 0

@@ -81,6 +81,22 @@ def core_chains(text):
     return chains
 
 
+def trim_unit(text):
+    """(width, length) of the trim string's one-unit segment xr0_0 in vr_rtrim; the block run copies it."""
+    for line in subcircuit(text, "vr_rtrim"):
+        fields = line.split("$")[0].split()
+        if fields and fields[0].lower() == "xr0_0":
+            values = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", " ".join(fields[1:])))
+            try:
+                width, length = float(values["w"]), float(values["l"])
+            except (KeyError, ValueError):
+                raise BenchError(f"vr_rtrim: no W and L on {line.strip()!r}") from None
+            if width <= 0 or length <= 0:
+                raise BenchError(f"vr_rtrim: W or L not positive on {line.strip()!r}")
+            return width, length
+    raise BenchError("vr_rtrim: no unit xr0_0")
+
+
 def walks(edges, start):
     """Every resistor chain from start through inner nets to a stop net: (end, units)."""
     result = []
@@ -218,13 +234,13 @@ def chain_block(chains):
     return "\n".join(lines)
 
 
-def block_deck(header, netlist, chains, sheet=model.SHEET["nom"]):
+def block_deck(header, netlist, chains, sheet=model.SHEET["nom"], unit=(model.WIDTH, model.UNIT_LENGTH)):
     steps = "".join(BLOCK_STEP.format(temp=temp, iq=float(model.replica_current(temp, sheet)),
                                       iq_double=REPLICA_DOUBLE * float(model.replica_current(temp, sheet)))
                     for temp in TEMPERATURES)
     return BLOCK_DECK.format(header=header, netlist=netlist, mirror=MIRROR, q1=Q1, chains=chain_block(chains),
-                             level=STRING_LEVEL, unit_current=UNIT_CURRENT, width=model.WIDTH,
-                             unit_length=model.UNIT_LENGTH, switch_current=SWITCH_CURRENT, steps=steps)
+                             level=STRING_LEVEL, unit_current=UNIT_CURRENT, width=unit[0],
+                             unit_length=unit[1], switch_current=SWITCH_CURRENT, steps=steps)
 
 
 WHOLE_PRINT = """\
@@ -428,9 +444,11 @@ def main():
         print(f"model: {name} is not set or unknown; run through signoff", file=sys.stderr)
         return 2
     try:
-        chains = core_chains(Path(netlist).read_text(encoding="utf-8"))
+        cells = Path(netlist).read_text(encoding="utf-8")
+        chains = core_chains(cells)
+        unit = trim_unit(cells)
         print("model: block runs", file=sys.stderr, flush=True)
-        points = block_points(simulate(folder, "blocks", block_deck(header, netlist, chains, model.SHEET[passive])))
+        points = block_points(simulate(folder, "blocks", block_deck(header, netlist, chains, model.SHEET[passive], unit)))
         params = fit(points, model.SHEET[passive])
         print("model: whole IP over temperature", file=sys.stderr, flush=True)
         measured = whole_points(simulate(folder, "whole", whole_deck(header, netlist)))

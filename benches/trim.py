@@ -116,6 +116,9 @@ cl vout 0 10p
 rtp tp 0 100meg
 ctp tp 0 30p
 
+* Operating points to 6 uV: at the default reltol (1e-3) each code's point, found from its
+* neighbour's, stopped up to 0.4 mV short and showed a false alternation of 0.2 LSB between codes.
+.option reltol=1e-5
 {option}
 {follow_params}
 {follow_nodesets}

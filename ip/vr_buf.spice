@@ -101,8 +101,9 @@ xr7f R7E VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
 xr8 VZB VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=710
 
 * Fixed part of R4, returned to VZA
-* VOUT = VZ + IZC (R4 + string), so R4 and segment 4 carry the last 0.1 V at mid code.
-xr4 VT VZA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=138.1
+* VOUT = VZ + IZC (R4 + string), so R4 and segment 4 carry the last 0.1 V at mid code. l 136.656
+* (48.20 kOhm): 0.51 kOhm under l 138.1, for the 16 trim units of 1.232 kOhm at mid code.
+xr4 VT VZA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=136.656
 
 * Source follower
 * Carries the ladder's 5 uA and IZC in weak inversion. W/L = 100 keeps V8 at 1.13 V at ss, 0 C.

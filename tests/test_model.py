@@ -284,6 +284,21 @@ def test_core_chain_that_branches_or_is_missing_fails():
         bench.core_chains("* nothing\n")
 
 
+def test_trim_unit_read_from_the_netlist():
+    width, length = bench.trim_unit((ROOT / "ip" / "vr_rtrim.spice").read_text())
+    assert (width, length) == (5.73, 3.403)
+    text = ".subckt vr_rtrim VFB VT VSS\nxr0_0 VFB t1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=4.5\n.ends\n"
+    assert bench.trim_unit(text) == (5.73, 4.5)
+    with pytest.raises(bench.BenchError, match="no W and L"):
+        bench.trim_unit(text.replace("l=4.5", "l=four"))
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.trim_unit(text.replace("l=4.5", "l=-4.5"))
+    with pytest.raises(bench.BenchError, match="no unit"):
+        bench.trim_unit(text.replace("xr0_0", "xr9_9"))
+    with pytest.raises(bench.BenchError, match="no subcircuit"):
+        bench.trim_unit("* nothing\n")
+
+
 def test_bench_outside_signoff_exits_non_zero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 2

@@ -211,6 +211,15 @@ then failed ("no such variable"), and a plot named by count (noise7) did not exi
 single-point noise analysis makes one plot, not two. Fix: the lines go after the deck reads the
 integral and take the spectrum with `setplot previous`; any error line in the rerun fails the script.
 
+**The trim bench showed a false alternation of 0.2 LSB between codes.** Its TP and VOUT readings
+at tt stepped alternately 0.78 and 1.2 LSB around codes 6 to 15 (trim bench, `signoff sim
+signoff/vetref.toml trim --corner tt --samples 0`, trim_readings.csv), while the model's string
+(doc/model.md) gave at most 0.06 LSB. Cause: each code's operating point starts from its
+neighbour's, and ngspice's default reltol of 1e-3 let Newton stop up to 0.4 mV short. The same deck
+run again with `.option reltol=1e-6 vntol=1e-9` read 0.065 LSB worst, at the major carry. Fix: the
+trim and func decks set reltol 1e-5, as the tc deck already did: worst DNL 0.066 LSB at tt; every
+row of the two benches moved by at most 0.01 mV (function_typ 0.754, tp_vbe_error 0.16 mV at tt).
+
 **The crossings script failed every start-up run** (`make crossings`: "unreadable figure
 'vout_final=0.59993..0.59993'"): signoff prints a range where a figure has several values, and the
 script read only plain numbers. Fix: a range is read as its two ends, and a garbled or backward range
@@ -305,6 +314,15 @@ taken at the highest crossing over the whole sweep.
 **Yosys wrote the logic flat and with the kit's Verilog port order.** Fix: the script clears the
 top attribute before write_spice and builds its cell modules from the kit's SPICE subcircuit lines,
 so the power pins come in the order that the transistor netlists use.
+
+**The trim step was 1.948 mV, short of the specification's 2 mV steps over +-32 mV.** The model's
+trim records (`make model-records`) and the trim bench read 1.94 to 1.95 mV a code at the three
+corners, so the range was -31.2 to +29.2 mV about mid code. Cause: the string's units were sized for
+IZC = 1.67 uA, but the buffer's IZC is 1.62 uA at tt (5/6 of I5 less the copies' offset). Fix: units
+of 1.232 kOhm (l 3.403 in place of 3.313) and R4's fixed part 0.51 kOhm shorter (l 136.656), so
+that mid code stays where it was: 1.994 mV a code at tt, code 0 at -31.97 mV and code 31 at
++29.83 mV about mid code, function_typ 0.754 mV (func bench at tt, extracted core). The model bench
+now reads the unit's length from the netlist, not from a constant of its own.
 
 ## Layout
 
