@@ -168,6 +168,15 @@ core), which through the copies' gm/ID (about 23 /V at 100 C) and VOUT's 0.6 V p
 current is about 0.55 mV of VOUT at ff_hot and 0.13 mV at tt. It is inside the tc bench's run at
 ff_hot (tc_untrimmed), which stays met.
 
+**The trim step was 1.948 mV, short of the specification's 2 mV steps over +-32 mV.** The model's
+trim records (`make model-records`) and the trim bench read 1.94 to 1.95 mV a code at the three
+corners, so the range was -31.2 to +29.2 mV about mid code. Cause: the string's units were sized for
+IZC = 1.67 uA, but the buffer's IZC is 1.62 uA at tt (5/6 of I5 less the copies' offset). Fix: units
+of 1.232 kOhm (l 3.403 in place of 3.313) and R4's fixed part 0.51 kOhm shorter (l 136.656), so
+that mid code stays where it was: 1.994 mV a code at tt, code 0 at -31.97 mV and code 31 at
++29.83 mV about mid code, function_typ 0.754 mV (func bench at tt, extracted core). The model bench
+now reads the unit's length from the netlist, not from a constant of its own.
+
 ## Benches
 
 **The start-up bench began each start from a powered operating point.** Its supply source held
@@ -314,15 +323,6 @@ taken at the highest crossing over the whole sweep.
 **Yosys wrote the logic flat and with the kit's Verilog port order.** Fix: the script clears the
 top attribute before write_spice and builds its cell modules from the kit's SPICE subcircuit lines,
 so the power pins come in the order that the transistor netlists use.
-
-**The trim step was 1.948 mV, short of the specification's 2 mV steps over +-32 mV.** The model's
-trim records (`make model-records`) and the trim bench read 1.94 to 1.95 mV a code at the three
-corners, so the range was -31.2 to +29.2 mV about mid code. Cause: the string's units were sized for
-IZC = 1.67 uA, but the buffer's IZC is 1.62 uA at tt (5/6 of I5 less the copies' offset). Fix: units
-of 1.232 kOhm (l 3.403 in place of 3.313) and R4's fixed part 0.51 kOhm shorter (l 136.656), so
-that mid code stays where it was: 1.994 mV a code at tt, code 0 at -31.97 mV and code 31 at
-+29.83 mV about mid code, function_typ 0.754 mV (func bench at tt, extracted core). The model bench
-now reads the unit's length from the netlist, not from a constant of its own.
 
 ## Layout
 
