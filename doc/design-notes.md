@@ -423,6 +423,42 @@ drawn core extracted:
   taken: start-up, mode and the benches' nodesets on D5 and DX are still to be run and
   set, and it costs the replica's current (2.4 uA at tt) at all times.
 
+Fix: the copies' gates on their own line V2R, driven by Md, a diode-connected copy of a unit Mu on
+V2F through a cascoded NMOS mirror; Mu and Md run at every TSEL (about 0.4 uA more supply current
+at ff_hot), so nothing on V2F changes state when TSEL changes, and the copies' charge lands on V2R,
+which Md brings back within 1 mV about 10 us later at ss_cold. Six W 64 L 2 and twelve W 16 L 4 PMOS with source, drain and
+body at VDD stand in on V2F for the idle copies' capacitance. The mode bench (`signoff sim
+sweeps/runs.toml mode --corner tt,ss_cold,ff_hot -j 2 --at cload=10p,100p`, drawn core extracted)
+reads wait_down_us 22.1 and 24.5 us at tt, 45.4 and 48.0 us at ss_cold, 14.7 and 17.6 us at ff_hot
+(100 and 10 pF); wait_up_us 25.7 to 29.5 us. At ss_cold the wait stays above 40 us: with TSEL = 10
+from the supply ramp, V2F is still settling at 150 us after the filter's bypass opens (a probe copy
+of the mode deck had V2F 78 uV below V2G there, against 14 uV before the change, since the
+stand-in in place of the running copies gives V2F its normal-mode capacitance). The row stays in
+signoff/pending. With the change, the rows read (`signoff sim signoff/vetref.toml BENCH --corner
+tt,ss_cold,ff_hot -j 2`, drawn core extracted): tp_vbe_error 0.562 mV worst (ss_cold; 0.187
+before), supply_current 10.77 uA worst (ff_hot; 10.37), psrr_band 28.64 dB (ff_hot, 100 pF; 29.0),
+psrr_100hz 46.05 dB (ss_cold; 46.1), tp_leakage 216 pA (ff_hot; unchanged). The func bench's
+nodesets take V2R and the mirror's nodes: without them, its operating point at tt landed on the
+false state (VOUT 1.2 V).
+
+Attempts on the way, each run on a copy of the signoff run's mode deck (first transient only, to
+350 us, so the waits there are read against the value at 350 us; ngspice outside signoff) unless
+a signoff command is named:
+- A gate switch Msg (NMOS W 0.84 L 0.5, gate at TVBE) from V2F to V2R, V2R floating while the
+  replica is off, and the stand-in bank on V2F: 31.4 us at tt but 117 us at ss_cold. With TSEL =
+  10 the copies and the stand-in both hang on V2F (13 pF), the core settles more slowly under the
+  closed bypass, and the bypass opened with V2F 2.0 mV below V2G. Dropped.
+- The same without the stand-in, and with two antiparallel diode-connected lvt NMOS (W 0.42 L 8)
+  to bound V2R's drift: 27.0, 38.5 and 18.3 us at tt, ss_cold and ff_hot, but supply_step 14.2 mV
+  and psrr_band 21.9 dB at ff_hot (`signoff sim signoff/vetref.toml step` and `psrr --corner
+  ff_hot`): V2F had lost the idle copies' 4 pF. A floating V2R also drifts: Msg's junction draws
+  1.7 pA from it at ff, 100 C (device deck). Dropped.
+- V2R from Md through a single NMOS mirror (W 16 L 8), Mu and Md W 64 L 2: 22.0 us at tt, but V2R
+  sat 2.2 mV below V2F and TP 2.07 mV above its old value (Mu's VSD 1.28 V against Md's 0.9 V).
+  With Mu and Md at L 8 and the mirror at L 16, V2R was 4.5 mV low and still settling 60 us after
+  the ramp. Cascoding the mirror (ND at two VGS) with L 2: tp_vbe_error 0.986 mV at ss_cold (func
+  bench), where Mu's VSD is 0.41 V against Md's 0.96 V. L 4: the fix above.
+
 **A 1 us power-down pulse restarts cleanly.** PD (EN low) pulls OK low in the start-up branch,
 so RDY falls 10 ns after PD, RDYB discharges DT and SWN closes the filter's bypass 23 ns after PD.
 After the pulse the whole sequence runs again: RDY rises 4.7 us after release, the bypass opens
