@@ -36,6 +36,7 @@ ctp tp 0 30p
 .nodeset v(vout)=0.6 v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.xbuf.v8)=1.1 v(xana.xbuf.v7)=0.95
 + v(xana.xbuf.vza)=0.5 v(xana.v2f)={vdd-0.5} v(xana.xbuf.vc)=0.25 v(xana.xbuf.p8)={vdd-0.4}
 + v(xana.xbuf.dt)={vdd} v(xana.xbuf.swp)={vdd} v(xana.xbuf.swn)=0
++ v(xana.xbuf.dt2)={vdd} v(xana.xbuf.sfp)={vdd} v(xana.xbuf.sfn)=0
 
 .control
 * gate line swept from nearly off to beyond the conducting state

@@ -37,6 +37,7 @@ ctp tp 0 30p
 + v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
 + v(xdut.xana.xbuf.vza)=0.5 v(xdut.xana.v2f)=0.8 v(xdut.xana.xbuf.vc)=0.25 v(xdut.xana.xbuf.p8)={vdd-0.4}
 + v(xdut.xana.xbuf.dt)={vdd} v(xdut.xana.xbuf.swp)={vdd} v(xdut.xana.xbuf.swn)=0
++ v(xdut.xana.xbuf.dt2)={vdd} v(xdut.xana.xbuf.sfp)={vdd} v(xdut.xana.xbuf.sfn)=0
 
 .control
 * start from the ramp at mid code

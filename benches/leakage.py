@@ -13,8 +13,8 @@ MINUTES = 10
 # (block, gate net, drain net), so that the drawn core's extracted netlist is read as the schematic is.
 # The buffer holds V8 and VOUT at VSS until ready (RDYB) and while off (EN_B), and VC until ready;
 # the test multiplexer's gates from VOUT are off with TSEL = 00. Once the gate filter's bypass has
-# opened, its transmission gate (SWN, SWP) is off between V2G and V2F, and so is the switch that tied
-# VC to R7's tap (SWN). V7 has no off device.
+# opened, both its transmission gates (SWN, SWP and SFN, SFP) are off between V2G and V2F, and so is
+# the switch that tied VC to R7's tap (SWN). V7 has no off device.
 TARGETS = (
     ("vr_core", "EN", "V1"),
     ("vr_core", "EN", "V2G"),
@@ -28,6 +28,8 @@ TARGETS = (
     ("vr_tmux", "TOUTB", "VOUT"),
     ("vr_buf", "SWN", "V2G"),
     ("vr_buf", "SWP", "V2G"),
+    ("vr_buf", "SFN", "V2G"),
+    ("vr_buf", "SFP", "V2G"),
     ("vr_buf", "SWN", "VC"),
 )
 # The high-gain nodes, held to 50 pA unmatched at ff, 1.98 V, 100 C (DR-5): leak_worst_pa is theirs.

@@ -47,6 +47,7 @@ ctp tp 0 30p
 + v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.xbuf.v8)=1.1 v(xana.xbuf.v7)=0.95
 + v(xana.xbuf.vza)=0.5 v(xana.v2f)=0.8 v(xana.xbuf.vc)=0.25 v(xana.xbuf.p8)={vdd-0.4}
 + v(xana.xbuf.dt)={vdd} v(xana.xbuf.swp)={vdd} v(xana.xbuf.swn)=0
++ v(xana.xbuf.dt2)={vdd} v(xana.xbuf.sfp)={vdd} v(xana.xbuf.sfn)=0
 
 .control
 * operating point and bipolar check

@@ -29,25 +29,28 @@ xmp8_6 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.
 xrg V2G V2F VDD sky130_fd_pr__res_xhigh_po w=0.35 l=542
 xcg V2F VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* Filter bypass, closed until about 25 us after ready
+* Filter bypass, opened in two steps after ready
 * The core settles from the kick within about 10 us of RDY (0.1 mV of VSG at tt); Rg is shorted
 * until well after, so the copies follow V2G at once through start-up, from power-down and from
-* the held state, and V2F is within 0.1 mV of V2G when the bypass opens at tt. The delay is fixed,
-* not timed on the core's settling: at the crossing ss_cold_rlow the bypass opens while VOUT is
-* still 4 % high and leaves V2F 1.6 mV below V2G, and start-up misses there (doc/crossings.md).
+* the held state. The wide gate opens about 25 us after RDY at tt, 17 us at ss_cold, where the core
+* can still be settling; the narrow gate beside it stays closed for a second delay, about 20 us, so
+* V2F keeps following V2G and takes back the wide gate's channel charge. One gate of W 4 alone left
+* V2F 0.4 mV below V2G at ss_cold (VOUT 0.4 % high for tau) and 1.6 mV at the crossing ss_cold_rlow,
+* where it opened while VOUT was still 4 % high (settled at 69 us).
 * A transmission gate of standard-VT devices (DR-5: no lvt off switch on V2G) is on at every
 * corner: the NMOS sees the core's VSG, 0.8 to 1.0 V, the PMOS sees V2G. Off, both sit with no
 * voltage across them, so only their junctions leak onto V2G. W 4: with W 1, V2F's 9 pF lagged V2G
 * by up to 30 mV during the kick, the core then settled from the high-current side over 10 us, and
 * VOUT followed it 2.3 % over at ff_hot, 100 pF.
-* When the gate opens, its channel charge lands partly on V2F and stays there for tau. At ss_cold
-* the NMOS carries nearly all of it (the PMOS has little drive at V2G = 0.66 V): 0.83 mV on V2F and
-* VOUT 1.1 % over (PD release, 100 pF). Mswd, an NMOS of half the switch's width with its source and
-* drain on V2F, takes half of that charge back as SWP rises: -0.55 mV at ss_cold, +0.26 mV at
-* ff_hot, where the PMOS carries more. On, it adds 8 fF from V2F to SWP, which is VDD.
+* When the wide gate opens, most of its channel charge lands on V2F; Mswd, an NMOS of half the
+* switch's width with its source and drain on V2F, takes half of the NMOS share back as SWP rises.
+* On, it adds 8 fF from V2F to SWP, which is VDD. The narrow gate's own charge is about 1 fF,
+* 0.1 mV on V2F's 9 pF at most.
 xmswn V2G SWN V2F VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmswp V2G SWP V2F VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmswd V2F SWP V2F VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsfn V2G SFN V2F VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsfp V2G SFP V2F VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bypass delay
 * DT charges from a narrow, long copy on V2G (about 7 nA at tt once the core has settled, several
@@ -62,6 +65,17 @@ xi6p SWN DT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 xi6n SWN DT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi7p SWP SWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi7n SWP SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Second delay, for the narrow gate
+* DT2 is held at VSS while the wide gate is on and then charges as DT did, from the same copy into
+* the same 0.3 pF.
+xmdc2 DT2 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdr2 DT2 SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdt2 DT2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF
+xi8p SFN DT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi8n SFN DT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi9p SFP SFN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi9n SFP SFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Cascode on Mp8
 xmp8c V8 VC P8 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58

@@ -91,7 +91,7 @@ def test_every_target_matches_the_product_netlists():
     found = leakage.find_targets(leakage.subcircuits(leakage.joined(text)))
     names = sorted(line.split()[0] for _, _, line in found)
     assert names == sorted(["xmpd1", "xmpd2", "xmsua", "xmh8r", "xmh8e", "xmclampo", "xmoff", "xmvc",
-                            "xton", "xtop", "xmswn", "xmswp", "xmvcb"])
+                            "xton", "xtop", "xmswn", "xmswp", "xmsfn", "xmsfp", "xmvcb"])
 
 
 @pytest.mark.parametrize("stdout, code", [
