@@ -32,6 +32,10 @@ ctp tp 0 30p
 + v(xdut.xana.xbuf.dt)={vdd} v(xdut.xana.xbuf.swp)={vdd} v(xdut.xana.xbuf.swn)=0
 + v(xdut.xana.xbuf.dt2)={vdd} v(xdut.xana.xbuf.sfp)={vdd} v(xdut.xana.xbuf.sfn)=0
 
+* Newton stops within reltol of VOUT: at the default 1e-3 psrr_100hz at ss_cold moved by 2.7 dB with
+* the path that Newton took to the same operating point
+.option reltol=1e-5
+
 .control
 * operating point
 op
