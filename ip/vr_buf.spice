@@ -33,7 +33,7 @@ xcg V2F VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * The core settles from the kick within about 10 us of RDY (0.1 mV of VSG at tt); Rg is shorted
 * until well after, so the copies follow V2G at once through start-up, from power-down and from
 * the held state. The wide gate opens about 25 us after RDY at tt, 17 us at ss_cold, where the core
-* can still be settling; the narrow gate beside it stays closed for a second delay, about 20 us, so
+* can still be settling; the narrow gate beside it stays closed for a second delay about as long, so
 * V2F keeps following V2G and takes back the wide gate's channel charge. One gate of W 4 alone left
 * V2F 0.4 mV below V2G at ss_cold (VOUT 0.4 % high for tau) and 1.6 mV at the crossing ss_cold_rlow,
 * where it opened while VOUT was still 4 % high (settled at 69 us).

@@ -82,6 +82,82 @@ the supply unpredictably, and RDY reached 0.68 V at VDD = 0.9 V, which released 
 Fix: in the delay chain, the stage that drives RDY favours its NMOS, and the buffer's clamps act on
 its own inverted RDY.
 
+### Bypass release
+
+**The gate filter's bypass opened in one step and left its charge on V2F.** With one wide gate
+(W 4) opening on a fixed delay after RDY, V2F sat 0.4 mV below V2G at ss_cold and VOUT stood
+0.4 % high for the filter's 35 us (probe copy of the startup deck, ramp, 10 pF, extracted core);
+at the crossing ss_cold_rlow the gate opened while V2G was still settling from the kick, V2F kept
+1.6 mV of error and the start settled at 69.4 us (make crossings). Fix: a narrow gate (NMOS and
+PMOS, W 0.42 L 0.5) beside the wide one stays closed for a second delay, DT2, which starts when
+the wide gate opens and runs as the first one does (same copy, same 0.3 pF, about as long). Until
+then V2F follows V2G and hands back the wide gate's charge; the narrow gate's own charge is about
+1 fF. Figures (signoff sim of startup, extracted core):
+
+| where | before | after |
+|---|---|---|
+| ss_cold, startup_margin / startup_peak | 40.25 us / 0.62 % | 39.95 us / 0.35 % |
+| tt | 30.30 us / 0.22 % | 30.77 us / 0.24 % |
+| ff_hot | 27.80 us / 0.07 % | 28.17 us / 0.05 % |
+| ss_cold_rlow, settling, 10 / 100 pF | 69.4 / 68.5 us | 36.0 / 36.6 us |
+| fs_cold_lv, settling, 100 pF | 42.9 us | 36.1 us |
+| ss_cold_hv, settling, 10 pF | 42.6 us | 42.0 us |
+| ff_hot_rhigh, settling, 10 pF | 43.9 us | 44.5 us |
+| sf_cold_lv, settling / peak, 100 pF | 42.0 us / 9.1 % | 42.0 us / 9.2 % |
+| ff_cold_hv, peak, 100 / 10 pF | 10.4 / 6.6 % | 9.6 / 6.9 % |
+| ff_hot_lv, peak, 100 pF | 1.49 % | 1.42 % |
+| fs_cold_lv, peak, 100 pF | 3.2 % | 3.6 % |
+
+The corners are from `signoff sim signoff/vetref.toml startup --corner ss_cold -j 2` (then tt and
+ff_hot), the crossings from `signoff sim sweeps/runs.toml startup --corner
+ss_cold_rlow,ff_cold_hv,sf_cold_lv,ss_cold_hv,ff_hot_lv,ff_hot_rhigh,fs_cold_lv -j 2 --samples 0`.
+The other benches at tt, ss_cold and ff_hot (`signoff sim signoff/vetref.toml BENCH --corner C -j 2
+--samples 0` for idd, psrr, step, pm, pm_test, core_loop, func, tc and noise) read against the
+README's results table: supply_current 8.85 uA at tt (8.83), supply_step 7.43 mV at ff_hot (7.38),
+buffer_pm 78.8 and buffer_pm_test_mode 76.8 degrees at ff_hot (unchanged), core_pm 65.6 degrees at
+ss_cold (65.5), psrr_100hz 46.02 dB at ss_cold (46.1) and psrr_band 28.9 dB at ff_hot (29.0), tc
+18.7 ppm/C at ff_hot (18.8), function 0.76 mV at tt, noise unchanged.
+
+**The split-top check read 317 uV at ss_cold after the narrow gate was added.** (core_loop bench,
+ss_cold, extracted core.) Cause: the whole-IP copy had no nodesets on the buffer's nodes, the
+split copy had them, and Newton stopped each within its own reltol of VOUT. Fix: both copies take
+the same nodesets; 0.087 uV at ss_cold.
+
+**psrr_100hz at ss_cold fell from 46.1 to 43.4 dB with the same change.** (psrr bench, ss_cold.)
+Cause: the operating point moved 0.33 mV at VOUT with Newton's path, inside the default reltol,
+and the 100 Hz figure at 1.62 V follows the operating point closely. Fix: reltol 1e-5 in the
+bench, as in the tc bench: 46.02 dB, and 46.13 dB for the single gate.
+
+**The crossings' peaks come from the core's recovery from the kick, not from the bypass.** At
+ff_cold_hv, PD release, 100 pF, RDY comes 3.8 us after release while V2G is still 93 mV below its
+final value (the core at several times IREF); the fast buffer follows it and VOUT reaches +9.8 %
+(probe copy of the startup deck, wide and narrow gates both still closed). At ss_cold the same
+overshoot is hidden by the buffer's own slow rise (V8 takes about 12 us to come within 60 mV of
+its final value), and that rise sets startup_margin there. Attempts, each a probe copy of the
+startup deck on the extracted core:
+- RDY's delay charged from a copy of Mb's current (the detector pair's other side, whose share
+  falls while the core runs high) instead of Ma's, four copies: ff_cold_hv, 100 pF, peak 0.03 %
+  but RDY at 35.2 us and settled at 55.0 us; twelve copies: ss_cold, 10 pF, RDY at 76 us, settled
+  at 113.9 us. Cause: Mb's share at the settled state depends on the pair's slope and its drain
+  voltage, so the delay spreads several times over the corners. Dropped.
+- V8 held at an lvt diode's voltage (W 60 L 2, about Mnz's threshold) instead of VSS until ready,
+  so that the buffer starts without slewing V8 from zero: ss_cold, 10 pF, peak 13.5 % and 48.4 us.
+  Cause: the buffer then follows the core's overshoot at ss_cold too. Dropped.
+- Cf 10.5 pF cut to 0.4 pF, to see whether VC's charging from R7's tap slows VOUT's last percent:
+  ss_cold 41.5 us and ff_hot_rhigh 45.5 us, both slower (10 pF). Dropped; the slow last percent at
+  ff_hot_rhigh and ss_cold_hv (V8 within 10 mV only 30 us after RDY) is the buffer loop's own
+  settling, Cc over beta gm8.
+A release timed on the core's settled state still needs a detector whose threshold does not
+spread with the corner, for example a second detector pair with a built-in ratio that reports the
+core above about 1.4 IREF; the rows stay in signoff/pending until then.
+
+**The 1 ms supply ramp settles 58.0 us after the ramp ends at ss_cold, against 40** (brownout
+bench, `signoff sim sweeps/runs.toml brownout --corner ss_cold -j 2 --out build/bo`, extracted
+core; 85.0 us with the single gate). The 10 us dip to 0.9 V settles in 40.2 us (40.4) and the dip
+to 0.3 V in 28.0 us (28.0), with a peak of 0.07 % (0.37). Cause: RDY rises early in the slow ramp,
+both gates have opened long before the ramp ends, and V2F keeps the VSG of a lower supply for the
+filter's 35 us. The row stays in signoff/pending.
+
 ## Buffer and trim
 
 **VOUT came out 15 % high with Mp7 and Mp8 built from four series-parallel units.** Cause: in the
@@ -493,30 +569,23 @@ rule above is held by its known-answer tests alone.
 
 ## Open
 
-**Start-up misses at most crossings with the gate filter's bypass** (`make crossings`,
-doc/crossings.md, extracted core): VOUT's peak reaches 10.4 % at ff_cold_hv, 9.1 % at sf_cold_lv,
-8.7 % at ss_cold_rlow and 3.2 % at fs_cold_lv with 100 pF, and settling takes 69 us at ss_cold_rlow
-and 42 to 44 us at sf_cold_lv, fs_cold_lv and ff_hot_rhigh. A probe copy of the start-up deck at
-ss_cold_rlow with 100 pF shows the sequence: RDY at about 18 us while the core is still coming down
-from the kick (V5 0.750 V at 20 us, 0.7295 V settled), VOUT up to 0.634 V at 25 us with it, and the
-bypass opening at about 28 us; just after it V2F sits 1.62 mV below V2G, which the copies carry to
-VOUT as about +25 mV, and which decays only with the filter's 35 us. Cause: the bypass opens on a
-fixed delay from a copy of the core's current, which is shortest exactly where the core runs fast
-and overshoots, and its channel charge at 1.62 V, where the NMOS side carries most of it, is not
-cancelled by the half-width dummy. Fix, not made: open the bypass in two steps (a large switch, then
-a small one a few microseconds later, so that the first one's charge is shared back through the
-second) and time the release on the core's settling, not on a fixed delay; the crossings stay listed
-in signoff/pending until then.
+**Start-up misses at most crossings** (`make crossings`, doc/crossings.md, extracted core). The
+two-step bypass (Start-up, Bypass release) settled ss_cold_rlow in 36.6 us (69.4 before) and
+fs_cold_lv in 36.1 us (42.9), but VOUT's peak still reaches 9.6 % at ff_cold_hv, 9.2 % at
+sf_cold_lv, 8.8 % at ss_cold_rlow, 3.6 % at fs_cold_lv and 1.4 % at ff_hot_lv with 100 pF, and
+settling takes 42.0 to 44.5 us at ss_cold_hv, sf_cold_lv and ff_hot_rhigh (signoff sim of startup at
+the seven crossings, --samples 0). The peaks come from the core's recovery from the kick, which a
+fast buffer follows after RDY; the slow settling at ss_cold_hv and ff_hot_rhigh is the buffer
+loop's own last percent. The attempts and the next step are in Start-up, Bypass release.
 
-**startup_margin misses at ss_cold by 0.25 us since every start begins unpowered.** startup bench at
-ss_cold, 10 pF, ramp start: 40.25 us against 40 (RDY at 17.4 us, the last exit from the 1 % band 22.8
-us later; extracted core). Attempts: (1) the ready-delay capacitor in vr_start from 0.08 to 0.06 pF:
-RDY comes while the core is still recovering from the kick, 48.9 us and a 2.48 % peak at 100 pF; (2) to
-0.11 pF: 46.7 us with a 0.27 % peak; (3) the buffer's and the pair trials recorded above and below
-(the bypass delay, Cg, the kick's length) moved it the same way or further. The delay of 0.08 pF
-stays; the row stands in signoff/pending. The time from RDY to the end of settling is set by the
-filter bypass opening after ready; a release timed on the core's own settling, rather than a fixed
-delay from a copy of its current, is the next step.
+**startup_margin missed at ss_cold by 0.25 us since every start begins unpowered.** startup bench
+at ss_cold, 10 pF, ramp start: 40.25 us against 40 with the single bypass gate (RDY at 17.4 us, the
+last exit from the 1 % band 22.8 us later; extracted core). Attempts: (1) the ready-delay capacitor
+in vr_start from 0.08 to 0.06 pF: RDY comes while the core is still recovering from the kick, 48.9
+us and a 2.48 % peak at 100 pF; (2) to 0.11 pF: 46.7 us with a 0.27 % peak; (3) the buffer's and
+the pair trials recorded above and below (the bypass delay, Cg, the kick's length) moved it the
+same way or further. Fix: the two-step bypass, 39.95 us (Start-up, Bypass release). The margin is
+0.05 us: the buffer's rise after RDY sets it.
 
 **Larger cell mirror pairs broke start-up at ss_cold, so the untrimmed spread stays at 7.19 mV
 (root-sum-square).** scripts/sens.py reads 7.19 mV at tt with the sizes above (schematic), against
