@@ -69,7 +69,7 @@ xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
 * Power-down
 * Standard-VT PMOS with L 1, not lvt, pull V1 and V2G to VDD when EN is low, so that their off
 * leakage into the high-gain nodes stays small (DR-5, leakage bench at ff, 1.98 V, 100 C: 2.4 pA
-* into V1; 15.5 pA into V2G with the buffer's filter bypass, against 50).
+* into V1; 19.5 pA into V2G with the buffer's two filter-bypass gates, against 50).
 xmpd1 V1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpd2 V2G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
