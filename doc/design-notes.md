@@ -156,7 +156,8 @@ bench, `signoff sim sweeps/runs.toml brownout --corner ss_cold -j 2 --out build/
 core; 85.0 us with the single gate). The 10 us dip to 0.9 V settles in 40.2 us (40.4) and the dip
 to 0.3 V in 28.0 us (28.0), with a peak of 0.07 % (0.37). Cause: RDY rises early in the slow ramp,
 both gates have opened long before the ramp ends, and V2F keeps the VSG of a lower supply for the
-filter's 35 us. The row stays in signoff/pending.
+filter's 35 us. At tt and ff_hot the bench meets its rows: 22.4 and 17.5 us, peaks 0.33 and
+0.49 % (same command at each corner). The ss_cold row stays in signoff/pending.
 
 ## Buffer and trim
 
