@@ -143,7 +143,7 @@ startup deck on the extracted core:
 - V8 held at an lvt diode's voltage (W 60 L 2, about Mnz's threshold) instead of VSS until ready,
   so that the buffer starts without slewing V8 from zero: ss_cold, 10 pF, peak 13.5 % and 48.4 us.
   Cause: the buffer then follows the core's overshoot at ss_cold too. Dropped.
-- Cf 10.5 pF cut to 0.4 pF, to see whether VC's charging from R7's tap slows VOUT's last percent:
+- Cf 10.5 pF cut to 0.2 pF, to see whether VC's charging from R7's tap slows VOUT's last percent:
   ss_cold 41.5 us and ff_hot_rhigh 45.5 us, both slower (10 pF). Dropped; the slow last percent at
   ff_hot_rhigh and ss_cold_hv (V8 within 10 mV only 30 us after RDY) is the buffer loop's own
   settling, Cc over beta gm8.
