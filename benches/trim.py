@@ -57,7 +57,14 @@ FOLLOW = [("ns_vout", "vout", "0.6"), ("ns_v2", "xdut.v2", "0.8"), ("ns_v1", "xd
           ("ns_s", "xdut.xana.xstart.s", "0.22"), ("ns_td", "xdut.xana.xstart.td", "0.34"),
           ("ns_ok", "xdut.xana.xstart.ok", "{vdd-0.06}"), ("ns_dl", "xdut.xana.xstart.dl", "{vdd}"),
           ("ns_dlb", "xdut.xana.xstart.dlb", "0"), ("ns_sug", "xdut.xana.xstart.sug", "0"),
-          ("ns_rdy", "xdut.rdy", "{vdd}")]
+          ("ns_rdy", "xdut.rdy", "{vdd}"),
+          # the buffer's filtered gate line and its two-step bypass, the test multiplexer's V2R line
+          ("ns_v2f", "xdut.xana.v2f", "0.8"), ("ns_dt", "xdut.xana.xbuf.dt", "{vdd}"),
+          ("ns_swp", "xdut.xana.xbuf.swp", "{vdd}"), ("ns_swn", "xdut.xana.xbuf.swn", "0"),
+          ("ns_dt2", "xdut.xana.xbuf.dt2", "{vdd}"), ("ns_sfp", "xdut.xana.xbuf.sfp", "{vdd}"),
+          ("ns_sfn", "xdut.xana.xbuf.sfn", "0"), ("ns_v2r", "xdut.xana.xtmux.v2r", "0.8"),
+          ("ns_nd", "xdut.xana.xtmux.nd", "1.1"), ("ns_nm", "xdut.xana.xtmux.nm", "0.55"),
+          ("ns_nb", "xdut.xana.xtmux.nb", "0.5")]
 
 
 def follow_params():

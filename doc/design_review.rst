@@ -12,6 +12,9 @@ severity, the fix, the test or run that covers it, and its state. These reviews 
   VSS), by one reviewer who had no part in it, reading only the specification and the changed plan,
   before it was built. B-5 to B-10: the same kind of review of the buffer's gate filter and its
   start-up bypass, after they were built.
+* B-11 to B-16: the same kind of review of the gate filter's two-step bypass release and of the
+  test multiplexer's own gate line V2R, by one reviewer who had no part in them, reading the
+  specification, the plan and the two changes, after they were built.
 * C-1: a finding of the runs at the crossings of the specification's ranges (``make crossings``).
 
 Unless a row says otherwise, a figure comes from a transistor-level ngspice run with the drawn core's
@@ -236,6 +239,51 @@ runs outside CI (``make crossings``, ``make review-runs``).
        23.7 us after release; dips: back within 1 % in 15.1 to 40.4 us (40.4 at ss_cold, 0.9 V);
        1 ms ramp: 85.0 us after the ramp ends at ss_cold against the plan's 40 (missed, open in
        signoff/pending); peaks 0.25 to 0.48 %
+   * - B-11 Mismatch of the V2R mirror moves the VBE reading
+     - Mu/Md (W 64 L 4) and mna2/mnb2 (W 16 L 8) add about 0.67 mV sigma onto V2R; with 0.56 mV of
+       systematic error at ss_cold, about one part in six would read TP more than 1 mV from V5
+       (reviewer's arithmetic from the kit's threshold coefficients)
+     - medium
+     - OPEN_B11_FIX
+     - OPEN_B11_RUN
+     - OPEN_B11_STATE
+   * - B-12 Mu's gate capacitance on V2F is new load on V2G during the kick
+     - the stand-ins replace the former copies gate for gate, Mu adds about 0.5 to 1 pF; more
+       capacitance there raised the start-up overshoot before; ff, 1.98 V, 0 C, 100 pF already peaks
+       at 9.6 %
+     - medium
+     - OPEN_B12_FIX
+     - startup bench at the three corners in ``signoff run``; ``make crossings``
+     - OPEN_B12_STATE
+   * - B-13 On a slow supply ramp both releases happen while VDD is still rising
+     - 1 ms ramp at ss_cold: RDY at about 1.45 V, both gates open 34 us later, V2F then holds a gate
+       voltage of a lower supply and decays with 35 us: VOUT about 5 % off when VDD arrives
+     - medium
+     - none yet: a release held until a supply-level detector fires (not a dV/dt detector, which the
+       10 % step would trip) is the fix named; the mechanism predates the two-step release
+     - brownout bench in ``make review-runs`` (1 ms ramp at three corners)
+     - open: settles OPEN_B13_FIG after the ramp ends at ss_cold against the plan's 40 us (signoff/pending, b10-brownout)
+   * - B-14 The bypass delays shrink where the core is slowest
+     - the delay from a W 0.42 L 8 copy is 17 us at ss_cold against 25 at tt; the second delay copies
+       it, so V2F is free at RDY + 34 us at ss_cold, and at ss_cold_rlow, with a higher IREF, earlier
+     - low
+     - none: the margin is reported by the runs; a larger DT2 capacitor is the fix named
+     - startup bench at ss_cold in ``signoff run``; ``make crossings`` (ss_cold_rlow)
+     - OPEN_B14_STATE
+   * - B-15 The V2R mirror's cascode has no headroom at ss, 1.62 V, 0 C
+     - V2R about 0.66 V against NM about 0.57 V: mnb at 90 mV of VDS, the saturation edge
+     - low
+     - OPEN_B15_FIX
+     - func bench (tp_vbe_error) at ss_cold
+     - OPEN_B15_STATE
+   * - B-16 TP's 30 pF dumps its VBE charge onto VOUT when TSEL leaves 10
+     - TP at 0.73 V at 0 C joins VOUT through the gate: +16 % with 10 pF, +30 mV with 100 pF,
+       sunk only by the ladder and the feedback path (tau 3.5 and 11.3 us)
+     - low
+     - none in the circuit: the datasheet gives the tester's wait after TSEL leaves 10, with its
+       criterion (TP within 0.5 mV), at each corner and load
+     - mode bench in ``make review-runs`` (wait after TSEL 10 to 01 with a code step, 10 and 100 pF)
+     - OPEN_B16_STATE
    * - C-1 Benches judged a figure from a false operating point (found by ``make crossings``)
      - pm_test at the crossing fs_cold_lv printed a phase margin from an operating point with VOUT at
        5.44 V (doc/crossings.md); pm, pm_test, core_loop, psrr, step, idd and noise checked only the

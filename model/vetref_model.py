@@ -247,8 +247,11 @@ def solve_core(params, temp_c, mode="ngspice"):
     # I5 in uA for the solver's scaling
     solution, info, status, message = optimize.fsolve(
         lambda x: equations([x[0] * 1e-6, x[1], x[2]]), [2.0, 0.0, 0.0], full_output=True, xtol=1e-13)
-    if status != 1 or max(abs(value) for value in info["fvec"]) > 1e-7:
-        raise ModelError(f"core equations unsolved at {temp_c} C: {message}")
+    # The residual decides, in mV: fsolve can stop with "not making good progress" (status 5) when
+    # the residual is already at the floating-point floor (6e-14 mV seen at tt, 20 C).
+    residual = max(abs(value) for value in info["fvec"])
+    if not residual <= 1e-7:
+        raise ModelError(f"core equations unsolved at {temp_c} C (residual {residual:.3g} mV, status {status}): {message}")
     return nodes(solution[0] * 1e-6, solution[1], solution[2])
 
 

@@ -310,3 +310,24 @@ def test_bench_outside_signoff_exits_non_zero(monkeypatch):
     ("v5 = 7.2935448730e-01", False), ("Warning: singular matrix:  check node xcore.v3", False)])
 def test_ngspice_log_errors(line, failed):
     assert bool(bench.ERROR.search(line)) == failed
+
+
+def test_core_solution_is_judged_by_its_residual(monkeypatch):
+    """fsolve's status 5 at the floating-point floor is a solution; a large residual is not."""
+    real = model.optimize.fsolve
+
+    def stalled(function, start, **options):
+        solution, info, _, _ = real(function, start, **options)
+        return solution, info, 5, "The iteration is not making good progress"
+
+    monkeypatch.setattr(model.optimize, "fsolve", stalled)
+    assert model.solve_core(hand_parameters(), 27.0)["i5"] > 0
+
+    def wrong(function, start, **options):
+        solution, info, _, _ = real(function, start, **options)
+        info = dict(info, fvec=np.array([1e-3, 0.0, 0.0]))
+        return solution, info, 1, "converged"
+
+    monkeypatch.setattr(model.optimize, "fsolve", wrong)
+    with pytest.raises(model.ModelError, match="residual"):
+        model.solve_core(hand_parameters(), 27.0)
