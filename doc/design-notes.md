@@ -306,6 +306,14 @@ run again with `.option reltol=1e-6 vntol=1e-9` read 0.065 LSB worst, at the maj
 trim and func decks set reltol 1e-5, as the tc deck already did: worst DNL 0.066 LSB at tt; every
 row of the two benches moved by at most 0.01 mV (function_typ 0.754, tp_vbe_error 0.16 mV at tt).
 
+**The trim bench found no operating point at code 14 once the bypass had two gates and the test
+multiplexer its V2R line** (`signoff run signoff/vetref.toml`: trim at tt and 10 of 30 samples,
+"no pass found a valid operating point at code 14", ngspice range errors from the trim units).
+Cause: each code's operating point starts from its neighbour's values of the nodes in the bench's
+follow list, and the new nodes (V2F, the bypass delays DT and DT2 with their gate drives, V2R and
+its mirror's ND, NM, NB) were not in it, so every code after the first started them from zero.
+Fix: they are in the list; trim_code 0 LSB at tt again.
+
 **The crossings script failed every start-up run** (`make crossings`: "unreadable figure
 'vout_final=0.59993..0.59993'"): signoff prints a range where a figure has several values, and the
 script read only plain numbers. Fix: a range is read as its two ends, and a garbled or backward range
@@ -664,6 +672,11 @@ tests/faults/rtrim_segment4_unit_skipped.patch to a copy of the project and runn
 bench there at each corner: model_match read 2.08, 2.07 and 2.09 mV at tt, ss_cold and ff_hot
 against 1 mV, and 0.139, 0.141 and 0.148 mV on the unpatched netlists. `--only` takes groups
 alone (`--only spec:model_match` is refused), so no narrower signoff run holds the fault.
+
+**The model bench stopped at tt after the two circuit changes** ("core equations unsolved at 20 C:
+The iteration is not making good progress"). Cause: scipy's fsolve returned status 5 with a residual
+of 6e-14 mV, at the floating-point floor, and the model took any status but 1 as unsolved. Fix: the
+residual decides (at most 1e-7 mV); a test holds both cases. model_match 0.141 mV at tt.
 
 **The records script stopped at the tc_card run at ss_cold** (`make model-records`). Cause:
 `signoff sim` exits 1 when a row misses, as tc_untrimmed_card does there (signoff/pending), and the
