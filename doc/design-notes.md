@@ -312,7 +312,11 @@ multiplexer its V2R line** (`signoff run signoff/vetref.toml`: trim at tt and 10
 Cause: each code's operating point starts from its neighbour's values of the nodes in the bench's
 follow list, and the new nodes (V2F, the bypass delays DT and DT2 with their gate drives, V2R and
 its mirror's ND, NM, NB) were not in it, so every code after the first started them from zero.
-Fix: they are in the list; trim_code 0 LSB at tt again.
+Fix: they are in the list; trim_code 0 LSB at tt again. The tc deck (and the model's whole-IP
+run, which is the tc deck) had the same gap: 7 of 30 samples at tt gave range errors, and the
+planted trim-string fault voided the model run instead of failing it; with the nodes in its
+list, every one of 30 samples at each of the three corners holds (54.1 ppm/C worst, `signoff sim
+signoff/vetref.toml tc --corner tt,ss_cold,ff_hot`), and the fault reads 2.13 to 2.15 mV.
 
 **The crossings script failed every start-up run** (`make crossings`: "unreadable figure
 'vout_final=0.59993..0.59993'"): signoff prints a range where a figure has several values, and the
