@@ -1,7 +1,7 @@
 # vetref
 
 vetref is a 0.600 V buffered bandgap reference for the on-die droop and thermal monitors of a
-processor, on SKY130 (sky130A). It runs from 1.62 to 1.98 V over 0 to 100 C, draws about 7 uA at
+processor, on SKY130 (sky130A). It runs from 1.62 to 1.98 V over 0 to 100 C, draws about 9 uA at
 1.8 V besides its 120 kOhm load ladder, has a 5-bit trim of about 2 mV a code and a power-down pin,
 and brings its output or a VBE to a test pin that a production tester uses to set the trim.
 
