@@ -206,35 +206,39 @@ corner named in the legend.
 
 Records too long for CI come from the Python model (model/vetref_model.py), whose parameters are
 fitted at each corner to block runs of the same netlists (the command bench model, run by CI at every
-corner); its agreement with the whole IP over 0 to 100 C is the row model_match above (0.139 to
-0.148 mV against 1 mV). `make model-records` (scripts/model_records.py) writes doc/model.md; the
-figures below are from that run and are **model** figures.
+corner); its agreement with the whole IP over 0 to 100 C is the row model_match above. `make
+model-records` (scripts/model_records.py) writes doc/model.md, which names the commit and each run;
+the figures below are from it and are **model** figures unless marked transistors.
 
 Trim linearity over all 32 codes at each corner's temperature (model; the design's 2^k units a
 segment and the block run's switch resistance, without a unit's mismatch):
 
 | corner | VOUT at code 0 (mV) | at code 31 (mV) | end-point step (mV) | worst DNL (LSB) | worst INL (LSB) |
 |---|---|---|---|---|---|
-| tt, 27 C | 569.62 | 630.02 | 1.948 | 0.062 | 0.037 |
-| ss_cold, 0 C | 568.35 | 628.38 | 1.937 | 0.109 | 0.064 |
-| ff_hot, 100 C | 569.25 | 629.42 | 1.941 | 0.064 | 0.038 |
+| tt, 27 C | 568.79 | 630.79 | 2.000 | 0.061 | 0.036 |
+| ss_cold, 0 C | 567.51 | 629.13 | 1.988 | 0.106 | 0.063 |
+| ff_hot, 100 C | 568.44 | 630.22 | 1.993 | 0.063 | 0.037 |
 
-The trim range is thus -30.4 to +30.0 mV about 0.600 V at tt (model). Card mode (the kit card's
-resistor TC, which ngspice drops): box coefficient 53.2, 62.5 and 48.2 ppm/C at tt, ss_cold and
-ff_hot (model) against 54.5, 63.1 and 49.9 from the tc_card bench (transistors). Resistor sheet
-alone (tt devices, model): VOUT +2.07 mV at the low sheet and -1.78 mV at the high one. Mismatch,
-from the per-pair sensitivities and the kit's mismatch cards: 7.20 mV sigma untrimmed and 0.86 mV
-sigma of tilt from 0 to 100 C (model), against 7.11 mV and 1.28 mV over the 30 transistor samples at
-tt; the model's tilt tail is optimistic (doc/model.md says why).
+The trim bench on the transistors reads the same at tt: 1.994 mV a code at TP, worst DNL 0.066 LSB
+at the major carry, code 0 at -31.97 mV and code 31 at +29.83 mV about mid code (trim and func
+benches, `signoff sim signoff/vetref.toml trim --corner tt --samples 0`, extracted core).
+
+Card mode (the kit card's resistor TC, which ngspice drops): box coefficient 53.5, 62.9 and 48.5
+ppm/C at tt, ss_cold and ff_hot (model) against 54.8, 63.4 and 50.1 from the tc_card bench
+(transistors). Resistor sheet alone (tt devices, model): VOUT +2.07 mV at the low sheet and -1.78 mV
+at the high one. Mismatch, from the per-pair sensitivities and the kit's mismatch cards: 7.20 mV
+sigma untrimmed and 0.86 mV sigma of tilt from 0 to 100 C (model), against 7.11 mV and 1.33 mV over
+the 30 transistor samples at tt; the model's tilt tail is optimistic (doc/model.md says why).
 
 Output noise density (an estimate from ngspice's .noise with the resistor bodies' noise restored by
-proxies; extracted core, 10 pF), in nV/rtHz, and its integral from 10 Hz to 100 kHz:
+proxies; extracted core, 10 pF), in nV/rtHz, and its integral from 10 Hz to 100 kHz (model: the
+trapezoid integral of the bench's spectrum):
 
 | corner | 10 Hz | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 10 Hz to 100 kHz (uVrms) |
 |---|---|---|---|---|---|---|
-| tt | 11420 | 4639 | 3154 | 1018 | 68 | 238.2 |
-| ss_cold | 11379 | 4757 | 3300 | 907 | 54 | 232.4 |
-| ff_hot | 10895 | 4463 | 3101 | 1200 | 96 | 254.9 |
+| tt | 11420 | 4639 | 3137 | 959 | 65 | 231.7 |
+| ss_cold | 11379 | 4757 | 3277 | 854 | 51 | 226.3 |
+| ff_hot | 10895 | 4463 | 3090 | 1132 | 92 | 247.5 |
 
 ## Not met
 

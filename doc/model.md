@@ -2,7 +2,7 @@
 
 The model of model/vetref_model.py predicts VOUT from the core's bandgap equation and the buffer's transfer, with every parameter fitted to block runs at the corner in question. The command bench benches/model.py (`signoff sim signoff/vetref.toml model --corner CORNER`) runs the blocks and the whole IP in two ngspice runs, fits the parameters, and prints the model's largest deviation from the whole IP's VOUT over 0 to 100 C as model.max_dev_mv (row model_match, at most 1 mV). Every figure below is marked model or transistors. The transistor figures come from the extracted core with the other blocks as schematics, as in CI.
 
-Written by scripts/model_records.py (`make model-records`) on the sources of commit 71270813795a; each run's command is given with its figures.
+Written by scripts/model_records.py (`make model-records`) on the sources of commit e83f574fb61a; each run's command is given with its figures.
 
 ## Equations
 
@@ -38,18 +38,18 @@ IQ2 and IQ1 follow from V5 and VE1 through the bipolar replicas, IX and IY from 
 | R5B (kOhm) | 345.84 | 397.7 | 293.98 |
 | S/R1 | 10.503 | 10.503 | 10.503 |
 | a = IX/I5 at 27 C | 0.23036 | 0.23137 | 0.22919 |
-| I6/I5 - 1 at 27 C (%) | -3.0569e-06 | 2.0129e-05 | -1.8309e-05 |
-| VY - VX at 27 C (mV) | 0.00063765 | -0.0062407 | 0.0058289 |
-| r0 at 27 C (kOhm) | 286.87 | 329.37 | 244.07 |
-| k at 27 C | 0.82077 | 0.8194 | 0.82157 |
-| trim unit (kOhm) | 1.1997 | 1.3783 | 1.021 |
+| I6/I5 - 1 at 27 C (%) | -3.0542e-06 | 2.0597e-05 | -1.8603e-05 |
+| VY - VX at 27 C (mV) | 0.00063745 | -0.006328 | 0.0058906 |
+| r0 at 27 C (kOhm) | 286.45 | 328.89 | 243.72 |
+| k at 27 C | 0.82078 | 0.81939 | 0.82158 |
+| trim unit (kOhm) | 1.2314 | 1.4147 | 1.048 |
 | closed switch (Ohm) | 23.849 | 49.041 | 14.833 |
 | VEB2 fit, worst residual (uV) | 0.13928 | 0.10535 | 0.21546 |
-| IREF, model against the Mp5 copy, worst (%) | 0.0089646 | 0.0047155 | 0.011636 |
-| VOUT at 27 C, model (mV) | 600.85 | 599.96 | 601.47 |
-| box coefficient, model (ppm/C) | 18.226 | 16.606 | 18.361 |
-| box coefficient, transistors (ppm/C) | 18.688 | 17.296 | 18.835 |
-| model_match: worst deviation (mV, limit 1) | 0.13916 | 0.14056 | 0.14785 |
+| IREF, model against the Mp5 copy, worst (%) | 0.0089646 | 0.0047126 | 0.011639 |
+| VOUT at 27 C, model (mV) | 600.86 | 599.95 | 601.48 |
+| box coefficient, model (ppm/C) | 17.993 | 16.36 | 18.174 |
+| box coefficient, transistors (ppm/C) | 18.438 | 17.063 | 18.635 |
+| model_match: worst deviation (mV, limit 1) | 0.14094 | 0.14299 | 0.14964 |
 | at (C) | 90 | 90 | 90 |
 
 Commands: `signoff sim signoff/vetref.toml model --corner tt`, the same with `--corner ss_cold` and `--corner ff_hot`.
@@ -58,25 +58,25 @@ VOUT over temperature at mid code, model / transistors (mV):
 
 | T (C) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 600.490 / 600.415 | 599.436 / 599.381 | 601.138 / 601.051 |
-| 10 | 600.697 / 600.601 | 599.711 / 599.645 | 601.325 / 601.220 |
-| 20 | 600.817 / 600.717 | 599.887 / 599.815 | 601.434 / 601.325 |
-| 30 | 600.859 / 600.763 | 599.976 / 599.903 | 601.471 / 601.365 |
-| 40 | 600.834 / 600.743 | 599.988 / 599.913 | 601.445 / 601.342 |
-| 50 | 600.750 / 600.661 | 599.933 / 599.854 | 601.362 / 601.260 |
-| 60 | 600.616 / 600.522 | 599.820 / 599.731 | 601.232 / 601.124 |
-| 70 | 600.442 / 600.334 | 599.661 / 599.554 | 601.060 / 600.939 |
-| 80 | 600.237 / 600.110 | 599.464 / 599.335 | 600.854 / 600.717 |
-| 90 | 600.008 / 599.869 | 599.238 / 599.097 | 600.621 / 600.473 |
-| 100 | 599.765 / 599.641 | 598.992 / 598.876 | 600.367 / 600.233 |
+| 0 | 600.484 / 600.407 | 599.419 / 599.361 | 601.141 / 601.051 |
+| 10 | 600.694 / 600.595 | 599.697 / 599.627 | 601.330 / 601.223 |
+| 20 | 600.816 / 600.713 | 599.876 / 599.801 | 601.440 / 601.329 |
+| 30 | 600.860 / 600.761 | 599.967 / 599.891 | 601.479 / 601.370 |
+| 40 | 600.837 / 600.743 | 599.981 / 599.904 | 601.454 / 601.350 |
+| 50 | 600.754 / 600.663 | 599.928 / 599.847 | 601.374 / 601.269 |
+| 60 | 600.623 / 600.526 | 599.819 / 599.726 | 601.245 / 601.135 |
+| 70 | 600.451 / 600.341 | 599.661 / 599.551 | 601.074 / 600.952 |
+| 80 | 600.247 / 600.119 | 599.466 / 599.335 | 600.870 / 600.731 |
+| 90 | 600.021 / 599.880 | 599.243 / 599.100 | 600.639 / 600.489 |
+| 100 | 599.780 / 599.654 | 599.000 / 598.881 | 600.387 / 600.250 |
 
 ## Card mode against the tc_card bench
 
 | corner | box coefficient, model (ppm/C) | tc_card bench (ppm/C) | tilt 0 to 100 C, model (mV) | tc_card bench (mV) |
 |---|---|---|---|---|
-| tt | 53.2 | 54.5 | +3.20 | +3.28 |
-| ss_cold | 62.5 | 63.1 | +3.75 | +3.79 |
-| ff_hot | 48.2 | 49.9 | +2.90 | +3.01 |
+| tt | 53.5 | 54.8 | +3.22 | +3.29 |
+| ss_cold | 62.9 | 63.4 | +3.78 | +3.81 |
+| ff_hot | 48.5 | 50.1 | +2.92 | +3.02 |
 
 The model's figures use the ngspice-mode parameters of the model run with card-mode resistors. The bench's figures come from `signoff sim signoff/vetref.toml tc_card --corner CORNER --samples 0` (transistors, plain resistors carrying the card's tc1 and tc2).
 
@@ -84,9 +84,9 @@ The model's figures use the ngspice-mode parameters of the model run with card-m
 
 | sheet (model, tt devices) | VOUT at 27 C (mV) | against nominal (mV) | tilt 0 to 100 C (mV) | box coefficient (ppm/C) |
 |---|---|---|---|---|
-| low, 1700 Ohm/sq | 602.93 | +2.07 | -0.04 | 11.0 |
-| nominal, 2000 Ohm/sq | 600.85 | +0.00 | -0.72 | 18.2 |
-| high, 2300 Ohm/sq | 599.08 | -1.78 | -1.31 | 25.4 |
+| low, 1700 Ohm/sq | 602.93 | +2.07 | -0.02 | 10.8 |
+| nominal, 2000 Ohm/sq | 600.85 | +0.00 | -0.70 | 18.0 |
+| high, 2300 Ohm/sq | 599.08 | -1.78 | -1.29 | 25.1 |
 
 Every resistor of the tt fit is scaled by the sheet's ratio, heads and all, with the devices held at tt. VOUT is a resistor ratio, so only the bipolars' current moves: VEB2 changes by VT ln(1/ratio), which is PTAT, so it moves the level by about VOUT/VBG of that and the tilt with it. The corners ss_cold and ff_hot combine the sheet with process, supply and temperature (tables above).
 
@@ -96,18 +96,18 @@ The per-pair sensitivities of doc/sensitivity.md (scripts/sens.py, schematic, tt
 
 | mode | mean, model (ppm/C) | 99.87 %, model (ppm/C) | over 60 ppm/C, model | mean, 30 samples (ppm/C) | worst, 30 samples (ppm/C) | over 60, 30 samples | sigma of tilt, 30 samples (mV) |
 |---|---|---|---|---|---|---|---|
-| ngspice mode | 20.7 | 57.0 | 0.06 % | 24.6 | 59.5 | 0 of 30 | 1.28 |
-| card mode | 53.1 | 95.9 | 31.31 % | 57.3 | 81.1 | 12 of 30 | 0.71 |
+| ngspice mode | 20.6 | 56.6 | 0.06 % | 24.5 | 53.3 | 0 of 30 | 1.33 |
+| card mode | 53.5 | 96.3 | 32.15 % | 57.2 | 80.5 | 13 of 30 | 0.72 |
 
-The 30-sample figures are transistors: `signoff sim signoff/vetref.toml tc --corner tt --samples 30 -j 2` and the same for tc_card, each sample's printed tc_ppm and tilt_mv. The model's sigma of tilt, 0.86 mV, is below the samples' 1.28 mV: the sensitivity deck perturbs one device at a time by a small step and leaves out the start-up, the test multiplexer, the switches, the output device and the resistor heads, so the model's tail is optimistic. The untrimmed sigma of 7.20 mV compares with 7.11 mV over CI's 30 trim samples and 7.30 mV over 100 (doc/mc.md).
+The 30-sample figures are transistors: `signoff sim signoff/vetref.toml tc --corner tt --samples 30 -j 2` and the same for tc_card, each sample's printed tc_ppm and tilt_mv. The model's sigma of tilt, 0.86 mV, is below the samples' 1.33 mV: the sensitivity deck perturbs one device at a time by a small step and leaves out the start-up, the test multiplexer, the switches, the output device and the resistor heads, so the model's tail is optimistic. The untrimmed sigma of 7.20 mV compares with 7.11 mV over CI's 30 trim samples and 7.30 mV over 100 (doc/mc.md).
 
 ## Output noise (estimate)
 
 | corner | at 10 Hz (nV/rtHz) | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 10 Hz to 100 kHz, integral of the density (uVrms) | noise bench's own integral (uVrms) |
 |---|---|---|---|---|---|---|---|
-| tt | 11420 | 4639 | 3154 | 1018 | 68 | 238.2 | 237.8 |
-| ss_cold | 11379 | 4757 | 3300 | 907 | 54 | 232.4 | 232.1 |
-| ff_hot | 10895 | 4463 | 3101 | 1200 | 96 | 254.9 | 254.5 |
+| tt | 11420 | 4639 | 3137 | 959 | 65 | 231.7 | 231.3 |
+| ss_cold | 11379 | 4757 | 3277 | 854 | 51 | 226.3 | 225.9 |
+| ff_hot | 10895 | 4463 | 3090 | 1132 | 92 | 247.5 | 247.2 |
 
 An estimate from ngspice's .noise, which knows nothing of a clocked circuit and leaves the kit's resistor bodies silent. The density is the noise bench's output spectrum with its body proxies (`signoff sim signoff/vetref.toml noise --corner CORNER`, then the run's own deck once more with the spectrum written out), extracted core, 10 pF. The model integrates it by trapezoids; the bench prints ngspice's own integral. The stretch row is 60 uVrms.
 
@@ -115,9 +115,9 @@ An estimate from ngspice's .noise, which knows nothing of a clocked circuit and 
 
 | corner | T (C) | VOUT at code 0 (mV) | at code 31 (mV) | end-point step (mV) | worst DNL (LSB) | worst INL (LSB) | worst step |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | 569.62 | 630.02 | 1.9483 | 0.062 | 0.037 | 15 to 16 |
-| ss_cold | 0 | 568.35 | 628.38 | 1.9365 | 0.109 | 0.064 | 15 to 16 |
-| ff_hot | 100 | 569.25 | 629.42 | 1.9412 | 0.064 | 0.038 | 15 to 16 |
+| tt | 27 | 568.79 | 630.79 | 2.0000 | 0.061 | 0.036 | 15 to 16 |
+| ss_cold | 0 | 567.51 | 629.13 | 1.9880 | 0.106 | 0.063 | 15 to 16 |
+| ff_hot | 100 | 568.44 | 630.22 | 1.9929 | 0.063 | 0.037 | 15 to 16 |
 
 All 32 codes from each corner's fitted parameters at the corner's temperature. The model's string holds the design's 2^k units a segment and the block run's switch on-resistance, so these figures are the design's own linearity; a unit's mismatch is not in them.
 
