@@ -707,6 +707,16 @@ the pair trials recorded above and below (the bypass delay, Cg, the kick's lengt
 same way or further. Fix: the two-step bypass, 39.95 us (Start-up, Bypass release). The margin is
 0.05 us: the buffer's rise after RDY sets it.
 
+**untrimmed_sigma now passes on a new draw, not on a better circuit.** After the two-step bypass
+and the V2R line added devices, the fixed-seed samples fall on other devices: the 30 samples at tt
+read 5.77 mV (`signoff run signoff/vetref.toml`, extracted core), 7.11 before, and the 100 samples of
+`make trim-sweep` 6.80 mV (7.30 before). Neither change touches a pair that sets VOUT's spread; the
+spread of a sigma over 30 samples is about 13 % and over 100 about 7 %, so both pairs of figures
+agree with one sigma near 7 mV. The per-pair sensitivities still add to 7.20 mV by root-sum-square
+(doc/sensitivity.md, model records in doc/model.md), above the row's 7 mV: the row is met on the
+draw that CI makes, and the design's margin to it is nil. The cell-pair trials below stand as the
+record of what would move it.
+
 **Larger cell mirror pairs broke start-up at ss_cold, so the untrimmed spread stays at 7.19 mV
 (root-sum-square).** scripts/sens.py reads 7.19 mV at tt with the sizes above (schematic), against
 the 7 mV row; Mp3/Mp4 3.79, Mp5/Mp6 3.26 and Mp1/Mp2 3.20 mV lead. The trim bench reads 8.59 mV
