@@ -19,6 +19,7 @@ RUNS = (
     ("tp_leak", "tt,ss_cold,ff_hot", (), "Test multiplexer: leakage onto TP with the pin released"),
     ("mode", "tt,ss_cold,ff_hot", ("--at", "cload=10p,100p"), "DR-7: the tester's wait after a code step"),
     ("brownout", "tt,ss_cold,ff_hot", (), "B-10: supply dips to 0.9 V and 0.3 V and a 1 ms supply ramp, 100 pF"),
+    ("func", "ss_cold", ("--samples", "30"), "B-11: TP with TSEL = 10 against V5 over 30 mismatch samples at ss_cold"),
 )
 
 
