@@ -11,8 +11,8 @@
 * The copies' gates sit on V2R, a local copy of V2F (below), not on V2F: when the drain switches
 * open, the copies' drains rise from V5R to VDD and their gate-drain overlap moved V2F 18 mV at tt,
 * which decays with the filter (tau = Rg C, about 35 us) and kept VOUT off for 263 us. V2R takes
-* that step instead (23 mV at ss, 0 C), is back within 1 mV about 10 us later, and V2F does not
-* see it.
+* that step instead (23 mV at ss, 0 C with Md as one W 64 L 4 unit, back within 1 mV about 10 us
+* later), and V2F does not see it.
 xmr5_1 D5 V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ copy of Mp5, six units
 xmr5_2 D5 V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmr5_3 D5 V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -42,33 +42,50 @@ xr5ar V5R VXR VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm, as
 xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm, as R5B
 
 * V2R, the copies' own gate line
-* Mu, one unit on V2F, feeds a cascoded NMOS mirror 1 : 1 that draws the same current out of Md,
+* Mu on V2F feeds a cascoded NMOS mirror 1 : 1 that draws the same current out of Md,
 * diode-connected and equal to Mu, so V2R = V2F at DC and is driven from 1/gm of Md. Runs at every
-* TSEL (about 0.4 uA with Md at ff, 100 C): switched, Mu would move charge onto V2F as the copies
-* did. The stacked diodes put ND at two VGS, 1.1 V at tt, so that Mu's VSD
-* (0.7 V) is near Md's (0.9 V): with one diode ND sat at 0.52 V and V2R came out 2.2 mV low (TP
-* 1.5 mV high). L 4 for Mu and Md: at L 2, the VSD that is still unequal at ss, 0 C, 1.62 V (0.41
-* against 0.96 V) left V2R 0.77 mV high and tp_vbe_error at 0.99 mV. Mu's gate-drain overlap is
-* the only capacitance that it adds from V2F to a node referred to VSS (supply_step 7.56 mV at
-* ff_hot, against 7.38 before).
-xmu ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmna ND ND NM VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmna2 NM NM VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnb V2R ND NB VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnb2 NB NM VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmd V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* TSEL: switched, Mu would move charge onto V2F as the copies did.
+* Mu and Md: three W 64 L 4 units each (768 um2). Their mismatch goes straight onto V2R: at one
+* unit (0.52 mV sigma for the pair) it was the larger part of the replica's mismatch; three units
+* bring it near 0.30 mV. Six units (0.21 mV) put six times Mu's gate-drain overlap from V2F onto
+* ND, which is referred to VSS: supply_step 10.4 mV at ff_hot against 10 (psrr_band 24.7 dB), and
+* 14.3 uA of supply current there. L stays 4: at ss, 0 C a W 64 unit's current rises 0.59 % from
+* 0.52 to 0.96 V of VSD at L 4, but 4.9 % at L 8 and 3.5 % at L 6 (the kit's bins above L 4), and
+* Mu and Md sit at unequal VSD (0.78 and 0.96 V at ss, 0 C, 1.62 V); with L 8 V2R came out 2.4 mV
+* high. At L 2 the same VSD difference left V2R 0.77 mV high.
+* The mirror: lvt NMOS, so that NM and NB sit about 0.14 V lower than with nfet_01v8 (0.37 against
+* 0.51 V at ss, 0 C, 1.62 V). That gives the cascode mnb 0.29 V of VDS (0.15 V before) and lowers
+* ND to 0.84 V, which brings Mu's VSD nearer to Md's: V2R 0.13 mV over V2F there (0.35 mV before).
+* mna2 and mnb2 W 128 L 8 (their mismatch, about 0.42 mV on V2R at W 16 L 8, falls with the area);
+* mna and mnb W 64 L 8.
+* The current, three times that of one unit, is about 0.38 uA at ss, 0 C (operating point of the
+* func deck with TSEL = 10). Mu's gate-drain overlap is the only capacitance that it adds from V2F
+* to a node referred to VSS.
+xmu_1 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ Mu, three units
+xmu_2 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmu_3 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmna ND ND NM VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ cascode, ND at two VGS
+xmna2 NM NM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58   $ mirror input, 1024 um2 for matching
+xmnb V2R ND NB VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmnb2 NB NM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xmd_1 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ Md, three units as Mu
+xmd_2 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmd_3 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * Stand-in for the copies' capacitance on V2F
-* The idle copies were part of V2F's capacitance to VDD (about 4 pF of the 9 pF that hold V2F
-* through a supply step). Without them supply_step read 14.2 mV at ff_hot (psrr_band 21.9 dB).
-* The same devices with source, drain and body at VDD give V2F the same capacitance at every
-* corner and at every TSEL.
+* The idle copies were part of V2F's capacitance to VDD (5.49 pF at ss, 0 C, 1.62 V: 0.465 pF for
+* a W 64 L 2 unit and 0.225 pF for a W 16 L 4 finger with source, drain and body at VDD, AC at the
+* operating point). Without them supply_step read 14.2 mV at ff_hot (psrr_band 21.9 dB). Mu's own
+* gate now gives V2F 2.20 pF (0.734 pF a unit in saturation), so the stand-in keeps four W 64 L 2
+* units and eight W 16 L 4 fingers (3.66 pF): V2F holds 5.86 pF, 7 % over the idle copies (6.22 pF
+* with Mu as one unit and the full stand-in). More capacitance on V2F, which sits on V2G during
+* the kick, raises the start-up peak at 100 pF (0.94 % at 6.22 pF, 0.60 % here, 0.36 % at 5.53
+* pF, startup bench at ss, 0 C); less slows the ramp's settling at 10 pF there (37.5, 39.1 and
+* 40.4 us, against 40).
 xmc5_1 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmc5_2 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmc5_3 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmc5_4 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmc5_5 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmc5_6 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmcx_1 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcx_2 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcx_3 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -77,10 +94,6 @@ xmcx_5 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58
 xmcx_6 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcx_7 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcx_8 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcx_9 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcx_10 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcx_11 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcx_12 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Transmission gates onto TP
 * The pin sees 100 MOhm and 30 pF of tester channel, so a few kOhm of on resistance costs under
