@@ -554,6 +554,49 @@ a signoff command is named:
   the ramp. Cascoding the mirror (ND at two VGS) with L 2: tp_vbe_error 0.986 mV at ss_cold (func
   bench), where Mu's VSD is 0.41 V against Md's 0.96 V. L 4: the fix above.
 
+**V2R's mirror added mismatch, start-up peak and a cascode at its edge** (design review B-11,
+B-12, B-15). With Mu and Md one W 64 L 4 unit each and the mirror nfet_01v8 W 16 L 8, the func
+bench over 30 mismatch samples at ss_cold (`signoff sim sweeps/runs.toml func --corner ss_cold
+--samples 30 -j 2`, drawn core extracted) read TP against V5 above 1 mV in 9 of 30 samples (2.32 mV
+worst, read from each run's log), and sample 19 found no operating point with TSEL = 10; startup_peak read 0.943 % at
+ss_cold with 100 pF; and the cascode mnb had 0.15 V of VDS at ss, 0 C, 1.62 V (func deck's
+operating point with TSEL = 10). Causes: Mu/Md and mna2/mnb2 mismatch goes straight onto V2R; Mu's
+gate on V2F came on top of a stand-in that already gave V2F the idle copies' capacitance (6.22 pF
+against 5.49 pF at ss, 0 C, AC at the operating point), and more capacitance on V2F, which sits on
+V2G during the kick, raises the peak; nfet_01v8 in the mirror put NM and NB at 0.51 V. Fix: Mu and
+Md three W 64 L 4 units each, the mirror in nfet_01v8_lvt with mna2/mnb2 W 128 L 8 and mna/mnb
+W 64 L 8, and the stand-in cut to four W 64 L 2 units and eight W 16 L 4 fingers, so that V2F holds
+5.86 pF at ss, 0 C (7 % over the idle copies). V2R then sits 0.13 mV over V2F at ss_cold (0.35 mV
+before), NB at 0.37 V and mnb's VDS at 0.29 V. Figures with the fix (`signoff sim signoff/vetref.toml BENCH --corner
+tt,ss_cold,ff_hot -j 2`, drawn core extracted), each against the figure recorded before the fix:
+tp_vbe_error 0.073, 0.318 and 0.177 mV at tt, ss_cold and ff_hot (0.56 mV worst before);
+startup_margin 39.06 us worst (ss_cold, 10 pF; 37.49 before) and startup_peak 0.598 % worst
+(ss_cold, 100 pF; 0.943 %); over 30 samples at ss_cold (`signoff sim sweeps/runs.toml
+func --corner ss_cold --samples 30 -j 2`, read from each run's log) 28 within 1 mV (0.43 mV mean), 1.17 mV in sample 7, and sample 6
+on a false state with TSEL = 10 (VOUT -0.20 V, read as 1000 mV); signoff reads that row as not
+measured, since 9 of the 30 runs print the kit resistor's range error in an operating point that
+gmin stepping then finds (11 before; signoff/pending); supply_step 8.86 mV at ff_hot with 100 pF
+(7.56 before), psrr_band 26.68 dB worst (ff_hot, 100 pF; 28.6), psrr_100hz 45.88 dB (ss_cold;
+46.05), supply_current 9.73 uA at tt (13.26 uA at ff_hot, where the row does not bear; 10.77 before).
+Attempts, each run as named:
+- Mu and Md W 64 L 8, three units each (1536 um2), with the lvt mirror: V2R 2.4 mV over V2F at
+  ss_cold (probe copy of the func deck's operating point with TSEL = 10, ngspice). Cause: the
+  kit's pfet_01v8 bins above L 4 have a much larger output conductance; a W 64 unit's current at
+  ss, 0 C rises 0.59 % from 0.52 to 0.96 V of VSD at L 4, 3.5 % at L 6 and 4.9 % at L 8 (device
+  deck), and Mu and Md sit at unequal VSD. Dropped; L stays 4.
+- Mu and Md six W 64 L 4 units each (1536 um2, about 0.21 mV for the pair), the lvt mirror, the
+  stand-in cut to five W 16 L 4 fingers so that V2F held 5.53 pF, what the idle copies gave it:
+  tp_vbe_error 0.109, 0.358 and 0.142 mV, startup_peak 0.361 %, but startup_margin 40.37 us at
+  ss_cold with 10 pF against 40 (ramp start; 37.49 before). With one W 64 L 2 unit added back
+  (5.99 pF): 38.63 us and 0.708 % at ss_cold. Over 30 samples at ss_cold 3 read over 1 mV (1.28 mV
+  worst, mean 0.53 mV). But supply_step read 10.37 mV at ff_hot with 100 pF against 10 (7.56 before),
+  psrr_band 24.69 dB worst (28.6) and supply_current 14.32 uA at ff_hot (10.77; 9.18 at tt). Cause:
+  six times Mu's gate-drain overlap from V2F onto ND, a node referred to VSS, and six times its
+  current. Dropped for three units.
+- Mu and Md at the same total V2F capacitance as the idle copies (above, 5.53 pF) missed
+  startup_margin; V2F holds 7 % more than the idle copies, which B-12 asked to hold, since at
+  ss_cold the ramp's settling with 10 pF gains from the peak that the extra capacitance gives.
+
 **A 1 us power-down pulse restarts cleanly.** PD (EN low) pulls OK low in the start-up branch,
 so RDY falls 10 ns after PD, RDYB discharges DT and SWN closes the filter's bypass 23 ns after PD.
 After the pulse the whole sequence runs again: RDY rises 4.7 us after release, the bypass opens
