@@ -577,7 +577,12 @@ on a false state with TSEL = 10 (VOUT -0.20 V, read as 1000 mV); signoff reads t
 measured, since 9 of the 30 runs print the kit resistor's range error in an operating point that
 gmin stepping then finds (11 before; signoff/pending); supply_step 8.86 mV at ff_hot with 100 pF
 (7.56 before), psrr_band 26.68 dB worst (ff_hot, 100 pF; 28.6), psrr_100hz 45.88 dB (ss_cold;
-46.05), supply_current 9.73 uA at tt (13.26 uA at ff_hot, where the row does not bear; 10.77 before).
+46.05), supply_current 9.73 uA at tt (13.26 uA at ff_hot, where the row does not bear; 10.77 before), tp_leakage 216.4 pA at ff_hot (unchanged). The mode
+wait (`signoff sim sweeps/runs.toml mode --corner tt,ss_cold,ff_hot -j 2 --at cload=10p,100p`, read
+from the runs' logs) reads wait_down_us 22.3 and 24.8 us at tt (100 and 10 pF; 22.1 and 24.5
+before) and 8.34 us at ss_cold at both loads (45.4 and 48.0 before, wait_up_us 4.1 us); the
+ss_cold figure is far from the others and its cause was not traced, so the row mode-wait-filter
+stays in signoff/pending as it was; ff_hot had not finished when these notes were written.
 Attempts, each run as named:
 - Mu and Md W 64 L 8, three units each (1536 um2), with the lvt mirror: V2R 2.4 mV over V2F at
   ss_cold (probe copy of the func deck's operating point with TSEL = 10, ngspice). Cause: the
