@@ -36,7 +36,7 @@ ctp tp 0 30p
 + ns_m7=0.53 ns_m8=0.53 ns_vc=0.24 ns_r7a=0.4 ns_r7b=0.32 ns_r7c=0.24 ns_r7d=0.16 ns_r7e=0.08
 + ns_da={vdd-0.88} ns_s=0.22 ns_td=0.34 ns_ok={vdd-0.05} ns_dl={vdd} ns_dlb=0 ns_sug=0 ns_rdy={vdd}
 + ns_v2f=0.8 ns_dt={vdd} ns_swp={vdd} ns_swn=0 ns_dt2={vdd} ns_sfp={vdd} ns_sfn=0
-+ ns_v2r=0.8 ns_nd=1.1 ns_nm=0.55 ns_nb=0.5
++ ns_v2r=0.8 ns_nd=0.84 ns_nm=0.37 ns_nb=0.37
 .nodeset v(vout)={ns_vout} v(xdut.v2)={ns_v2} v(xdut.xana.v1)={ns_v1} v(xdut.xana.v5)={ns_v5}
 + v(xdut.xana.v6)={ns_v6} v(xdut.xana.ve1)={ns_ve1} v(xdut.xana.vx)={ns_vx}
 + v(xdut.xana.xcore.vy)={ns_vy} v(xdut.xana.xcore.v3)={ns_v3} v(xdut.xana.xcore.v4)={ns_v4}

@@ -63,8 +63,8 @@ FOLLOW = [("ns_vout", "vout", "0.6"), ("ns_v2", "xdut.v2", "0.8"), ("ns_v1", "xd
           ("ns_swp", "xdut.xana.xbuf.swp", "{vdd}"), ("ns_swn", "xdut.xana.xbuf.swn", "0"),
           ("ns_dt2", "xdut.xana.xbuf.dt2", "{vdd}"), ("ns_sfp", "xdut.xana.xbuf.sfp", "{vdd}"),
           ("ns_sfn", "xdut.xana.xbuf.sfn", "0"), ("ns_v2r", "xdut.xana.xtmux.v2r", "0.8"),
-          ("ns_nd", "xdut.xana.xtmux.nd", "1.1"), ("ns_nm", "xdut.xana.xtmux.nm", "0.55"),
-          ("ns_nb", "xdut.xana.xtmux.nb", "0.5")]
+          ("ns_nd", "xdut.xana.xtmux.nd", "0.84"), ("ns_nm", "xdut.xana.xtmux.nm", "0.37"),
+          ("ns_nb", "xdut.xana.xtmux.nb", "0.37")]
 
 
 def follow_params():
