@@ -37,6 +37,7 @@ ctp tp 0 30p
 + v(xana.xbuf.vza)=0.5 v(xana.v2f)={vdd-0.5} v(xana.xbuf.vc)=0.25 v(xana.xbuf.p8)={vdd-0.4}
 + v(xana.xbuf.dt)={vdd} v(xana.xbuf.swp)={vdd} v(xana.xbuf.swn)=0
 + v(xana.xbuf.dt2)={vdd} v(xana.xbuf.sfp)={vdd} v(xana.xbuf.sfn)=0
++ v(xana.xtmux.v2r)=0.8 v(xana.xtmux.nd)=0.84 v(xana.xtmux.nm)=0.37 v(xana.xtmux.nb)=0.37
 
 .control
 * gate line swept from nearly off to beyond the conducting state

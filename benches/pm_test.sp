@@ -48,6 +48,14 @@ ctp tp 0 30p
 + v(xana.xbuf.vza)=0.5 v(xana.v2f)=0.8 v(xana.xbuf.vc)=0.25 v(xana.xbuf.p8)={vdd-0.4}
 + v(xana.xbuf.dt)={vdd} v(xana.xbuf.swp)={vdd} v(xana.xbuf.swn)=0
 + v(xana.xbuf.dt2)={vdd} v(xana.xbuf.sfp)={vdd} v(xana.xbuf.sfn)=0
++ v(xana.xtmux.v2r)=0.8 v(xana.xtmux.nd)=0.84 v(xana.xtmux.nm)=0.37 v(xana.xtmux.nb)=0.37
+* the trim string at mid code (segments 0 to 3 shorted at VOUT, segment 4 from VOUT down to VT):
+* without these the point at ff_hot with 10 pF landed on the resistors' false solution (VOUT 7.7 V)
++ v(tp)=0.6 v(xana.xtrim.t1)=0.6 v(xana.xtrim.t2)=0.6 v(xana.xtrim.t3)=0.6 v(xana.xtrim.t4)=0.6
++ v(xana.xtrim.u1_1)=0.6 v(xana.xtrim.u2_1)=0.6 v(xana.xtrim.u2_2)=0.6 v(xana.xtrim.u2_3)=0.6
++ v(xana.xtrim.u3_1)=0.6 v(xana.xtrim.u3_2)=0.6 v(xana.xtrim.u3_3)=0.6 v(xana.xtrim.u3_4)=0.6 v(xana.xtrim.u3_5)=0.6 v(xana.xtrim.u3_6)=0.6 v(xana.xtrim.u3_7)=0.6
++ v(xana.xtrim.u4_1)=0.59813 v(xana.xtrim.u4_2)=0.59625 v(xana.xtrim.u4_3)=0.59437 v(xana.xtrim.u4_4)=0.59250 v(xana.xtrim.u4_5)=0.59062 v(xana.xtrim.u4_6)=0.58875 v(xana.xtrim.u4_7)=0.58687 v(xana.xtrim.u4_8)=0.58500
++ v(xana.xtrim.u4_9)=0.58313 v(xana.xtrim.u4_10)=0.58125 v(xana.xtrim.u4_11)=0.57937 v(xana.xtrim.u4_12)=0.57750 v(xana.xtrim.u4_13)=0.57562 v(xana.xtrim.u4_14)=0.57375 v(xana.xtrim.u4_15)=0.57188
 
 .control
 * operating point and bipolar check

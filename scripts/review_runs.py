@@ -1,6 +1,7 @@
 """vetref review runs"""
 
 import argparse
+from datetime import datetime, timezone
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -61,6 +62,15 @@ def cell(value):
     return f"{value:.5g}"
 
 
+def finished(bench):
+    """When the saved output of a bench's run was written, as the document names it."""
+    path = OUT / bench / "stdout.log"
+    if not path.exists():
+        return "The time of this run was not recorded (no saved output)."
+    stamp = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"Output saved {stamp}."
+
+
 def document(results):
     """doc/review-runs.md from one (command, runs) per entry of RUNS, in its order; a missing one raises."""
     lines = ["# Review runs", "",
@@ -68,7 +78,7 @@ def document(results):
              "simulates (the drawn core extracted where it has a layout, the rest schematic). Made by "
              "`make review-runs` (scripts/review_runs.py). Each table lists every figure that the bench printed.", ""]
     for (bench, _, _, purpose), (command, runs) in zip(RUNS, results, strict=True):
-        lines += [f"## {bench}", "", purpose + ".", "", f"`{command}`", ""]
+        lines += [f"## {bench}", "", purpose + ".", "", f"`{command}`", "", finished(bench), ""]
         if any(run.code is None for run in runs):
             lines += ["Read again from the run's saved output, whose exit code was not recorded.", ""]
         for run in runs:
@@ -91,12 +101,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="runs at once, two cores each")
     parser.add_argument("--no-run", action="store_true", help="record the outputs already in build/review_runs")
+    parser.add_argument("--only", nargs="+", metavar="BENCH",
+                        help="run these benches again and record the others from their saved output, "
+                             "each section naming when its output was saved")
     args = parser.parse_args()
-    if args.no_run:
-        results = [saved(*run[:3]) for run in RUNS]
-    else:
-        with ThreadPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(lambda run: simulate(*run[:3]), RUNS))
+    names = [run[0] for run in RUNS]
+    unknown = sorted(set(args.only or []) - set(names))
+    if unknown:
+        parser.error(f"no review run named {', '.join(unknown)}")
+    rerun = set(names) if args.only is None and not args.no_run else set(args.only or [])
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda run: simulate(*run[:3]) if run[0] in rerun else saved(*run[:3]), RUNS))
     DOC.write_text(document(results), encoding="utf-8")
     failed = sum(bool(run.error) for _, runs in results for run in runs)
     print(f"review runs: {len(RUNS)} benches, {failed} failed runs; written to {DOC.relative_to(ROOT)}")
