@@ -9,7 +9,9 @@
 .param tstep=150u
 
 * supply ramp
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* dc 0, and uic on each run: each run starts from the unpowered circuit, as the start-up bench does
+* (an operating point at full supply landed on a false state at ss_cold, VOUT -0.81 V)
+vdd vdd 0 dc 0 pwl(0 0 10u {vdd})
 
 * pins through 1 kOhm with 10 ns edges
 .param b4a={floor(ca/16)} b3a={floor(ca/8)-2*floor(ca/16)} b2a={floor(ca/4)-2*floor(ca/8)}
@@ -44,7 +46,7 @@ ctp tp 0 30p
 .control
 * code 31 to 0 while TP changes from VBE to VOUT
 * The wait is the last time that TP lies more than a quarter LSB (0.5 mV) from its final value.
-tran 20n 600u
+tran 20n 600u uic
 meas tran tp_final find v(tp) at=600u
 meas tran vout_final find v(vout) at=600u
 meas tran tp_before find v(tp) at=149u
@@ -56,6 +58,7 @@ set wait_down_us = $&wait_down_us
 set vout_wait_down_us = $&vout_wait_down_us
 set tp_final_down = $&tp_final
 set tp_before = $&tp_before
+set vout_final = $&vout_final
 
 * code 0 to 31 with TP on VOUT throughout
 alterparam ca=0
@@ -63,7 +66,7 @@ alterparam cb=31
 alterparam sa=1
 alterparam sb=1
 reset
-tran 20n 600u
+tran 20n 600u uic
 meas tran tp_final find v(tp) at=600u
 let tp_out = abs(v(tp) - tp_final) gt 0.5m
 let wait_up_us = vecmax(time * tp_out) * 1e6 - 150
@@ -76,6 +79,29 @@ let vout_wait_down_us = $vout_wait_down_us
 let tp_final_down = $tp_final_down
 let tp_before = $tp_before
 let wait_us = max(wait_down_us, wait_up_us)
-print tp_before tp_final_down wait_down_us vout_wait_down_us tp_final wait_up_us tp_overshoot_mv wait_us
+print tp_before tp_final_down tp_final vout_final
+
+* the circuit's state at the end of both runs: VOUT inside 0.55 to 0.65 V (code 0 and 31 lie within
+* 0.57 to 0.63 V) and TP on VOUT; waits of any other state are not printed
+let vout_final = $vout_final
+let state_ok = 1
+if vout_final < 0.55
+  let state_ok = 0
+end
+if vout_final > 0.65
+  let state_ok = 0
+end
+if tp_final < 0.55
+  let state_ok = 0
+end
+if tp_final > 0.65
+  let state_ok = 0
+end
+print state_ok
+if state_ok = 1
+  print wait_down_us vout_wait_down_us wait_up_us tp_overshoot_mv wait_us
+else
+  echo "not the circuit's state: waits not measured"
+end
 .endc
 .end

@@ -119,7 +119,8 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Replica at Q2's density: copies of Mp5 and of the cell current drawn as the core's units,
        NMOS drain switches
      - func bench, project row tp_vbe_error (TP with TSEL = 10 within 1 mV of V5 at each corner)
-     - met: 0.156, 0.187 and 0.149 mV at tt, ss_cold and ff_hot (``signoff run``)
+     - met: 0.073, 0.318 and 0.177 mV at tt, ss_cold and ff_hot (``signoff run``, with the replica's
+       copies on their own gate line V2R since B-7; 0.156, 0.187 and 0.149 before)
    * - SR-1 The binding temperature-coefficient row was planned to stand pending
      - tc_untrimmed: centred flat for the kit's card, the netlist that ngspice runs tilts by about
        4 mV over 0 to 100 C, which with curvature and corner spread reads over 60 ppm/C
@@ -135,7 +136,9 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Mp8 a full copy of Mp5 (six units each, as drawn); mirror pairs resized (see the notes)
      - project row untrimmed_sigma (trim bench, 30 samples, sigma at most 7 mV); ``make sens``
        (doc/sensitivity.md); ``make mc``, 100 samples at tt (doc/mc.md)
-     - missed, pending: 7.11 mV over CI's 30 samples, 7.30 mV over 100 (``make mc``), 7.19 mV by the sensitivity table; every sample is trimmed. Fifteen recorded trials of larger cell pairs each slowed the core's recovery from the kick and missed the start-up rows at ss_cold (doc/design-notes.md, Open)
+     - met on the draw that CI makes: 6.41 mV over its 30 samples (``signoff run``), 6.80 mV over 100
+       (``make trim-sweep``); the draw moved when devices were added, and the sensitivity table still
+       adds to 7.20 mV, so the design has no margin (doc/design-notes.md); every sample is trimmed
    * - R-2 VOUT follows VDD through the droop band
      - psrr deck to 100 MHz at tt: 1.4 dB at 300 kHz; a fast supply step moves VOUT by most of
        the step
@@ -149,10 +152,13 @@ runs outside CI (``make crossings``, ``make review-runs``).
    * - R-3 Start-up margin and peak
      - start-up 39.7 us at ss_cold with 10 pF; 1.8 % peak at ff_hot, 100 pF, held start
      - medium
-     - Stronger kick and shorter ready delay; filter bypass timed after ready
+     - Stronger kick and shorter ready delay; filter bypass timed after ready, opened in two steps
      - startup bench (project rows startup_margin at most 40 us, startup_peak at most 1 %, 10 and
        100 pF) in ``signoff run``; startup at the crossings (``make crossings``, doc/crossings.md)
-     - at the three corners: startup_peak 0.62 % worst (met), startup_margin 40.25 us at ss_cold with 10 pF (missed by 0.25 us, pending); at the crossings (doc/crossings.md) start-up misses at 7 of 9, peaks up to 10.4 % (ff_cold_hv, 100 pF) and settling up to 69.4 us (ss_cold_rlow): open, pending (row crossings)
+     - met at the three corners since the two-step bypass (B-5, doc/design-notes.md, Bypass release):
+       startup_margin 39.1 us at ss_cold with 10 pF, startup_peak 0.60 % (``signoff run``); at the
+       crossings the peak misses at 5 of 9 (up to 11.5 %) and settling at 3 (up to 43.8 us), open in
+       signoff/pending (row crossings)
    * - R-4 Mismatch leaves each die a temperature slope
      - tc bench over 30 samples at tt, first cut: 12.0 to 84.6 ppm/C, 4 of 30 over 60
      - high
@@ -236,25 +242,33 @@ runs outside CI (``make crossings``, ``make review-runs``).
        ``make review-runs`` (runs rows b10_brownout_settle and b10_brownout_peak, doc/review-runs.md):
        10 us dips to 0.9 V and 0.3 V and a 1 ms ramp, 100 pF, at tt, ss_cold and ff_hot
      - 1 us PD pulse: RDY falls 10 ns after PD, the bypass closes 23 ns after, VOUT back within 1 %
-       23.7 us after release; dips: back within 1 % in 15.1 to 40.4 us (40.4 at ss_cold, 0.9 V);
-       1 ms ramp: 85.0 us after the ramp ends at ss_cold against the plan's 40 (missed, open in
-       signoff/pending); peaks 0.25 to 0.48 %
+       23.7 us after release; dips: back within 1 % in 14.5 to 39.7 us (39.7 at ss_cold, 0.9 V); 1 ms
+       ramp: 59.7 us after the ramp ends at ss_cold against the plan's 40 (85.0 with one bypass gate;
+       missed, open in signoff/pending); peaks 0.05 to 0.66 % (``make review-runs``, doc/review-runs.md)
    * - B-11 Mismatch of the V2R mirror moves the VBE reading
      - Mu/Md (W 64 L 4) and mna2/mnb2 (W 16 L 8) add about 0.67 mV sigma onto V2R; with 0.56 mV of
        systematic error at ss_cold, about one part in six would read TP more than 1 mV from V5
        (reviewer's arithmetic from the kit's threshold coefficients)
      - medium
-     - OPEN_B11_FIX
-     - OPEN_B11_RUN
-     - OPEN_B11_STATE
+     - Mu and Md three W 64 L 4 units each (about 0.30 mV sigma for the pair, estimate); the
+       mirror in nfet_01v8_lvt with wider pairs (mna2/mnb2 W 128 L 8, mna/mnb W 64 L 8)
+     - func bench (row tp_vbe_error) in ``signoff run``; review row tp_vbe_error_samples over 30
+       samples at ss_cold in ``make review-runs`` (doc/review-runs.md)
+     - open: 0.318 mV worst at the three corners (met); over 30 samples at ss_cold 26 within 1 mV,
+       two at 1.24 and 1.17 mV, two with no operating point, and 11 runs voided by ngspice range
+       errors in the func deck (signoff/pending, tp-vbe-samples); 9 over 1 mV before the fix
    * - B-12 Mu's gate capacitance on V2F is new load on V2G during the kick
      - the stand-ins replace the former copies gate for gate, Mu adds about 0.5 to 1 pF; more
        capacitance there raised the start-up overshoot before; ff, 1.98 V, 0 C, 100 pF already peaks
        at 9.6 %
      - medium
-     - OPEN_B12_FIX
+     - the stand-ins on V2F cut by Mu's gate capacitance (four W 64 L 2 and eight W 16 L 4): V2F
+       5.86 pF at ss_cold against the idle copies' 5.49 pF; restoring the total exactly missed
+       startup_margin (40.37 us) and, with six Mu units, supply_step (10.37 mV)
      - startup bench at the three corners in ``signoff run``; ``make crossings``
-     - OPEN_B12_STATE
+     - startup_peak 0.60 % and startup_margin 39.1 us at ss_cold (met, ``signoff run``);
+       supply_step 8.86 mV at ff_hot (7.56 before); at the crossings the peak still reaches 11.5 % at
+       ff_cold_hv with 100 pF, settling there in 29.0 us (doc/crossings.md; open, signoff/pending)
    * - B-13 On a slow supply ramp both releases happen while VDD is still rising
      - 1 ms ramp at ss_cold: RDY at about 1.45 V, both gates open 34 us later, V2F then holds a gate
        voltage of a lower supply and decays with 35 us: VOUT about 5 % off when VDD arrives
@@ -262,20 +276,23 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - none yet: a release held until a supply-level detector fires (not a dV/dt detector, which the
        10 % step would trip) is the fix named; the mechanism predates the two-step release
      - brownout bench in ``make review-runs`` (1 ms ramp at three corners)
-     - open: settles OPEN_B13_FIG after the ramp ends at ss_cold against the plan's 40 us (signoff/pending, b10-brownout)
+     - open: settles 59.7 us after the ramp ends at ss_cold against the plan's 40 us (0 at tt and
+       ff_hot), ``make review-runs``; signoff/pending, b10-brownout
    * - B-14 The bypass delays shrink where the core is slowest
      - the delay from a W 0.42 L 8 copy is 17 us at ss_cold against 25 at tt; the second delay copies
        it, so V2F is free at RDY + 34 us at ss_cold, and at ss_cold_rlow, with a higher IREF, earlier
      - low
      - none: the margin is reported by the runs; a larger DT2 capacitor is the fix named
      - startup bench at ss_cold in ``signoff run``; ``make crossings`` (ss_cold_rlow)
-     - OPEN_B14_STATE
+     - ss_cold: 39.1 us against 40 (met, under 1 us of margin); ss_cold_rlow: settles in 37.4 us,
+       peak 9.5 % (doc/crossings.md; the peak open with the crossings)
    * - B-15 The V2R mirror's cascode has no headroom at ss, 1.62 V, 0 C
      - V2R about 0.66 V against NM about 0.57 V: mnb at 90 mV of VDS, the saturation edge
      - low
-     - OPEN_B15_FIX
+     - the lvt mirror lowers NB to 0.37 V at ss, 1.62 V, 0 C, so mnb has 0.29 V of VDS (func deck's
+       operating point)
      - func bench (tp_vbe_error) at ss_cold
-     - OPEN_B15_STATE
+     - met: tp_vbe_error 0.073, 0.318 and 0.177 mV at tt, ss_cold and ff_hot (``signoff run``)
    * - B-16 TP's 30 pF dumps its VBE charge onto VOUT when TSEL leaves 10
      - TP at 0.73 V at 0 C joins VOUT through the gate: +16 % with 10 pF, +30 mV with 100 pF,
        sunk only by the ladder and the feedback path (tau 3.5 and 11.3 us)

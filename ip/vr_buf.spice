@@ -17,8 +17,9 @@ xmp8_6 P8 V2F VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.
 * Above the core loop's bandwidth the core's own current follows VDD (I5 moves about 5 % in a 10 %
 * supply step and recovers over about 5 us), and a copy on V2G carries that to VOUT. V2F follows V2G
 * through Rg and is held to VDD by Cg, the copies' gate capacitance (about 2.5 pF in weak inversion,
-* the model's cgg at the operating point) and the test multiplexer's Mp5 and cell copies, which
-* vr_analog also hangs on V2F (about 4 pF that V2G carried anyway). With about 9 pF, tau = Rg C is
+* the model's cgg at the operating point) and the test multiplexer's gates on V2F (its V2R line's
+* Mu and its stand-ins for the replica's copies, which now sit on V2R: about 4 pF that V2G carried
+* anyway), which vr_analog hangs on V2F. With about 9 pF, tau = Rg C is
 * about 35 us, so V2F keeps a fixed VSG through a supply step or a droop in the band, while the DC
 * copy stays exact: only gate leakage flows in Rg. V2F is exported for that reason alone.
 * A wire's 10 fF to VSS is a divider against C that moves V2F with a fast supply edge, so C is as

@@ -44,51 +44,57 @@ Blocks, pins and ports are listed in doc/blocks.md.
 
 Made by `signoff run signoff/vr_core.toml` and `signoff run signoff/vetref.toml` (what `make check`
 and CI run) on the netlists of this commit, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Every figure is from
-transistor-level ngspice runs: the core is its extracted layout (marked extracted), the other blocks
-their schematics with junction areas and estimated wire loads (schematic). None is from a model;
-the model is not built yet. Worst over corners, loads and mismatch samples unless stated. The two
-runs take about 9 minutes on eight cores.
+0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). The transistor figures are
+ngspice runs of the whole IP with the drawn core's extracted netlist and the other blocks'
+schematics (junction areas, estimated wire loads): marked extracted core. Rows marked model compare
+the Python model (model/vetref_model.py, doc/model.md) with those runs; rows marked logic come from
+Icarus and the OpenROAD flow. Worst over corners, loads and mismatch samples unless stated; every
+corner's figure is in the datasheet (doc/datasheet.md). The vetref run takes about 8 minutes on
+five cores.
 
-| row | limit | worst | where | netlist | state |
+| row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
-| Output after trim, every one of 30 mismatch samples | at most 3 mV | 1.09 mV | tt sample 11 | extracted core | met |
-| Untrimmed spread, one sigma over 30 samples (project row) | at most 7 mV | 7.11 mV | tt | extracted core | missed, pending |
-| Untrimmed temperature coefficient, box method, 0 to 100 C | at most 60 ppm/C | 18.8 ppm/C | ff_hot | extracted core | met |
-| Same, every one of 30 mismatch samples (project row) | at most 60 ppm/C | 59.5 ppm/C | tt sample 5 | extracted core | met |
-| Same with the card's resistor TC (project row) | at most 60 ppm/C | 63.1 ppm/C | ss_cold (49.9 to 63.1) | extracted core | missed, pending |
-| Supply rejection at 100 Hz, 10 and 100 pF | at least 40 dB | 46.1 dB | ss_cold | extracted core | met |
-| Worst supply rejection, 10 Hz to 100 MHz, 10 and 100 pF (project row) | at least 20 dB | 29.0 dB | ff_hot, 100 pF | extracted core | met |
-| VOUT's excursion in a 10 % supply step from the corner's VDD (project row) | at most 10 mV | 7.38 mV | ff_hot, 100 pF | extracted core | met |
-| Same from 1.8 and 1.98 V (project row) | at most 10 mV | 7.47 mV | ff_hot, 100 pF, 1.8 V | extracted core | met |
-| Supply current, ladder excluded | at most 14 uA | 8.83 uA | tt | extracted core | met |
+| Output after trim, every one of 30 mismatch samples | at most 3 mV | 1.04 mV | tt sample 7 | extracted core | met |
+| Untrimmed spread, one sigma over 30 samples (project row) | at most 7 mV | 6.41 mV | tt | extracted core | met on this draw (7.20 mV by root-sum-square, doc/design-notes.md) |
+| Untrimmed temperature coefficient, box method, 0 to 100 C | at most 60 ppm/C | 18.6 ppm/C | ff_hot | extracted core | met |
+| Same, every one of 30 mismatch samples (project row) | at most 60 ppm/C | 41.2 ppm/C | tt sample 6 | extracted core | met |
+| Same with the card's resistor TC (project row) | at most 60 ppm/C | 63.4 ppm/C | ss_cold (50.1 to 63.4) | extracted core | missed, pending |
+| Supply rejection at 100 Hz, 10 and 100 pF | at least 40 dB | 45.9 dB | ss_cold, 100 pF | extracted core | met |
+| Worst supply rejection, 10 Hz to 100 MHz, 10 and 100 pF (project row) | at least 20 dB | 26.7 dB | ff_hot, 100 pF | extracted core | met |
+| VOUT's excursion in a 10 % supply step from the corner's VDD (project row) | at most 10 mV | 8.86 mV | ff_hot, 100 pF | extracted core | met |
+| Same from 1.8 and 1.98 V (project row) | at most 10 mV | 8.86 mV | ff_hot, 100 pF, 1.98 V | extracted core | met |
+| Supply current, ladder excluded | at most 14 uA | 9.73 uA | tt | extracted core | met |
 | Buffer phase margin, 10, 30 and 100 pF | at least 45 deg | 78.8 deg | ff_hot, 100 pF | extracted core | met |
 | Buffer phase margin in test mode (project row) | at least 45 deg | 76.8 deg | ff_hot, 100 pF | extracted core | met |
-| Core loop phase margin | at least 45 deg | 65.5 deg | ss_cold | extracted core | met |
-| Start-up to 1 % from a 10 us ramp, 10 and 100 pF | at most 50 us | 40.25 us | ss_cold, 10 pF | extracted core | met |
-| Same, worst of ramp, PD release and held start (project row) | at most 40 us | 40.25 us | ss_cold, 10 pF | extracted core | missed, pending |
-| VOUT's peak over its final value at start (project row) | at most 1 % | 0.62 % | ss_cold, 100 pF | extracted core | met |
-| Start-up branch current after start | at most 50 nA | 31.9 nA | ff_hot | extracted core | met |
+| Core loop phase margin | at least 45 deg | 65.6 deg | ss_cold | extracted core | met |
+| Start-up to 1 % from a 10 us ramp, 10 and 100 pF | at most 50 us | 39.1 us | ss_cold, 10 pF | extracted core | met |
+| Same, worst of ramp, PD release and held start (project row) | at most 40 us | 39.1 us | ss_cold, 10 pF | extracted core | met |
+| VOUT's peak over its final value at start (project row) | at most 1 % | 0.60 % | ss_cold, 100 pF | extracted core | met |
+| Start-up branch current after start | at most 50 nA | 31.9 nA | ff_hot, 10 pF | extracted core | met |
 | Trim code from the tester procedure against the best code | at most 1 LSB | 0 LSB | every corner | extracted core | met |
-| Function at typical, mid code | at most 5 mV | 0.76 mV | tt | extracted core | met |
-| Function at each corner, mid code | at most 28 mV | 0.76 mV | tt (0.24 to 0.76) | extracted core | met |
-| Split top against vetref (project row) | at most 10 uV | 4.79 uV | ss_cold | extracted core | met |
+| Function at typical, mid code | at most 5 mV | 0.75 mV | tt | extracted core | met |
+| Function at each corner, mid code | at most 28 mV | 0.75 mV | tt (0.26 to 0.75) | extracted core | met |
+| Model against the transistors, VOUT over 0 to 100 C | at most 1 mV | 0.150 mV | ff_hot (0.141 to 0.150) | model | met |
+| Logic bench, failures (RTL and netlist, 256 vectors) | 0 | 0 | Icarus | logic | met |
+| Reset test, unknown outputs | 0 | 0 | Icarus | logic | met |
+| Flow slack at the slow Liberty, 5 % derate | at least 0 ns | 0.977 ns (hold) | ss_100C_1v60 | logic, routed | met |
+| Flow slack at the fast Liberty, 5 % derate | at least 0 ns | 0.347 ns (hold) | ff_n40C_1v95 | logic, routed | met |
+| Flow violations (router DRC, antennas, timing rule counts) | 0 | 0 | routed block | logic | met |
+| Split top against vetref (project row) | at most 10 uV | 0.002 uV | ss_cold | extracted core | met |
 | Test multiplexer's off leakage onto TP (project row) | at most 1 nA | 216 pA | ff_hot | extracted core | met |
-| TP with TSEL = 10 against V5 (project row, DR-10) | at most 1 mV | 0.187 mV | ss_cold (0.149 to 0.187) | extracted core | met |
-| Temperature coefficient (stretch) | at most 30 ppm/C | 18.8 ppm/C | ff_hot | extracted core | met in ngspice; the card mode reads 63.1 |
-| Card-mode coefficient over 30 samples (stretch) | at most 60 ppm/C | 81.1 ppm/C | tt sample 28, 12 of 30 over | extracted core | missed, stretch |
-| Output noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uV | 254.5 uV | ff_hot (232 to 254.5) | extracted core | missed, stretch |
-| Model against transistors; logic bench, reset test, flow slack and violations | | | | | not built, pending |
-| Planted circuit fault (test-pin gates at minimum length) | caught | caught by tp_leakage | ff_hot | extracted core | met |
+| TP with TSEL = 10 against V5 (project row, DR-10) | at most 1 mV | 0.318 mV | ss_cold (0.073 to 0.318) | extracted core | met |
+| Temperature coefficient (stretch) | at most 30 ppm/C | 18.6 ppm/C | ff_hot | extracted core | met in ngspice; the card mode reads 63.4 |
+| Card-mode coefficient over 30 samples (stretch) | at most 60 ppm/C | 80.5 ppm/C | tt sample 28 | extracted core | missed, stretch |
+| Output noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uV | 250.2 uV | ff_hot (228.7 to 250.2) | extracted core | missed, stretch |
+| Planted faults: layout (Q1 emitters open), test-pin gates at minimum length, trim segment one unit short, TSEL bits swapped | caught | caught by lvs, tp_leakage, model_match, logic_bench | | | met |
 
-Outside CI: `make mc` (doc/mc.md): the trim bench over 100 samples at tt, untrimmed sigma 7.30 mV,
-worst untrimmed -18.3 mV, every sample trimmed within 1.36 mV, no refusal. `make crossings`
-(doc/crossings.md): every block's shortest bench at the nine crossings of the specification's
-ranges, with its misses. `make review-runs` (doc/review-runs.md): the design review's own runs
-(DR-4 sweep and 30-sample start-up, DR-5 leakage, test-pin leakage, the tester's wait after a mode
-change). The review table is doc/design_review.rst; the failures met on the way, with their causes
-and fixes, are in doc/design-notes.md; the mismatch sensitivity of VOUT, pair by pair, with its tilt
-column, in doc/sensitivity.md; blocks and ports in doc/blocks.md.
+Outside CI, each recorded in doc/ with its misses: `make mc` (doc/mc.md), `make trim-sweep`
+(doc/trim-sweep.md: the tester procedure on 112 transistor runs, every die trimmed to its best code
+or within 1 LSB of it, worst +0.99 mV, no refusal), `make crossings` (doc/crossings.md), `make
+review-runs` (doc/review-runs.md), `make model-records` (doc/model.md) and `make sens`
+(doc/sensitivity.md). The review table is doc/design_review.rst; the failures met on the way, with
+their causes and fixes, are in doc/design-notes.md; blocks and ports in doc/blocks.md; the datasheet
+is doc/datasheet.md.
 
 ## Drawn core
 
@@ -145,9 +151,11 @@ off. While rows stand open it ends with SIGNOFF OPEN.
 ## Not met yet
 
 Everything open is listed in signoff/pending, which CI prints; CI ends in SIGNOFF OPEN while it
-holds rows. In short: the Python model and its comparison with the transistors; the logic's own
-bench, reset test and OpenROAD flow; the model's and the logic's planted faults; the datasheet; the
-untrimmed spread (7.11 mV over 30 samples at tt, 7.30 over 100, against 7; larger cell pairs slowed
-the start-up); the card-mode temperature row at ss_cold (63.1 ppm/C against 60); the start-up margin
-at ss_cold (40.25 us against 40); the tester's wait after TSEL leaves 10 (about 260 us, finding B-7);
-the misses at the crossings (doc/crossings.md); and the stretch rows for noise and card-mode spread.
+holds rows. In short: the card-mode temperature row at ss_cold (63.4 ppm/C against 60; a re-centring
+toward the card would take the ngspice-mode rows over theirs, design review DR-2); the misses at the
+crossings of the specification's ranges (start-up peaks from the core's recovery after its kick,
+doc/crossings.md); the tester's wait after TSEL leaves 10 at ss_cold (finding B-7); VOUT's settling
+after a 1 ms supply ramp at ss_cold (finding B-10); TP with TSEL = 10 over 30 mismatch samples at
+ss_cold (finding B-11); and the stretch rows for noise and card-mode spread. The untrimmed spread
+row is met on the draw that CI makes (6.41 mV over 30 samples), while the per-pair sensitivities add
+to 7.20 mV: the design has no margin to it.

@@ -56,43 +56,43 @@ supplies and mismatch samples where the row has them). "comes from" says which n
 it; the rows of the drawn core alone come last.
 
 <!-- rows: written by scripts/datasheet.py (make datasheet); do not edit by hand -->
-Figures from: signoff run signoff/vr_core.toml and signoff run signoff/vetref.toml (-j 4) on 2026-12-25 at commit c98ac45, extracted core.
+Figures from: signoff run signoff/vr_core.toml and signoff run signoff/vetref.toml on 2026-12-25, extracted core, at commit c6ef548 (the sources that CI runs, before this document's own commit).
 
 | row | limit | tt | ss_cold | ff_hot | samples | comes from | state |
 |---|---|---|---|---|---|---|---|
-| vout_trimmed: Output after trim, \|VOUT - 0.600 V\| at 1.8 V and 27 C, every mismatch sample (schematic) | at most 3 mV | 1.091 | - | - | 30 (each) | whole IP, extracted core | met |
-| vout_untrimmed_spread: Untrimmed output spread, one sigma over mismatch at mid code, printed | printed | 7.114 | - | - | 30 (sigma) | whole IP, extracted core | printed |
-| tc_untrimmed: Untrimmed temperature coefficient, box method over 0 to 100 C, at each corner (extracted) | at most 60 ppm/C | 18.69 | 17.3 | 18.84 |  | whole IP, extracted core | met |
-| psrr_100hz: Supply rejection at 100 Hz with the ladder and 10 or 100 pF, at each corner (extracted) | at least 40 dB | 57.76 | 46.11 | 60.21 |  | whole IP, extracted core | met |
-| supply_current: Supply current at typical, 1.8 V, 27 C, the 120 kOhm ladder's current excluded (extracted) | at most 14 uA | 8.833 | - | - |  | whole IP, extracted core | met |
-| buffer_pm: Output buffer phase margin with 10 to 100 pF and the ladder, at each corner (transistors) | at least 45 deg | 81.91 | 83.69 | 78.78 |  | whole IP, extracted core | met |
-| startup_time: Start-up to within 1% of the final output in 50 us from the start of a 10 us supply ramp, with the ladder and 10 or 100 pF, at each corner, cold included (whole IP, transistors) | at most 50 us | 30.3 | 40.25 | 27.8 |  | whole IP, extracted core | met |
+| vout_trimmed: Output after trim, \|VOUT - 0.600 V\| at 1.8 V and 27 C, every mismatch sample (schematic) | at most 3 mV | 1.039 | - | - | 30 (each) | whole IP, extracted core | met |
+| vout_untrimmed_spread: Untrimmed output spread, one sigma over mismatch at mid code, printed | printed | 6.41 | - | - | 30 (sigma) | whole IP, extracted core | printed |
+| tc_untrimmed: Untrimmed temperature coefficient, box method over 0 to 100 C, at each corner (extracted) | at most 60 ppm/C | 18.44 | 17.06 | 18.64 |  | whole IP, extracted core | met |
+| psrr_100hz: Supply rejection at 100 Hz with the ladder and 10 or 100 pF, at each corner (extracted) | at least 40 dB | 55.68 | 45.88 | 57.79 |  | whole IP, extracted core | met |
+| supply_current: Supply current at typical, 1.8 V, 27 C, the 120 kOhm ladder's current excluded (extracted) | at most 14 uA | 9.726 | - | - |  | whole IP, extracted core | met |
+| buffer_pm: Output buffer phase margin with 10 to 100 pF and the ladder, at each corner (transistors) | at least 45 deg | 81.91 | 83.68 | 78.78 |  | whole IP, extracted core | met |
+| startup_time: Start-up to within 1% of the final output in 50 us from the start of a 10 us supply ramp, with the ladder and 10 or 100 pF, at each corner, cold included (whole IP, transistors) | at most 50 us | 28.53 | 39.06 | 26.76 |  | whole IP, extracted core | met |
 | trim_code: Trim code from the tester procedure, read through the test pin, against the best code, at each corner (transistors) | at most 1 LSB | 0 | 0 | 0 |  | whole IP, extracted core | met |
-| tc_stretch: Untrimmed temperature coefficient, box method, 0 to 100 C (stretch) | at most 30 ppm/C | 18.69 | 17.3 | 18.84 |  | whole IP, extracted core | met (stretch) |
-| noise_stretch: Output noise, 10 Hz to 100 kHz, from .noise (an estimate; stretch) | at most 60 uV | 237.8 | 232.1 | 254.5 |  | extracted core, .noise estimate | missed (stretch) |
+| tc_stretch: Untrimmed temperature coefficient, box method, 0 to 100 C (stretch) | at most 30 ppm/C | 18.44 | 17.06 | 18.64 |  | whole IP, extracted core | met (stretch) |
+| noise_stretch: Output noise, 10 Hz to 100 kHz, from .noise (an estimate; stretch) | at most 60 uV | 234.2 | 228.7 | 250.2 |  | extracted core, .noise estimate | missed (stretch) |
 | startup_current: Start-up branch current once the reference has started, at each corner (transistors) | at most 50 nA | 28.46 | 25.43 | 31.86 |  | whole IP, extracted core | met |
-| function_typ: Main function at typical: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code (transistors) | at most 5 mV | 0.755 | - | - |  | whole IP, extracted core | met |
-| function: Main function at each corner: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code, inside the trim range (transistors) | at most 28 mV | 0.755 | 0.619 | 0.238 |  | whole IP, extracted core | met |
-| core_pm: Stability of the self-biased core loop, phase margin at each corner (transistors) | at least 45 deg | 66.87 | 65.53 | 68.83 |  | whole IP, extracted core | met |
-| model_match: The Python model against the transistors, output versus temperature 0 to 100 C, worst deviation at each corner (model) | at most 1 mV | 0.1392 | 0.1406 | 0.1479 |  | model, against the whole IP with the extracted core | met |
+| function_typ: Main function at typical: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code (transistors) | at most 5 mV | 0.754 | - | - |  | whole IP, extracted core | met |
+| function: Main function at each corner: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code, inside the trim range (transistors) | at most 28 mV | 0.754 | 0.639 | 0.255 |  | whole IP, extracted core | met |
+| core_pm: Stability of the self-biased core loop, phase margin at each corner (transistors) | at least 45 deg | 66.91 | 65.58 | 68.87 |  | whole IP, extracted core | met |
+| model_match: The Python model against the transistors, output versus temperature 0 to 100 C, worst deviation at each corner (model) | at most 1 mV | 0.1409 | 0.143 | 0.1496 |  | model, against the whole IP with the extracted core | met |
 | logic_bench: Self-checking bench of the control logic, failures | at most 0 | 0 | - | - |  | logic: Icarus, RTL and synthesised netlist | met |
 | logic_reset: Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | - | - |  | logic: Icarus, RTL and synthesised netlist | met |
 | flow_slack_slow: Logic through the kit's OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.9771 | - | - |  | logic: OpenROAD, routed | met |
 | flow_slack_fast: Logic through the kit's OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.347 | - | - |  | logic: OpenROAD, routed | met |
 | flow_violations: Logic through the kit's OpenROAD flow: routing and rule violations | at most 0 | 0 | - | - |  | logic: OpenROAD, routed | met |
-| tc_untrimmed_card: Untrimmed temperature coefficient, box method over 0 to 100 C, with plain resistors carrying the card's tc1 and tc2 in place of the res_xhigh_po bodies, at each corner (characterisation, schematic) | at most 60 ppm/C | 54.48 | 63.06 | 49.94 |  | characterisation: extracted core, card resistor TC | missed |
-| untrimmed_sigma: Untrimmed output spread, one sigma over 30 mismatch samples at mid code, 1.8 V and 27 C (schematic) | at most 7 mV | 7.114 | - | - | 30 (sigma) | whole IP, extracted core | missed |
-| tc_untrimmed_mismatch: Untrimmed temperature coefficient, box method over 0 to 100 C, every one of 30 mismatch samples at tt (schematic) | at most 60 ppm/C | 59.53 | - | - | 30 (each) | whole IP, extracted core | met |
-| tc_card_mismatch: Untrimmed temperature coefficient with the card's resistor tc1 and tc2, box method, every one of 30 mismatch samples at tt (characterisation, schematic; printed) | at most 60 ppm/C | 81.07 | - | - | 30 (each) | characterisation: extracted core, card resistor TC | missed (stretch) |
+| tc_untrimmed_card: Untrimmed temperature coefficient, box method over 0 to 100 C, with plain resistors carrying the card's tc1 and tc2 in place of the res_xhigh_po bodies, at each corner (characterisation, schematic) | at most 60 ppm/C | 54.76 | 63.41 | 50.12 |  | characterisation: extracted core, card resistor TC | missed |
+| untrimmed_sigma: Untrimmed output spread, one sigma over 30 mismatch samples at mid code, 1.8 V and 27 C (schematic) | at most 7 mV | 6.41 | - | - | 30 (sigma) | whole IP, extracted core | met |
+| tc_untrimmed_mismatch: Untrimmed temperature coefficient, box method over 0 to 100 C, every one of 30 mismatch samples at tt (schematic) | at most 60 ppm/C | 41.21 | - | - | 30 (each) | whole IP, extracted core | met |
+| tc_card_mismatch: Untrimmed temperature coefficient with the card's resistor tc1 and tc2, box method, every one of 30 mismatch samples at tt (characterisation, schematic; printed) | at most 60 ppm/C | 80.55 | - | - | 30 (each) | characterisation: extracted core, card resistor TC | missed (stretch) |
 | buffer_pm_test_mode: Output buffer phase margin in test mode (TSEL = 01) with the tester's 100 MOhm and 30 pF on TP, the ladder and 10 or 100 pF, at each corner (transistors) | at least 45 deg | 80.49 | 82.59 | 76.81 |  | whole IP, extracted core | met |
-| psrr_band: Worst supply rejection at VOUT from 10 Hz to 100 MHz, 20 points a decade, with the ladder and 10 or 100 pF, at each corner (transistors) | at least 20 dB | 29.2 | 29.23 | 29.02 |  | whole IP, extracted core | met |
-| supply_step: VOUT's largest excursion from its settled value while VDD falls 10 % in 100 ns from the corner's supply, holds 5 us and returns in 100 ns, mid code, ladder and 10 or 100 pF, at each corner (transistors) | at most 10 mV | 5.397 | 6.006 | 7.381 |  | whole IP, extracted core | met |
-| supply_step_in_range: The same supply step from 1.8 and 1.98 V, so that VDD stays inside its specified range, at each corner's process and temperature (transistors) | at most 10 mV | 5.455 | 4.696 | 7.466 |  | whole IP, extracted core | met |
-| startup_margin: Start-up to within 1% of the final output, worst of the 10 us supply ramp, PD release and the held 0.3 IREF start, with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 40 us | 30.3 | 40.25 | 27.8 |  | whole IP, extracted core | missed |
-| startup_peak: VOUT's peak over its final value, worst of the ramp, PD release and the held 0.3 IREF start, with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 1 % | 0.2191 | 0.6203 | 0.07242 |  | whole IP, extracted core | met |
-| split_top_match: vr_analog with its loop pairs closed at DC against vetref, \|VOUT difference\|, at each corner (transistors) | at most 10 uV | 1.131 | 5.091 | 0.4384 |  | whole IP, extracted core | met |
+| psrr_band: Worst supply rejection at VOUT from 10 Hz to 100 MHz, 20 points a decade, with the ladder and 10 or 100 pF, at each corner (transistors) | at least 20 dB | 26.72 | 26.69 | 26.68 |  | whole IP, extracted core | met |
+| supply_step: VOUT's largest excursion from its settled value while VDD falls 10 % in 100 ns from the corner's supply, holds 5 us and returns in 100 ns, mid code, ladder and 10 or 100 pF, at each corner (transistors) | at most 10 mV | 6.646 | 6.935 | 8.861 |  | whole IP, extracted core | met |
+| supply_step_in_range: The same supply step from 1.8 and 1.98 V, so that VDD stays inside its specified range, at each corner's process and temperature (transistors) | at most 10 mV | 6.809 | 5.896 | 8.861 |  | whole IP, extracted core | met |
+| startup_margin: Start-up to within 1% of the final output, worst of the 10 us supply ramp, PD release and the held 0.3 IREF start, with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 40 us | 28.53 | 39.06 | 26.76 |  | whole IP, extracted core | met |
+| startup_peak: VOUT's peak over its final value, worst of the ramp, PD release and the held 0.3 IREF start, with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 1 % | 0.5734 | 0.5983 | 0.2597 |  | whole IP, extracted core | met |
+| split_top_match: vr_analog with its loop pairs closed at DC against vetref, \|VOUT difference\|, at each corner (transistors) | at most 10 uV | 0.001704 | 0.000941 | 0.001072 |  | whole IP, extracted core | met |
 | tp_leakage: Off leakage of the test multiplexer onto TP with TSEL = 00 and TP forced to VSS and to VDD, the worse of the two, at most 1 nA, at each corner (transistors) | at most 1000 pA | 5.338 | 3.617 | 216.4 |  | whole IP, extracted core | met |
-| tp_vbe_error: TP with TSEL = 10 against the core's V5, \|difference\|, mid code, with the tester's 100 MOhm and 30 pF on TP, at each corner (transistors) | at most 1 mV | 0.156 | 0.187 | 0.149 |  | whole IP, extracted core | met |
+| tp_vbe_error: TP with TSEL = 10 against the core's V5, \|difference\|, mid code, with the tester's 100 MOhm and 30 pF on TP, at each corner (transistors) | at most 1 mV | 0.073 | 0.318 | 0.177 |  | whole IP, extracted core | met |
 | core_ptat: Drawn core alone, extracted: the PTAT drop across R1 against its ideal, \|V6 - VE1 - (kT/q) ln 8\|, with both halves of the symmetrically matched mirror at equal voltages, at each corner (extracted) | at most 2 mV | 0.6393 | 0.6167 | 0.8808 |  | extracted core alone | met |
 | vr_core_area: Drawn core's area (LVS) | printed | 73076 | - | - |  | drawn core, LVS | printed |
 <!-- end of rows -->
@@ -114,9 +114,9 @@ From `make area` (scripts/area.py): device area summed from the block netlists i
 |---|---|---|---|---|---|---|---|
 | vr_core | 36 | 6145 | 18758 | 0 | 104 | 25006 | ip/vr_core.spice, device area summed |
 | vr_start | 36 | 99 | 0 | 36 | 0 | 135 | ip/vr_start.spice, device area summed |
-| vr_buf | 46 | 2625 | 9684 | 12896 | 0 | 25205 | ip/vr_buf.spice, device area summed |
-| vr_rtrim | 36 | 45 | 588 | 0 | 0 | 633 | ip/vr_rtrim.spice, device area summed |
-| vr_tmux | 27 | 1543 | 8953 | 0 | 12 | 10507 | ip/vr_tmux.spice, device area summed |
+| vr_buf | 55 | 2630 | 9676 | 13040 | 0 | 25346 | ip/vr_buf.spice, device area summed |
+| vr_rtrim | 36 | 45 | 604 | 0 | 0 | 649 | ip/vr_rtrim.spice, device area summed |
+| vr_tmux | 49 | 7175 | 8953 | 0 | 12 | 16139 | ip/vr_tmux.spice, device area summed |
 | vr_ctrl | | | | | | 90.1 | build/vr_ctrl.stat, sky130_fd_sc_hd cell area (Yosys stat) |
 <!-- end of area -->
 
@@ -134,10 +134,10 @@ From `make plots` on 2026-12-25: the deck of `signoff sim signoff/vetref.toml id
 
 | corner | PD | core | start-up | buffer and output (ladder included) | test mux | logic | sum | IDD (bench, ladder excluded) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 4.884 | 0.02846 | 8.925 | 1.381e-05 | 8.519e-05 | 13.84 | 8.832 |
-| tt | 1 | 0.000327 | 1.597e-05 | 0.0001469 | 1.384e-05 | 9.484e-05 | 0.0005985 | - |
-| ff_hot | 0 | 5.777 | 0.03186 | 9.596 | 0.0001244 | 0.002557 | 15.41 | 10.42 |
-| ff_hot | 1 | 0.002835 | 7.543e-05 | 0.005559 | 0.0001145 | 0.001734 | 0.01032 | - |
+| tt | 0 | 4.884 | 0.02846 | 8.946 | 0.8759 | 8.683e-05 | 14.73 | 9.726 |
+| tt | 1 | 0.0003303 | 1.598e-05 | 0.0001533 | 0.0001163 | 9.484e-05 | 0.0007107 | - |
+| ff_hot | 0 | 5.778 | 0.03186 | 11.38 | 1.063 | 0.002569 | 18.26 | 13.26 |
+| ff_hot | 1 | 0.00285 | 7.543e-05 | 0.005578 | 0.001449 | 0.001734 | 0.01169 | - |
 <!-- end of branches -->
 
 ## Power-down

@@ -746,14 +746,16 @@ the seven crossings, --samples 0). The peaks come from the core's recovery from 
 fast buffer follows after RDY; the slow settling at ss_cold_hv and ff_hot_rhigh is the buffer
 loop's own last percent. The attempts and the next step are in Start-up, Bypass release.
 
-**startup_margin missed at ss_cold by 0.25 us since every start begins unpowered.** startup bench
+**startup_margin missed at ss_cold by 0.25 us since every start begins unpowered (met since).** startup bench
 at ss_cold, 10 pF, ramp start: 40.25 us against 40 with the single bypass gate (RDY at 17.4 us, the
 last exit from the 1 % band 22.8 us later; extracted core). Attempts: (1) the ready-delay capacitor
 in vr_start from 0.08 to 0.06 pF: RDY comes while the core is still recovering from the kick, 48.9
 us and a 2.48 % peak at 100 pF; (2) to 0.11 pF: 46.7 us with a 0.27 % peak; (3) the buffer's and
 the pair trials recorded above and below (the bypass delay, Cg, the kick's length) moved it the
-same way or further. Fix: the two-step bypass, 39.95 us (Start-up, Bypass release). The margin is
-0.05 us: the buffer's rise after RDY sets it.
+same way or further. Fix: the two-step bypass, 39.95 us (Start-up, Bypass release); with the test
+multiplexer's V2R line after its review (Test multiplexer and leakage) 39.06 us and a 0.60 % peak at
+ss_cold (`signoff run signoff/vetref.toml`, extracted core). The margin is under 1 us: the buffer's
+rise after RDY sets it.
 
 **untrimmed_sigma now passes on a new draw, not on a better circuit.** After the two-step bypass
 and the V2R line added devices, the fixed-seed samples fall on other devices: the 30 samples at tt

@@ -8,6 +8,8 @@ DR-4: the core loop opened at V2 / V2G with the start-up unpowered.
 
 `signoff sim sweeps/runs.toml dr4_sweep --corner tt,ss_cold,ff_hot -j 2 --out /work/main/build/review_runs/dr4_sweep`
 
+Output saved 2026-12-25 12:53 UTC.
+
 ### tt
 
 | figure | value |
@@ -52,6 +54,8 @@ DR-4: the core loop opened at V2 / V2G with the start-up unpowered.
 DR-4: start-up over 30 mismatch samples.
 
 `signoff sim sweeps/runs.toml startup --corner tt -j 2 --out /work/main/build/review_runs/startup --samples 30`
+
+Output saved 2026-12-25 12:51 UTC.
 
 Read again from the run's saved output, whose exit code was not recorded.
 
@@ -102,61 +106,61 @@ DR-5: off devices on V1, V2G, V2 and V8, and on VOUT and VC beside them.
 
 `signoff sim sweeps/runs.toml leakage --corner ff_hot,ff_hot_rhigh,ff_cold_hv -j 2 --out /work/main/build/review_runs/leakage`
 
-Read again from the run's saved output, whose exit code was not recorded.
+Output saved 2026-12-25 16:32 UTC.
 
 ### ff_hot
 
 | figure | value |
 |---|---|
 | leak_v1_pa | 2.4043 |
-| leak_v2g_pa | 15.49 |
+| leak_v2g_pa | 19.497 |
 | leak_v2_pa | 3.2366 |
 | leak_v8_pa | 37.955 |
-| leak_vout_pa | 91.925 |
-| leak_vc_pa | 7.6271 |
+| leak_vout_pa | 91.926 |
+| leak_vc_pa | 7.6272 |
 | leak_worst_pa | 37.955 |
-| dvout_uv | 92.844 |
+| dvout_uv | 112.42 |
 | bipolar_on | 1 |
-| off_devices | 13 |
+| off_devices | 15 |
 
-- row dr5_leakage: met on the schematic, 37.9548 pA (at most 50) at ff_hot; 3 values from 2.9355 to 37.955
-- row dr5_dvout: met on the schematic, 130.067 uV (at most 200) at ff_hot_rhigh; 3 values from 5.3748 to 130.07
+- row dr5_leakage: met on the schematic, 37.9549 pA (at most 50) at ff_hot; 3 values from 4.9155 to 37.955
+- row dr5_dvout: met on the schematic, 159.011 uV (at most 200) at ff_hot_rhigh; 3 values from 8.4046 to 159.01
 
 ### ff_hot_rhigh
 
 | figure | value |
 |---|---|
 | leak_v1_pa | 2.3863 |
-| leak_v2g_pa | 15.472 |
+| leak_v2g_pa | 19.479 |
 | leak_v2_pa | 3.2557 |
 | leak_v8_pa | 37.933 |
-| leak_vout_pa | 91.921 |
-| leak_vc_pa | 7.6271 |
+| leak_vout_pa | 91.923 |
+| leak_vc_pa | 7.6272 |
 | leak_worst_pa | 37.933 |
-| dvout_uv | 130.07 |
+| dvout_uv | 159.01 |
 | bipolar_on | 1 |
-| off_devices | 13 |
+| off_devices | 15 |
 
-- row dr5_leakage: met on the schematic, 37.9548 pA (at most 50) at ff_hot; 3 values from 2.9355 to 37.955
-- row dr5_dvout: met on the schematic, 130.067 uV (at most 200) at ff_hot_rhigh; 3 values from 5.3748 to 130.07
+- row dr5_leakage: met on the schematic, 37.9549 pA (at most 50) at ff_hot; 3 values from 4.9155 to 37.955
+- row dr5_dvout: met on the schematic, 159.011 uV (at most 200) at ff_hot_rhigh; 3 values from 8.4046 to 159.01
 
 ### ff_cold_hv
 
 | figure | value |
 |---|---|
 | leak_v1_pa | 0.95617 |
-| leak_v2g_pa | 2.9355 |
+| leak_v2g_pa | 4.9155 |
 | leak_v2_pa | 1.0301 |
-| leak_v8_pa | 2.2489 |
+| leak_v8_pa | 2.249 |
 | leak_vout_pa | 3.4453 |
 | leak_vc_pa | 0.50818 |
-| leak_worst_pa | 2.9355 |
-| dvout_uv | 5.3748 |
+| leak_worst_pa | 4.9155 |
+| dvout_uv | 8.4046 |
 | bipolar_on | 1 |
-| off_devices | 13 |
+| off_devices | 15 |
 
-- row dr5_leakage: met on the schematic, 37.9548 pA (at most 50) at ff_hot; 3 values from 2.9355 to 37.955
-- row dr5_dvout: met on the schematic, 130.067 uV (at most 200) at ff_hot_rhigh; 3 values from 5.3748 to 130.07
+- row dr5_leakage: met on the schematic, 37.9549 pA (at most 50) at ff_hot; 3 values from 4.9155 to 37.955
+- row dr5_dvout: met on the schematic, 159.011 uV (at most 200) at ff_hot_rhigh; 3 values from 8.4046 to 159.01
 
 ## tp_leak
 
@@ -164,7 +168,7 @@ Test multiplexer: leakage onto TP with the pin released.
 
 `signoff sim sweeps/runs.toml tp_leak --corner tt,ss_cold,ff_hot -j 2 --out /work/main/build/review_runs/tp_leak`
 
-Read again from the run's saved output, whose exit code was not recorded.
+Output saved 2026-12-25 16:31 UTC.
 
 ### tt
 
@@ -173,14 +177,14 @@ Read again from the run's saved output, whose exit code was not recorded.
 | v5_vx | 1.4004 |
 | vr1_mv | 54.425 |
 | bipolar_on | 1 |
-| vout_op | 0.60076 |
-| vout_high | 0.60076 |
+| vout_op | 0.60075 |
+| vout_high | 0.60075 |
 | vout_ok | 1 |
 | leak_low_pa | 5.3378 |
-| leak_high_pa | 4.6143 |
+| leak_high_pa | 4.6142 |
 | tp_leak_pa | 5.3378 |
 
-- row tp_leakage: met on the schematic, 216.399 pA (at most 1000) at ff_hot; 3 values from 3.6172 to 216.4
+- row tp_leakage: met on the schematic, 216.4058 pA (at most 1000) at ff_hot; 3 values from 3.6172 to 216.41
 
 ### ss_cold
 
@@ -189,30 +193,30 @@ Read again from the run's saved output, whose exit code was not recorded.
 | v5_vx | 1.4148 |
 | vr1_mv | 49.518 |
 | bipolar_on | 1 |
-| vout_op | 0.59938 |
-| vout_high | 0.59938 |
+| vout_op | 0.59936 |
+| vout_high | 0.59936 |
 | vout_ok | 1 |
 | leak_low_pa | 3.6172 |
 | leak_high_pa | 3.26 |
 | tp_leak_pa | 3.6172 |
 
-- row tp_leakage: met on the schematic, 216.399 pA (at most 1000) at ff_hot; 3 values from 3.6172 to 216.4
+- row tp_leakage: met on the schematic, 216.4058 pA (at most 1000) at ff_hot; 3 values from 3.6172 to 216.41
 
 ### ff_hot
 
 | figure | value |
 |---|---|
 | v5_vx | 1.3504 |
-| vr1_mv | 67.756 |
+| vr1_mv | 67.757 |
 | bipolar_on | 1 |
-| vout_op | 0.60024 |
-| vout_high | 0.60024 |
+| vout_op | 0.60025 |
+| vout_high | 0.60025 |
 | vout_ok | 1 |
-| leak_low_pa | 70.49 |
-| leak_high_pa | 216.4 |
-| tp_leak_pa | 216.4 |
+| leak_low_pa | 70.491 |
+| leak_high_pa | 216.41 |
+| tp_leak_pa | 216.41 |
 
-- row tp_leakage: met on the schematic, 216.399 pA (at most 1000) at ff_hot; 3 values from 3.6172 to 216.4
+- row tp_leakage: met on the schematic, 216.4058 pA (at most 1000) at ff_hot; 3 values from 3.6172 to 216.41
 
 ## mode
 
@@ -220,54 +224,54 @@ DR-7: the tester's wait after a code step.
 
 `signoff sim sweeps/runs.toml mode --corner tt,ss_cold,ff_hot -j 2 --out /work/main/build/review_runs/mode --at cload=10p,100p`
 
-Read again from the run's saved output, whose exit code was not recorded.
+The time of this run was not recorded (no saved output).
 
 ### tt
 
 | figure | cload=100p | cload=10p |
 |---|---|---|
-| tp_final | 0.5696..0.6298 | 0.5696..0.6298 |
-| vout_final | 0.56961 | 0.56961 |
-| tp_before | 0.68069..0.68069 | 0.68069..0.68069 |
-| tp_peak | 0.6298 | 0.6298 |
-| tp_final_down | 0.5696 | 0.5696 |
-| wait_down_us | 263.1 | 263.22 |
-| vout_wait_down_us | 263.08 | 263.2 |
-| wait_up_us | 25.847 | 28.03 |
-| tp_overshoot_mv | 0.0004 | 0.0005 |
-| wait_us | 263.1 | 263.22 |
+| tp_final | 0.56878..0.63057 | 0.56878..0.63057 |
+| vout_final | 0.56878 | 0.56878 |
+| tp_before | 0.68045..0.68046 | 0.68045..0.68045 |
+| tp_peak | 0.63057 | 0.63057 |
+| tp_final_down | 0.56878 | 0.56878 |
+| wait_down_us | 22.322 | 24.803 |
+| vout_wait_down_us | 22.302 | 24.763 |
+| wait_up_us | 25.768 | 27.891 |
+| tp_overshoot_mv | 0.0006 | 0.0007 |
+| wait_us | 25.768 | 27.891 |
 
 
 ### ss_cold
 
 | figure | cload=100p | cload=10p |
 |---|---|---|
-| tp_final | 0.56833..0.62816 | 0.56833..0.62816 |
-| vout_final | 0.56834 | 0.56834 |
-| tp_before | 0.73003..0.73003 | 0.73003..0.73003 |
-| tp_peak | 0.62835 | 0.62835 |
-| tp_final_down | 0.56833 | 0.56833 |
-| wait_down_us | 305.93 | 304.16 |
-| vout_wait_down_us | 305.87 | 304.12 |
-| wait_up_us | 30.072 | 31.693 |
-| tp_overshoot_mv | 0.1954 | 0.1939 |
-| wait_us | 305.93 | 304.16 |
+| tp_final | -0.84796..-0.7966 | -0.84796..-0.7966 |
+| vout_final | -0.81038 | -0.81038 |
+| tp_before | -0.80781..-0.80781 | -0.80781..-0.80781 |
+| tp_peak | -0.79656 | -0.79654 |
+| tp_final_down | -0.7966 | -0.7966 |
+| wait_down_us | 8.3384 | 8.3415 |
+| vout_wait_down_us | 10.818 | 10.822 |
+| wait_up_us | 4.1128 | 4.0895 |
+| tp_overshoot_mv | 51.393 | 51.417 |
+| wait_us | 8.3384 | 8.3415 |
 
 
 ### ff_hot
 
 | figure | cload=100p | cload=10p |
 |---|---|---|
-| tp_final | 0.56919..0.6292 | 0.56919..0.6292 |
-| vout_final | 0.56919 | 0.56919 |
-| tp_before | 0.54346..0.54346 | 0.54346..0.54346 |
-| tp_peak | 0.6292 | 0.6292 |
-| tp_final_down | 0.56919 | 0.56919 |
-| wait_down_us | 223.46 | 223.61 |
-| vout_wait_down_us | 223.44 | 223.61 |
-| wait_up_us | 19.743 | 22.645 |
+| tp_final | 0.56838..0.62999 | 0.56838..0.62999 |
+| vout_final | 0.56838 | 0.56838 |
+| tp_before | 0.54354..0.54354 | 0.54354..0.54354 |
+| tp_peak | 0.62999 | 0.62999 |
+| tp_final_down | 0.56838 | 0.56838 |
+| wait_down_us | 15.011 | 18.131 |
+| vout_wait_down_us | 14.992 | 18.111 |
+| wait_up_us | 19.343 | 22.252 |
 | tp_overshoot_mv | 0 | 0 |
-| wait_us | 223.46 | 223.61 |
+| wait_us | 19.343 | 22.252 |
 
 
 ## brownout
@@ -276,48 +280,50 @@ B-10: supply dips to 0.9 V and 0.3 V and a 1 ms supply ramp, 100 pF.
 
 `signoff sim sweeps/runs.toml brownout --corner tt,ss_cold,ff_hot -j 2 --out /work/main/build/review_runs/brownout`
 
+Output saved 2026-12-25 16:41 UTC.
+
 ### tt
 
 | figure | value |
 |---|---|
-| vf_a | 0.60075..0.60075 |
-| vmax_a | 0.60075 |
+| vf_a | 0.60076 |
+| vmax_a | 0.60103 |
 | v5_a | 0.68053 |
 | vx_a | 0.48595 |
 | vf_b | 0.60075..0.60075 |
-| vmax_b | 0.60215 |
+| vmax_b | 0.60354 |
 | v5_b | 0.68053 |
 | vx_b | 0.48595 |
 | vf_c | 0.60071 |
-| vmax_c | 0.60223 |
+| vmax_c | 0.60376 |
 | v5_c | 0.68053 |
 | vx_c | 0.48595 |
 | ratio_a | 1.4004 |
 | ratio_b | 1.4004 |
 | ratio_c | 1.4004 |
 | final_ok | 1 |
-| dip_settle_us | 22.386 |
-| dip_peak_pct | 0 |
-| deep_settle_us | 15.125 |
-| deep_peak_pct | 0.23249 |
+| dip_settle_us | 21.432 |
+| dip_peak_pct | 0.04536 |
+| deep_settle_us | 14.469 |
+| deep_peak_pct | 0.46452 |
 | ramp_settle_us | 0 |
-| ramp_peak_pct | 0.25428 |
-| brownout_settle_us | 22.386 |
-| brownout_peak_pct | 0.25428 |
+| ramp_peak_pct | 0.50823 |
+| brownout_settle_us | 21.432 |
+| brownout_peak_pct | 0.50823 |
 
-- row b10_brownout_settle: missed on the schematic, 84.975 us (at most 40) at ss_cold; 3 values from 17.363 to 84.975, 1 outside
-- row b10_brownout_peak: met on the schematic, 0.4845288 % (at most 1) at ff_hot; 3 values from 0.25428 to 0.48453
+- row b10_brownout_settle: missed on the schematic, 59.675 us (at most 40) at ss_cold; 3 values from 16.642 to 59.675, 1 outside
+- row b10_brownout_peak: met on the schematic, 0.657999 % (at most 1) at ff_hot; 3 values from 0.070267 to 0.658
 
 ### ss_cold
 
 | figure | value |
 |---|---|
-| vf_a | 0.59945..0.59945 |
-| vmax_a | 0.5999 |
+| vf_a | 0.59942..0.59942 |
+| vmax_a | 0.59985 |
 | v5_a | 0.72985 |
 | vx_a | 0.51586 |
-| vf_b | 0.59947..0.59947 |
-| vmax_b | 0.60168 |
+| vf_b | 0.59939..0.59939 |
+| vmax_b | 0.59981 |
 | v5_b | 0.72985 |
 | vx_b | 0.51586 |
 | vf_c | 0.59916 |
@@ -328,47 +334,83 @@ B-10: supply dips to 0.9 V and 0.3 V and a 1 ms supply ramp, 100 pF.
 | ratio_b | 1.4148 |
 | ratio_c | 1.4148 |
 | final_ok | 1 |
-| dip_settle_us | 40.437 |
-| dip_peak_pct | 0.075636 |
-| deep_settle_us | 28.034 |
-| deep_peak_pct | 0.36757 |
-| ramp_settle_us | 84.975 |
+| dip_settle_us | 39.712 |
+| dip_peak_pct | 0.070267 |
+| deep_settle_us | 26.816 |
+| deep_peak_pct | 0.068669 |
+| ramp_settle_us | 59.675 |
 | ramp_peak_pct | 0 |
-| brownout_settle_us | 84.975 |
-| brownout_peak_pct | 0.36757 |
+| brownout_settle_us | 59.675 |
+| brownout_peak_pct | 0.070267 |
 
-- row b10_brownout_settle: missed on the schematic, 84.975 us (at most 40) at ss_cold; 3 values from 17.363 to 84.975, 1 outside
-- row b10_brownout_peak: met on the schematic, 0.4845288 % (at most 1) at ff_hot; 3 values from 0.25428 to 0.48453
+- row b10_brownout_settle: missed on the schematic, 59.675 us (at most 40) at ss_cold; 3 values from 16.642 to 59.675, 1 outside
+- row b10_brownout_peak: met on the schematic, 0.657999 % (at most 1) at ff_hot; 3 values from 0.070267 to 0.658
 
 ### ff_hot
 
 | figure | value |
 |---|---|
-| vf_a | 0.60022 |
-| vmax_a | 0.6004 |
+| vf_a | 0.60024..0.60024 |
+| vmax_a | 0.60051 |
 | v5_a | 0.54337 |
 | vx_a | 0.40238 |
-| vf_b | 0.60022..0.60022 |
-| vmax_b | 0.60038 |
+| vf_b | 0.60024..0.60024 |
+| vmax_b | 0.60039 |
 | v5_b | 0.54337 |
 | vx_b | 0.40238 |
-| vf_c | 0.60025 |
-| vmax_c | 0.60316 |
+| vf_c | 0.60027 |
+| vmax_c | 0.60422 |
 | v5_c | 0.54337 |
 | vx_c | 0.40238 |
 | ratio_a | 1.3504 |
 | ratio_b | 1.3504 |
 | ratio_c | 1.3504 |
 | final_ok | 1 |
-| dip_settle_us | 17.363 |
-| dip_peak_pct | 0.029773 |
-| deep_settle_us | 16.34 |
-| deep_peak_pct | 0.02609 |
+| dip_settle_us | 16.642 |
+| dip_peak_pct | 0.045182 |
+| deep_settle_us | 14.845 |
+| deep_peak_pct | 0.024207 |
 | ramp_settle_us | 0 |
-| ramp_peak_pct | 0.48453 |
-| brownout_settle_us | 17.363 |
-| brownout_peak_pct | 0.48453 |
+| ramp_peak_pct | 0.658 |
+| brownout_settle_us | 16.642 |
+| brownout_peak_pct | 0.658 |
 
-- row b10_brownout_settle: missed on the schematic, 84.975 us (at most 40) at ss_cold; 3 values from 17.363 to 84.975, 1 outside
-- row b10_brownout_peak: met on the schematic, 0.4845288 % (at most 1) at ff_hot; 3 values from 0.25428 to 0.48453
+- row b10_brownout_settle: missed on the schematic, 59.675 us (at most 40) at ss_cold; 3 values from 16.642 to 59.675, 1 outside
+- row b10_brownout_peak: met on the schematic, 0.657999 % (at most 1) at ff_hot; 3 values from 0.070267 to 0.658
+
+## func
+
+B-11: TP with TSEL = 10 against V5 over 30 mismatch samples at ss_cold.
+
+`signoff sim sweeps/runs.toml func --corner ss_cold -j 2 --out /work/main/build/review_runs/func --samples 30`
+
+Output saved 2026-12-25 16:50 UTC.
+
+### ss_cold
+
+| figure | value |
+|---|---|
+| vout_ramp | 0.5998 |
+| v5_ramp | 0.72983 |
+| vx_ramp | 0.51581 |
+| v5_vx | 1.4148 |
+| vr1_mv | 49.518 |
+| bipolar_on | 1 |
+| vout_err_mv | 0.639 |
+| vout_mid_mv | -0.639 |
+| vout_ramp_err_mv | 0.199 |
+| slope_mv | 1.981 |
+| slope_low_mv | 1.9907 |
+| slope_high_mv | 1.9707 |
+| code0_mv | -31.851 |
+| code31_mv | 29.56 |
+| tp_vbe_err_mv | 0.318 |
+| vout_tvbe | 0.59936 |
+| v2f_drop_uv | 3.2754 |
+| tvbe_op_ok | 1 |
+
+- row function_typ: met on the schematic, 0.639 mV (at most 5) at ss_cold
+- row function: met on the schematic, 0.639 mV (at most 28) at ss_cold
+- row tp_vbe_error: met on the schematic, 0.318 mV (at most 1) at ss_cold
+- row tp_vbe_error_samples: not measured, 11 of 30 runs gave no value: at ss_cold sample 3, ngspice: Error: 1.01149e+160, 2 out of range for ^, Error: 5.33973e+172, 2 out of range for ^; see build/review_runs/func/spec/func/ss_cold_sample_3/run.log
 
