@@ -79,11 +79,11 @@ let vout_wait_down_us = $vout_wait_down_us
 let tp_final_down = $tp_final_down
 let tp_before = $tp_before
 let wait_us = max(wait_down_us, wait_up_us)
+let vout_final = $vout_final
 print tp_before tp_final_down tp_final vout_final
 
 * the circuit's state at the end of both runs: VOUT inside 0.55 to 0.65 V (code 0 and 31 lie within
 * 0.57 to 0.63 V) and TP on VOUT; waits of any other state are not printed
-let vout_final = $vout_final
 let state_ok = 1
 if vout_final < 0.55
   let state_ok = 0

@@ -218,9 +218,14 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - TSEL 10 to 01: the replica's channel charge lands on V2F and VOUT recovers with the filter's
        35 us time constant
      - high
-     - not found yet: copies back on V2G with Cg 6 pF missed start-up (92.4 us at ss_cold); the replica always on met the wait (14.8 to 32.0 us) but missed supply_step (13.3 mV at ff_hot) and psrr_band fell to 22 dB; always on and cascoded from VC is unfinished (doc/design-notes.md)
-     - ``runs`` mode bench (wait_down_us and vout_wait_down_us at tt, ss_cold and ff_hot)
-     - confirmed and open, pending (row mode-wait-filter): 263.2, 305.9 and 223.6 us at tt, ss_cold and ff_hot
+     - the replica's copies on their own gate line V2R, a copy of V2F made by Mu, a cascoded NMOS
+       mirror and the diode Md, with stand-ins on V2F for the copies' capacitance (vr_tmux); earlier
+       attempts in doc/design-notes.md (copies on V2G with Cg 6 pF, replica always on)
+     - ``runs`` mode bench (wait_down_us and vout_wait_down_us at tt, ss_cold and ff_hot, 10 and
+       100 pF), ``make review-runs``
+     - met: the wait after TSEL leaves 10 is 24.8/22.3, 33.2/30.7 and 18.1/15.0 us at tt, ss_cold and
+       ff_hot with 10/100 pF (263.2, 305.9 and 223.6 us before); after a code step alone 19.4 to
+       35.4 us
    * - B-8 V2F's capacitance to nodes other than VDD eats the step row
      - 1.98 V, 0 C, 10 % step: 3.7 mV at VOUT per 0.1 % of V2F's capacitance to fixed nodes
        (reviewer's arithmetic)
@@ -300,7 +305,8 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - none in the circuit: the datasheet gives the tester's wait after TSEL leaves 10, with its
        criterion (TP within 0.5 mV), at each corner and load
      - mode bench in ``make review-runs`` (wait after TSEL 10 to 01 with a code step, 10 and 100 pF)
-     - OPEN_B16_STATE
+     - TP within 0.5 mV 33.2 us after TSEL leaves 10 at ss_cold with 10 pF, 15.0 us at ff_hot with
+       100 pF (``make review-runs``); the datasheet gives the tester 40 us
    * - C-1 Benches judged a figure from a false operating point (found by ``make crossings``)
      - pm_test at the crossing fs_cold_lv printed a phase margin from an operating point with VOUT at
        5.44 V (doc/crossings.md); pm, pm_test, core_loop, psrr, step, idd and noise checked only the

@@ -10,6 +10,7 @@ from pathlib import Path
 from crossings import CONFIG, ROOT, CrossingsError, Run, parse
 
 OUT = ROOT / "build" / "review_runs"
+CORES = 2  # cores of each run; --cores
 DOC = ROOT / "doc" / "review-runs.md"
 
 # bench, corners, further arguments, what the run shows
@@ -26,19 +27,23 @@ RUNS = (
 
 def simulate(bench, corners, extra):
     out = OUT / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "-j", "2", "--out", str(out), *extra]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "-j", str(CORES), "--out", str(out), *extra]
     print(f"review runs: {bench} at {corners}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "stdout.log").write_text(done.stdout + done.stderr, encoding="utf-8")
     (out / "exit_code").write_text(f"{done.returncode}\n", encoding="utf-8")
+    (out / "command").write_text(" ".join(command) + "\n", encoding="utf-8")
     return " ".join(command), read(bench, corners, done.stdout, done.returncode)
 
 
 def saved(bench, corners, extra):
     """The output that an earlier simulate() left in build/review_runs; a missing one raises."""
     out = OUT / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "-j", "2", "--out", str(out), *extra]
+    if (out / "command").exists():  # the command that the run used, as simulate() wrote it
+        command = (out / "command").read_text(encoding="utf-8").split()
+    else:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "-j", "2", "--out", str(out), *extra]
     stdout = (out / "stdout.log").read_text(encoding="utf-8")
     code_file = out / "exit_code"
     code = int(code_file.read_text(encoding="utf-8")) if code_file.exists() else None
@@ -99,12 +104,15 @@ def document(results):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="runs at once, two cores each")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at once")
+    parser.add_argument("--cores", type=int, default=2, help="cores of each run")
     parser.add_argument("--no-run", action="store_true", help="record the outputs already in build/review_runs")
     parser.add_argument("--only", nargs="+", metavar="BENCH",
                         help="run these benches again and record the others from their saved output, "
                              "each section naming when its output was saved")
     args = parser.parse_args()
+    global CORES
+    CORES = args.cores
     names = [run[0] for run in RUNS]
     unknown = sorted(set(args.only or []) - set(names))
     if unknown:

@@ -154,8 +154,9 @@ Everything open is listed in signoff/pending, which CI prints; CI ends in SIGNOF
 holds rows. In short: the card-mode temperature row at ss_cold (63.4 ppm/C against 60; a re-centring
 toward the card would take the ngspice-mode rows over theirs, design review DR-2); the misses at the
 crossings of the specification's ranges (start-up peaks from the core's recovery after its kick,
-doc/crossings.md); the tester's wait after TSEL leaves 10 at ss_cold (finding B-7); VOUT's settling
+doc/crossings.md); VOUT's settling
 after a 1 ms supply ramp at ss_cold (finding B-10); TP with TSEL = 10 over 30 mismatch samples at
-ss_cold (finding B-11); and the stretch rows for noise and card-mode spread. The untrimmed spread
+ss_cold (finding B-11); the design review's DR-4 sweep and 30-sample start-up, not run again on
+this version; and the stretch rows for noise and card-mode spread. The untrimmed spread
 row is met on the draw that CI makes (6.41 mV over 30 samples), while the per-pair sensitivities add
 to 7.20 mV: the design has no margin to it.

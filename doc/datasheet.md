@@ -2,7 +2,7 @@
 
 vetref is a 0.600 V buffered bandgap reference for the on-die droop and thermal monitors of a
 processor, on SKY130 (sky130A). It runs from 1.62 to 1.98 V over 0 to 100 C, draws about 9 uA at
-1.8 V besides the monitors' 120 kOhm ladder, drives that ladder and 10 to 100 pF, has a 5-bit trim of
+1.8 V besides the monitors' 120 kOhm ladder (9.7 uA at tt), drives that ladder and 10 to 100 pF, has a 5-bit trim of
 about 2 mV a code, a power-down pin, and a test pin that brings VOUT or a VBE out to a production
 tester, which sets the trim.
 
@@ -152,10 +152,13 @@ review B-10, doc/design-notes.md).
 ## Test mode and the tester's procedure
 
 TSEL = 01 closes a transmission gate from VOUT onto TP; TSEL = 10 closes one from a VBE replica (Q3,
-the same device as the core's Q2, run from a copy of the core's current at Q2's current density) onto
-TP, for the temperature reading. The buffer's phase margin in test mode, with the tester's 30 pF
-behind the gate, is the row buffer_pm_test_mode. With TSEL = 00 or 11, TP is released; its off
-leakage is the row tp_leakage.
+the same device as the core's Q2, run from copies of the core's current at Q2's current density)
+onto TP, for the temperature reading. The copies sit on their own gate line, a copy of the buffer's
+filtered gate line that runs at every TSEL (0.88 uA at tt, in the table above), so that switching
+them leaves VOUT alone. TP with TSEL = 10 reads V5 within 0.073, 0.318 and 0.177 mV at tt, ss_cold
+and ff_hot (row tp_vbe_error). The buffer's phase margin in test mode, with the tester's 30 pF behind
+the gate, is the row buffer_pm_test_mode. With TSEL = 00 or 11, TP is released; its off leakage is
+the row tp_leakage.
 
 The tester trims each part at one temperature from test-pin readings of VOUT (TSEL = 01),
 model/tester.py:
@@ -169,15 +172,20 @@ model/tester.py:
 The procedure reads at most six codes. On the transistors it picks the best of the 32 codes at every
 corner (row trim_code), and `make trim-sweep` (doc/trim-sweep.md) runs it on the trim bench at the
 three corners, the nine crossings and 100 mismatch samples at tt (extracted core): every die was
-trimmed to its best code, worst trimmed error +1.36 mV, no refusal.
+trimmed to its best code or within 1 LSB of it, worst trimmed error +0.99 mV, no refusal.
 
 **Wait times.** The tester reads TP once it has settled. `make review-runs` (doc/review-runs.md,
-mode bench, extracted core, 10 and 100 pF) measures the wait for TP to be within 0.5 mV of its final
-value: after a code step alone 19.7 to 31.7 us over the three corners; after TSEL leaves 10 for 01,
-224 to 306 us (worst at ss_cold), since the VBE replica's drain switches move charge onto the
-buffer's filtered gate line, which recovers with the filter's time constant (design review B-7, an
-open item). A tester that follows this datasheet waits 40 us after a code step and 320 us after
-leaving TSEL = 10.
+mode bench, extracted core, 10 and 100 pF; each run starts from the unpowered circuit) measures the
+wait for TP to be within 0.5 mV (a quarter LSB) of its final value:
+
+| corner | after code 31 to 0 with TSEL 10 to 01, 10 / 100 pF (us) | after code 0 to 31, TSEL 01, 10 / 100 pF (us) |
+|---|---|---|
+| tt | 24.8 / 22.3 | 27.9 / 25.8 |
+| ss_cold | 33.2 / 30.7 | 35.4 / 33.7 |
+| ff_hot | 18.1 / 15.0 | 22.3 / 19.4 |
+
+VOUT itself is within 0.5 mV of its final value within 0.06 us of TP. A tester that follows this
+datasheet waits 40 us after each code or TSEL change before it reads TP.
 
 ## Mode-change transients
 
@@ -185,10 +193,11 @@ leaving TSEL = 10.
 |---|---|---|---|
 | supply ramp of 10 us | rises from below; RDY holds the buffer until the core conducts | rows startup_margin, startup_peak, startup_time | startup bench, extracted |
 | PD release | as the supply ramp | the same rows (PD start) | startup bench, extracted |
-| code step 31 to 0 and back, TSEL 01 | TP and VOUT settle to 0.5 mV | 19.7 to 31.7 us | make review-runs, mode bench |
-| TSEL 10 to 01 | VOUT is off while the filtered gate line recovers | 224 to 306 us to 0.5 mV | make review-runs, mode bench (B-7, open) |
+| code step 0 to 31, TSEL 01 | TP and VOUT settle to 0.5 mV | 19.4 to 35.4 us | make review-runs, mode bench |
+| code 31 to 0 with TSEL 10 to 01 | TP's 30 pF, charged to VBE, joins VOUT; both settle to 0.5 mV | 15.0 to 33.2 us | make review-runs, mode bench (B-7, B-16) |
 | 10 % supply step in 100 ns | largest excursion | rows supply_step, supply_step_in_range | step bench, extracted |
-| supply dip to 0.9 V or 0.3 V for 10 us, 1 ms ramp | recovery to 1 % | see doc/review-runs.md (brownout) | make review-runs, brownout bench (B-10) |
+| supply dip to 0.9 V or 0.3 V for 10 us | back within 1 % after VDD returns | 14.5 to 39.7 us, peaks 0.05 to 0.47 % | make review-runs, brownout bench (B-10) |
+| supply ramp of 1 ms | within 1 % after the ramp ends | 0 at tt and ff_hot, 59.7 us at ss_cold (open, B-13) | make review-runs, brownout bench |
 
 ## Curves
 
@@ -243,4 +252,9 @@ trapezoid integral of the bench's spectrum):
 ## Not met
 
 Every row not met stands in signoff/pending with its figure, reason and attempts; CI prints it. At
-this release: see the rows marked missed in the table above and signoff/pending.
+this version: the card-mode temperature row at ss_cold (63.4 ppm/C against 60), the start-up peaks
+and three step, supply-rejection and settling figures at the crossings of the ranges
+(doc/crossings.md), the settling after a 1 ms supply ramp at ss_cold (59.7 us), the VBE reading over
+mismatch at ss_cold (two of 28 measured samples over 1 mV), and the stretch rows for noise and
+card-mode spread. The untrimmed spread row is met on the draw that CI makes (6.41 mV) while the
+per-pair sensitivities add to 7.20 mV against 7: the design has no margin there.

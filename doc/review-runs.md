@@ -222,19 +222,20 @@ Output saved 2026-12-25 16:31 UTC.
 
 DR-7: the tester's wait after a code step.
 
-`signoff sim sweeps/runs.toml mode --corner tt,ss_cold,ff_hot -j 2 --out /work/main/build/review_runs/mode --at cload=10p,100p`
+`signoff sim sweeps/runs.toml mode --corner tt,ss_cold,ff_hot -j 6 --out /work/main/build/review_runs/mode --at cload=10p,100p`
 
-The time of this run was not recorded (no saved output).
+Output saved 2026-12-25 17:09 UTC.
 
 ### tt
 
 | figure | cload=100p | cload=10p |
 |---|---|---|
 | tp_final | 0.56878..0.63057 | 0.56878..0.63057 |
-| vout_final | 0.56878 | 0.56878 |
+| vout_final | 0.56878..0.56878 | 0.56878..0.56878 |
 | tp_before | 0.68045..0.68046 | 0.68045..0.68045 |
 | tp_peak | 0.63057 | 0.63057 |
 | tp_final_down | 0.56878 | 0.56878 |
+| state_ok | 1 | 1 |
 | wait_down_us | 22.322 | 24.803 |
 | vout_wait_down_us | 22.302 | 24.763 |
 | wait_up_us | 25.768 | 27.891 |
@@ -246,16 +247,17 @@ The time of this run was not recorded (no saved output).
 
 | figure | cload=100p | cload=10p |
 |---|---|---|
-| tp_final | -0.84796..-0.7966 | -0.84796..-0.7966 |
-| vout_final | -0.81038 | -0.81038 |
-| tp_before | -0.80781..-0.80781 | -0.80781..-0.80781 |
-| tp_peak | -0.79656 | -0.79654 |
-| tp_final_down | -0.7966 | -0.7966 |
-| wait_down_us | 8.3384 | 8.3415 |
-| vout_wait_down_us | 10.818 | 10.822 |
-| wait_up_us | 4.1128 | 4.0895 |
-| tp_overshoot_mv | 51.393 | 51.417 |
-| wait_us | 8.3384 | 8.3415 |
+| tp_final | 0.5675..0.62891 | 0.5675..0.62891 |
+| vout_final | 0.56751..0.56751 | 0.56751..0.56751 |
+| tp_before | 0.72954..0.72954 | 0.72953..0.72953 |
+| tp_peak | 0.62891 | 0.62893 |
+| tp_final_down | 0.5675 | 0.5675 |
+| state_ok | 1 | 1 |
+| wait_down_us | 30.651 | 33.179 |
+| vout_wait_down_us | 30.611 | 33.119 |
+| wait_up_us | 33.672 | 35.413 |
+| tp_overshoot_mv | 0.008 | 0.0181 |
+| wait_us | 33.672 | 35.413 |
 
 
 ### ff_hot
@@ -263,15 +265,16 @@ The time of this run was not recorded (no saved output).
 | figure | cload=100p | cload=10p |
 |---|---|---|
 | tp_final | 0.56838..0.62999 | 0.56838..0.62999 |
-| vout_final | 0.56838 | 0.56838 |
+| vout_final | 0.56838..0.56838 | 0.56838..0.56838 |
 | tp_before | 0.54354..0.54354 | 0.54354..0.54354 |
 | tp_peak | 0.62999 | 0.62999 |
 | tp_final_down | 0.56838 | 0.56838 |
-| wait_down_us | 15.011 | 18.131 |
-| vout_wait_down_us | 14.992 | 18.111 |
-| wait_up_us | 19.343 | 22.252 |
+| state_ok | 1 | 1 |
+| wait_down_us | 15.021 | 18.127 |
+| vout_wait_down_us | 15.001 | 18.107 |
+| wait_up_us | 19.362 | 22.265 |
 | tp_overshoot_mv | 0 | 0 |
-| wait_us | 19.343 | 22.252 |
+| wait_us | 19.362 | 22.265 |
 
 
 ## brownout
