@@ -318,6 +318,14 @@ planted trim-string fault voided the model run instead of failing it; with the n
 list, every one of 30 samples at each of the three corners holds (54.1 ppm/C worst, `signoff sim
 signoff/vetref.toml tc --corner tt,ss_cold,ff_hot`), and the fault reads 2.13 to 2.15 mV.
 
+**The mode bench read an 8 us wait at ss_cold from a false state.** With the V2R line in place its
+run at ss_cold began from an operating point at full supply that held VOUT at -0.81 V, and the
+code and TSEL steps then moved a circuit that was not this one (wait 8.3 us against 22 to 25 at tt).
+Fix: the bench starts each run from the unpowered circuit (dc 0, uic), as the start-up bench does,
+and prints its waits only with VOUT and TP inside 0.55 to 0.65 V at the end; the tester's wait
+after TSEL leaves 10 is then 24.8/22.3, 33.2/30.7 and 18.1/15.0 us at tt, ss_cold and ff_hot with
+10/100 pF (`make review-runs`, doc/review-runs.md), which closes design review B-7.
+
 **The crossings script failed every start-up run** (`make crossings`: "unreadable figure
 'vout_final=0.59993..0.59993'"): signoff prints a range where a figure has several values, and the
 script read only plain numbers. Fix: a range is read as its two ends, and a garbled or backward range
