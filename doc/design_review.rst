@@ -42,7 +42,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
        (doc/sensitivity.md)
      - trim bench, 30 samples at every corner in ``signoff run`` (rows vout_trimmed,
        vout_untrimmed_spread, trim_code, untrimmed_sigma); ``make sens``; ``make mc`` (doc/mc.md)
-     - met: vout_trimmed 1.09 mV worst over 30 samples at tt (``signoff run``); ``make mc``: every one of 100 samples trimmed within 1.36 mV, no refusal. The spread itself stays open under R-1
+     - met: vout_trimmed 1.04 mV worst over 30 samples at tt (``signoff run``); ``make trim-sweep``: every one of 100 samples trimmed, worst +1.04 mV (sample 7), no refusal. The spread itself stays open under R-1
    * - DR-2 Resistor TC that ngspice drops
      - tc_untrimmed: the card's tc1 moves VEB2 through IQ = VT ln 8 / R1, worth about 60 ppm/C
      - high
@@ -51,8 +51,8 @@ runs outside CI (``make crossings``, ``make review-runs``).
        ``signoff run``; ``make tc-card``; the model's card mode against tc_card (``make
        model-records``, doc/model.md) and its known answers in pytest
        (tests/test_model.py: VEB2 -1.45 mV at 0 C and +6.0 mV at 100 C through IQ = VT ln 8 / R1)
-     - ngspice: 17.3 to 18.8 ppm/C (met); model against tc_card at tt, ss_cold, ff_hot: 53.2/54.5,
-       62.5/63.1, 48.2/49.9 ppm/C (model/transistors); card mode: 49.9 to 63.1 ppm/C, missed at ss_cold (63.1 against 60), pending: the card tilt rose from 57.2 ppm/C with the buffer's gate filter, and re-centring toward the card would take tc_untrimmed_mismatch (59.5) over 60
+     - ngspice: 17.1 to 18.6 ppm/C (met); model against tc_card at tt, ss_cold, ff_hot: 53.5/54.8,
+       62.9/63.4, 48.5/50.1 ppm/C (model/transistors, ``make model-records``); card mode: 50.1 to 63.4 ppm/C, missed at ss_cold (63.4 against 60), pending: the card tilt rose from 57.2 ppm/C with the buffer's gate filter, and a re-centring toward the card moves the ngspice-mode tilt the other way (tc_untrimmed_mismatch 41.2 ppm/C worst of this draw, 59.5 of the draw before; the model's 99.87 % point 56.6), with R1 in the drawn core
    * - DR-3 A lead across R4 cannot hold 45 degrees from 10 to 100 pF
      - buffer_pm at 10 and 100 pF
      - high
@@ -67,7 +67,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - startup bench from the ramp, PD release and a held 0.3 IREF state at each corner (rows
        startup_time, startup_margin, startup_peak); ``runs`` dr4_sweep (forced V2G with the
        start-up off) and startup over 30 samples at tt (``make review-runs``, doc/review-runs.md)
-     - met: every start settles at each corner (startup bench); over 30 samples at tt the worst start takes 35.1 us (``runs`` row startup_time_samples, 60 values); the sweep with the start-up off finds one equilibrium (VSG 0.905, 0.965 and 0.755 V at tt, ss_cold and ff_hot) and a neutral zone of 23 to 24 points from 0.33 to 3.5 uA whose weakest drive is 6.1, 2.7 and 15.9 mV (doc/review-runs.md). At the crossings the start-up misses its margin and peak (R-3)
+     - met: every start settles at each corner (startup bench); over 30 samples at tt the worst start took 35.1 us (``runs`` row startup_time_samples, 60 values; run before the two-step bypass and the V2R line, not repeated: signoff/pending, review-runs-stale); the sweep with the start-up off finds one equilibrium (VSG 0.905, 0.965 and 0.755 V at tt, ss_cold and ff_hot) and a neutral zone of 23 to 24 points from 0.33 to 3.5 uA whose weakest drive is 6.1, 2.7 and 15.9 mV (doc/review-runs.md; the sweep too was run before this version's circuit changes). At the crossings the start-up misses its margin and peak (R-3)
    * - DR-5 Leakage into the core's high-gain nodes at ff and 100 C
      - tc_untrimmed at ff_hot: 1 nA into V2 or VX is 2 to 4 mV at VOUT
      - medium
@@ -75,7 +75,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - leakage command bench (benches/leakage.py): an .op at ff, 1.98 V, 100 C with every off
        device metered in its drain, and again without them (``runs`` rows dr5_leakage, dr5_dvout
        at ff_hot, ff_hot_rhigh and ff_cold_hv)
-     - met: ff_hot 37.9 pA worst (into V8; 2.4 pA into V1, 15.5 into V2G with the filter bypass), VOUT moves 92.8 uV; ff_hot_rhigh 37.9 pA and 130.1 uV; ff_cold_hv 2.9 pA and 5.4 uV (``runs`` leakage in ``make review-runs``, doc/review-runs.md)
+     - met: ff_hot 38.0 pA worst (into V8; 2.4 pA into V1, 19.5 into V2G with both bypass gates), VOUT moves 112.4 uV; ff_hot_rhigh 37.9 pA and 159.0 uV; ff_cold_hv 4.9 pA and 8.4 uV (``runs`` leakage in ``make review-runs`` on this version, doc/review-runs.md)
    * - DR-5, test pin: the test multiplexer's off leakage onto TP
      - TP at VDD, TSEL = 00, ff_hot: 193.9 nA through the transmission gates' PMOS at L 0.15
      - medium
@@ -106,7 +106,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
        ``make trim-sweep`` (doc/trim-sweep.md)
      - met: the pytest cases pass; trim_code 0 LSB at every corner and sample; the procedure on 112
        transistor runs (3 corners, 9 crossings, 100 samples at tt) picks the best code every time,
-       worst trimmed error +1.36 mV; beyond the range the end code's reading decides against 3 mV
+       worst trimmed error +1.04 mV (``make trim-sweep`` on this version); beyond the range the end code's reading decides against 3 mV
    * - DR-9 Inverted trim slope
      - trim_code and vout_trimmed with the switch closed on TRIM[k] = 1
      - high
@@ -129,16 +129,16 @@ runs outside CI (``make crossings``, ``make review-runs``).
        the card's tc1 and tc2; the locked row and a card-mode project row both held to 60 ppm/C
      - tc bench (row tc_untrimmed) and tc_card bench (project row tc_untrimmed_card) at every
        corner in ``signoff run``
-     - ngspice row met with margin (18.8 ppm/C); the card-mode row missed at ss_cold (63.1 ppm/C), pending (see DR-2)
+     - ngspice row met with margin (18.6 ppm/C); the card-mode row missed at ss_cold (63.4 ppm/C), pending (see DR-2)
    * - R-1 Untrimmed spread leaves parts untrimmable
      - trim bench, 60 samples at tt, first cut: sigma 10.05 mV, one part at -31.9 mV refused
      - high
      - Mp8 a full copy of Mp5 (six units each, as drawn); mirror pairs resized (see the notes)
      - project row untrimmed_sigma (trim bench, 30 samples, sigma at most 7 mV); ``make sens``
-       (doc/sensitivity.md); ``make mc``, 100 samples at tt (doc/mc.md)
-     - met on the draw that CI makes: 6.41 mV over its 30 samples (``signoff run``), 6.80 mV over 100
-       (``make trim-sweep``); the draw moved when devices were added, and the sensitivity table still
-       adds to 7.20 mV, so the design has no margin (doc/design-notes.md); every sample is trimmed
+       (doc/sensitivity.md); ``make trim-sweep``, 100 samples at tt (doc/trim-sweep.md)
+     - met on the draw that CI makes, 6.41 mV over its 30 samples (``signoff run``), but missed over
+       100: 7.13 mV (``make trim-sweep``), and the sensitivity table adds to 7.20 mV; open in
+       signoff/pending (untrimmed-spread-100, doc/design-notes.md); every sample is trimmed
    * - R-2 VOUT follows VDD through the droop band
      - psrr deck to 100 MHz at tt: 1.4 dB at 300 kHz; a fast supply step moves VOUT by most of
        the step
@@ -148,7 +148,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - psrr bench over 10 Hz to 100 MHz (project row psrr_band, at least 20 dB, 10 and 100 pF);
        step bench (project rows supply_step, supply_step_in_range, at most 10 mV) in
        ``signoff run``
-     - met at every corner with 10 and 100 pF: psrr_band 29.0 dB worst, supply_step 7.38 mV worst, from 1.8 and 1.98 V 7.47 mV worst; psrr_100hz 46.1 dB; the crossings add misses (doc/crossings.md)
+     - met at every corner with 10 and 100 pF: psrr_band 26.7 dB worst, supply_step 8.86 mV worst, from 1.8 and 1.98 V 8.86 mV worst; psrr_100hz 45.9 dB (``signoff run``, after the V2R line); the crossings add misses (doc/crossings.md)
    * - R-3 Start-up margin and peak
      - start-up 39.7 us at ss_cold with 10 pF; 1.8 % peak at ff_hot, 100 pF, held start
      - medium
@@ -165,7 +165,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Tilt column in the sensitivity deck; the pairs that lead it sized (see the notes)
      - project row tc_untrimmed_mismatch (tc bench, 30 samples at tt, every sample at most 60
        ppm/C) with tc_card_mismatch printed beside it, in ``signoff run``; ``make sens``
-     - met, thinly: 59.5 ppm/C worst (sample 5), 11.6 to 59.5 ppm/C over 30 samples; card mode beside it 36.3 to 81.1 ppm/C, 12 of 30 over 60 (stretch, printed)
+     - met: 41.2 ppm/C worst (sample 6), 8.8 to 41.2 ppm/C over 30 samples on this draw (59.5 worst on the draw before the circuit changes added devices; the model's 99.87 % point is 56.6 ppm/C, doc/model.md); card mode beside it 34.8 to 80.5 ppm/C, 13 of 30 over 60 (stretch, printed)
    * - R-5 The reviewer's cases not yet shown: the start-up where the kick is strongest (ff,
        1.98 V, 0 C), and V7 in the DR-5 leakage run
      - start-up overshoot with the strongest kick; an off leakage of a V7 clamp moved VOUT by
@@ -174,13 +174,13 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - The V7 clamp is gone with the new output stage; V7 has no off device
      - startup at the crossing ff_cold_hv (``make crossings``); leakage bench (targets follow the
        product netlists, tests/test_leakage.py checks that no V7 device is missed)
-     - the strongest kick (ff_cold_hv) settles in 27.9 us but peaks 10.4 % with 100 pF: missed, pending (row crossings); V7 carries no off device, and the leakage bench fails if a listed node has none
+     - the strongest kick (ff_cold_hv) settles in 29.0 us but peaks 11.5 % with 100 pF (``make crossings`` on this version): missed, pending (row crossings); V7 carries no off device, and the leakage bench fails if a listed node has none
    * - B-1 Mp8's output conductance carries VDD into IZB
      - psrr_100hz at ss_cold: with V8 no longer following VDD, Mp8's VSD moves with the supply
      - high
      - Mp8 cascoded (xmp8c), its gate from R7's tap, referred to VDD at high frequency
      - psrr bench (row psrr_100hz, project row psrr_band) in ``signoff run``
-     - met: psrr_100hz 46.1 dB worst (ss_cold)
+     - met: psrr_100hz 45.9 dB worst (ss_cold, 100 pF, ``signoff run``)
    * - B-2 A series Rc lets VDD into V8
      - psrr_band above the loop's crossover
      - low
@@ -198,7 +198,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - medium
      - Step rows from each corner's supply and also from 1.8 and 1.98 V
      - step bench, project rows supply_step and supply_step_in_range in ``signoff run``
-     - met: 7.38 mV worst from the corner's supply (from 1.62 V at ss_cold 5.8 and 6.0 mV), 7.47 mV from 1.8 and 1.98 V
+     - met: 8.86 mV worst from the corner's supply (ff_hot, 100 pF; from 1.62 V at ss_cold 6.9 and 6.7 mV), 8.86 mV from 1.8 and 1.98 V (``signoff run``; 7.38 and 7.47 before the V2R line)
    * - B-5 Leakage on V2F through Rg shifts VOUT at the hot end
      - ff, 1.98 V, 100 C: 10 pA net on V2F is 38 uV across Rg and about 0.5 mV at VOUT (reviewer's
        arithmetic)
@@ -232,13 +232,13 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - medium
      - Rg and Rf over n-wells at VDD; Cg to VDD
      - step bench (project rows supply_step, supply_step_in_range) at every corner and crossing
-     - met at the three corners (7.38 mV worst); missed at ss_cold_rlow (12.2 mV) and sf_cold_lv (14.3 mV), pending (row crossings)
+     - met at the three corners (8.86 mV worst, ``signoff run``); missed at ss_cold_rlow (12.2 mV) and sf_cold_lv (14.0 mV), pending (row crossings)
    * - B-9 Rg's noise at VOUT
      - kT/C of 9 pF through the copies' gain: about 0.36 mVrms (reviewer's arithmetic)
      - medium
      - none: the stretch row stays unmet
      - noise bench with proxies for Rg and Rf (stretch row noise_stretch, .noise estimate)
-     - noise_stretch 232 to 254.5 uVrms (stretch, missed as before the filter, when it read 291.6 at tt)
+     - noise_stretch 228.7 to 250.2 uVrms (stretch, ``signoff run``; missed as before the filter, when it read 291.6 at tt)
    * - B-10 V2F keeps a stale value after brown-outs, short PD pulses and slow ramps
      - VDD dips, 1 us PD pulses, 1 ms ramps: VOUT recovers with the filter's time constant
      - medium

@@ -322,8 +322,9 @@ def document(runs, card, samples_tc, samples_card, pairs, noise, commit):
             f"{np.std(samples_tc[:, 1], ddof=1):.2f} mV: the sensitivity deck perturbs one device at a "
             f"time by a small step and leaves out the start-up, the test multiplexer, the switches, the "
             f"output device and the resistor heads, so the model's tail is optimistic. The untrimmed "
-            f"sigma of {sigma_offset:.2f} mV compares with 7.11 mV over CI's 30 trim samples and 7.30 mV "
-            f"over 100 (doc/mc.md).", ""]
+            f"sigma of {sigma_offset:.2f} mV compares with the trim bench's sigma over CI's 30 samples "
+            f"(row untrimmed_sigma, README) and over 100 samples (doc/trim-sweep.md); both draws move "
+            f"whenever devices are added, so each is one estimate of the same spread.", ""]
 
     out += ["## Output noise (estimate)", ""]
     rows = []

@@ -55,7 +55,7 @@ five cores.
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
 | Output after trim, every one of 30 mismatch samples | at most 3 mV | 1.04 mV | tt sample 7 | extracted core | met |
-| Untrimmed spread, one sigma over 30 samples (project row) | at most 7 mV | 6.41 mV | tt | extracted core | met on this draw (7.20 mV by root-sum-square, doc/design-notes.md) |
+| Untrimmed spread, one sigma over 30 samples (project row) | at most 7 mV | 6.41 mV | tt | extracted core | met on this draw; 7.13 mV over 100 samples (make trim-sweep) and 7.20 mV by root-sum-square: open, pending |
 | Untrimmed temperature coefficient, box method, 0 to 100 C | at most 60 ppm/C | 18.6 ppm/C | ff_hot | extracted core | met |
 | Same, every one of 30 mismatch samples (project row) | at most 60 ppm/C | 41.2 ppm/C | tt sample 6 | extracted core | met |
 | Same with the card's resistor TC (project row) | at most 60 ppm/C | 63.4 ppm/C | ss_cold (50.1 to 63.4) | extracted core | missed, pending |
@@ -90,7 +90,8 @@ five cores.
 
 Outside CI, each recorded in doc/ with its misses: `make mc` (doc/mc.md), `make trim-sweep`
 (doc/trim-sweep.md: the tester procedure on 112 transistor runs, every die trimmed to its best code
-or within 1 LSB of it, worst +0.99 mV, no refusal), `make crossings` (doc/crossings.md), `make
+or within 1 LSB of it, worst +1.04 mV, no refusal; its 100 samples read an untrimmed sigma of
+7.13 mV, over the row's 7), `make crossings` (doc/crossings.md), `make
 review-runs` (doc/review-runs.md), `make model-records` (doc/model.md) and `make sens`
 (doc/sensitivity.md). The review table is doc/design_review.rst; the failures met on the way, with
 their causes and fixes, are in doc/design-notes.md; blocks and ports in doc/blocks.md; the datasheet
@@ -152,11 +153,10 @@ off. While rows stand open it ends with SIGNOFF OPEN.
 
 Everything open is listed in signoff/pending, which CI prints; CI ends in SIGNOFF OPEN while it
 holds rows. In short: the card-mode temperature row at ss_cold (63.4 ppm/C against 60; a re-centring
-toward the card would take the ngspice-mode rows over theirs, design review DR-2); the misses at the
-crossings of the specification's ranges (start-up peaks from the core's recovery after its kick,
-doc/crossings.md); VOUT's settling
-after a 1 ms supply ramp at ss_cold (finding B-10); TP with TSEL = 10 over 30 mismatch samples at
-ss_cold (finding B-11); the design review's DR-4 sweep and 30-sample start-up, not run again on
-this version; and the stretch rows for noise and card-mode spread. The untrimmed spread
-row is met on the draw that CI makes (6.41 mV over 30 samples), while the per-pair sensitivities add
-to 7.20 mV: the design has no margin to it.
+toward the card moves the ngspice-mode tilt the other way and needs the core redrawn, design review
+DR-2); the untrimmed spread over 100 samples (7.13 mV against 7, while CI's 30 samples read 6.41 mV
+and the per-pair sensitivities add to 7.20 mV); the misses at the crossings of the specification's
+ranges (start-up peaks from the core's recovery after its kick, doc/crossings.md); VOUT's settling
+after a 1 ms supply ramp at ss_cold (findings B-10, B-13); TP with TSEL = 10 over 30 mismatch
+samples at ss_cold (finding B-11); the design review's DR-4 sweep and 30-sample start-up and doc/mc.md,
+not run again on this version; and the stretch rows for noise and card-mode spread.

@@ -146,8 +146,9 @@ PD = 1 turns off every branch: the core's enables pull V1 and V2G to VDD, the st
 buffer are disabled, V8 is held at VDD and VOUT is pulled to VSS; the test multiplexer releases TP.
 The supply current in power-down is in the table above (PD = 1). The release of PD restarts the IP
 as a supply ramp does: the start-up bench's PD-release start is one of the three starts that the
-rows startup_margin and startup_peak hold (table above). A 1 us PD pulse restarts cleanly (design
-review B-10, doc/design-notes.md).
+rows startup_margin and startup_peak hold (table above). A 1 us PD pulse restarted cleanly in a
+transient at tt with 100 pF (design review B-10, doc/design-notes.md); that run was made before the
+bypass's second step and the V2R line, and has not been repeated.
 
 ## Test mode and the tester's procedure
 
@@ -172,7 +173,7 @@ model/tester.py:
 The procedure reads at most six codes. On the transistors it picks the best of the 32 codes at every
 corner (row trim_code), and `make trim-sweep` (doc/trim-sweep.md) runs it on the trim bench at the
 three corners, the nine crossings and 100 mismatch samples at tt (extracted core): every die was
-trimmed to its best code or within 1 LSB of it, worst trimmed error +0.99 mV, no refusal.
+trimmed to its best code or within 1 LSB of it, worst trimmed error +1.04 mV, no refusal.
 
 **Wait times.** The tester reads TP once it has settled. `make review-runs` (doc/review-runs.md,
 mode bench, extracted core, 10 and 100 pF; each run starts from the unpowered circuit) measures the
@@ -228,16 +229,18 @@ segment and the block run's switch resistance, without a unit's mismatch):
 | ss_cold, 0 C | 567.51 | 629.13 | 1.988 | 0.106 | 0.063 |
 | ff_hot, 100 C | 568.44 | 630.22 | 1.993 | 0.063 | 0.037 |
 
-The trim bench on the transistors reads the same at tt: 1.994 mV a code at TP, worst DNL 0.066 LSB
-at the major carry, code 0 at -31.97 mV and code 31 at +29.83 mV about mid code (trim and func
-benches, `signoff sim signoff/vetref.toml trim --corner tt --samples 0`, extracted core).
+The transistors read the same at tt: 1.994 mV a code at TP and at VOUT, worst DNL 0.066 LSB at the
+major carry (the trim bench's readings of all 32 codes), code 0 at -31.97 mV and code 31 at +29.83
+mV about mid code (func bench); both from the `signoff run signoff/vetref.toml` named above the
+table of rows, extracted core.
 
 Card mode (the kit card's resistor TC, which ngspice drops): box coefficient 53.5, 62.9 and 48.5
 ppm/C at tt, ss_cold and ff_hot (model) against 54.8, 63.4 and 50.1 from the tc_card bench
 (transistors). Resistor sheet alone (tt devices, model): VOUT +2.07 mV at the low sheet and -1.78 mV
 at the high one. Mismatch, from the per-pair sensitivities and the kit's mismatch cards: 7.20 mV
-sigma untrimmed and 0.86 mV sigma of tilt from 0 to 100 C (model), against 7.11 mV and 1.33 mV over
-the 30 transistor samples at tt; the model's tilt tail is optimistic (doc/model.md says why).
+sigma untrimmed and 0.86 mV sigma of tilt from 0 to 100 C (model), against 6.41 mV (signoff run,
+trim bench) and 1.17 mV (make model-records, tc bench) over the 30 transistor samples at tt; the
+model's tilt tail is optimistic (doc/model.md says why).
 
 Output noise density (an estimate from ngspice's .noise with the resistor bodies' noise restored by
 proxies; extracted core, 10 pF), in nV/rtHz, and its integral from 10 Hz to 100 kHz (model: the
@@ -245,9 +248,9 @@ trapezoid integral of the bench's spectrum):
 
 | corner | 10 Hz | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 10 Hz to 100 kHz (uVrms) |
 |---|---|---|---|---|---|---|
-| tt | 11420 | 4639 | 3137 | 959 | 65 | 231.7 |
-| ss_cold | 11379 | 4757 | 3277 | 854 | 51 | 226.3 |
-| ff_hot | 10895 | 4463 | 3090 | 1132 | 92 | 247.5 |
+| tt | 11420 | 4639 | 3145 | 985 | 66 | 234.5 |
+| ss_cold | 11378 | 4757 | 3288 | 877 | 52 | 229.0 |
+| ff_hot | 10895 | 4463 | 3095 | 1160 | 92 | 250.5 |
 
 ## Not met
 
@@ -256,5 +259,6 @@ this version: the card-mode temperature row at ss_cold (63.4 ppm/C against 60), 
 and three step, supply-rejection and settling figures at the crossings of the ranges
 (doc/crossings.md), the settling after a 1 ms supply ramp at ss_cold (59.7 us), the VBE reading over
 mismatch at ss_cold (two of 28 measured samples over 1 mV), and the stretch rows for noise and
-card-mode spread. The untrimmed spread row is met on the draw that CI makes (6.41 mV) while the
-per-pair sensitivities add to 7.20 mV against 7: the design has no margin there.
+card-mode spread. The untrimmed spread row is met on the draw that CI makes (6.41 mV over 30
+samples), but 100 samples read 7.13 mV (make trim-sweep) and the per-pair sensitivities add to
+7.20 mV, against 7: it is open.

@@ -509,9 +509,10 @@ the buffer's gate filter).
 Cause: the replica's copies hang on V2F, and their NMOS drain switches move them between no drain
 voltage and saturation. Their channel and overlap charge lands on V2F's 9 pF and decays with the
 filter's 35 us. VOUT moves about 0.6 V per unit of IZB's relative error, so 30 uV of VSG on Mp8 in
-weak inversion (0.3 fC on V2F) already moves it 0.5 mV (estimate). Not fixed; the row stands in
-signoff/pending. Attempts, each a copy of the circuit run by signoff sim at the corners named,
-drawn core extracted:
+weak inversion (0.3 fC on V2F) already moves it 0.5 mV (estimate). Fixed by the replica's own
+gate line V2R (below): after its review the wait is 15.0 to 33.2 us at the three corners (`make
+review-runs`, doc/review-runs.md). The attempts before it, each a copy of the circuit run by
+signoff sim at the corners named, drawn core extracted:
 - Copies back on V2G, with Cg raised from 2 to 6 pF (mim W 55 L 55) so that V2F keeps its
   capacitance to VDD for the supply step (`signoff sim signoff/vetref.toml startup --corner
   ss_cold`): startup_margin 92.4 us at 10 pF and startup_peak 5.15 % at 100 pF. Cause: the bypass
@@ -745,14 +746,14 @@ the run's own logs decide; a run that printed none still fails.
 
 ## Open
 
-**Start-up misses at most crossings** (`make crossings`, doc/crossings.md, extracted core). The
-two-step bypass (Start-up, Bypass release) settled ss_cold_rlow in 36.6 us (69.4 before) and
-fs_cold_lv in 36.1 us (42.9), but VOUT's peak still reaches 9.6 % at ff_cold_hv, 9.2 % at
-sf_cold_lv, 8.8 % at ss_cold_rlow, 3.6 % at fs_cold_lv and 1.4 % at ff_hot_lv with 100 pF, and
-settling takes 42.0 to 44.5 us at ss_cold_hv, sf_cold_lv and ff_hot_rhigh (signoff sim of startup at
-the seven crossings, --samples 0). The peaks come from the core's recovery from the kick, which a
-fast buffer follows after RDY; the slow settling at ss_cold_hv and ff_hot_rhigh is the buffer
-loop's own last percent. The attempts and the next step are in Start-up, Bypass release.
+**Start-up misses at most crossings** (`make crossings`, doc/crossings.md, extracted core, run after
+the two-step bypass and the V2R line's revision). The two-step bypass (Start-up, Bypass release)
+settled ss_cold_rlow in 37.4 us (69.4 before), but VOUT's peak still reaches 11.5 % at ff_cold_hv,
+9.8 % at sf_cold_lv, 9.5 % at ss_cold_rlow, 4.6 % at fs_cold_lv and 2.1 % at ff_hot_lv with 100 pF,
+and settling takes 41.5 to 43.8 us at ss_cold_hv, sf_cold_lv and ff_hot_rhigh. The peaks come from
+the core's recovery from the kick, which a fast buffer follows after RDY; the slow settling at
+ss_cold_hv and ff_hot_rhigh is the buffer loop's own last percent. The attempts and the next step
+are in Start-up, Bypass release.
 
 **startup_margin missed at ss_cold by 0.25 us since every start begins unpowered (met since).** startup bench
 at ss_cold, 10 pF, ramp start: 40.25 us against 40 with the single bypass gate (RDY at 17.4 us, the
@@ -767,12 +768,14 @@ rise after RDY sets it.
 
 **untrimmed_sigma now passes on a new draw, not on a better circuit.** After the two-step bypass
 and the V2R line added devices, the fixed-seed samples fall on other devices: the 30 samples at tt
-read 5.77 mV (`signoff run signoff/vetref.toml`, extracted core), 7.11 before, and the 100 samples of
-`make trim-sweep` 6.80 mV (7.30 before). Neither change touches a pair that sets VOUT's spread; the
-spread of a sigma over 30 samples is about 13 % and over 100 about 7 %, so both pairs of figures
-agree with one sigma near 7 mV. The per-pair sensitivities still add to 7.20 mV by root-sum-square
-(doc/sensitivity.md, model records in doc/model.md), above the row's 7 mV: the row is met on the
-draw that CI makes, and the design's margin to it is nil. The cell-pair trials below stand as the
+read 5.77 mV after the bypass and 6.41 mV after the V2R line's revision (`signoff run
+signoff/vetref.toml`, extracted core), 7.11 before; the 100 samples of `make trim-sweep` read
+6.80 mV between the two changes and 7.13 mV on this version (7.30 before). Neither change touches
+a pair that sets VOUT's spread; the spread of a sigma over 30 samples is about 13 % and over 100
+about 7 %, so the figures agree with one sigma near 7 mV. The per-pair sensitivities still add to
+7.20 mV by root-sum-square (doc/sensitivity.md, model records in doc/model.md), above the row's
+7 mV: the row is met on the draw that CI makes and missed over 100 samples, which stand in
+signoff/pending (untrimmed-spread-100). The cell-pair trials below stand as the
 record of what would move it.
 
 **Larger cell mirror pairs broke start-up at ss_cold, so the untrimmed spread stays at 7.19 mV
@@ -818,8 +821,8 @@ and no step tried kept both rows at ss_cold. Fix still to make: a bypass
 delay or a kick release that waits for the core's settled state (vr_buf and vr_start), after which
 the pair sizes above can grow; the sizes stay as they are until then.
 
-**Output noise is 237 uVrms against the 60 uVrms stretch row** (noise bench, tt, extracted core,
-with the buffer's gate filter; 296 before it). The bench splits it into 207 uVrms from the resistor
-bodies and 116 from the devices. Noise at V2G reaches VOUT through the same gain as the cell's
+**Output noise is 234 uVrms against the 60 uVrms stretch row** (noise bench, tt, extracted core,
+`signoff run signoff/vetref.toml`; 228.7 to 250.2 over the three corners; 296 before the buffer's
+gate filter). The bench splits it into 204 uVrms from the resistor bodies and 115 from the devices. Noise at V2G reaches VOUT through the same gain as the cell's
 mismatch; the gate filter removes the core's noise above its corner and adds Rg's own. Larger cell
 devices are the next step; the row is a stretch row and gates nothing.

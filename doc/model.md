@@ -2,7 +2,7 @@
 
 The model of model/vetref_model.py predicts VOUT from the core's bandgap equation and the buffer's transfer, with every parameter fitted to block runs at the corner in question. The command bench benches/model.py (`signoff sim signoff/vetref.toml model --corner CORNER`) runs the blocks and the whole IP in two ngspice runs, fits the parameters, and prints the model's largest deviation from the whole IP's VOUT over 0 to 100 C as model.max_dev_mv (row model_match, at most 1 mV). Every figure below is marked model or transistors. The transistor figures come from the extracted core with the other blocks as schematics, as in CI.
 
-Written by scripts/model_records.py (`make model-records`) on the sources of commit e83f574fb61a; each run's command is given with its figures.
+Written by scripts/model_records.py (`make model-records`) on the sources of commit fd8e242ff8e1; each run's command is given with its figures.
 
 ## Equations
 
@@ -96,18 +96,18 @@ The per-pair sensitivities of doc/sensitivity.md (scripts/sens.py, schematic, tt
 
 | mode | mean, model (ppm/C) | 99.87 %, model (ppm/C) | over 60 ppm/C, model | mean, 30 samples (ppm/C) | worst, 30 samples (ppm/C) | over 60, 30 samples | sigma of tilt, 30 samples (mV) |
 |---|---|---|---|---|---|---|---|
-| ngspice mode | 20.6 | 56.6 | 0.06 % | 24.5 | 53.3 | 0 of 30 | 1.33 |
+| ngspice mode | 20.6 | 56.6 | 0.06 % | 22.5 | 41.2 | 0 of 30 | 1.17 |
 | card mode | 53.5 | 96.3 | 32.15 % | 57.2 | 80.5 | 13 of 30 | 0.72 |
 
-The 30-sample figures are transistors: `signoff sim signoff/vetref.toml tc --corner tt --samples 30 -j 2` and the same for tc_card, each sample's printed tc_ppm and tilt_mv. The model's sigma of tilt, 0.86 mV, is below the samples' 1.33 mV: the sensitivity deck perturbs one device at a time by a small step and leaves out the start-up, the test multiplexer, the switches, the output device and the resistor heads, so the model's tail is optimistic. The untrimmed sigma of 7.20 mV compares with 7.11 mV over CI's 30 trim samples and 7.30 mV over 100 (doc/mc.md).
+The 30-sample figures are transistors: `signoff sim signoff/vetref.toml tc --corner tt --samples 30 -j 2` and the same for tc_card, each sample's printed tc_ppm and tilt_mv. The model's sigma of tilt, 0.86 mV, is below the samples' 1.17 mV: the sensitivity deck perturbs one device at a time by a small step and leaves out the start-up, the test multiplexer, the switches, the output device and the resistor heads, so the model's tail is optimistic. The untrimmed sigma of 7.20 mV compares with the trim bench's sigma over CI's 30 samples (row untrimmed_sigma, README) and over 100 samples (doc/trim-sweep.md); both draws move whenever devices are added, so each is one estimate of the same spread.
 
 ## Output noise (estimate)
 
 | corner | at 10 Hz (nV/rtHz) | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 10 Hz to 100 kHz, integral of the density (uVrms) | noise bench's own integral (uVrms) |
 |---|---|---|---|---|---|---|---|
-| tt | 11420 | 4639 | 3137 | 959 | 65 | 231.7 | 231.3 |
-| ss_cold | 11379 | 4757 | 3277 | 854 | 51 | 226.3 | 225.9 |
-| ff_hot | 10895 | 4463 | 3090 | 1132 | 92 | 247.5 | 247.2 |
+| tt | 11420 | 4639 | 3145 | 985 | 66 | 234.5 | 234.2 |
+| ss_cold | 11378 | 4757 | 3288 | 877 | 52 | 229.0 | 228.7 |
+| ff_hot | 10895 | 4463 | 3095 | 1160 | 92 | 250.5 | 250.2 |
 
 An estimate from ngspice's .noise, which knows nothing of a clocked circuit and leaves the kit's resistor bodies silent. The density is the noise bench's output spectrum with its body proxies (`signoff sim signoff/vetref.toml noise --corner CORNER`, then the run's own deck once more with the spectrum written out), extracted core, 10 pF. The model integrates it by trapezoids; the bench prints ngspice's own integral. The stretch row is 60 uVrms.
 

@@ -8,21 +8,25 @@ Command: `make trim-sweep (python3 scripts/trim_sweep.py --samples 100 --jobs 2)
 
 | run | command | started | exit |
 |---|---|---|---|
-| tt | `signoff sim signoff/vetref.toml trim --corner tt --samples 0 -j 1 --out build/trim_sweep/tt` | 2026-12-25 15:28 UTC | 0 |
-| ss_cold | `signoff sim signoff/vetref.toml trim --corner ss_cold --samples 0 -j 1 --out build/trim_sweep/ss_cold` | 2026-12-25 15:28 UTC | 0 |
-| ff_hot | `signoff sim signoff/vetref.toml trim --corner ff_hot --samples 0 -j 1 --out build/trim_sweep/ff_hot` | 2026-12-25 15:28 UTC | 0 |
-| ss_cold_hv | `signoff sim sweeps/runs.toml trim --corner ss_cold_hv --samples 0 -j 1 --out build/trim_sweep/ss_cold_hv` | 2026-12-25 15:28 UTC | 0 |
-| ff_hot_lv | `signoff sim sweeps/runs.toml trim --corner ff_hot_lv --samples 0 -j 1 --out build/trim_sweep/ff_hot_lv` | 2026-12-25 15:28 UTC | 0 |
-| ff_cold_hv | `signoff sim sweeps/runs.toml trim --corner ff_cold_hv --samples 0 -j 1 --out build/trim_sweep/ff_cold_hv` | 2026-12-25 15:28 UTC | 0 |
-| ss_cold_rlow | `signoff sim sweeps/runs.toml trim --corner ss_cold_rlow --samples 0 -j 1 --out build/trim_sweep/ss_cold_rlow` | 2026-12-25 15:29 UTC | 0 |
-| ff_hot_rhigh | `signoff sim sweeps/runs.toml trim --corner ff_hot_rhigh --samples 0 -j 1 --out build/trim_sweep/ff_hot_rhigh` | 2026-12-25 15:29 UTC | 0 |
-| sf_cold_lv | `signoff sim sweeps/runs.toml trim --corner sf_cold_lv --samples 0 -j 1 --out build/trim_sweep/sf_cold_lv` | 2026-12-25 15:29 UTC | 0 |
-| fs_cold_lv | `signoff sim sweeps/runs.toml trim --corner fs_cold_lv --samples 0 -j 1 --out build/trim_sweep/fs_cold_lv` | 2026-12-25 15:29 UTC | 0 |
-| sf_hot_hv | `signoff sim sweeps/runs.toml trim --corner sf_hot_hv --samples 0 -j 1 --out build/trim_sweep/sf_hot_hv` | 2026-12-25 15:29 UTC | 0 |
-| fs_hot_hv | `signoff sim sweeps/runs.toml trim --corner fs_hot_hv --samples 0 -j 1 --out build/trim_sweep/fs_hot_hv` | 2026-12-25 15:29 UTC | 0 |
-| mc_tt | `signoff sim signoff/vetref.toml trim --corner tt --samples 100 -j 2 --out build/trim_sweep/mc_tt` | 2026-12-25 15:30 UTC | 0 |
+| tt | `signoff sim signoff/vetref.toml trim --corner tt --samples 0 -j 1 --out build/trim_sweep/tt` | 2026-12-25 17:23 UTC | 0 |
+| ss_cold | `signoff sim signoff/vetref.toml trim --corner ss_cold --samples 0 -j 1 --out build/trim_sweep/ss_cold` | 2026-12-25 17:23 UTC | 0 |
+| ff_hot | `signoff sim signoff/vetref.toml trim --corner ff_hot --samples 0 -j 1 --out build/trim_sweep/ff_hot` | 2026-12-25 17:23 UTC | 0 |
+| ss_cold_hv | `signoff sim sweeps/runs.toml trim --corner ss_cold_hv --samples 0 -j 1 --out build/trim_sweep/ss_cold_hv` | 2026-12-25 17:23 UTC | 0 |
+| ff_hot_lv | `signoff sim sweeps/runs.toml trim --corner ff_hot_lv --samples 0 -j 1 --out build/trim_sweep/ff_hot_lv` | 2026-12-25 17:24 UTC | 0 |
+| ff_cold_hv | `signoff sim sweeps/runs.toml trim --corner ff_cold_hv --samples 0 -j 1 --out build/trim_sweep/ff_cold_hv` | 2026-12-25 17:24 UTC | 0 |
+| ss_cold_rlow | `signoff sim sweeps/runs.toml trim --corner ss_cold_rlow --samples 0 -j 1 --out build/trim_sweep/ss_cold_rlow` | 2026-12-25 17:24 UTC | 0 |
+| ff_hot_rhigh | `signoff sim sweeps/runs.toml trim --corner ff_hot_rhigh --samples 0 -j 1 --out build/trim_sweep/ff_hot_rhigh` | 2026-12-25 17:24 UTC | 0 |
+| sf_cold_lv | `signoff sim sweeps/runs.toml trim --corner sf_cold_lv --samples 0 -j 1 --out build/trim_sweep/sf_cold_lv` | 2026-12-25 17:24 UTC | 0 |
+| fs_cold_lv | `signoff sim sweeps/runs.toml trim --corner fs_cold_lv --samples 0 -j 1 --out build/trim_sweep/fs_cold_lv` | 2026-12-25 17:24 UTC | 0 |
+| sf_hot_hv | `signoff sim sweeps/runs.toml trim --corner sf_hot_hv --samples 0 -j 1 --out build/trim_sweep/sf_hot_hv` | 2026-12-25 17:25 UTC | 0 |
+| fs_hot_hv | `signoff sim sweeps/runs.toml trim --corner fs_hot_hv --samples 0 -j 1 --out build/trim_sweep/fs_hot_hv` | 2026-12-25 17:25 UTC | 0 |
+| mc_tt | `signoff sim signoff/vetref.toml trim --corner tt --samples 100 -j 2 --out build/trim_sweep/mc_tt` | 2026-12-25 17:25 UTC | 1 |
 
-The procedure chose codes 6 to 24 over the 112 dies it trimmed; 0 of them lay beyond an end code's reading.
+signoff exits with 1 when a row of the run misses. Rows that signoff judged missed in these runs (each is its own open item, not a miss of the procedure):
+
+- mc_tt: untrimmed_sigma, missed on the schematic: 7.134445 mV (at most 7) at tt, sigma of 100 samples
+
+The procedure chose codes 8 to 25 over the 112 dies it trimmed; 0 of them lay beyond an end code's reading.
 
 ## Summary
 
@@ -30,7 +34,7 @@ The procedure chose codes 6 to 24 over the 112 dies it trimmed; 0 of them lay be
 |---|---|---|---|---|---|---|---|
 | corner | 3 | 3 | 0 | +0.75 (tt) | +0.75 (tt) | 0 | 0 |
 | crossing | 9 | 9 | 0 | -1.02 (ff_cold_hv) | -4.02 (sf_cold_lv) | 0 | 0 |
-| mismatch | 100 | 100 | 0 | +0.99 (tt sample 77) | +19.97 (tt sample 67) | 1 | 0 |
+| mismatch | 100 | 100 | 0 | +1.04 (tt sample 7) | +17.10 (tt sample 60) | 0 | 0 |
 
 ## Misses
 
@@ -52,105 +56,105 @@ None.
 | crossing | fs_cold_lv | 15 | 15 | 0 | 1.992 | +0.652 | +0.640 | +0.652 | +2.923 |
 | crossing | sf_hot_hv | 18 | 18 | 0 | 1.975 | +0.610 | +0.606 | +0.610 | -3.320 |
 | crossing | fs_hot_hv | 15 | 15 | 0 | 1.986 | -0.167 | -0.172 | -0.167 | +1.936 |
-| mismatch | tt sample 1 | 16 | 16 | 0 | 1.995 | -0.113 | -0.118 | -0.113 | -0.113 |
-| mismatch | tt sample 2 | 16 | 16 | 0 | 1.986 | +0.939 | +0.934 | +0.939 | +0.939 |
-| mismatch | tt sample 3 | 17 | 17 | 0 | 1.985 | +0.338 | +0.333 | +0.338 | -1.629 |
-| mismatch | tt sample 4 | 17 | 17 | 0 | 1.981 | +0.262 | +0.257 | +0.262 | -1.681 |
-| mismatch | tt sample 5 | 13 | 13 | 0 | 2.007 | -0.102 | -0.107 | -0.102 | +6.110 |
-| mismatch | tt sample 6 | 15 | 15 | 0 | 1.994 | +0.053 | +0.047 | +0.053 | +1.962 |
-| mismatch | tt sample 7 | 14 | 14 | 0 | 2.002 | +0.762 | +0.757 | +0.762 | +4.915 |
-| mismatch | tt sample 8 | 15 | 15 | 0 | 1.995 | -0.314 | -0.319 | -0.314 | +1.979 |
-| mismatch | tt sample 9 | 15 | 15 | 0 | 1.989 | -0.840 | -0.845 | -0.840 | +1.304 |
-| mismatch | tt sample 10 | 12 | 12 | 0 | 2.021 | +0.051 | +0.046 | +0.051 | +8.216 |
-| mismatch | tt sample 11 | 13 | 13 | 0 | 2.018 | -0.286 | -0.291 | -0.286 | +5.948 |
-| mismatch | tt sample 12 | 17 | 17 | 0 | 1.988 | -0.156 | -0.162 | -0.156 | -2.135 |
-| mismatch | tt sample 13 | 18 | 18 | 0 | 1.980 | +0.023 | +0.018 | +0.023 | -3.922 |
-| mismatch | tt sample 14 | 8 | 8 | 0 | 2.062 | +0.850 | +0.845 | +0.850 | +17.371 |
-| mismatch | tt sample 15 | 17 | 17 | 0 | 1.991 | -0.026 | -0.031 | -0.026 | -1.961 |
-| mismatch | tt sample 16 | 15 | 15 | 0 | 2.009 | +0.398 | +0.393 | +0.398 | +2.617 |
-| mismatch | tt sample 17 | 17 | 17 | 0 | 1.988 | +0.349 | +0.344 | +0.349 | -1.600 |
-| mismatch | tt sample 18 | 13 | 13 | 0 | 2.017 | +0.791 | +0.785 | +0.791 | +7.145 |
-| mismatch | tt sample 19 | 17 | 17 | 0 | 1.983 | -0.232 | -0.237 | -0.232 | -2.188 |
-| mismatch | tt sample 20 | 15 | 15 | 0 | 2.002 | +0.044 | +0.038 | +0.044 | +1.912 |
-| mismatch | tt sample 21 | 15 | 15 | 0 | 2.004 | +0.587 | +0.582 | +0.587 | +2.507 |
-| mismatch | tt sample 22 | 14 | 14 | 0 | 2.016 | +0.792 | +0.786 | +0.792 | +4.955 |
-| mismatch | tt sample 23 | 21 | 21 | 0 | 1.942 | -0.765 | -0.770 | -0.765 | -10.438 |
-| mismatch | tt sample 24 | 15 | 15 | 0 | 1.990 | +0.436 | +0.431 | +0.436 | +2.323 |
-| mismatch | tt sample 25 | 16 | 16 | 0 | 1.987 | -0.987 | -0.992 | -0.987 | -0.987 |
-| mismatch | tt sample 26 | 15 | 15 | 0 | 1.994 | -0.530 | -0.535 | -0.530 | +1.814 |
-| mismatch | tt sample 27 | 23 | 23 | 0 | 1.945 | +0.077 | +0.072 | +0.077 | -13.517 |
-| mismatch | tt sample 28 | 15 | 15 | 0 | 2.008 | +0.825 | +0.820 | +0.825 | +3.142 |
-| mismatch | tt sample 29 | 13 | 13 | 0 | 2.004 | -0.082 | -0.087 | -0.082 | +6.029 |
-| mismatch | tt sample 30 | 20 | 20 | 0 | 1.963 | +0.503 | +0.498 | +0.503 | -7.221 |
-| mismatch | tt sample 31 | 17 | 17 | 0 | 1.981 | -0.105 | -0.110 | -0.105 | -2.062 |
-| mismatch | tt sample 32 | 14 | 14 | 0 | 2.003 | +0.959 | +0.954 | +0.959 | +5.272 |
-| mismatch | tt sample 33 | 18 | 18 | 0 | 1.975 | +0.114 | +0.109 | +0.114 | -3.805 |
-| mismatch | tt sample 34 | 13 | 13 | 0 | 2.001 | -0.370 | -0.375 | -0.370 | +5.690 |
-| mismatch | tt sample 35 | 17 | 17 | 0 | 1.985 | -0.358 | -0.363 | -0.358 | -2.309 |
-| mismatch | tt sample 36 | 18 | 18 | 0 | 1.988 | +0.877 | +0.872 | +0.877 | -3.074 |
-| mismatch | tt sample 37 | 22 | 22 | 0 | 1.961 | +0.584 | +0.579 | +0.584 | -11.029 |
-| mismatch | tt sample 38 | 12 | 12 | 0 | 2.027 | +0.419 | +0.414 | +0.419 | +8.620 |
-| mismatch | tt sample 39 | 18 | 18 | 0 | 1.987 | +0.185 | +0.180 | +0.185 | -3.799 |
-| mismatch | tt sample 40 | 17 | 17 | 0 | 1.985 | +0.124 | +0.119 | +0.124 | -1.822 |
-| mismatch | tt sample 41 | 18 | 18 | 0 | 1.977 | -0.611 | -0.616 | -0.611 | -4.605 |
-| mismatch | tt sample 42 | 16 | 16 | 0 | 1.999 | +0.509 | +0.504 | +0.509 | +0.509 |
-| mismatch | tt sample 43 | 16 | 16 | 0 | 1.997 | +0.910 | +0.905 | +0.910 | +0.910 |
-| mismatch | tt sample 44 | 15 | 15 | 0 | 1.997 | -0.799 | -0.804 | -0.799 | +1.403 |
-| mismatch | tt sample 45 | 7 | 7 | 0 | 2.059 | -0.933 | -0.938 | -0.933 | +17.823 |
-| mismatch | tt sample 46 | 19 | 19 | 0 | 1.980 | -0.460 | -0.465 | -0.460 | -6.345 |
-| mismatch | tt sample 47 | 13 | 13 | 0 | 2.006 | -0.366 | -0.371 | -0.366 | +5.758 |
-| mismatch | tt sample 48 | 16 | 16 | 0 | 1.992 | -0.451 | -0.456 | -0.451 | -0.451 |
-| mismatch | tt sample 49 | 10 | 10 | 0 | 2.035 | -0.103 | -0.108 | -0.103 | +12.343 |
-| mismatch | tt sample 50 | 10 | 10 | 0 | 2.030 | +0.756 | +0.751 | +0.756 | +12.940 |
-| mismatch | tt sample 51 | 17 | 17 | 0 | 1.985 | -0.275 | -0.280 | -0.275 | -2.226 |
-| mismatch | tt sample 52 | 15 | 15 | 0 | 2.000 | +0.736 | +0.731 | +0.736 | +2.809 |
-| mismatch | tt sample 53 | 12 | 12 | 0 | 2.011 | -0.209 | -0.214 | -0.209 | +7.965 |
-| mismatch | tt sample 54 | 19 | 19 | 0 | 1.980 | +0.617 | +0.612 | +0.617 | -5.290 |
-| mismatch | tt sample 55 | 15 | 15 | 0 | 1.997 | +0.708 | +0.702 | +0.708 | +3.019 |
-| mismatch | tt sample 56 | 19 | 19 | 0 | 1.968 | +0.905 | +0.900 | +0.905 | -4.939 |
-| mismatch | tt sample 57 | 18 | 18 | 0 | 1.981 | +0.174 | +0.169 | +0.174 | -3.741 |
-| mismatch | tt sample 58 | 16 | 16 | 0 | 1.992 | +0.650 | +0.645 | +0.650 | +0.650 |
-| mismatch | tt sample 59 | 13 | 13 | 0 | 2.011 | -0.437 | -0.442 | -0.437 | +5.865 |
-| mismatch | tt sample 60 | 10 | 10 | 0 | 2.032 | -0.056 | -0.061 | -0.056 | +12.136 |
-| mismatch | tt sample 61 | 18 | 18 | 0 | 1.982 | +0.270 | +0.265 | +0.270 | -3.635 |
-| mismatch | tt sample 62 | 8 | 8 | 0 | 2.045 | -0.455 | -0.460 | -0.455 | +15.870 |
-| mismatch | tt sample 63 | 11 | 11 | 0 | 2.021 | +0.499 | +0.493 | +0.499 | +10.505 |
-| mismatch | tt sample 64 | 20 | 20 | 0 | 1.966 | -0.681 | -0.686 | -0.681 | -8.670 |
-| mismatch | tt sample 65 | 16 | 16 | 0 | 1.989 | +0.112 | +0.107 | +0.112 | +0.112 |
-| mismatch | tt sample 66 | 12 | 12 | 0 | 2.015 | -0.950 | -0.955 | -0.950 | +7.175 |
-| mismatch | tt sample 67 | 6 | 6 | 0 | 2.060 | -0.743 | -0.748 | -0.743 | +19.968 |
-| mismatch | tt sample 68 | 18 | 18 | 0 | 1.981 | -0.318 | -0.323 | -0.318 | -4.239 |
-| mismatch | tt sample 69 | 20 | 20 | 0 | 1.970 | +0.544 | +0.539 | +0.544 | -7.193 |
-| mismatch | tt sample 70 | 15 | 15 | 0 | 2.004 | +0.069 | +0.064 | +0.069 | +2.144 |
-| mismatch | tt sample 71 | 12 | 12 | 0 | 2.029 | +0.954 | +0.948 | +0.954 | +9.008 |
-| mismatch | tt sample 72 | 15 | 15 | 0 | 1.994 | -0.783 | -0.788 | -0.783 | +1.285 |
-| mismatch | tt sample 73 | 18 | 18 | 0 | 1.974 | -0.916 | -0.921 | -0.916 | -4.845 |
-| mismatch | tt sample 74 | 17 | 17 | 0 | 1.976 | -0.703 | -0.707 | -0.703 | -2.651 |
-| mismatch | tt sample 75 | 17 | 17 | 0 | 1.975 | -0.673 | -0.679 | -0.673 | -2.613 |
-| mismatch | tt sample 76 | 22 | 22 | 0 | 1.950 | -0.455 | -0.460 | -0.455 | -12.094 |
-| mismatch | tt sample 77 | 14 | 13 | 1 | 1.996 | +0.994 | +0.989 | -0.990 | +5.160 |
-| mismatch | tt sample 78 | 17 | 17 | 0 | 1.987 | -0.283 | -0.288 | -0.283 | -2.225 |
-| mismatch | tt sample 79 | 18 | 18 | 0 | 1.980 | +0.847 | +0.842 | +0.847 | -3.112 |
-| mismatch | tt sample 80 | 12 | 12 | 0 | 2.021 | -0.096 | -0.101 | -0.096 | +7.916 |
-| mismatch | tt sample 81 | 20 | 20 | 0 | 1.966 | -0.405 | -0.410 | -0.405 | -8.272 |
-| mismatch | tt sample 82 | 16 | 16 | 0 | 1.991 | -0.610 | -0.615 | -0.610 | -0.610 |
-| mismatch | tt sample 83 | 14 | 14 | 0 | 2.006 | +0.571 | +0.566 | +0.571 | +4.727 |
-| mismatch | tt sample 84 | 15 | 15 | 0 | 2.007 | +0.644 | +0.639 | +0.644 | +2.696 |
-| mismatch | tt sample 85 | 15 | 15 | 0 | 1.997 | +0.045 | +0.040 | +0.045 | +2.222 |
-| mismatch | tt sample 86 | 16 | 16 | 0 | 1.991 | -0.581 | -0.586 | -0.581 | -0.581 |
-| mismatch | tt sample 87 | 13 | 13 | 0 | 2.008 | -0.082 | -0.087 | -0.082 | +6.159 |
-| mismatch | tt sample 88 | 21 | 21 | 0 | 1.961 | +0.546 | +0.541 | +0.546 | -9.182 |
-| mismatch | tt sample 89 | 13 | 13 | 0 | 2.005 | -0.709 | -0.714 | -0.709 | +5.441 |
-| mismatch | tt sample 90 | 13 | 13 | 0 | 2.004 | -0.604 | -0.609 | -0.604 | +5.673 |
-| mismatch | tt sample 91 | 9 | 9 | 0 | 2.044 | +0.824 | +0.819 | +0.824 | +15.248 |
-| mismatch | tt sample 92 | 20 | 20 | 0 | 1.965 | +0.947 | +0.942 | +0.947 | -6.909 |
-| mismatch | tt sample 93 | 16 | 16 | 0 | 1.984 | -0.490 | -0.495 | -0.490 | -0.490 |
-| mismatch | tt sample 94 | 18 | 18 | 0 | 1.979 | -0.305 | -0.310 | -0.305 | -4.223 |
-| mismatch | tt sample 95 | 10 | 10 | 0 | 2.031 | -0.088 | -0.093 | -0.088 | +12.183 |
-| mismatch | tt sample 96 | 15 | 15 | 0 | 2.004 | +0.595 | +0.590 | +0.595 | +2.711 |
-| mismatch | tt sample 97 | 24 | 24 | 0 | 1.932 | -0.268 | -0.273 | -0.268 | -15.704 |
-| mismatch | tt sample 98 | 14 | 14 | 0 | 2.001 | +0.255 | +0.250 | +0.255 | +4.204 |
-| mismatch | tt sample 99 | 14 | 14 | 0 | 2.000 | -0.460 | -0.465 | -0.460 | +3.504 |
-| mismatch | tt sample 100 | 15 | 15 | 0 | 1.994 | -0.884 | -0.889 | -0.884 | +1.236 |
+| mismatch | tt sample 1 | 17 | 17 | 0 | 1.978 | -0.966 | -0.971 | -0.966 | -2.919 |
+| mismatch | tt sample 2 | 15 | 15 | 0 | 1.990 | +0.159 | +0.153 | +0.159 | +2.226 |
+| mismatch | tt sample 3 | 16 | 16 | 0 | 1.993 | -0.634 | -0.640 | -0.634 | -0.634 |
+| mismatch | tt sample 4 | 17 | 17 | 0 | 1.987 | -0.509 | -0.514 | -0.509 | -2.487 |
+| mismatch | tt sample 5 | 15 | 15 | 0 | 1.994 | -0.135 | -0.140 | -0.135 | +1.786 |
+| mismatch | tt sample 6 | 16 | 16 | 0 | 1.989 | +0.328 | +0.322 | +0.328 | +0.328 |
+| mismatch | tt sample 7 | 16 | 16 | 0 | 1.986 | +1.039 | +1.034 | +1.039 | +1.039 |
+| mismatch | tt sample 8 | 15 | 15 | 0 | 1.991 | -0.678 | -0.683 | -0.678 | +1.344 |
+| mismatch | tt sample 9 | 13 | 13 | 0 | 2.011 | +0.693 | +0.688 | +0.693 | +6.664 |
+| mismatch | tt sample 10 | 13 | 13 | 0 | 2.013 | +0.166 | +0.160 | +0.166 | +6.409 |
+| mismatch | tt sample 11 | 11 | 11 | 0 | 2.028 | +0.228 | +0.223 | +0.228 | +10.569 |
+| mismatch | tt sample 12 | 17 | 17 | 0 | 1.984 | -0.726 | -0.731 | -0.726 | -2.660 |
+| mismatch | tt sample 13 | 19 | 19 | 0 | 1.975 | -0.364 | -0.369 | -0.364 | -6.273 |
+| mismatch | tt sample 14 | 8 | 8 | 0 | 2.054 | +0.027 | +0.022 | +0.027 | +16.615 |
+| mismatch | tt sample 15 | 17 | 17 | 0 | 1.994 | +0.185 | +0.180 | +0.185 | -1.751 |
+| mismatch | tt sample 16 | 15 | 15 | 0 | 2.002 | -0.548 | -0.553 | -0.548 | +1.544 |
+| mismatch | tt sample 17 | 16 | 16 | 0 | 1.996 | -0.774 | -0.778 | -0.774 | -0.774 |
+| mismatch | tt sample 18 | 11 | 11 | 0 | 2.028 | -0.583 | -0.588 | -0.583 | +9.512 |
+| mismatch | tt sample 19 | 16 | 16 | 0 | 1.992 | +0.873 | +0.868 | +0.873 | +0.873 |
+| mismatch | tt sample 20 | 18 | 18 | 0 | 1.982 | -0.321 | -0.326 | -0.321 | -4.294 |
+| mismatch | tt sample 21 | 16 | 16 | 0 | 1.997 | +0.042 | +0.037 | +0.042 | +0.042 |
+| mismatch | tt sample 22 | 13 | 13 | 0 | 2.020 | -0.279 | -0.284 | -0.279 | +5.889 |
+| mismatch | tt sample 23 | 21 | 21 | 0 | 1.952 | +0.654 | +0.649 | +0.654 | -9.161 |
+| mismatch | tt sample 24 | 16 | 16 | 0 | 1.988 | -0.240 | -0.245 | -0.240 | -0.240 |
+| mismatch | tt sample 25 | 18 | 18 | 0 | 1.975 | -0.495 | -0.499 | -0.495 | -4.401 |
+| mismatch | tt sample 26 | 17 | 17 | 0 | 1.981 | +0.422 | +0.417 | +0.422 | -1.496 |
+| mismatch | tt sample 27 | 25 | 25 | 0 | 1.933 | +0.316 | +0.311 | +0.316 | -17.097 |
+| mismatch | tt sample 28 | 16 | 16 | 0 | 1.988 | -0.095 | -0.100 | -0.095 | -0.095 |
+| mismatch | tt sample 29 | 13 | 13 | 0 | 2.003 | -0.521 | -0.526 | -0.521 | +5.485 |
+| mismatch | tt sample 30 | 20 | 20 | 0 | 1.966 | -0.432 | -0.437 | -0.432 | -8.330 |
+| mismatch | tt sample 31 | 17 | 17 | 0 | 1.976 | -0.869 | -0.875 | -0.869 | -2.807 |
+| mismatch | tt sample 32 | 14 | 14 | 0 | 1.997 | +0.562 | +0.557 | +0.562 | +4.653 |
+| mismatch | tt sample 33 | 17 | 17 | 0 | 1.984 | +0.121 | +0.116 | +0.121 | -1.829 |
+| mismatch | tt sample 34 | 12 | 12 | 0 | 2.005 | +0.131 | +0.126 | +0.131 | +8.232 |
+| mismatch | tt sample 35 | 17 | 17 | 0 | 1.988 | -0.469 | -0.474 | -0.469 | -2.429 |
+| mismatch | tt sample 36 | 18 | 18 | 0 | 1.975 | -0.238 | -0.243 | -0.238 | -4.106 |
+| mismatch | tt sample 37 | 23 | 23 | 0 | 1.944 | -0.136 | -0.141 | -0.136 | -13.701 |
+| mismatch | tt sample 38 | 15 | 15 | 0 | 2.004 | +0.179 | +0.174 | +0.179 | +2.344 |
+| mismatch | tt sample 39 | 17 | 17 | 0 | 1.993 | +0.168 | +0.163 | +0.168 | -1.793 |
+| mismatch | tt sample 40 | 18 | 18 | 0 | 1.970 | -0.925 | -0.931 | -0.925 | -4.828 |
+| mismatch | tt sample 41 | 18 | 18 | 0 | 1.983 | +0.852 | +0.847 | +0.852 | -3.075 |
+| mismatch | tt sample 42 | 14 | 14 | 0 | 2.009 | +0.450 | +0.445 | +0.450 | +4.781 |
+| mismatch | tt sample 43 | 11 | 11 | 0 | 2.025 | -0.933 | -0.938 | -0.933 | +9.290 |
+| mismatch | tt sample 44 | 15 | 15 | 0 | 1.998 | -0.070 | -0.075 | -0.070 | +2.059 |
+| mismatch | tt sample 45 | 8 | 8 | 0 | 2.053 | +0.201 | +0.196 | +0.201 | +16.593 |
+| mismatch | tt sample 46 | 19 | 19 | 0 | 1.979 | +0.116 | +0.111 | +0.116 | -5.811 |
+| mismatch | tt sample 47 | 12 | 12 | 0 | 2.016 | -0.072 | -0.077 | -0.072 | +7.887 |
+| mismatch | tt sample 48 | 16 | 16 | 0 | 1.996 | -0.409 | -0.415 | -0.409 | -0.409 |
+| mismatch | tt sample 49 | 10 | 10 | 0 | 2.039 | +0.153 | +0.148 | +0.153 | +12.380 |
+| mismatch | tt sample 50 | 10 | 10 | 0 | 2.031 | -0.611 | -0.616 | -0.611 | +11.640 |
+| mismatch | tt sample 51 | 16 | 16 | 0 | 1.986 | -0.481 | -0.486 | -0.481 | -0.481 |
+| mismatch | tt sample 52 | 17 | 17 | 0 | 1.983 | -0.924 | -0.929 | -0.924 | -2.874 |
+| mismatch | tt sample 53 | 11 | 11 | 0 | 2.027 | +0.344 | +0.339 | +0.344 | +10.492 |
+| mismatch | tt sample 54 | 20 | 20 | 0 | 1.967 | -0.096 | -0.101 | -0.096 | -7.954 |
+| mismatch | tt sample 55 | 14 | 14 | 0 | 2.002 | -0.909 | -0.914 | -0.909 | +3.079 |
+| mismatch | tt sample 56 | 19 | 19 | 0 | 1.955 | -0.322 | -0.327 | -0.322 | -6.132 |
+| mismatch | tt sample 57 | 18 | 18 | 0 | 1.971 | -0.391 | -0.396 | -0.391 | -4.353 |
+| mismatch | tt sample 58 | 15 | 15 | 0 | 1.993 | -0.295 | -0.300 | -0.295 | +1.845 |
+| mismatch | tt sample 59 | 13 | 13 | 0 | 2.010 | +0.445 | +0.440 | +0.445 | +6.531 |
+| mismatch | tt sample 60 | 8 | 8 | 0 | 2.043 | +0.651 | +0.646 | +0.651 | +17.101 |
+| mismatch | tt sample 61 | 17 | 17 | 0 | 1.982 | -0.183 | -0.188 | -0.183 | -2.121 |
+| mismatch | tt sample 62 | 8 | 8 | 0 | 2.053 | +0.334 | +0.329 | +0.334 | +16.891 |
+| mismatch | tt sample 63 | 11 | 11 | 0 | 2.032 | +0.852 | +0.847 | +0.852 | +10.975 |
+| mismatch | tt sample 64 | 21 | 21 | 0 | 1.961 | +0.382 | +0.377 | +0.382 | -9.371 |
+| mismatch | tt sample 65 | 16 | 16 | 0 | 1.989 | +0.222 | +0.217 | +0.222 | +0.222 |
+| mismatch | tt sample 66 | 13 | 13 | 0 | 2.019 | +0.228 | +0.223 | +0.228 | +6.338 |
+| mismatch | tt sample 67 | 8 | 8 | 0 | 2.048 | -0.102 | -0.107 | -0.102 | +16.275 |
+| mismatch | tt sample 68 | 17 | 17 | 0 | 1.986 | -0.498 | -0.504 | -0.498 | -2.463 |
+| mismatch | tt sample 69 | 19 | 19 | 0 | 1.971 | +0.251 | +0.246 | +0.251 | -5.582 |
+| mismatch | tt sample 70 | 16 | 16 | 0 | 1.992 | +0.499 | +0.494 | +0.499 | +0.499 |
+| mismatch | tt sample 71 | 9 | 9 | 0 | 2.048 | +0.577 | +0.572 | +0.577 | +15.208 |
+| mismatch | tt sample 72 | 17 | 17 | 0 | 1.980 | +0.104 | +0.099 | +0.104 | -1.840 |
+| mismatch | tt sample 73 | 17 | 17 | 0 | 1.982 | -0.422 | -0.427 | -0.422 | -2.405 |
+| mismatch | tt sample 74 | 18 | 18 | 0 | 1.982 | +0.870 | +0.865 | +0.870 | -3.072 |
+| mismatch | tt sample 75 | 18 | 18 | 0 | 1.973 | +0.845 | +0.840 | +0.845 | -3.087 |
+| mismatch | tt sample 76 | 22 | 22 | 0 | 1.953 | -0.829 | -0.833 | -0.829 | -12.525 |
+| mismatch | tt sample 77 | 12 | 12 | 0 | 2.011 | -0.546 | -0.551 | -0.546 | +7.344 |
+| mismatch | tt sample 78 | 20 | 20 | 0 | 1.972 | +0.607 | +0.601 | +0.607 | -7.233 |
+| mismatch | tt sample 79 | 17 | 17 | 0 | 1.988 | +0.779 | +0.774 | +0.779 | -1.177 |
+| mismatch | tt sample 80 | 15 | 15 | 0 | 2.001 | -0.127 | -0.132 | -0.127 | +1.935 |
+| mismatch | tt sample 81 | 17 | 17 | 0 | 1.983 | -0.937 | -0.941 | -0.937 | -2.894 |
+| mismatch | tt sample 82 | 19 | 19 | 0 | 1.970 | +0.476 | +0.471 | +0.476 | -5.341 |
+| mismatch | tt sample 83 | 14 | 14 | 0 | 2.005 | -0.886 | -0.892 | -0.886 | +3.152 |
+| mismatch | tt sample 84 | 15 | 15 | 0 | 2.008 | +0.953 | +0.948 | +0.953 | +3.218 |
+| mismatch | tt sample 85 | 16 | 16 | 0 | 1.994 | +0.982 | +0.977 | +0.982 | +0.982 |
+| mismatch | tt sample 86 | 18 | 18 | 0 | 1.980 | -0.073 | -0.078 | -0.073 | -3.955 |
+| mismatch | tt sample 87 | 13 | 13 | 0 | 2.007 | -0.772 | -0.777 | -0.772 | +5.262 |
+| mismatch | tt sample 88 | 22 | 22 | 0 | 1.954 | +0.687 | +0.682 | +0.687 | -10.943 |
+| mismatch | tt sample 89 | 13 | 13 | 0 | 2.002 | -0.334 | -0.339 | -0.334 | +5.741 |
+| mismatch | tt sample 90 | 12 | 12 | 0 | 2.011 | +0.080 | +0.075 | +0.080 | +7.994 |
+| mismatch | tt sample 91 | 10 | 10 | 0 | 2.039 | +0.714 | +0.709 | +0.714 | +13.103 |
+| mismatch | tt sample 92 | 16 | 16 | 0 | 1.992 | -0.826 | -0.831 | -0.826 | -0.826 |
+| mismatch | tt sample 93 | 15 | 15 | 0 | 1.991 | -0.374 | -0.379 | -0.374 | +1.819 |
+| mismatch | tt sample 94 | 18 | 18 | 0 | 1.978 | -0.974 | -0.979 | -0.974 | -4.927 |
+| mismatch | tt sample 95 | 9 | 9 | 0 | 2.042 | -0.598 | -0.603 | -0.598 | +13.778 |
+| mismatch | tt sample 96 | 14 | 14 | 0 | 2.009 | +0.165 | +0.160 | +0.165 | +4.319 |
+| mismatch | tt sample 97 | 22 | 22 | 0 | 1.950 | -0.445 | -0.451 | -0.445 | -12.168 |
+| mismatch | tt sample 98 | 15 | 15 | 0 | 1.997 | -0.366 | -0.371 | -0.366 | +1.597 |
+| mismatch | tt sample 99 | 15 | 15 | 0 | 2.003 | +0.820 | +0.815 | +0.820 | +2.880 |
+| mismatch | tt sample 100 | 17 | 17 | 0 | 1.994 | +0.834 | +0.828 | +0.834 | -1.120 |
 
 (beyond): the target lay beyond the end code's reading, which held it within the limit.
