@@ -99,6 +99,52 @@ follows.
   cascode on Mp8, Cc without a series resistor, the offset terms above and the two step rows come
   from that review.
 
+## Supply ripple, gradients and ready (plan of the third revision)
+
+The droop band was first held by a gate filter (Rg, Cg and its two-step bypass) between the core's
+gate line V2G and the buffer's copies. On a processor's supply that filter fails in three ways. The
+core's current carries a rectified share of any sustained ripple, which the filter keeps from the
+copies, so VOUT's mean falls by millivolts while the ripple lasts (10 MHz, 25 mV amplitude: -2.5 mV
+with the copies straight on V2G and the mirror uncascoded, -0.9 mV after 40 us through the filter
+and still falling; scratch transients at tt). The filter's 35 us holds V2F at the old supply's
+gate voltage after a step, and Rg's kT/C noise is gained by the copies' gm/ID. The revision removes
+the filter and makes the core's own current independent of VDD instead.
+
+- **Cascoded mirror.** Mp3/Mp4, Mp5/Mp6 and the copies Mp7/Mp8 each get a PMOS cascode. The
+  cascode gates share one line VCP, held a fixed voltage below VDD by a bias branch referenced to
+  VDD (a diode-connected PMOS at a higher density than the cascodes, fed from a copy of the core's
+  current) and tied to VDD by a capacitor. The mirror's drains then move with VDD and its gates ride
+  on V2G, which the gate capacitance of the mirror (all of it to the n-well at VDD) and the core
+  loop's compensation hold to VDD. So the mirror's VSG and VSD carry no supply ripple, and there is
+  nothing to rectify. A trial at tt with an ideal VCP of VDD - 1.25 V and the copies on V2G gave a
+  worst supply rejection of 30.1 dB over 10 Hz to 100 MHz and 4.0 mV in the 10 % supply step
+  (6.6 mV with the filter; 14.5 mV and 19.2 dB for the copies on V2G without cascodes).
+- **Copies on V2G.** Mp7 and Mp8 take V2G directly. Rg, Cg, the bypass gates, their delays, the
+  cascode bias VC with Rf and Cf, and V2F go. The test multiplexer's replica line V2R is driven
+  from V2G.
+- **Copies drawn with the core.** Mp7 and Mp8 (six W 64 L 2 units, as Mp5) move into vr_core and are
+  drawn in Mp5/Mp6's array, common-centroid with them, and R7 (six units) and R8 move into the
+  divider array beside R5A/R5B and R6A/R6B. vr_core gains the ports V7 and V8 (the copies' cascode
+  drains), VZA and VZB (R7's and R8's tops) and VCP; the buffer keeps Mn7/Mn8, R4, the follower and
+  the compensation. Any other device whose temperature moves VOUT by more than 0.2 mV per K goes
+  into the drawn arrays as well.
+- **Headroom at ss, 0 C, 1.62 V.** V5 is about 0.75 V there, so Mp5's cascode leaves Mp5 and itself
+  at least 0.1 V past the saturation edge with VCP about 1.1 to 1.3 V below VDD. V3/V4 sit near
+  0.9 V and V7 near 0.95 V. The bias branch's diode is sized so that Mp5's VSD stays above 0.15 V at
+  the fast, hot end and the cascode stays in saturation at the slow, cold end.
+- **Ready on the core's current.** vr_start keeps its detector of current in R1 (V6 - VE1, about
+  VT ln 8 once Q1 conducts) and adds a second comparison of the same drop against a built-in offset
+  of about 1.3 VT ln 8: a pair with a width ratio in weak inversion, whose offset is PTAT as the
+  drop is. RDY rises only while the drop lies between the two, so the buffer is released after the
+  core has come back from its kick to near IREF, not while it overshoots. With V8 and VOUT held at
+  VSS until RDY, VOUT then rises from below.
+- **Rows.** ripple (sustained supply ripple at 1, 10 and 100 MHz for 40 us, 10 and 100 pF, VOUT's
+  mean shift at most 1 mV), step_recovery (VOUT back within 1 mV of its settled value within 20 us
+  after each step of the step bench), gradient_shift (1 K across the IP in x and in y, at most
+  1 mV), noise_floor (120 uVrms), tc_untrimmed_card and tc_untrimmed_card_ref (both kit readings of
+  the resistor body's TC), and the start-up rows at every corner and crossing. The budgets are
+  those of the architecture's table.
+
 ## Drawn core
 
 layout/vr_core.py draws vr_core from one table of sizes at its top. Each group has its own guard
