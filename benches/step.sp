@@ -1,12 +1,13 @@
-* step: VOUT while VDD falls 10 % in 100 ns, holds 5 us and returns, mid code, ladder and CL
+* step: VOUT while VDD falls 10 % in 100 ns, holds 5 us and returns, then falls again for 40 us, mid code, ladder and CL
 .include ../ip/vetref.spice
 .include ../build/vr_ctrl.spice
 
 .param vdd=1.8
 .param cload=10p
 
-* supply step from the operating point
-vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u {0.9*vdd} 15.1u {0.9*vdd} 15.2u {vdd})
+* supply steps from the operating point: 5 us low, then 40 us low and 40 us back
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u {0.9*vdd} 15.1u {0.9*vdd} 15.2u {vdd}
++ 40u {vdd} 40.1u {0.9*vdd} 80u {0.9*vdd} 80.1u {vdd} 120u {vdd})
 
 * pins through 1 kOhm: mid code, TSEL = 00
 rpd pd 0 1k
@@ -43,8 +44,8 @@ set v5_vx = $&tmp
 let tmp = (v(xdut.xana.v6) - v(xdut.xana.ve1)) * 1000
 set vr1_mv = $&tmp
 
-* step, and 25 us after the return
-tran 10n 40u
+* steps, each followed by its settling
+tran 10n 120u
 meas tran vout_before find v(vout) at=10u
 meas tran vout_early find v(vout) at=5u
 meas tran vout_high max v(vout) from=10u to=40u
@@ -57,6 +58,20 @@ let step_down_mv = (vout_before - vout_low) * 1000
 let step_mv = max(step_up_mv, step_down_mv)
 let drift_before_uv = abs(vout_before - vout_early) * 1e6
 let recovered_mv = abs(vout_end - vout_before) * 1000
+
+* recovery: the last time VOUT lies more than 1 mV from its settled value, counted from the start
+* of each step (zero if it never leaves the band); after a return to the corner's supply that
+* value is the one settled before the first step, after the fall it is the mean of the last 2 us
+* before the return, so a slow drift there shows as the line shift printed beside it
+meas tran vout_low_set avg v(vout) from=78u to=80u
+let band1 = (abs(v(vout) - vout_before) gt 1m) * (time ge 15.1u) * (time le 40u)
+let band2 = (abs(v(vout) - vout_low_set) gt 1m) * (time ge 40u) * (time le 80u)
+let band3 = (abs(v(vout) - vout_before) gt 1m) * (time ge 80u) * (time le 120u)
+let line_mv = (vout_low_set - vout_before) * 1000
+let rec_up_us = max(vecmax(band1 * time) - 15.1u, 0) * 1e6
+let rec_down_us = max(vecmax(band2 * time) - 40u, 0) * 1e6
+let rec_back_us = max(vecmax(band3 * time) - 80u, 0) * 1e6
+let step_recovery_us = max(max(rec_up_us, rec_down_us), rec_back_us)
 let v5_vx = $v5_vx
 let vr1_mv = $vr1_mv
 
@@ -80,6 +95,7 @@ end
 print state_ok
 if state_ok = 1
   print drift_before_uv step_up_mv step_down_mv step_mv recovered_mv
+  print line_mv rec_up_us rec_down_us rec_back_us step_recovery_us
 else
   echo "not the circuit's state: step_mv not measured"
 end

@@ -1,0 +1,98 @@
+* ripple: VOUT's mean while VDD carries sustained ripple in the droop band, mid code, ladder and CL
+.include ../ip/vetref.spice
+.include ../build/vr_ctrl.spice
+
+.param vdd=1.8
+.param cload=10p
+.param fripple=10meg
+.param aripple=0.025
+
+* supply: 10 us settled, then 40 us of ripple about the corner's supply
+vdd vdd 0 dc {vdd} sin({vdd} {aripple} {fripple} 10u 0)
+vfr fr 0 {fripple}
+
+* pins through 1 kOhm: mid code, TSEL = 00
+rpd pd 0 1k
+vt4 t4i 0 {vdd}
+rt4 t4i t4 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+rs1 s1 0 1k
+rs0 s0 0 1k
+
+xdut vdd 0 pd t4 t3 t2 t1 t0 s1 s0 vout tp vetref
+
+* loads: monitors' ladder and CL, tester channel on TP
+rlad vout 0 120k
+cl vout 0 {cload}
+rtp tp 0 100meg
+ctp tp 0 30p
+
+.nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
++ v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
++ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
++ v(xdut.xana.xbuf.vza)=0.5 v(xdut.xana.v2f)=0.8 v(xdut.xana.xbuf.vc)=0.25 v(xdut.xana.xbuf.p8)={vdd-0.4}
++ v(xdut.xana.xbuf.dt)={vdd} v(xdut.xana.xbuf.swp)={vdd} v(xdut.xana.xbuf.swn)=0
++ v(xdut.xana.xbuf.dt2)={vdd} v(xdut.xana.xbuf.sfp)={vdd} v(xdut.xana.xbuf.sfn)=0
++ v(xdut.xana.xtmux.v2r)=0.8 v(xdut.xana.xtmux.nd)=0.84 v(xdut.xana.xtmux.nm)=0.37 v(xdut.xana.xtmux.nb)=0.37
+
+.control
+save v(vout) v(xdut.xana.v5) v(xdut.xana.vx) v(xdut.xana.v6) v(xdut.xana.ve1)
+
+* operating point and bipolar check
+op
+let tmp = v(xdut.xana.v5) / v(xdut.xana.vx)
+set v5_vx = $&tmp
+let tmp = (v(xdut.xana.v6) - v(xdut.xana.ve1)) * 1000
+set vr1_mv = $&tmp
+let tmp = v(vout)
+set vout_op = $&tmp
+
+* time step of a twentieth of the ripple's period
+let tmp = 1 / (20 * v(fr))
+set tstep = $&tmp
+tran $tstep 50u 0 $tstep
+
+* means: before the ripple, and over its 10th to 15th and its last 5 us
+meas tran vout_before avg v(vout) from=5u to=10u
+meas tran vout_mid avg v(vout) from=20u to=25u
+meas tran vout_end avg v(vout) from=45u to=50u
+meas tran vout_max max v(vout) from=45u to=50u
+meas tran vout_min min v(vout) from=45u to=50u
+
+* figures: the mean's shift at the end, its drift over the last 25 us, and the ripple left on VOUT
+let ripple_shift_mv = (vout_end - vout_before) * 1000
+let ripple_abs_mv = abs(ripple_shift_mv)
+let ripple_drift_mv = (vout_end - vout_mid) * 1000
+let vout_ripple_mv = (vout_max - vout_min) * 1000
+let v5_vx = $v5_vx
+let vr1_mv = $vr1_mv
+let vout_op = $vout_op
+
+* bipolars conduct
+let bipolar_on = 0
+if v5_vx < 1.46
+  if vr1_mv > 30
+    let bipolar_on = 1
+  end
+end
+print v5_vx vr1_mv bipolar_on vout_op
+* the circuit's state: the bipolars conduct and VOUT lies inside 0.55 to 0.65 V at mid code;
+* figures of any other operating point are not this circuit's, and are not printed
+let state_ok = bipolar_on
+if vout_before < 0.55
+  let state_ok = 0
+end
+if vout_before > 0.65
+  let state_ok = 0
+end
+print state_ok
+if state_ok = 1
+  print vout_before ripple_shift_mv ripple_abs_mv ripple_drift_mv vout_ripple_mv
+else
+  echo "not the circuit's state: ripple figures not measured"
+end
+.endc
+.end
