@@ -38,8 +38,13 @@ ctp tp 0 30p
 + v(xdut.xana.xbuf.dt2)={vdd} v(xdut.xana.xbuf.sfp)={vdd} v(xdut.xana.xbuf.sfn)=0
 + v(xdut.xana.xtmux.v2r)=0.8 v(xdut.xana.xtmux.nd)=0.84 v(xdut.xana.xtmux.nm)=0.37 v(xdut.xana.xtmux.nb)=0.37
 
+* Newton stops within reltol of VOUT: at the default 1e-3 the operating point left VOUT 0.18 mV off
+* its settled value at tt, and the transient's first 10 us still drifted back to it, which read as a
+* shift of -0.18 mV with no ripple at all (aripple = 0)
+.option reltol=1e-5
+
 .control
-save v(vout) v(xdut.xana.v5) v(xdut.xana.vx) v(xdut.xana.v6) v(xdut.xana.ve1)
+save v(vout) v(fr) v(xdut.xana.v5) v(xdut.xana.vx) v(xdut.xana.v6) v(xdut.xana.ve1)
 
 * operating point and bipolar check
 op
