@@ -33,10 +33,9 @@ ctp tp 0 30p
 
 * Newton's start for the first point: the buffer and trim nodes near the powered state, so that the
 * kit resistors stay inside their range (without them the first point stops with a range error)
-.nodeset v(vout)=0.6 v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.xbuf.v8)=1.1 v(xana.xbuf.v7)=0.95
-+ v(xana.xbuf.vza)=0.5 v(xana.v2f)={vdd-0.5} v(xana.xbuf.vc)=0.25 v(xana.xbuf.p8)={vdd-0.4}
-+ v(xana.xbuf.dt)={vdd} v(xana.xbuf.swp)={vdd} v(xana.xbuf.swn)=0
-+ v(xana.xbuf.dt2)={vdd} v(xana.xbuf.sfp)={vdd} v(xana.xbuf.sfn)=0
+.nodeset v(vout)=0.6 v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.v8)=1.1 v(xana.v7)=0.95
++ v(xana.vza)=0.5 v(xana.vcp)={vdd-1.2}
++ v(xana.xcore.p3)={vdd-0.25} v(xana.xcore.p4)={vdd-0.25} v(xana.xcore.p5)={vdd-0.25} v(xana.xcore.p6)={vdd-0.25} v(xana.xcore.p7)={vdd-0.25} v(xana.xcore.p8)={vdd-0.25}
 + v(xana.xtmux.v2r)=0.8 v(xana.xtmux.nd)=0.84 v(xana.xtmux.nm)=0.37 v(xana.xtmux.nb)=0.37
 
 .control

@@ -34,11 +34,10 @@ ctp tp 0 30p
 
 .nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
 + v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
-+ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
-+ v(xdut.xana.xbuf.vza)=0.5 v(xdut.xana.v2f)=0.8 v(xdut.xana.xbuf.vc)=0.25 v(xdut.xana.xbuf.p8)={vdd-0.4}
-+ v(xdut.xana.xbuf.dt)={vdd} v(xdut.xana.xbuf.swp)={vdd} v(xdut.xana.xbuf.swn)=0
++ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.v8)=1.1 v(xdut.xana.v7)=0.95
++ v(xdut.xana.vza)=0.5 v(xdut.xana.vcp)={vdd-1.2}
++ v(xdut.xana.xcore.p3)={vdd-0.25} v(xdut.xana.xcore.p4)={vdd-0.25} v(xdut.xana.xcore.p5)={vdd-0.25} v(xdut.xana.xcore.p6)={vdd-0.25} v(xdut.xana.xcore.p7)={vdd-0.25} v(xdut.xana.xcore.p8)={vdd-0.25}
 + v(xdut.xana.xtmux.v2r)=0.8 v(xdut.xana.xtmux.nd)=0.84 v(xdut.xana.xtmux.nm)=0.37 v(xdut.xana.xtmux.nb)=0.37
-+ v(xdut.xana.xbuf.dt2)={vdd} v(xdut.xana.xbuf.sfp)={vdd} v(xdut.xana.xbuf.sfn)=0
 
 * Operating points to 6 uV (default reltol 1e-3 leaves up to 0.4 mV on VOUT)
 .option reltol=1e-5
@@ -61,9 +60,9 @@ let tmp = v(xdut.xana.vx)
 set vx = $&tmp
 let tmp = v(xdut.xana.v6) - v(xdut.xana.ve1)
 set vr1 = $&tmp
-* the buffer's filtered gate line against V2G: leakage on V2F through Rg moves the copies' VSG
-let tmp = (v(xdut.v2) - v(xdut.xana.v2f)) * 1e6
-set v2f_drop_uv = $&tmp
+* the cascode bias: VCP's drop below VDD
+let tmp = v(vdd) - v(xdut.xana.vcp)
+set vb_cascode = $&tmp
 alterparam c4=0
 reset
 op
@@ -135,7 +134,7 @@ if tvbe_op_ok = 0
 end
 let vr1_mv = $vr1 * 1000
 let vout_tvbe = $vout_tvbe
-let v2f_drop_uv = $v2f_drop_uv
+let vb_cascode = $vb_cascode
 
 * bipolars conduct: V5/VX below its linear-divider value (1 + R5A / (1.22 R5B) = 1.49) and a PTAT drop across R1
 let bipolar_on = 0
@@ -146,6 +145,6 @@ if v5_vx < 1.46
 end
 print v5_vx vr1_mv bipolar_on
 print vout_err_mv vout_mid_mv vout_ramp_err_mv slope_mv slope_low_mv slope_high_mv code0_mv code31_mv tp_vbe_err_mv vout_tvbe
-print v2f_drop_uv tvbe_op_ok
+print vb_cascode tvbe_op_ok
 .endc
 .end

@@ -208,10 +208,9 @@ rchkc chkc 0 1meg
 
 .nodeset v(xdut.xana.v5)=0.68 v(xdut.xana.v6)=0.68 v(xdut.xana.vx)=0.45 v(xdut.xana.xcore.vy)=0.45
 + v(xdut.xana.ve1)=0.63 v(xdut.v2)=0.8 v(xdut.xana.v1)=0.8 v(vout)=0.6
-+ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.xbuf.v8)=1.1 v(xdut.xana.xbuf.v7)=0.95
-+ v(xdut.xana.xbuf.vza)=0.5 v(xdut.xana.v2f)=0.8 v(xdut.xana.xbuf.vc)=0.25 v(xdut.xana.xbuf.p8)={vdd-0.4}
-+ v(xdut.xana.xbuf.dt)={vdd} v(xdut.xana.xbuf.swp)={vdd} v(xdut.xana.xbuf.swn)=0
-+ v(xdut.xana.xbuf.dt2)={vdd} v(xdut.xana.xbuf.sfp)={vdd} v(xdut.xana.xbuf.sfn)=0
++ v(xdut.xana.vzb)=0.5 v(xdut.xana.vt)=0.57 v(xdut.xana.v8)=1.1 v(xdut.xana.v7)=0.95
++ v(xdut.xana.vza)=0.5 v(xdut.xana.vcp)={vdd-1.2}
++ v(xdut.xana.xcore.p3)={vdd-0.25} v(xdut.xana.xcore.p4)={vdd-0.25} v(xdut.xana.xcore.p5)={vdd-0.25} v(xdut.xana.xcore.p6)={vdd-0.25} v(xdut.xana.xcore.p7)={vdd-0.25} v(xdut.xana.xcore.p8)={vdd-0.25}
 + v(xdut.xana.xtmux.v2r)=0.8 v(xdut.xana.xtmux.nd)=0.84 v(xdut.xana.xtmux.nm)=0.37 v(xdut.xana.xtmux.nb)=0.37
 
 .control

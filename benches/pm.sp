@@ -44,10 +44,9 @@ ctp tp 0 30p
 
 .nodeset v(xana.v5)=0.68 v(xana.v6)=0.68 v(xana.vx)=0.45 v(xana.xcore.vy)=0.45
 + v(xana.ve1)=0.63 v(v2)=0.8 v(xana.v1)=0.8 v(x)=0.6 v(y)=0.6
-+ v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.xbuf.v8)=1.1 v(xana.xbuf.v7)=0.95
-+ v(xana.xbuf.vza)=0.5 v(xana.v2f)=0.8 v(xana.xbuf.vc)=0.25 v(xana.xbuf.p8)={vdd-0.4}
-+ v(xana.xbuf.dt)={vdd} v(xana.xbuf.swp)={vdd} v(xana.xbuf.swn)=0
-+ v(xana.xbuf.dt2)={vdd} v(xana.xbuf.sfp)={vdd} v(xana.xbuf.sfn)=0
++ v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.v8)=1.1 v(xana.v7)=0.95
++ v(xana.vza)=0.5 v(xana.vcp)={vdd-1.2}
++ v(xana.xcore.p3)={vdd-0.25} v(xana.xcore.p4)={vdd-0.25} v(xana.xcore.p5)={vdd-0.25} v(xana.xcore.p6)={vdd-0.25} v(xana.xcore.p7)={vdd-0.25} v(xana.xcore.p8)={vdd-0.25}
 + v(xana.xtmux.v2r)=0.8 v(xana.xtmux.nd)=0.84 v(xana.xtmux.nm)=0.37 v(xana.xtmux.nb)=0.37
 
 .control

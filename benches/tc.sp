@@ -40,14 +40,15 @@ ctp tp 0 30p
 .nodeset v(vout)={ns_vout} v(xdut.v2)={ns_v2} v(xdut.xana.v1)={ns_v1} v(xdut.xana.v5)={ns_v5}
 + v(xdut.xana.v6)={ns_v6} v(xdut.xana.ve1)={ns_ve1} v(xdut.xana.vx)={ns_vx}
 + v(xdut.xana.xcore.vy)={ns_vy} v(xdut.xana.xcore.v3)={ns_v3} v(xdut.xana.xcore.v4)={ns_v4}
-+ v(xdut.xana.vt)={ns_vt} v(xdut.xana.vzb)={ns_vzb} v(xdut.xana.xbuf.vza)={ns_vza}
-+ v(xdut.xana.xbuf.v7)={ns_v7} v(xdut.xana.xbuf.v8)={ns_v8} v(xdut.xana.xbuf.p8)={ns_p8}
-+ v(xdut.xana.xbuf.m7)={ns_m7} v(xdut.xana.xbuf.m8)={ns_m8} v(xdut.xana.xbuf.vc)={ns_vc}
++ v(xdut.xana.vt)={ns_vt} v(xdut.xana.vzb)={ns_vzb} v(xdut.xana.vza)={ns_vza}
++ v(xdut.xana.v7)={ns_v7} v(xdut.xana.v8)={ns_v8} v(xdut.xana.vcp)={vdd-1.2}
++ v(xdut.xana.xcore.p3)={vdd-0.25} v(xdut.xana.xcore.p4)={vdd-0.25} v(xdut.xana.xcore.p5)={vdd-0.25} v(xdut.xana.xcore.p6)={vdd-0.25} v(xdut.xana.xcore.p7)={vdd-0.25} v(xdut.xana.xcore.p8)={vdd-0.25}
++ v(xdut.xana.xbuf.m7)={ns_m7} v(xdut.xana.xbuf.m8)={ns_m8}
 + v(xdut.xana.xbuf.r7a)={ns_r7a} v(xdut.xana.xbuf.r7b)={ns_r7b} v(xdut.xana.xbuf.r7c)={ns_r7c}
 + v(xdut.xana.xbuf.r7d)={ns_r7d} v(xdut.xana.xbuf.r7e)={ns_r7e} v(xdut.xana.xstart.da)={ns_da}
 + v(xdut.xana.xstart.s)={ns_s} v(xdut.xana.xstart.td)={ns_td} v(xdut.xana.xstart.ok)={ns_ok}
 + v(xdut.xana.xstart.dl)={ns_dl} v(xdut.xana.xstart.dlb)={ns_dlb} v(xdut.xana.xstart.sug)={ns_sug}
-+ v(xdut.xana.v2f)={ns_v2f} v(xdut.xana.xbuf.dt)={ns_dt} v(xdut.xana.xbuf.swp)={ns_swp}
++ v(xdut.xana.xbuf.dt)={ns_dt} v(xdut.xana.xbuf.swp)={ns_swp}
 + v(xdut.xana.xbuf.swn)={ns_swn} v(xdut.xana.xbuf.dt2)={ns_dt2} v(xdut.xana.xbuf.sfp)={ns_sfp}
 + v(xdut.xana.xbuf.sfn)={ns_sfn} v(xdut.xana.xtmux.v2r)={ns_v2r} v(xdut.xana.xtmux.nd)={ns_nd}
 + v(xdut.xana.xtmux.nm)={ns_nm} v(xdut.xana.xtmux.nb)={ns_nb}

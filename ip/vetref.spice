@@ -8,11 +8,11 @@
 * Analog blocks, each loop broken into a port pair
 * V2 / V2G is the core loop, VOUT / VFB the buffer loop; VDDS feeds the start-up branch alone.
 .subckt vr_analog VDD VSS VDDS EN EN_B V2 V2G VOUT VFB TP S0 S1 S2 S3 S4 S0B S1B S2B S3B S4B TOUT TOUTB TVBE TVBEB RDY
-xcore VDD VSS EN V1 V2 V2G V5 VX V6 VE1 vr_core
+xcore VDD VSS EN V1 V2 V2G V5 VX V6 VE1 V7 V8 VZA VZB VCP vr_core
 xstart VDDS VSS EN V2 V6 VE1 RDY vr_start
-xbuf VDD VSS EN EN_B RDY V2G VOUT VZB VT V2F vr_buf
+xbuf VDD VSS EN_B RDY VOUT VT V7 V8 VZA VZB vr_buf
 xtrim VFB VT VSS S0 S1 S2 S3 S4 S0B S1B S2B S3B S4B vr_rtrim
-xtmux VDD VSS VOUT V2F TP TOUT TOUTB TVBE TVBEB vr_tmux
+xtmux VDD VSS VOUT V2G VCP TP TOUT TOUTB TVBE TVBEB vr_tmux
 .ends vr_analog
 
 * The IP: analog blocks and control logic, loops closed

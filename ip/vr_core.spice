@@ -1,5 +1,5 @@
 * vr_core SM CVM cell and bipolar pair
-.subckt vr_core VDD VSS EN V1 V2 V2G V5 VX V6 VE1
+.subckt vr_core VDD VSS EN V1 V2 V2G V5 VX V6 VE1 V7 V8 VZA VZB VCP
 
 * PMOS mirror, unit W 32 L 4 at IXA = 73 nA
 * The cell carries IX = IXA + IXB, about I5/4.5: a mismatch of IX against IY reaches VOUT through
@@ -9,24 +9,64 @@
 * W/L = 8 leaves V1 = 0.66 V at ss, 0 C, 1.62 V, so Mn1 keeps 0.15 V of drain voltage above VX.
 xmp1 V1 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ diode, one unit
 xmp2 V2 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ inner pair, one unit
-xmp3 V3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
-xmp4 V4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
+xmp3 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
+xmp4 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
 * Mp5 and Mp6 are the IREF branches. L 2 gives them about 4.5 times the cell unit's current
 * per width at the same gate voltage; six units of W 64 keep the pair's area at 768 um2 each.
 * Each is six separate W 64 instances, as drawn: a single W 384 device carries about 1.7 % less
 * current per micron than W 64 fingers at the same gate voltage, and the buffer copies these units.
-xmp5_1 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ I5 = IREF = 2.0 uA, six units
-xmp5_2 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp5_3 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp5_4 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp5_5 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp5_6 V5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp6_1 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ I6 = IREF = 2.0 uA, six units
-xmp6_2 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp6_3 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp6_4 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp6_5 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmp6_6 V6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_1 P5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ I5 = IREF = 2.0 uA, six units
+xmp5_2 P5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_3 P5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_4 P5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_5 P5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp5_6 P5 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_1 P6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ I6 = IREF = 2.0 uA, six units
+xmp6_2 P6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_3 P6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_4 P6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_5 P6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp6_6 P6 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* Copies of Mp5 for the buffer, drawn in Mp5/Mp6's array
+* Mp8 is a full copy of Mp5 (IZB = I5), since VOUT moves by about 0.6 V per unit of IZB's error
+* against I5. Mp7 (IZA = I5/6) barely enters VOUT.
+xmp7 P7 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ IZA = I5/6, one unit
+xmp8_1 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ IZB = I5, six units
+xmp8_2 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_3 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_4 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_5 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmp8_6 P8 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* Cascodes, one unit W 3 L 0.5 for each W 64 L 2 unit
+xmp3c V3 VCP P3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp4c V4 VCP P4 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp5c_1 V5 VCP P5 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp5c_2 V5 VCP P5 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp5c_3 V5 VCP P5 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp5c_4 V5 VCP P5 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp5c_5 V5 VCP P5 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp5c_6 V5 VCP P5 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp6c_1 V6 VCP P6 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp6c_2 V6 VCP P6 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp6c_3 V6 VCP P6 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp6c_4 V6 VCP P6 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp6c_5 V6 VCP P6 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp6c_6 V6 VCP P6 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp7c V7 VCP P7 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8c_1 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8c_2 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8c_3 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8c_4 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8c_5 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp8c_6 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Cascode bias VCP
+xmbd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb VCP RBB VDD sky130_fd_pr__res_xhigh_po w=0.35 l=240
+xmbe RBB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb VCP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * NMOS voltage mirror, cross-coupled, unit W 32 L 8 at 2.3 nA/um
 * Weak inversion, beyond row n-tt-L8-g28 (nfet_01v8_lvt_tt): VGS near 0.35 V fits the 1.62 V stack.
@@ -65,6 +105,20 @@ xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm
 xr5b VX VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
 xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm
 xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
+
+* R7 and R8 for the buffer, six units each, drawn in the divider array
+xr7a VZA R7A VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7b R7A R7B VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7c R7B R7C VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7d R7C R7D VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7e R7D R7E VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr7f R7E VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr8a VZB R8A VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr8b R8A R8B VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr8c R8B R8C VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr8d R8C R8D VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr8e R8D R8E VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
+xr8f R8E VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
 
 * Power-down
 * Standard-VT PMOS with L 1, not lvt, pull V1 and V2G to VDD when EN is low, so that their off
