@@ -136,15 +136,15 @@ vdd vdd 0 dc {{vdd}}
 vdds vdds 0 dc {{vdd}}
 
 * core with its start-up, loop closed
-xcore vdd 0 vdd v1 v2 v2 v5 vx v6 ve1 vr_core
+xcore vdd 0 vdd v1 v2 v2 v5 vx v6 ve1 v7 v8 vza vzb vcp vr_core
 xstart vdds 0 vdd v2 v6 ve1 rdy vr_start
 
-* buffer on the core's gate line, string shorted through an ammeter
-xbuf vdd 0 vdd 0 vdd v2 vo vzb vt v2f vr_buf
+* buffer on the core's copies, string shorted through an ammeter
+xbuf vdd 0 0 vdd vo vt v7 v8 vza vzb vr_buf
 vizc vo vt 0
 rlad vo 0 120k
 
-* copies of Mp5 and Mp6 at the core's gate and drain voltages
+* copies of Mp5 and Mp6 with their cascodes at the core's gate, cascode bias and drain voltages
 {mirror}
 
 * Q2 at the replica current and twice it, Q1's eight emitters at the replica current
@@ -168,10 +168,9 @@ xsw swd vdd level 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.5
 .nodeset v(v5)=0.68 v(v6)=0.68 v(ve1)=0.63 v(vx)=0.45 v(xcore.vy)=0.45 v(v2)=0.8 v(v1)=0.8
 + v(xstart.da)={{vdd-0.88}} v(xstart.s)=0.22 v(xstart.td)=0.34 v(xstart.ok)={{vdd-0.05}}
 + v(xstart.dl)={{vdd}} v(xstart.dlb)=0 v(xstart.sug)=0 v(rdy)={{vdd}}
-+ v(vo)=0.57 v(vt)=0.57 v(vzb)=0.5 v(xbuf.vza)=0.5 v(xbuf.v7)=0.95 v(xbuf.v8)=1.1
-+ v(xbuf.p8)={{vdd-0.55}} v(xbuf.m7)=0.53 v(xbuf.m8)=0.53 v(xbuf.vc)=0.25 v(v2f)=0.8
-+ v(xbuf.r7a)=0.42 v(xbuf.r7b)=0.33 v(xbuf.r7c)=0.25 v(xbuf.r7d)=0.17 v(xbuf.r7e)=0.08
-+ v(xbuf.dt)={{vdd}} v(xbuf.swp)={{vdd}} v(xbuf.swn)=0
++ v(vo)=0.57 v(vt)=0.57 v(vzb)=0.5 v(vza)=0.5 v(v7)=0.95 v(v8)=1.1 v(vcp)={{vdd-1.2}}
++ v(xcore.p3)={{vdd-0.25}} v(xcore.p4)={{vdd-0.25}} v(xcore.p5)={{vdd-0.25}} v(xcore.p6)={{vdd-0.25}}
++ v(xcore.p7)={{vdd-0.25}} v(xcore.p8)={{vdd-0.25}} v(xbuf.m7)=0.53 v(xbuf.m8)=0.53
 
 .option reltol=1e-5
 .control
@@ -210,8 +209,10 @@ print v5 vx v6 ve1 vy i5 i6 e2 e2d e1 ir5a ir5b ir1 ir6a ir6b vunit vswitch vt0 
 """
 
 MIRROR = "\n".join(
-    [f"xmr{side}_{unit} d{side}r v2 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58"
+    [f"xmr{side}_{unit} p{side}r v2 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58"
      for side in (5, 6) for unit in range(1, 7)]
+    + [f"xmr{side}c_{unit} d{side}r vcp p{side}r vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58"
+       for side in (5, 6) for unit in range(1, 7)]
     + ["vi5 d5r d5 0", "ed5 d5 0 v5 0 1", "vi6 d6r d6 0", "ed6 d6 0 v6 0 1"])
 
 Q1 = "\n".join(f"xq1r{unit} 0 0 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40" for unit in "abcdefgh")

@@ -39,24 +39,16 @@ ctp tp 0 30p
 * Body noise proxies
 * The kit's res_xhigh_po body is a behavioural element, silent in .noise. Each proxy is a plain
 * resistor of the body's value, shorted by a 0 V source, and a CCCS copies its 4kT/R noise current
-* across the body's inner nodes t1 and t2, so the proxies carry nothing at DC. The control block
-* sets the buffer's and trim string's proxies to their bodies' V/I at the operating point. Rg and
-* Rf carry no DC current, so their values come from the kit's body equation at their drawn W 0.35
-* and L 542 and 1626 and must follow vr_buf by hand; at W 0.35 the kit adds a current-crowding term
-* that rbody leaves out (about 8 % more resistance, so the proxies are about 4 % noisier).
-* The test-mode replica resistors are left out, since they reach TP only through switches that
-* are off here.
-rng png 0 {rbody(0.35,542)}
-vng png 0 0
-fng xdut.xana.xbuf.xrg.t1 xdut.xana.xbuf.xrg.t2 vng {noise_on}
-rnf pnf 0 {rbody(0.35,1626)}
-vnf pnf 0 0
-fnf xdut.xana.xbuf.xrf.t1 xdut.xana.xbuf.xrf.t2 vnf {noise_on}
+* across the body's ends, so the proxies carry nothing at DC. The test-mode replica resistors are
+* left out, since they reach TP only through switches that are off here.
 
-* core: R1, R5A, R5B, R6A, R6B, each across its ends
+* core: R1, R5A, R5B, R6A, R6B, R7, R8 and the cascode bias resistor Rb, each across its ends
 * The drawn core's resistors are series units named by extraction, so each proxy spans the whole
-* resistor, where its body's Norton noise current is the same, and takes the kit's body equation
-* at the schematic's W and L, which must follow vr_core by hand.
+* resistor, where its body's Norton noise current is the same (a series string of units gives
+* 4kT/R of the sum across its ends), and takes the kit's body equation at the schematic's W and L,
+* which must follow vr_core by hand. Rb (W 0.35) runs from VCP through its enable switch, whose
+* few kOhm are left in the span from VCP to VSS; at W 0.35 the kit adds a current-crowding term
+* that rbody leaves out (about 8 % more resistance, so that proxy is about 4 % noisier).
 rn1 pn1 0 {rbody(5.73,148.74)}
 vn1 pn1 0 0
 fn1 xdut.xana.v6 xdut.xana.ve1 vn1 {noise_on}
@@ -72,127 +64,116 @@ fn4 xdut.xana.v6 xdut.xana.xcore.vy vn4 {noise_on}
 rn5 pn5 0 {rbody(5.73,980.35)}
 vn5 pn5 0 0
 fn5 xdut.xana.xcore.vy 0 vn5 {noise_on}
-
-* buffer: R7 (six units), R8, R4
-rn6 pn6 0 1meg
+rn6 pn6 0 {6*rbody(5.73,118.26)}
 vn6 pn6 0 0
-fn6 xdut.xana.xbuf.xr7a.t1 xdut.xana.xbuf.xr7a.t2 vn6 {noise_on}
-rn7 pn7 0 1meg
+fn6 xdut.xana.vza 0 vn6 {noise_on}
+rn7 pn7 0 {6*rbody(5.73,118.26)}
 vn7 pn7 0 0
-fn7 xdut.xana.xbuf.xr7b.t1 xdut.xana.xbuf.xr7b.t2 vn7 {noise_on}
-rn8 pn8 0 1meg
+fn7 xdut.xana.vzb 0 vn7 {noise_on}
+rn8 pn8 0 {rbody(0.35,240)}
 vn8 pn8 0 0
-fn8 xdut.xana.xbuf.xr7c.t1 xdut.xana.xbuf.xr7c.t2 vn8 {noise_on}
+fn8 xdut.xana.vcp 0 vn8 {noise_on}
+
+* buffer: R4; the control block sets its proxy and the trim string's to their bodies' V/I at the
+* operating point
 rn9 pn9 0 1meg
 vn9 pn9 0 0
-fn9 xdut.xana.xbuf.xr7d.t1 xdut.xana.xbuf.xr7d.t2 vn9 {noise_on}
-rn10 pn10 0 1meg
-vn10 pn10 0 0
-fn10 xdut.xana.xbuf.xr7e.t1 xdut.xana.xbuf.xr7e.t2 vn10 {noise_on}
-rn11 pn11 0 1meg
-vn11 pn11 0 0
-fn11 xdut.xana.xbuf.xr7f.t1 xdut.xana.xbuf.xr7f.t2 vn11 {noise_on}
-rn12 pn12 0 1meg
-vn12 pn12 0 0
-fn12 xdut.xana.xbuf.xr8.t1 xdut.xana.xbuf.xr8.t2 vn12 {noise_on}
-rn13 pn13 0 1meg
-vn13 pn13 0 0
-fn13 xdut.xana.xbuf.xr4.t1 xdut.xana.xbuf.xr4.t2 vn13 {noise_on}
+fn9 xdut.xana.xbuf.xr4.t1 xdut.xana.xbuf.xr4.t2 vn9 {noise_on}
 
 * trim string, one proxy a unit
+rn10 pn10 0 1meg
+vn10 pn10 0 0
+fn10 xdut.xana.xtrim.xr0_0.t1 xdut.xana.xtrim.xr0_0.t2 vn10 {noise_on}
+rn11 pn11 0 1meg
+vn11 pn11 0 0
+fn11 xdut.xana.xtrim.xr1_0.t1 xdut.xana.xtrim.xr1_0.t2 vn11 {noise_on}
+rn12 pn12 0 1meg
+vn12 pn12 0 0
+fn12 xdut.xana.xtrim.xr1_1.t1 xdut.xana.xtrim.xr1_1.t2 vn12 {noise_on}
+rn13 pn13 0 1meg
+vn13 pn13 0 0
+fn13 xdut.xana.xtrim.xr2_0.t1 xdut.xana.xtrim.xr2_0.t2 vn13 {noise_on}
 rn14 pn14 0 1meg
 vn14 pn14 0 0
-fn14 xdut.xana.xtrim.xr0_0.t1 xdut.xana.xtrim.xr0_0.t2 vn14 {noise_on}
+fn14 xdut.xana.xtrim.xr2_1.t1 xdut.xana.xtrim.xr2_1.t2 vn14 {noise_on}
 rn15 pn15 0 1meg
 vn15 pn15 0 0
-fn15 xdut.xana.xtrim.xr1_0.t1 xdut.xana.xtrim.xr1_0.t2 vn15 {noise_on}
+fn15 xdut.xana.xtrim.xr2_2.t1 xdut.xana.xtrim.xr2_2.t2 vn15 {noise_on}
 rn16 pn16 0 1meg
 vn16 pn16 0 0
-fn16 xdut.xana.xtrim.xr1_1.t1 xdut.xana.xtrim.xr1_1.t2 vn16 {noise_on}
+fn16 xdut.xana.xtrim.xr2_3.t1 xdut.xana.xtrim.xr2_3.t2 vn16 {noise_on}
 rn17 pn17 0 1meg
 vn17 pn17 0 0
-fn17 xdut.xana.xtrim.xr2_0.t1 xdut.xana.xtrim.xr2_0.t2 vn17 {noise_on}
+fn17 xdut.xana.xtrim.xr3_0.t1 xdut.xana.xtrim.xr3_0.t2 vn17 {noise_on}
 rn18 pn18 0 1meg
 vn18 pn18 0 0
-fn18 xdut.xana.xtrim.xr2_1.t1 xdut.xana.xtrim.xr2_1.t2 vn18 {noise_on}
+fn18 xdut.xana.xtrim.xr3_1.t1 xdut.xana.xtrim.xr3_1.t2 vn18 {noise_on}
 rn19 pn19 0 1meg
 vn19 pn19 0 0
-fn19 xdut.xana.xtrim.xr2_2.t1 xdut.xana.xtrim.xr2_2.t2 vn19 {noise_on}
+fn19 xdut.xana.xtrim.xr3_2.t1 xdut.xana.xtrim.xr3_2.t2 vn19 {noise_on}
 rn20 pn20 0 1meg
 vn20 pn20 0 0
-fn20 xdut.xana.xtrim.xr2_3.t1 xdut.xana.xtrim.xr2_3.t2 vn20 {noise_on}
+fn20 xdut.xana.xtrim.xr3_3.t1 xdut.xana.xtrim.xr3_3.t2 vn20 {noise_on}
 rn21 pn21 0 1meg
 vn21 pn21 0 0
-fn21 xdut.xana.xtrim.xr3_0.t1 xdut.xana.xtrim.xr3_0.t2 vn21 {noise_on}
+fn21 xdut.xana.xtrim.xr3_4.t1 xdut.xana.xtrim.xr3_4.t2 vn21 {noise_on}
 rn22 pn22 0 1meg
 vn22 pn22 0 0
-fn22 xdut.xana.xtrim.xr3_1.t1 xdut.xana.xtrim.xr3_1.t2 vn22 {noise_on}
+fn22 xdut.xana.xtrim.xr3_5.t1 xdut.xana.xtrim.xr3_5.t2 vn22 {noise_on}
 rn23 pn23 0 1meg
 vn23 pn23 0 0
-fn23 xdut.xana.xtrim.xr3_2.t1 xdut.xana.xtrim.xr3_2.t2 vn23 {noise_on}
+fn23 xdut.xana.xtrim.xr3_6.t1 xdut.xana.xtrim.xr3_6.t2 vn23 {noise_on}
 rn24 pn24 0 1meg
 vn24 pn24 0 0
-fn24 xdut.xana.xtrim.xr3_3.t1 xdut.xana.xtrim.xr3_3.t2 vn24 {noise_on}
+fn24 xdut.xana.xtrim.xr3_7.t1 xdut.xana.xtrim.xr3_7.t2 vn24 {noise_on}
 rn25 pn25 0 1meg
 vn25 pn25 0 0
-fn25 xdut.xana.xtrim.xr3_4.t1 xdut.xana.xtrim.xr3_4.t2 vn25 {noise_on}
+fn25 xdut.xana.xtrim.xr4_0.t1 xdut.xana.xtrim.xr4_0.t2 vn25 {noise_on}
 rn26 pn26 0 1meg
 vn26 pn26 0 0
-fn26 xdut.xana.xtrim.xr3_5.t1 xdut.xana.xtrim.xr3_5.t2 vn26 {noise_on}
+fn26 xdut.xana.xtrim.xr4_1.t1 xdut.xana.xtrim.xr4_1.t2 vn26 {noise_on}
 rn27 pn27 0 1meg
 vn27 pn27 0 0
-fn27 xdut.xana.xtrim.xr3_6.t1 xdut.xana.xtrim.xr3_6.t2 vn27 {noise_on}
+fn27 xdut.xana.xtrim.xr4_2.t1 xdut.xana.xtrim.xr4_2.t2 vn27 {noise_on}
 rn28 pn28 0 1meg
 vn28 pn28 0 0
-fn28 xdut.xana.xtrim.xr3_7.t1 xdut.xana.xtrim.xr3_7.t2 vn28 {noise_on}
+fn28 xdut.xana.xtrim.xr4_3.t1 xdut.xana.xtrim.xr4_3.t2 vn28 {noise_on}
 rn29 pn29 0 1meg
 vn29 pn29 0 0
-fn29 xdut.xana.xtrim.xr4_0.t1 xdut.xana.xtrim.xr4_0.t2 vn29 {noise_on}
+fn29 xdut.xana.xtrim.xr4_4.t1 xdut.xana.xtrim.xr4_4.t2 vn29 {noise_on}
 rn30 pn30 0 1meg
 vn30 pn30 0 0
-fn30 xdut.xana.xtrim.xr4_1.t1 xdut.xana.xtrim.xr4_1.t2 vn30 {noise_on}
+fn30 xdut.xana.xtrim.xr4_5.t1 xdut.xana.xtrim.xr4_5.t2 vn30 {noise_on}
 rn31 pn31 0 1meg
 vn31 pn31 0 0
-fn31 xdut.xana.xtrim.xr4_2.t1 xdut.xana.xtrim.xr4_2.t2 vn31 {noise_on}
+fn31 xdut.xana.xtrim.xr4_6.t1 xdut.xana.xtrim.xr4_6.t2 vn31 {noise_on}
 rn32 pn32 0 1meg
 vn32 pn32 0 0
-fn32 xdut.xana.xtrim.xr4_3.t1 xdut.xana.xtrim.xr4_3.t2 vn32 {noise_on}
+fn32 xdut.xana.xtrim.xr4_7.t1 xdut.xana.xtrim.xr4_7.t2 vn32 {noise_on}
 rn33 pn33 0 1meg
 vn33 pn33 0 0
-fn33 xdut.xana.xtrim.xr4_4.t1 xdut.xana.xtrim.xr4_4.t2 vn33 {noise_on}
+fn33 xdut.xana.xtrim.xr4_8.t1 xdut.xana.xtrim.xr4_8.t2 vn33 {noise_on}
 rn34 pn34 0 1meg
 vn34 pn34 0 0
-fn34 xdut.xana.xtrim.xr4_5.t1 xdut.xana.xtrim.xr4_5.t2 vn34 {noise_on}
+fn34 xdut.xana.xtrim.xr4_9.t1 xdut.xana.xtrim.xr4_9.t2 vn34 {noise_on}
 rn35 pn35 0 1meg
 vn35 pn35 0 0
-fn35 xdut.xana.xtrim.xr4_6.t1 xdut.xana.xtrim.xr4_6.t2 vn35 {noise_on}
+fn35 xdut.xana.xtrim.xr4_10.t1 xdut.xana.xtrim.xr4_10.t2 vn35 {noise_on}
 rn36 pn36 0 1meg
 vn36 pn36 0 0
-fn36 xdut.xana.xtrim.xr4_7.t1 xdut.xana.xtrim.xr4_7.t2 vn36 {noise_on}
+fn36 xdut.xana.xtrim.xr4_11.t1 xdut.xana.xtrim.xr4_11.t2 vn36 {noise_on}
 rn37 pn37 0 1meg
 vn37 pn37 0 0
-fn37 xdut.xana.xtrim.xr4_8.t1 xdut.xana.xtrim.xr4_8.t2 vn37 {noise_on}
+fn37 xdut.xana.xtrim.xr4_12.t1 xdut.xana.xtrim.xr4_12.t2 vn37 {noise_on}
 rn38 pn38 0 1meg
 vn38 pn38 0 0
-fn38 xdut.xana.xtrim.xr4_9.t1 xdut.xana.xtrim.xr4_9.t2 vn38 {noise_on}
+fn38 xdut.xana.xtrim.xr4_13.t1 xdut.xana.xtrim.xr4_13.t2 vn38 {noise_on}
 rn39 pn39 0 1meg
 vn39 pn39 0 0
-fn39 xdut.xana.xtrim.xr4_10.t1 xdut.xana.xtrim.xr4_10.t2 vn39 {noise_on}
+fn39 xdut.xana.xtrim.xr4_14.t1 xdut.xana.xtrim.xr4_14.t2 vn39 {noise_on}
 rn40 pn40 0 1meg
 vn40 pn40 0 0
-fn40 xdut.xana.xtrim.xr4_11.t1 xdut.xana.xtrim.xr4_11.t2 vn40 {noise_on}
-rn41 pn41 0 1meg
-vn41 pn41 0 0
-fn41 xdut.xana.xtrim.xr4_12.t1 xdut.xana.xtrim.xr4_12.t2 vn41 {noise_on}
-rn42 pn42 0 1meg
-vn42 pn42 0 0
-fn42 xdut.xana.xtrim.xr4_13.t1 xdut.xana.xtrim.xr4_13.t2 vn42 {noise_on}
-rn43 pn43 0 1meg
-vn43 pn43 0 0
-fn43 xdut.xana.xtrim.xr4_14.t1 xdut.xana.xtrim.xr4_14.t2 vn43 {noise_on}
-rn44 pn44 0 1meg
-vn44 pn44 0 0
-fn44 xdut.xana.xtrim.xr4_15.t1 xdut.xana.xtrim.xr4_15.t2 vn44 {noise_on}
+fn40 xdut.xana.xtrim.xr4_15.t1 xdut.xana.xtrim.xr4_15.t2 vn40 {noise_on}
 
 * Proxy check
 * Three equal bodies at 1 uA: the kit's alone, the kit's with a proxy, and a plain resistor.
@@ -239,18 +220,16 @@ print state_ok
 set state_ok = $&state_ok
 
 * set the other proxies to their bodies' V/I
-set bodies = ( xdut.xana.xbuf.xr7a xdut.xana.xbuf.xr7b xdut.xana.xbuf.xr7c 
-+ xdut.xana.xbuf.xr7d xdut.xana.xbuf.xr7e xdut.xana.xbuf.xr7f xdut.xana.xbuf.xr8 
-+ xdut.xana.xbuf.xr4 xdut.xana.xtrim.xr0_0 xdut.xana.xtrim.xr1_0 xdut.xana.xtrim.xr1_1 
-+ xdut.xana.xtrim.xr2_0 xdut.xana.xtrim.xr2_1 xdut.xana.xtrim.xr2_2 xdut.xana.xtrim.xr2_3 
-+ xdut.xana.xtrim.xr3_0 xdut.xana.xtrim.xr3_1 xdut.xana.xtrim.xr3_2 xdut.xana.xtrim.xr3_3 
-+ xdut.xana.xtrim.xr3_4 xdut.xana.xtrim.xr3_5 xdut.xana.xtrim.xr3_6 xdut.xana.xtrim.xr3_7 
-+ xdut.xana.xtrim.xr4_0 xdut.xana.xtrim.xr4_1 xdut.xana.xtrim.xr4_2 xdut.xana.xtrim.xr4_3 
-+ xdut.xana.xtrim.xr4_4 xdut.xana.xtrim.xr4_5 xdut.xana.xtrim.xr4_6 xdut.xana.xtrim.xr4_7 
-+ xdut.xana.xtrim.xr4_8 xdut.xana.xtrim.xr4_9 xdut.xana.xtrim.xr4_10 xdut.xana.xtrim.xr4_11 
-+ xdut.xana.xtrim.xr4_12 xdut.xana.xtrim.xr4_13 xdut.xana.xtrim.xr4_14 
+set bodies = ( xdut.xana.xbuf.xr4 xdut.xana.xtrim.xr0_0 xdut.xana.xtrim.xr1_0 
++ xdut.xana.xtrim.xr1_1 xdut.xana.xtrim.xr2_0 xdut.xana.xtrim.xr2_1 xdut.xana.xtrim.xr2_2 
++ xdut.xana.xtrim.xr2_3 xdut.xana.xtrim.xr3_0 xdut.xana.xtrim.xr3_1 xdut.xana.xtrim.xr3_2 
++ xdut.xana.xtrim.xr3_3 xdut.xana.xtrim.xr3_4 xdut.xana.xtrim.xr3_5 xdut.xana.xtrim.xr3_6 
++ xdut.xana.xtrim.xr3_7 xdut.xana.xtrim.xr4_0 xdut.xana.xtrim.xr4_1 xdut.xana.xtrim.xr4_2 
++ xdut.xana.xtrim.xr4_3 xdut.xana.xtrim.xr4_4 xdut.xana.xtrim.xr4_5 xdut.xana.xtrim.xr4_6 
++ xdut.xana.xtrim.xr4_7 xdut.xana.xtrim.xr4_8 xdut.xana.xtrim.xr4_9 xdut.xana.xtrim.xr4_10 
++ xdut.xana.xtrim.xr4_11 xdut.xana.xtrim.xr4_12 xdut.xana.xtrim.xr4_13 xdut.xana.xtrim.xr4_14 
 + xdut.xana.xtrim.xr4_15 )
-let index = 6
+let index = 9
 let bodies_set = 0
 foreach body $bodies
   let drop = v({$body}.t1) - v({$body}.t2)
@@ -262,7 +241,7 @@ foreach body $bodies
   end
   let index = index + 1
 end
-let bodies_listed = index - 6
+let bodies_listed = index - 9
 print bodies_listed bodies_set
 set set_count = $&bodies_set
 
@@ -299,7 +278,7 @@ set devices = $&onoise_total
 let vn_mos_uvrms = $devices * 1e6
 let excess = $total^2 - $devices^2
 let proxies_ok = 0
-if $set_count = 39
+if $set_count = 32
   if $body_ratio < 0.1
     if $proxy_error < 0.01
       if excess > 0

@@ -32,25 +32,22 @@ ctp tp 0 30p
 * samples at tt, at the first point after 27 C). Mid code shorts segments 0 to 3, so their nodes
 * sit at VOUT, and segment 4 spans VOUT to VT.
 .param ns_vout=0.6 ns_v2=0.8 ns_v1=0.8 ns_v5=0.68 ns_v6=0.68 ns_ve1=0.63 ns_vx=0.45 ns_vy=0.45
-+ ns_v3=0.9 ns_v4=0.9 ns_vt=0.57 ns_vzb=0.5 ns_vza=0.5 ns_v7=0.95 ns_v8=1.1 ns_p8={vdd-0.55}
-+ ns_m7=0.53 ns_m8=0.53 ns_vc=0.24 ns_r7a=0.4 ns_r7b=0.32 ns_r7c=0.24 ns_r7d=0.16 ns_r7e=0.08
++ ns_v3=0.9 ns_v4=0.9 ns_vt=0.57 ns_vzb=0.5 ns_vza=0.5 ns_v7=0.95 ns_v8=1.1 ns_vcp={vdd-1.2}
++ ns_p3={vdd-0.25} ns_p4={vdd-0.25} ns_p5={vdd-0.25} ns_p6={vdd-0.25} ns_p7={vdd-0.25} ns_p8={vdd-0.25}
++ ns_m7=0.53 ns_m8=0.53
 + ns_da={vdd-0.88} ns_s=0.22 ns_td=0.34 ns_ok={vdd-0.05} ns_dl={vdd} ns_dlb=0 ns_sug=0 ns_rdy={vdd}
-+ ns_v2f=0.8 ns_dt={vdd} ns_swp={vdd} ns_swn=0 ns_dt2={vdd} ns_sfp={vdd} ns_sfn=0
 + ns_v2r=0.8 ns_nd=0.84 ns_nm=0.37 ns_nb=0.37
 .nodeset v(vout)={ns_vout} v(xdut.v2)={ns_v2} v(xdut.xana.v1)={ns_v1} v(xdut.xana.v5)={ns_v5}
 + v(xdut.xana.v6)={ns_v6} v(xdut.xana.ve1)={ns_ve1} v(xdut.xana.vx)={ns_vx}
 + v(xdut.xana.xcore.vy)={ns_vy} v(xdut.xana.xcore.v3)={ns_v3} v(xdut.xana.xcore.v4)={ns_v4}
 + v(xdut.xana.vt)={ns_vt} v(xdut.xana.vzb)={ns_vzb} v(xdut.xana.vza)={ns_vza}
-+ v(xdut.xana.v7)={ns_v7} v(xdut.xana.v8)={ns_v8} v(xdut.xana.vcp)={vdd-1.2}
-+ v(xdut.xana.xcore.p3)={vdd-0.25} v(xdut.xana.xcore.p4)={vdd-0.25} v(xdut.xana.xcore.p5)={vdd-0.25} v(xdut.xana.xcore.p6)={vdd-0.25} v(xdut.xana.xcore.p7)={vdd-0.25} v(xdut.xana.xcore.p8)={vdd-0.25}
-+ v(xdut.xana.xbuf.m7)={ns_m7} v(xdut.xana.xbuf.m8)={ns_m8}
-+ v(xdut.xana.xbuf.r7a)={ns_r7a} v(xdut.xana.xbuf.r7b)={ns_r7b} v(xdut.xana.xbuf.r7c)={ns_r7c}
-+ v(xdut.xana.xbuf.r7d)={ns_r7d} v(xdut.xana.xbuf.r7e)={ns_r7e} v(xdut.xana.xstart.da)={ns_da}
++ v(xdut.xana.v7)={ns_v7} v(xdut.xana.v8)={ns_v8} v(xdut.xana.vcp)={ns_vcp}
++ v(xdut.xana.xcore.p3)={ns_p3} v(xdut.xana.xcore.p4)={ns_p4} v(xdut.xana.xcore.p5)={ns_p5}
++ v(xdut.xana.xcore.p6)={ns_p6} v(xdut.xana.xcore.p7)={ns_p7} v(xdut.xana.xcore.p8)={ns_p8}
++ v(xdut.xana.xbuf.m7)={ns_m7} v(xdut.xana.xbuf.m8)={ns_m8} v(xdut.xana.xstart.da)={ns_da}
 + v(xdut.xana.xstart.s)={ns_s} v(xdut.xana.xstart.td)={ns_td} v(xdut.xana.xstart.ok)={ns_ok}
 + v(xdut.xana.xstart.dl)={ns_dl} v(xdut.xana.xstart.dlb)={ns_dlb} v(xdut.xana.xstart.sug)={ns_sug}
-+ v(xdut.xana.xbuf.dt)={ns_dt} v(xdut.xana.xbuf.swp)={ns_swp}
-+ v(xdut.xana.xbuf.swn)={ns_swn} v(xdut.xana.xbuf.dt2)={ns_dt2} v(xdut.xana.xbuf.sfp)={ns_sfp}
-+ v(xdut.xana.xbuf.sfn)={ns_sfn} v(xdut.xana.xtmux.v2r)={ns_v2r} v(xdut.xana.xtmux.nd)={ns_nd}
++ v(xdut.xana.xtmux.v2r)={ns_v2r} v(xdut.xana.xtmux.nd)={ns_nd}
 + v(xdut.xana.xtmux.nm)={ns_nm} v(xdut.xana.xtmux.nb)={ns_nb}
 + v(xdut.rdy)={ns_rdy} v(xdut.xana.xtrim.t1)={ns_vout} v(xdut.xana.xtrim.t2)={ns_vout}
 + v(xdut.xana.xtrim.t3)={ns_vout} v(xdut.xana.xtrim.t4)={ns_vout} v(xdut.xana.xtrim.u1_1)={ns_vout}
@@ -86,13 +83,11 @@ set nodes = ( )
 set nodes = ( $nodes ns_vout vout ns_v2 xdut.v2 ns_v1 xdut.xana.v1 ns_v5 xdut.xana.v5 )
 set nodes = ( $nodes ns_v6 xdut.xana.v6 ns_ve1 xdut.xana.ve1 ns_vx xdut.xana.vx ns_vy xdut.xana.xcore.vy )
 set nodes = ( $nodes ns_v3 xdut.xana.xcore.v3 ns_v4 xdut.xana.xcore.v4 ns_vt xdut.xana.vt ns_vzb xdut.xana.vzb )
-set nodes = ( $nodes ns_vza xdut.xana.xbuf.vza ns_v7 xdut.xana.xbuf.v7 ns_v8 xdut.xana.xbuf.v8 ns_p8 xdut.xana.xbuf.p8 )
-set nodes = ( $nodes ns_m7 xdut.xana.xbuf.m7 ns_m8 xdut.xana.xbuf.m8 ns_vc xdut.xana.xbuf.vc ns_r7a xdut.xana.xbuf.r7a )
-set nodes = ( $nodes ns_r7b xdut.xana.xbuf.r7b ns_r7c xdut.xana.xbuf.r7c ns_r7d xdut.xana.xbuf.r7d ns_r7e xdut.xana.xbuf.r7e )
+set nodes = ( $nodes ns_vza xdut.xana.vza ns_v7 xdut.xana.v7 ns_v8 xdut.xana.v8 ns_vcp xdut.xana.vcp )
+set nodes = ( $nodes ns_p3 xdut.xana.xcore.p3 ns_p4 xdut.xana.xcore.p4 ns_p5 xdut.xana.xcore.p5 ns_p6 xdut.xana.xcore.p6 )
+set nodes = ( $nodes ns_p7 xdut.xana.xcore.p7 ns_p8 xdut.xana.xcore.p8 ns_m7 xdut.xana.xbuf.m7 ns_m8 xdut.xana.xbuf.m8 )
 set nodes = ( $nodes ns_da xdut.xana.xstart.da ns_s xdut.xana.xstart.s ns_td xdut.xana.xstart.td ns_ok xdut.xana.xstart.ok )
 set nodes = ( $nodes ns_dl xdut.xana.xstart.dl ns_dlb xdut.xana.xstart.dlb ns_sug xdut.xana.xstart.sug ns_rdy xdut.rdy )
-set nodes = ( $nodes ns_v2f xdut.xana.v2f ns_dt xdut.xana.xbuf.dt ns_swp xdut.xana.xbuf.swp ns_swn xdut.xana.xbuf.swn )
-set nodes = ( $nodes ns_dt2 xdut.xana.xbuf.dt2 ns_sfp xdut.xana.xbuf.sfp ns_sfn xdut.xana.xbuf.sfn )
 set nodes = ( $nodes ns_v2r xdut.xana.xtmux.v2r ns_nd xdut.xana.xtmux.nd ns_nm xdut.xana.xtmux.nm ns_nb xdut.xana.xtmux.nb )
 set temp = 27
 op
