@@ -45,7 +45,7 @@ ROWS = {
     "Mp3/Mp4": [("Mp3", "Mp4")],
     "Mp5/Mp6": [("Mp5", "Mp6")],
 }
-RES_GROUPS = [("R1",), ("R5A", "R6A"), ("R5B", "R6B")]
+RES_GROUPS = [("R1", "R5A", "R6A", "R5B", "R6B")]
 
 # Floorplan: bands bottom to top, blocks left to right
 FLOORPLAN = [["resistors"], ["pnp", "Mn1/Mn2", "Mp1/Mp2"], ["Mn3/Mn4"], ["Mp3/Mp4", "Mp5/Mp6"]]
@@ -80,6 +80,7 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.buses = []   # (net, y, via x list)
+        self.devices = [] # (device, x, y): centre of each drawn finger, resistor unit or pnp cell
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), *LAYER[layer]))
@@ -164,6 +165,8 @@ def island(drawing, x, name, pmos, dummy_net=None):
     for k in range(nf):
         gx = x + EXT + k * (EXT + length)
         drawing.rect("poly", gx, BAR[0], gx + length, wf + 200)
+        if not dummy_net:
+            drawing.devices.append((name, gx + length // 2, wf // 2))
     drawing.rect("poly", x + EXT, BAR[0], x + total - EXT, BAR[1])
     gx, gy = x + EXT + length // 2, (BAR[0] + BAR[1]) // 2
     drawing.square("licon", gx, gy, 170)
@@ -174,12 +177,25 @@ def island(drawing, x, name, pmos, dummy_net=None):
     return x + total, lines
 
 
-def interleave(first, second, count):
-    """ABBA order of count units each, common centroid along the row."""
-    order = []
-    for k in range(count):
-        order += [first, second] if k % 2 == 0 else [second, first]
-    return order
+def common_centroid(counts):
+    """Units of several devices in one line, mirror-symmetric about its middle, so that every device
+    has its centroid at the middle. Each device puts half its units in each half, spread evenly over
+    the half; one device with an odd count puts its odd unit at the middle."""
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"more than one device with an odd unit count: {', '.join(odd)}")
+    slots = []
+    for order, (name, count) in enumerate(counts.items()):
+        half = count // 2
+        slots += [((k + 0.5) / half, order, name) for k in range(half)]
+    first = [name for _, _, name in sorted(slots)]
+    return first + odd + first[::-1]
+
+
+def islands_of(name):
+    """Diffusion islands of a device: two-finger islands where the finger count allows it."""
+    fingers = MOS[name][5]
+    return fingers // 2 if fingers % 4 == 0 else fingers
 
 
 def mos_row(name):
@@ -189,13 +205,12 @@ def mos_row(name):
     bulk, tap_type = ("VDD", "nsdm") if pmos else ("VSS", "psdm")
     order, height = [], 0
     for group in groups:
-        fingers = MOS[group[0]][5]
-        islands_each = fingers // 2 if fingers % 4 == 0 else fingers
-        if len(group) == 2:
-            order += [(group[0], bulk)] + [(n, None) for n in interleave(*group, islands_each)] + [(group[0], bulk)]
+        islands = {name: islands_of(name) for name in group}
+        if len(group) > 1:
+            order += [(group[0], bulk)] + [(n, None) for n in common_centroid(islands)] + [(group[0], bulk)]
         else:
-            order += [(group[0], None)] * islands_each
-        height = max(height, nm(MOS[group[0]][3] / fingers))
+            order += [(group[0], None)] * islands[group[0]]
+        height = max(height, max(nm(MOS[name][3] / MOS[name][5]) for name in group))
     x0, y0, x1 = -CLEAR, BAR[0] - CLEAR, 0
     y1 = height + CLEAR
 
@@ -231,8 +246,7 @@ def res_units():
     """Units along the array: device, bottom net, top net, length, x."""
     units, x = [], 0
     for group in RES_GROUPS:
-        width, length, count = RES[group[0]][2:]
-        order = interleave(*group, count) if len(group) == 2 else list(group) * count
+        order = common_centroid({name: RES[name][4] for name in group})
         seen = {name: 0 for name in group}
         for name in [None] + order + [None]:
             if name is None:
@@ -243,11 +257,13 @@ def res_units():
                 end_a, end_b = RES[name][:2]
                 bottom = end_a if k == 0 else f"{name}:b{(k + 1) // 2}" if k % 2 else f"{name}:b{k // 2}"
                 top = f"{name}:t{k // 2}"
+                count = RES[name][4]
                 if k == count - 1:
                     if count % 2 == 0:
                         bottom = end_b
                     else:
                         top = end_b
+            width, length = RES[name or group[0]][2:4]
             units.append((name, bottom, top, nm(length), nm(width), x))
             x += nm(width) + RES_SPACE
     return units
@@ -260,7 +276,7 @@ def res_array():
     tallest = max(u[3] for u in units)
     head = 2080
     bottom_lines, top_lines = [], []
-    for _, bottom, top, length, width, x in units:
+    for name, bottom, top, length, width, x in units:
         drawing.rect("poly", x, -head, x + width, length + head)
         drawing.rect("polyres", x, 0, x + width, length)
         count = max(1, (width - 570 - 190) // 710 + 1)
@@ -276,6 +292,8 @@ def res_array():
             for cx in range(x + 200, x + width - 370, 360):
                 drawing.column("mcon", cx + 85, y0 + 100, y1 - 100, 170, 360)
         middle = x + width // 2
+        if name:
+            drawing.devices.append((name, middle, length // 2))
         bottom_lines.append((bottom, middle, -1000))
         top_lines.append((top, middle, length + 1000))
 
@@ -309,9 +327,12 @@ def res_array():
 def pnp_array(kit_cell):
     drawing = Drawing("pnp")
     pitch, size, full = 7000, 6700, 20700
+    (cx0, cy0), (cx1, cy1) = kit_cell.bounding_box()
     for i in range(3):
         for j in range(3):
             drawing.cell.add(gdstk.Reference(kit_cell, (i * pitch / 1000, j * pitch / 1000)))
+            centre = (i * pitch + nm((cx0 + cx1) / 2), j * pitch + nm((cy0 + cy1) / 2))
+            drawing.devices.append((f"pnp {PNP_EMITTER[j][i]}", *centre))
     for k in (1, 2):
         gap = k * pitch - (pitch - size)
         drawing.rect("psdm", gap, 0, k * pitch, full)
@@ -355,8 +376,8 @@ def pnp_array(kit_cell):
     return drawing
 
 
-def main(path):
-    # Read the kit's library quietly: gdstk warns once for each NODE record in it
+def read_kit_cell():
+    """The kit's fixed pnp cell, read quietly: gdstk warns once for each NODE record in the library."""
     saved = os.dup(2)
     os.dup2(os.open(os.devnull, os.O_WRONLY), 2)
     try:
@@ -365,13 +386,15 @@ def main(path):
             kit = gdstk.read_gds(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"))
     finally:
         os.dup2(saved, 2)
-    kit_cell = next(c for c in kit.cells if c.name == PNP_CELL)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    return next(c for c in kit.cells if c.name == PNP_CELL)
+
+
+def build(kit_cell):
+    """The top cell, and the centre of each drawn finger, resistor unit and pnp cell in it (device, x, y in nm)."""
     top = gdstk.Cell("vr_core")
-    library.add(top, kit_cell)
 
     # Blocks in bands; the buses of a block pass over the blocks to its left, so they clear them
-    cursor, buses = 0, []
+    cursor, buses, devices = 0, [], []
     for band in FLOORPLAN:
         x, covered = 0, cursor
         for name in band:
@@ -385,6 +408,7 @@ def main(path):
             for reference in block.cell.references:
                 top.add(gdstk.Reference(reference.cell, (reference.origin[0] + dx / 1000, reference.origin[1] + dy / 1000)))
             buses += [(net, y + dy, [x + dx for x in xs]) for net, y, xs in block.buses]
+            devices += [(name, x + dx, y + dy) for name, x, y in block.devices]
             covered = max(covered, nm(y1) + dy)
             x += nm(x1) - nm(x0) + 3000
         cursor = covered + 2000
@@ -416,7 +440,100 @@ def main(path):
         top.add(polygon)
     for label in drawing.cell.labels:
         top.add(label)
+    return top, devices
 
+
+def netlist_devices(text, cell="vr_core"):
+    """Instances of the subcircuit cell in a SPICE text: name, nets, model and parameters."""
+    lines, inside, found = [], False, False
+    for raw in text.split("\n"):
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    devices = {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nets = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            devices[words[0].lower()] = (nets[:-1], nets[-1], params)
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    return devices
+
+
+def schematic_positions(text, kit_cell=None):
+    """Drawn centres of each instance of the schematic vr_core in um, the core's bounding box, and
+    the drawn device (a name of the tables above, or "pnp EMITTER") that each instance is.
+
+    A drawn device of the tables above is the instance x<name> (Mp3 -> xmp3) or the instances
+    x<name>_1, x<name>_2, ...: one instance takes the centres of all its fingers or units, several
+    take one island each, in their number's order from left to right. The pnp cells go to the
+    instances of the fixed pnp by their emitter net, in name order, row by row from the bottom left.
+    A schematic device that is not drawn, or drawn with another size, is an error.
+    """
+    top, drawn = build(kit_cell or read_kit_cell())
+    (x0, y0), (x1, y1) = top.bounding_box()
+    devices = netlist_devices(text)
+    centres = {}
+    for name, x, y in drawn:
+        centres.setdefault(name, []).append((x / 1000, y / 1000))
+    positions, names = {}, {}
+
+    def number(instance):
+        tail = instance.rsplit("_", 1)[-1]
+        return int(tail) if tail.isdigit() else 0
+
+    for name, points in centres.items():
+        if name.startswith("pnp "):
+            emitter = name.split(" ", 1)[1]
+            points = sorted(points, key=lambda p: (p[1], p[0]))
+            instances = sorted(i for i, (nets, model, _) in devices.items()
+                               if model.startswith("sky130_fd_pr__pnp_") and nets[2] == emitter)
+            if len(instances) != len(points):
+                raise ValueError(f"{len(points)} pnp cells with emitter {emitter} drawn, {len(instances)} in the schematic")
+            for instance, point in zip(instances, points):
+                positions[instance] = [point]
+                names[instance] = name
+            continue
+        base = "x" + name.lower()
+        instances = [i for i in devices if i == base] or sorted(
+            (i for i in devices if i.startswith(base + "_") and i[len(base) + 1:].isdigit()), key=number)
+        if not instances:
+            raise ValueError(f"{name} is drawn but has no instance {base} or {base}_N in the schematic")
+        drawn_size = MOS[name][3] if name in MOS else RES[name][3] * RES[name][4]
+        key = "w" if name in MOS else "l"
+        size = sum(float(devices[i][2].get(key, "nan")) for i in instances)
+        if not abs(size - drawn_size) <= 1e-3 * drawn_size:
+            raise ValueError(f"{name}: drawn {key.upper()} {drawn_size} against {size} in the schematic")
+        points = sorted(points)
+        names.update({instance: name for instance in instances})
+        if len(instances) == 1:
+            positions[instances[0]] = points
+        elif len(instances) == len(points):
+            for instance, point in zip(instances, points):
+                positions[instance] = [point]
+        else:
+            raise ValueError(f"{name}: {len(points)} fingers or units drawn for {len(instances)} instances")
+    missing = sorted(set(devices) - set(positions))
+    if missing:
+        raise ValueError(f"schematic devices of vr_core not drawn: {', '.join(missing)}")
+    return positions, (x0, y0, x1, y1), names
+
+
+def main(path):
+    kit_cell = read_kit_cell()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top, _ = build(kit_cell)
+    library.add(top, kit_cell)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     library.write_gds(path)
     (x0, y0), (x1, y1) = top.bounding_box()
