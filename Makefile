@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
 CORE_CONFIG := signoff/vr_core.toml
-BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim model
+BENCHES := func startup tc tc_card gradient psrr idd pm pm_test core_loop noise trim model
 
 .PHONY: all venv logic logic-sim flow layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs trim-sweep model-records plots area datasheet clean
 
@@ -84,7 +84,7 @@ signoff: venv logic layout
 sens: venv logic
 	$(PY) scripts/sens.py
 
-# Card-mode temperature characterisation at each corner (resistor TC of the kit's card)
+# Temperature characterisation at each corner with both kit readings of the resistor body's TC
 tc-card: venv logic
 	$(PY) benches/tc_card.py
 

@@ -33,7 +33,8 @@ SOURCE = {
     "model": "model, against the whole IP with the extracted core",
     "logic": "logic: Icarus, RTL and synthesised netlist",
     "flow": "logic: OpenROAD, routed",
-    "tc_card": "characterisation: extracted core, card resistor TC",
+    "tc_card": "characterisation: extracted core, kit resistors with each kit reading's body TC",
+    "gradient": "schematic of vr_core at its drawn positions, other blocks' schematics",
     "noise": "extracted core, .noise estimate",
     "core": "extracted core alone",
 }
