@@ -16,9 +16,15 @@ How each device takes its temperature in ngspice, at the IP's own operating poin
   gate voltage change that keeps the device's drain current at the corner's temperature + 1 K with
   its VDS and VBS held, found on the device alone at its bias (a heated device at VGS carries what
   the device at the corner's temperature carries at VGS - s dT).
+- MOS that are off (drain current under OFF_CURRENT, which no gate voltage sets): current sources
+  that draw from its drain, source and bulk the change of its terminal currents for dT, found on the
+  device alone at its bias at the corner's temperature and 1 K above it (junction and channel leakage).
+  A MOS that is on takes the same sources for what its gate shift leaves of that change (the
+  junctions' leakage to the bulk, which the gate does not set).
 - pnp (Gummel-Poon, level 1): dtemp on the inner Q of a copy of the kit's subcircuit.
 - res_xhigh_po: the body's change under the kit's body TC, by its length (res_tc.py), once for each
-  kit reading; the heads' own 0.1 % of the device is left at the corner's temperature.
+  kit reading, with its heads' change under their own TC (which ngspice keeps: -2.7e-3 /K at 100 C)
+  folded into that length: they are 0.1 % of a core resistor but 4.6 % of a trim unit.
 The schematic of vr_core is simulated (the extracted netlist renumbers its devices), with the other
 blocks as $SIGNOFF_NETLIST has them. The whole IP, its pins and loads and its start values are those
 of benches/func.sp at mid code.
@@ -65,7 +71,8 @@ PROBE_PASSES = 4      # at most this many correction runs of the probe deck
 # it by picoamperes, against the 50 pA leakage budget of the core's nodes. On the present netlists the
 # devices that are on carry 1.5 nA or more (the start-up comparator's tail units at ss_cold), the off
 # ones 93 pA at most (trim switch 4 at ff_hot). A device above this whose gate does not set its
-# current fails the bench.
+# current fails the bench. Those below take the change of their terminal currents as current sources:
+# without them a uniform +1 K at ff_hot read -0.044 mV by the offsets against -0.068 mV in truth.
 OFF_CURRENT = 3e-10
 VOUT_WINDOW = (0.55, 0.65)
 V5_VX_MAX = 1.46      # bipolars conduct: V5/VX below the linear divider's 1.49 (func.sp)
@@ -279,12 +286,12 @@ def probe_deck(header, devices, volts, temp, gates):
     return "\n".join(lines) + "\n"
 
 
-def drain_currents(raw, devices, copies):
-    """{(k, j): drain current} from a raw file's branch currents."""
+def drain_currents(raw, devices, copies, terminal="d"):
+    """{(k, j): current of the terminal's source} from a raw file's branch currents."""
     out = {}
     for k in range(len(devices)):
         for j in range(copies):
-            name = f"vdp{k}_{j}#branch"
+            name = f"v{terminal}p{k}_{j}#branch"
             if name not in raw:
                 raise BenchError(f"the probe run has no {name}")
             out[(k, j)] = raw[name]
@@ -375,17 +382,45 @@ def run_ngspice(folder, deck_name, text):
     return done.stdout
 
 
+def leak_slopes(cold_raw, hot_raw, devices, indices, hot_devices=None, hot_copy=1, hot_copies=3):
+    """{device path: (dId, dIs, dIb) in A/K}, the change of the current into each terminal for
+    PROBE_K of heating, at the device's bias (cold: gate copy 1 of the first probe; hot: copy hot_copy
+    of hot_raw, whose devices are hot_devices in their order, or the same); gmin, which no temperature
+    moves, drops out."""
+    hot_devices = devices if hot_devices is None else hot_devices
+    where = {leaf["path"]: j for j, leaf in enumerate(hot_devices)}
+    out = {}
+    for terminal in ("d", "s", "b"):
+        cold = drain_currents(cold_raw, devices, 3, terminal)
+        hot = drain_currents(hot_raw, hot_devices, hot_copies, terminal)
+        for k in indices:
+            # a source's branch current flows into its + node from the circuit: the device's terminal
+            # current is its negative
+            j = where[devices[k]["path"]]
+            out.setdefault(devices[k]["path"], []).append((cold[(k, 1)] - hot[(j, hot_copy)]) / PROBE_K)
+    return {path: tuple(values) for path, values in out.items()}
+
+
+def leak_sources(name, nets, slopes, dtemp):
+    """Current sources that draw, from a device's drain, source and bulk, the change of its terminal
+    currents for dtemp kelvin (each from its net to ground; they add to zero)."""
+    return [f"ilk{terminal}_{name} {net} 0 dc {slope * dtemp:.9g}"
+            for terminal, net, slope in zip("dsb", (nets[0], nets[2], nets[3]), slopes)]
+
+
 def gate_shifts(folder, header, devices, volts, temp):
-    """{device path: dVGS/dT in V/K} of each MOS at its bias, and the MOS that are off (no shift)."""
+    """{device path: dVGS/dT in V/K} of each MOS at its bias, the MOS that are off (no shift), and
+    their terminal currents' change {path: (dId, dIs, dIb) in A/K}."""
     gates = [[volts[d["nets"][1]] + (j - 1) * PROBE_STEP for j in range(3)] for d in devices]
     run_ngspice(folder, "probe.sp", probe_deck(header, devices, volts, temp, gates))
-    cold = drain_currents(read_raw(folder / "cold.raw"), devices, 3)
-    hot = drain_currents(read_raw(folder / "hot.raw"), devices, 3)
+    cold_raw, hot_raw = read_raw(folder / "cold.raw"), read_raw(folder / "hot.raw")
+    cold = drain_currents(cold_raw, devices, 3)
+    hot = drain_currents(hot_raw, devices, 3)
     shifts, idle = {}, []
     for k, leaf in enumerate(devices):
         target = cold[(k, 1)]
         if abs(target) < OFF_CURRENT:
-            idle.append(leaf)
+            idle.append(k)
             continue
         shifts[k] = vgs_shift(gates[k], [hot[(k, j)] for j in range(3)], target) / PROBE_K
     # verify at the hot temperature with the shifted gate, and correct by the local slope
@@ -414,7 +449,17 @@ def gate_shifts(folder, header, devices, volts, temp):
     else:
         raise BenchError("gate shifts of " + ", ".join(devices[k]["path"] for k in live)
                          + f" do not give back the drain current within {MATCH:g}")
-    return {devices[k]["path"]: s for k, s in shifts.items()}, idle
+    leaks = leak_slopes(cold_raw, hot_raw, devices, idle)
+    # what the gate shift leaves of each terminal's change (the junctions' leakage to the bulk, and the
+    # drain's last 1e-4), from the hot device at its final gate
+    on = sorted(shifts)
+    final_dir = folder / "final"
+    final_dir.mkdir(exist_ok=True)
+    final = [devices[k] for k in on]
+    run_ngspice(final_dir, "probe.sp", probe_deck(header, final, volts, temp,
+                                                  [[volts[devices[k]["nets"][1]] + shifts[k] * PROBE_K] for k in on]))
+    leaks.update(leak_slopes(cold_raw, read_raw(final_dir / "hot.raw"), devices, on, final, 0, 1))
+    return {devices[k]["path"]: s for k, s in shifts.items()}, [devices[k] for k in idle], leaks
 
 
 # ---- the IP with its offsets -------------------------------------------------------------------
@@ -442,6 +487,13 @@ def pnp_copies(header, models):
     return "\n\n".join(out)
 
 
+def width_of(params):
+    values = [p.split("=", 1)[1] for p in params if p.lower().startswith("w=")]
+    if len(values) != 1 or not NUMBER.match(values[0]):
+        raise BenchError(f"no plain width in {' '.join(params)!r}")
+    return float(values[0])
+
+
 def length_of(params):
     values = [p.split("=", 1)[1] for p in params if p.lower().startswith("l=")]
     if len(values) != 1 or not NUMBER.match(values[0]):
@@ -449,8 +501,10 @@ def length_of(params):
     return float(values[0])
 
 
-def offset_cells(cells, leaves, gate, dtemp, rfactor, offset):
-    """The cells' text with each device's offsets: gate[path] in V, dtemp[path] in K, rfactor[path]."""
+def offset_cells(cells, leaves, gate, dtemp, rfactor, offset, leak=None):
+    """The cells' text with each device's offsets: gate[path] in V, dtemp[path] in K, rfactor[path],
+    and for the MOS that are off leak[path] = (dId, dIs, dIb in A/K, dT in K)."""
+    leak = leak or {}
     by_block = {}
     for leaf in leaves:
         by_block.setdefault(leaf["block"], {})[leaf["name"].lower()] = leaf
@@ -472,6 +526,9 @@ def offset_cells(cells, leaves, gate, dtemp, rfactor, offset):
             inner = f"{name}__gt"
             out.append(" ".join([name, nets[0], inner, nets[2], nets[3], model] + params))
             out.append(f"vgt_{name} {inner} {nets[1]} dc {gate.get(leaf['path'], 0.0):.9g}")
+            if leaf["path"] in leak:
+                *slopes, dt = leak[leaf["path"]]
+                out += leak_sources(name, nets, slopes, dt)
         elif PNP.match(model):
             out.append(" ".join([name] + nets + [f"{model}__dt"] + params + [f"dt={dtemp.get(leaf['path'], 0.0):.9g}"]))
         elif RESISTOR.match(model):
@@ -530,7 +587,8 @@ UNIFORM_CHECKS = (("vout", 1e3, "mv", UNIFORM_FLOOR_MV), ("v5", 1e3, "mv", UNIFO
 
 
 def check_uniform(uniform):
-    """The offsets' uniform +1 K against the IP at +1 K: VOUT, V5 and the drop across R1."""
+    """The offsets' uniform +1 K against the IP at +1 K: VOUT, V5 and the drop across R1 (resistor bodies
+    unchanged on both sides, as ngspice runs them; heads heated on both)."""
     for key, _, unit, floor in UNIFORM_CHECKS:
         got, true = uniform[f"uniform_{key}_offsets_{unit}"], uniform[f"uniform_{key}_true_{unit}"]
         if abs(got - true) > max(UNIFORM_TOLERANCE * abs(true), floor):
@@ -553,6 +611,7 @@ class IP:
         self.folder, self.header = folder, header
         self.header_text = pathlib.Path(header).read_text()
         self.readings = res_tc.readings(self.header_text)
+        self.heads = res_tc.head_card(self.header_text)
         self.offset = self.readings["card"]["leff_offset"]
         self.schematic = (ROOT / "ip" / "vr_core.spice").read_text()
         cells = replace_subckt(netlist, "vr_core", self.schematic)
@@ -564,13 +623,17 @@ class IP:
         self.leaves, self.logic_devices = flatten([s for s in statements(self.top) if s[0] in "xX"], subckts)
         models = {leaf["model"] for leaf in self.leaves if PNP.match(leaf["model"])}
         self.cells = cells + "\n" + pnp_copies(self.header_text, models) + "\n"
+        # both heads' share of each resistor's body, whose change is folded into the body's length
+        self.head_share = {leaf["path"]: res_tc.head_share(self.readings["card"], self.heads, width_of(leaf["params"]),
+                                                          length_of(leaf["params"]))
+                           for leaf in self.leaves if RESISTOR.match(leaf["model"])}
         self.start = ""
 
-    def case(self, name, gate, dtemp, rfactor, temp=None, write_raw=False):
+    def case(self, name, gate, dtemp, rfactor, leak=None, temp=None, write_raw=False):
         """One operating point with the offsets given, in its own folder, and its checked state."""
         sub = self.folder / name
         sub.mkdir(parents=True, exist_ok=True)
-        (sub / "cells.spice").write_text(offset_cells(self.cells, self.leaves, gate, dtemp, rfactor, self.offset))
+        (sub / "cells.spice").write_text(offset_cells(self.cells, self.leaves, gate, dtemp, rfactor, self.offset, leak))
         (sub / "vetref_top.spice").write_text(self.top_text)
         deck = ip_deck(name, self.header, self.top, temp, write_raw, self.start)
         return read_state(run_ngspice(sub, "ip.sp", deck), name)
@@ -636,21 +699,52 @@ def provisional_place(positions, names, devices, undrawn):
     return placed, {"mirror": mirror, "divider": divider}
 
 
+def drawn_lengths(text, devices, layout):
+    """The schematic text with each single-instance resistor of the layout's table at its drawn total
+    length, and the list of (instance, schematic length, drawn length) so changed."""
+    changed = []
+    for name, row in layout.RES.items():
+        instance = "x" + name.lower()
+        if instance not in devices:
+            continue
+        drawn = row[3] * row[4]
+        length = float(devices[instance][2].get("l", "nan"))
+        if abs(length - drawn) <= 1e-3 * drawn:
+            continue
+        pattern = re.compile(rf"(?im)^(\s*{re.escape(instance)}\s.*?\bl\s*=\s*)\S+")
+        text, count = pattern.subn(lambda m: m.group(1) + f"{drawn:.12g}", text, count=1)
+        if count != 1:
+            raise BenchError(f"{instance}: no length to set")
+        changed.append((instance, length, drawn))
+    return text, changed
+
+
 def core_positions(schematic, layout, provisional):
     """Drawn positions of the schematic vr_core's instances, the drawn box, each instance's drawn name,
-    and the instances with no drawn position. Without provisional, any such instance fails the bench."""
+    the instances with no drawn position, and those drawn at another length. Without provisional, an
+    instance with no drawn position fails the bench (and one drawn at another size fails in the layout's
+    schematic_positions); with it, undrawn instances are placed at the centroids and resistors of
+    another length take their drawn units' positions."""
     devices = layout.netlist_devices(schematic)
     _, undrawn = drawn_split(devices, layout)
     if undrawn and not provisional:
         raise BenchError("schematic devices of vr_core with no drawn position in layout/vr_core.py: "
                          + ", ".join(undrawn) + "; the bench does not place them")
-    positions, bbox, names = layout.schematic_positions(without_instances(schematic, set(undrawn)))
+    text = without_instances(schematic, set(undrawn))
+    if provisional:
+        text, relengthed = drawn_lengths(text, devices, layout)
+        if relengthed:
+            print("PROVISIONAL: resistors drawn at another length than the schematic's, placed at their drawn units: "
+                  + ", ".join(f"{name} (schematic {l_s:g}, drawn {l_d:g} um)" for name, l_s, l_d in relengthed))
+    else:
+        relengthed = []
+    positions, bbox, names = layout.schematic_positions(text)
     if undrawn:
         placed, centres = provisional_place(positions, names, devices, undrawn)
         positions.update(placed)
         for inst in undrawn:
             names[inst] = "(undrawn) " + group_name(inst)
-    return positions, bbox, names, undrawn
+    return positions, bbox, names, undrawn, [name for name, _, _ in relengthed]
 
 
 def group_name(instance):
@@ -666,7 +760,7 @@ def bench(folder, header, netlist, temp, provisional=False):
     folder.mkdir(parents=True, exist_ok=True)
     ip = IP(folder, header, netlist)
     leaves = ip.leaves
-    positions, bbox, drawn, undrawn = core_positions(ip.schematic, vr_core, provisional)
+    positions, bbox, drawn, undrawn, relengthed = core_positions(ip.schematic, vr_core, provisional)
     print(f"drawn core's bounding box (layout/vr_core.py): x {bbox[0]:.2f} to {bbox[2]:.2f} um, "
           f"y {bbox[1]:.2f} to {bbox[3]:.2f} um; {ACROSS:g} K across it along x and along y, centred")
     print("schematic of vr_core with its drawn positions (a device of several fingers or units at their mean"
@@ -688,20 +782,26 @@ def bench(folder, header, netlist, temp, provisional=False):
         for net in leaf["nets"]:
             if net not in volts:
                 raise BenchError(f"{leaf['path']}: net {net} is not in the operating point")
-    shifts, idle = gate_shifts(folder, header, mos, volts, temp)
+    shifts, idle, leaks = gate_shifts(folder, header, mos, volts, temp)
     with open(folder / "gate_shifts.csv", "w") as table:
         table.write("device,dvgs_dt_mv_per_k\n")
         for path, s in sorted(shifts.items()):
             table.write(f"{path},{s * 1000:.6f}\n")
     if idle:
-        print(f"MOS off at their bias (under {OFF_CURRENT:g} A), no gate shift: " + " ".join(d["path"] for d in idle))
+        print(f"MOS off at their bias (under {OFF_CURRENT:g} A), no gate shift, their terminal currents' change"
+              " drawn by current sources: " + " ".join(d["path"] for d in idle))
+    with open(folder / "leak_slopes.csv", "w") as table:
+        table.write("device,did_pa_per_k,dis_pa_per_k,dib_pa_per_k\n")
+        for path, slopes in sorted(leaks.items()):
+            table.write(f"{path}," + ",".join(f"{s * 1e12:.6g}" for s in slopes) + "\n")
 
     def offsets(dt, reading):
         gate = {p: gate_source(shifts[p], dt[p]) for p in shifts}
         dtemp = {leaf["path"]: dt[leaf["path"]] for leaf in leaves if PNP.match(leaf["model"])}
-        rfactor = ({leaf["path"]: res_tc.body_factor(ip.readings[reading], temp, dt[leaf["path"]])
-                    for leaf in leaves if RESISTOR.match(leaf["model"])} if reading else {})
-        return gate, dtemp, rfactor
+        rfactor = {p: res_tc.device_factor(ip.readings[reading] if reading else None, ip.heads, share, temp, dt[p])
+                   for p, share in ip.head_share.items()}
+        leak = {p: (*slopes, dt[p]) for p, slopes in leaks.items()}
+        return gate, dtemp, rfactor, leak
 
     results, beside, spread = {}, [], {}
     for axis in ("x", "y"):
@@ -715,7 +815,7 @@ def bench(folder, header, netlist, temp, provisional=False):
     group = {leaf["path"]: (drawn[leaf["name"].lower()] if leaf["block"] == "vr_core"
                             else f"{leaf['block']}.{group_name(leaf['name'])}") for leaf in leaves}
     heated = {leaf["path"] for leaf in leaves
-              if leaf["path"] in shifts or PNP.match(leaf["model"]) or RESISTOR.match(leaf["model"])}
+              if leaf["path"] in shifts or leaf["path"] in leaks or PNP.match(leaf["model"]) or RESISTOR.match(leaf["model"])}
     sensitivity = {}
     for name in sorted(set(group.values())):
         members = [p for p in group if group[p] == name]
@@ -766,13 +866,14 @@ def bench(folder, header, netlist, temp, provisional=False):
     shift_name, shift = worst(results)
     print(f"largest shift: {shift_name}")
     # A run with devices placed provisionally prints its shift under another name, so no row reads it
-    shift_figure = "gradient_shift_provisional_mv" if undrawn else "gradient_shift_mv"
+    shift_figure = "gradient_shift_provisional_mv" if undrawn or relengthed else "gradient_shift_mv"
     return ([("vout_base", base["vout"]), ("v5_vx", base["v5_vx"]), ("vr1_mv", base["vr1_mv"]),
              ("bipolar_on", base["bipolar_on"])]
             + [(name, results[name]) for name in ("gradient_x_mv", "gradient_y_mv", "gradient_x_ref_mv",
                                                   "gradient_y_ref_mv")]
             + [(shift_figure, abs(shift))] + list(uniform.items())
-            + [("beside_devices", len(beside)), ("undrawn_devices", len(undrawn)), ("mos_off", len(idle)),
+            + [("beside_devices", len(beside)), ("undrawn_devices", len(undrawn)),
+               ("relengthed_devices", len(relengthed)), ("mos_off", len(idle)),
                ("alone_over_limit", len(over))])
 
 

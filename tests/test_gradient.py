@@ -202,7 +202,8 @@ xq2 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 
 def fake_layout():
-    layout = types.SimpleNamespace(MOS={"Mp5": (), "Mp6": ()}, RES={"R5A": (), "R5B": (), "R6A": (), "R6B": ()})
+    layout = types.SimpleNamespace(MOS={"Mp5": (), "Mp6": ()},
+                                   RES={"R5A": ("a", "b", 5.73, 5.0, 2), "R5B": (), "R6A": (), "R6B": ()})
 
     def netlist_devices(text):
         out = {}
@@ -230,8 +231,8 @@ def test_undrawn_devices_fail_without_the_provisional_placement():
 
 
 def test_provisional_placement_at_the_centroids():
-    positions, box, names, undrawn = gradient.core_positions(SCHEMATIC, fake_layout(), provisional=True)
-    assert undrawn == ["xmp8_1", "xr7a"]
+    positions, box, names, undrawn, relengthed = gradient.core_positions(SCHEMATIC, fake_layout(), provisional=True)
+    assert undrawn == ["xmp8_1", "xr7a"] and relengthed == []
     assert positions["xmp8_1"] == [(10.0, 10.0)]      # Mp5/Mp6's centroid
     assert positions["xr7a"] == [(10.0, 0.0)]         # the divider's units
     assert names["xmp8_1"] == "(undrawn) mp8" and names["xr7a"] == "(undrawn) r7"
@@ -262,3 +263,57 @@ def test_main_needs_signoffs_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         gradient.main()
+
+
+def test_leak_slopes_and_sources_sign():
+    # an off device whose drain draws 10 pA more when 1 K hotter, all of it out through its bulk
+    devices = [{"path": "xdut.xm9"}]
+    cold = {f"v{t}p0_{j}#branch": 0.0 for t in "dsb" for j in range(3)}
+    hot = dict(cold)
+    hot["vdp0_1#branch"] = -10e-12     # the drain's source delivers 10 pA more into the drain
+    hot["vbp0_1#branch"] = +10e-12     # and the bulk's source takes it back
+    slopes = gradient.leak_slopes(cold, hot, devices, [0])["xdut.xm9"]
+    assert slopes == pytest.approx((10e-12 / gradient.PROBE_K, 0.0, -10e-12 / gradient.PROBE_K))
+    lines = gradient.leak_sources("xm9", ["d", "g", "s", "b"], slopes, 0.5)
+    # at +0.5 K, 5 pA is drawn out of the drain net into ground and 5 pA put into the bulk net
+    assert lines == ["ilkd_xm9 d 0 dc 5e-12", "ilks_xm9 s 0 dc 0", "ilkb_xm9 b 0 dc -5e-12"]
+
+
+def test_offset_cells_adds_the_sources_of_an_off_device():
+    subckts, _ = gradient.parse_netlist(CELLS)
+    leaves, _ = gradient.flatten(["xdut n1 n2 0 blk"], subckts)
+    text = gradient.offset_cells(CELLS, leaves, {}, {}, {}, 0.0592, {"xdut.xm1": (2e-12, 0.0, -2e-12, 1.0)})
+    assert "ilkd_xm1 a 0 dc 2e-12" in text.split("\n")
+    assert "ilkb_xm1 vss 0 dc -2e-12" in text.split("\n")
+
+
+def test_provisional_resistor_of_another_length_takes_its_drawn_units():
+    layout = fake_layout()
+    seen = {}
+    inner = layout.schematic_positions
+
+    def positions(text):
+        seen["text"] = text
+        return inner(text)
+    layout.schematic_positions = positions
+    schematic = SCHEMATIC.replace("xr5a a b vss sky130_fd_pr__res_xhigh_po w=5.73 l=10",
+                                  "xr5a a b vss sky130_fd_pr__res_xhigh_po w=5.73 l=10.4")
+    *_, relengthed = gradient.core_positions(schematic, layout, provisional=True)
+    assert relengthed == ["xr5a"]
+    assert "xr5a a b vss sky130_fd_pr__res_xhigh_po w=5.73 l=10\n" in seen["text"]
+    # the drawn length itself is no change
+    *_, relengthed = gradient.core_positions(SCHEMATIC, fake_layout(), provisional=True)
+    assert relengthed == []
+
+
+def test_leak_slopes_from_a_later_probe_of_fewer_devices():
+    # device 1 of the first probe is device 0 of the later one, with one copy
+    devices = [{"path": "a"}, {"path": "b"}]
+    cold = {f"v{t}p{k}_{j}#branch": 0.0 for t in "dsb" for k in range(2) for j in range(3)}
+    cold["vdp1_1#branch"] = -1e-6
+    hot = {f"v{t}p0_0#branch": 0.0 for t in "dsb"}
+    hot["vdp0_0#branch"] = -1e-6
+    hot["vbp0_0#branch"] = -3e-12      # the bulk's source delivers 3 pA more into the bulk...
+    hot["vsp0_0#branch"] = +3e-12      # ...which leaves through the source
+    slopes = gradient.leak_slopes(cold, hot, devices, [1], [devices[1]], 0, 1)
+    assert slopes["b"] == pytest.approx((0.0, -3e-12, 3e-12))

@@ -89,3 +89,42 @@ def test_body_factor_known_answer():
 def test_scaled_length_scales_the_effective_length():
     length = res_tc.scaled_length(100.0, 1.01, 0.0592)
     assert length - 0.0592 == pytest.approx((100.0 - 0.0592) * 1.01, rel=1e-12)
+
+
+def test_head_card_reads_the_heads_at_the_corner():
+    heads = res_tc.head_card(header("high"))
+    assert (heads["tc1"], heads["tc2"], heads["tnom"]) == pytest.approx((-5.0e-4, -1.0e-5, 20.0))
+    assert (heads["k"], heads["c"], heads["w0"], heads["d"], heads["e"]) == pytest.approx((100.0, 0.05, 0.7, 1.5, 0.06))
+    assert heads["head_res"] == pytest.approx(1.2)
+    assert heads["polycd"] == pytest.approx(0.01)
+
+
+def test_head_share_known_answer():
+    card = res_tc.continuous_card(header("nom"))            # 1500 ohm/sq, leff = l - 0.05
+    heads = res_tc.head_card(header("nom"))
+    # w 5: weff 4.94, one head 100 / 6.44 = 15.53 ohm, body 1500 * 9.95 / 4.94 = 3021 ohm
+    assert res_tc.head_share(card, heads, 5.0, 10.0) == pytest.approx(2 * (100 / 6.44) / (1500 * 9.95 / 4.94), rel=1e-9)
+    # below w0 the current-crowding term narrows both
+    narrow = 0.4 - 0.06 + 0.0 - 0.05 * 0.3
+    assert res_tc.head_share(card, heads, 0.4, 10.0) == pytest.approx(2 * (100 / (narrow + 1.5)) / (1500 * 9.95 / narrow), rel=1e-9)
+
+
+def test_head_card_fails_on_a_garbled_head():
+    card = (CASES / "models_resistors.spice").read_text().replace("rhead0 = {100.0/", "rhead0 = {garbled/")
+    folder = pathlib.Path(__file__).resolve().parent / "cases" / "res_tc"
+    import tempfile
+    with tempfile.TemporaryDirectory() as tmp:
+        path = pathlib.Path(tmp) / "models_resistors.spice"
+        path.write_text(card)
+        with pytest.raises(res_tc.KitError):
+            res_tc.head_card(header().replace(str(folder / "models_resistors.spice"), str(path)))
+
+
+def test_device_factor_folds_the_heads_in():
+    body = {"tc1": -2.0e-3, "tc2": 0.0, "tnom": 25.0}
+    heads = {"tc1": -1.0e-3, "tc2": 0.0, "tnom": 25.0}
+    # at tnom, +1 K: body -0.2 %, heads -0.1 % of a tenth of the body: -0.21 % in all
+    assert res_tc.device_factor(body, heads, 0.1, 25.0, 1.0) - 1 == pytest.approx(-2.1e-3, rel=1e-9)
+    # without a body reading only the heads move (ngspice's own run)
+    assert res_tc.device_factor(None, heads, 0.1, 25.0, 1.0) - 1 == pytest.approx(-1.0e-4, rel=1e-9)
+    assert res_tc.device_factor(None, heads, 0.1, 25.0, -1.0) - 1 == pytest.approx(1.0e-4, rel=1e-9)
