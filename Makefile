@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/vetref.toml
 CORE_CONFIG := signoff/vr_core.toml
-BENCHES := func startup tc tc_card gradient psrr idd pm pm_test core_loop noise trim model
+BENCHES := func startup tc tc_card psrr idd pm pm_test core_loop noise trim model gradient
 
 .PHONY: all venv logic logic-sim flow layout layout-png tables sim check test signoff tc-card sens mc crossings review-runs trim-sweep model-records plots area datasheet clean
 

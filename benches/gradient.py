@@ -41,9 +41,10 @@ Figures: gradient_x_mv and gradient_y_mv (the continuous library's card), gradie
 gradient_y_ref_mv (the reference library's instance TC), gradient_shift_mv (the largest magnitude of
 the four), the base VOUT, the checks of the state and the uniform check's figures, and counts of the
 devices beside the core, undrawn, off, and over 0.2 mV/K alone. The log lists the devices placed
-beside the core and the MOS that are off, and VOUT's shift with each device alone 1 K above the rest
-(continuous card; a drawn device's fingers or units together, the other blocks' devices by name), with
-its share of each gradient: a device over 0.2 mV/K alone is drawn with its matching partner.
+beside the core and the MOS that are off, and VOUT's shift per kelvin of each device alone, from 0.5 K
+above and below the rest (continuous card; a drawn device's fingers or units together, the other
+blocks' devices by name), with its share of each gradient: a device over 0.2 mV/K alone is drawn with
+its matching partner, and a matched group's shares add to what the group does at one temperature.
 """
 
 import math
@@ -82,6 +83,7 @@ UNIFORM_FLOOR_MV = 0.02  # mV, VOUT and V5
 UNIFORM_FLOOR_VR1_MV = 0.005
 TIMEOUT = 1800
 ALONE_LIMIT_MV = 0.2  # mV/K, a device whose own temperature moves VOUT more is drawn with its partner
+ALONE_K = 1.0         # K, from ALONE_K / 2 below to ALONE_K / 2 above the rest, for that figure
 # Set to 1 to place vr_core's undrawn schematic devices provisionally (for design work): the shift is
 # then printed as gradient_shift_provisional_mv, which no row reads. Unset, an undrawn device fails.
 PROVISIONAL = "VETREF_GRADIENT_PROVISIONAL"
@@ -811,7 +813,11 @@ def bench(folder, header, netlist, temp, provisional=False):
             state = ip.case(f"{axis}_{reading}", *offsets(dt, reading))
             results[f"gradient_{axis}{suffix}_mv"] = (state["vout"] - base["vout"]) * 1000
 
-    # Each device alone 1 K above the rest (its fingers or units together; other blocks' devices by name)
+    # Each device alone ALONE_K / 2 above and below the rest (its fingers or units together; other blocks'
+    # devices by name), a central difference: one side alone carries the loop's square term (Mp5 at +1 K
+    # moved VOUT +10.39 mV, at -1 K -11.13 mV), which leaves the shares of a matched group unadded; by
+    # the central difference Mp3 to Mp8's shares add to +0.015 mV/K against +0.004 mV/K for all of them
+    # heated at once (tt, schematic core)
     group = {leaf["path"]: (drawn[leaf["name"].lower()] if leaf["block"] == "vr_core"
                             else f"{leaf['block']}.{group_name(leaf['name'])}") for leaf in leaves}
     heated = {leaf["path"] for leaf in leaves
@@ -821,10 +827,12 @@ def bench(folder, header, netlist, temp, provisional=False):
         members = [p for p in group if group[p] == name]
         if not any(p in heated for p in members):
             continue
-        alone = {p: (1.0 if group[p] == name else 0.0) for p in group}
         tag = re.sub(r"[^\w.]+", "_", name)
-        state = ip.case(f"alone/{tag}", *offsets(alone, "card"))
-        sensitivity[name] = (state["vout"] - base["vout"]) * 1000
+        vout = {}
+        for sign, label in ((1, "up"), (-1, "down")):
+            alone = {p: (sign * ALONE_K / 2 if group[p] == name else 0.0) for p in group}
+            vout[sign] = ip.case(f"alone/{tag}_{label}", *offsets(alone, "card"))["vout"]
+        sensitivity[name] = (vout[1] - vout[-1]) / ALONE_K * 1000
     by_block = {}
     for leaf in beside:
         by_block.setdefault(leaf["block"], []).append(leaf["name"])
@@ -832,8 +840,8 @@ def bench(folder, header, netlist, temp, provisional=False):
     for block, names in by_block.items():
         print(f"  {block}: {' '.join(names)}")
     print(f"standard-cell transistors of the logic, no shift: {ip.logic_devices}")
-    print("VOUT's shift with one device alone 1 K above the rest (continuous card), and its share of each gradient"
-          " (that times its mean dT); devices over the limit of a device alone are marked *:")
+    print(f"VOUT's shift per kelvin of one device alone, from {ALONE_K / 2:g} K above and below the rest (continuous"
+          " card), and its share of each gradient (that times its mean dT); devices over the limit are marked *:")
     for name, value in sorted(sensitivity.items(), key=lambda item: -abs(item[1])):
         members = [p for p in group if group[p] == name]
         means = {a: sum(spread[a][p] for p in members) / len(members) for a in ("x", "y")}
