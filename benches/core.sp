@@ -3,9 +3,12 @@
 
 .param vdd=1.8
 
-* supply, enabled, core loop closed (V2 to V2G)
+* supply, enabled, core loop closed (V2 to V2G); the copies' drains held where the buffer holds
+* them, R7 and R8 left to VSS alone
 vdd vdd 0 dc {vdd}
-xcore vdd 0 vdd v1 v2 v2 v5 vx v6 ve1 vr_core
+xcore vdd 0 vdd v1 v2 v2 v5 vx v6 ve1 v7 v8 vza vzb vcp vr_core
+vv7 v7 0 dc 0.95
+vv8 v8 0 dc 1.1
 
 * corner temperature as a node, for kT/q
 btemp temp 0 v=temper
@@ -15,6 +18,7 @@ rtemp temp 0 1meg
 * The kit's res_xhigh_po can settle at a false operating point, and the zero-current state is a
 * solution too, so the solver starts from the conducting state and the checks below confirm it.
 .nodeset v(v5)=0.68 v(v6)=0.68 v(vx)=0.45 v(xcore.vy)=0.45 v(ve1)=0.63 v(v2)=0.8 v(v1)=0.8
++ v(vcp)={vdd-1.2}
 
 .control
 op

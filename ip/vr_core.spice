@@ -66,7 +66,7 @@ xmp8c_6 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 
 xmbd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb VCP RBB VDD sky130_fd_pr__res_xhigh_po w=0.35 l=240
 xmbe RBB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb VCP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmcb VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gate capacitor, about 1 pF to VDD
 
 * NMOS voltage mirror, cross-coupled, unit W 32 L 8 at 2.3 nA/um
 * Weak inversion, beyond row n-tt-L8-g28 (nfet_01v8_lvt_tt): VGS near 0.35 V fits the 1.62 V stack.

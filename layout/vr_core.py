@@ -12,17 +12,31 @@ import gdstk
 MOS = {
     "Mp1": ("V1", "V1", "VDD", 32, 4, 2),
     "Mp2": ("V2", "V1", "VDD", 32, 4, 2),
-    "Mp3": ("V3", "V2G", "VDD", 160, 4, 10),
-    "Mp4": ("V4", "V2G", "VDD", 160, 4, 10),
-    "Mp5": ("V5", "V2G", "VDD", 384, 2, 6),
-    "Mp6": ("V6", "V2G", "VDD", 384, 2, 6),
+    "Mp3": ("P3", "V2G", "VDD", 160, 4, 10),
+    "Mp4": ("P4", "V2G", "VDD", 160, 4, 10),
+    "Mp5": ("P5", "V2G", "VDD", 384, 2, 6),
+    "Mp6": ("P6", "V2G", "VDD", 384, 2, 6),
+    "Mp7": ("P7", "V2G", "VDD", 64, 2, 1),
+    "Mp8": ("P8", "V2G", "VDD", 384, 2, 6),
+    "Mp3c": ("V3", "VCP", "P3", 3, 0.5, 1),
+    "Mp4c": ("V4", "VCP", "P4", 3, 0.5, 1),
+    "Mp5c": ("V5", "VCP", "P5", 18, 0.5, 6),
+    "Mp6c": ("V6", "VCP", "P6", 18, 0.5, 6),
+    "Mp7c": ("V7", "VCP", "P7", 3, 0.5, 1),
+    "Mp8c": ("V8", "VCP", "P8", 18, 0.5, 6),
+    "Mbd": ("VCP", "VCP", "VDD", 1, 8, 1),
+    "Mcb": ("VDD", "VCP", "VDD", 10, 12, 1),
     "Mn1": ("V1", "V4", "VX", 32, 8, 2),
     "Mn2": ("V2", "V3", "VY", 32, 8, 2),
     "Mn3": ("V3", "V3", "VX", 160, 8, 10),
     "Mn4": ("V4", "V4", "VY", 160, 8, 10),
+    "Mbe": ("RBB", "EN", "VSS", 0.42, 1, 1),
     "Mpd1": ("V1", "EN", "VDD", 0.42, 1, 1),
     "Mpd2": ("V2G", "EN", "VDD", 0.42, 1, 1),
 }
+# PMOS; NMOS of the low-threshold kind (the other NMOS are nfet_01v8)
+PMOS = {name for name in MOS if name.startswith("Mp")} | {"Mbd", "Mcb"}
+LVT = {"Mn1", "Mn2", "Mn3", "Mn4"}
 
 # res_xhigh_po: end A, end B, W, unit length, units in series
 RES = {
@@ -31,6 +45,9 @@ RES = {
     "R6A": ("V6", "VY", 5.73, 97.011, 6),
     "R5B": ("VX", "VSS", 5.73, 98.035, 10),
     "R6B": ("VY", "VSS", 5.73, 98.035, 10),
+    "R7": ("VZA", "VSS", 5.73, 118.26, 6),
+    "R8": ("VZB", "VSS", 5.73, 118.26, 6),
+    "Rb": ("VCP", "RBB", 0.35, 120, 2),
 }
 
 # Emitters of the 3 x 3 pnp array, Q2 at the centre
@@ -39,20 +56,23 @@ PNP_EMITTER = [["VE1", "VE1", "VE1"], ["VE1", "V5", "VE1"], ["VE1", "VE1", "VE1"
 
 # Transistor rows (pairs, then unmatched devices) and resistor groups, left to right
 ROWS = {
-    "Mn1/Mn2": [("Mn1", "Mn2")],
+    "Mn1/Mn2": [("Mn1", "Mn2"), ("Mbe",)],
     "Mn3/Mn4": [("Mn3", "Mn4")],
-    "Mp1/Mp2": [("Mp1", "Mp2"), ("Mpd1",), ("Mpd2",)],
+    "Mp1/Mp2": [("Mp1", "Mp2"), ("Mpd1",), ("Mpd2",), ("Mbd",), ("Mcb",)],
     "Mp3/Mp4": [("Mp3", "Mp4")],
-    "Mp5/Mp6": [("Mp5", "Mp6")],
+    "Mp5/Mp6": [("Mp5", "Mp6", "Mp8", "Mp7")],
+    "cascodes": [("Mp5c", "Mp6c", "Mp8c"), ("Mp3c",), ("Mp4c",), ("Mp7c",)],
 }
-RES_GROUPS = [("R1", "R5A", "R6A", "R5B", "R6B")]
+# R7/R8 beside R5/R6 and R1 in one common-centroid array; Rb apart
+RES_GROUPS = [("R1", "R5A", "R6A", "R5B", "R6B", "R7", "R8"), ("Rb",)]
 
 # Floorplan: bands bottom to top, blocks left to right
-FLOORPLAN = [["resistors"], ["pnp", "Mn1/Mn2", "Mp1/Mp2"], ["Mn3/Mn4"], ["Mp3/Mp4", "Mp5/Mp6"]]
+FLOORPLAN = [["resistors"], ["pnp", "Mn1/Mn2", "Mp1/Mp2"], ["Mn3/Mn4", "cascodes"], ["Mp3/Mp4", "Mp5/Mp6"]]
 
-PORTS = ["VDD", "VSS", "EN", "V1", "V2", "V2G", "V5", "VX", "V6", "VE1"]
+PORTS = ["VDD", "VSS", "EN", "V1", "V2", "V2G", "V5", "VX", "V6", "VE1", "V7", "V8", "VZA", "VZB", "VCP"]
 PROBED = ["VY"]
-TRUNKS = ["VSS", "VDD", "EN", "V1", "V2", "V2G", "V3", "V4", "V5", "V6", "VX", "VY", "VE1"]
+TRUNKS = ["VSS", "VDD", "EN", "V1", "V2", "V2G", "VCP", "P3", "P4", "P5", "P6", "P7", "P8", "V3", "V4",
+          "V5", "V6", "V7", "V8", "VX", "VY", "VE1", "VZA", "VZB", "RBB"]
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -149,7 +169,7 @@ def island(drawing, x, name, pmos, dummy_net=None):
     total = 2 * EXT + nf * length + (nf - 1) * EXT
     drawing.rect("diff", x, 0, x + total, wf)
     drawing.rect("psdm" if pmos else "nsdm", x - TAP_SPACE // 2, -125, x + total + TAP_SPACE // 2, wf + 125)
-    if not pmos:
+    if name in LVT:
         drawing.rect("lvtn", x - 180, -180, x + total + 180, wf + 180)
     lines = []
 
@@ -201,7 +221,7 @@ def islands_of(name):
 def mos_row(name):
     drawing = Drawing(name)
     groups = ROWS[name]
-    pmos = name.startswith("Mp")
+    pmos = groups[0][0] in PMOS
     bulk, tap_type = ("VDD", "nsdm") if pmos else ("VSS", "psdm")
     order, height = [], 0
     for group in groups:
@@ -289,7 +309,7 @@ def res_array():
             drawing.rect("li", x, y0, x + width, y1)
         for y0, y1 in ((length, length + 2020), (-2020, 0)):
             drawing.rect("met1", x + 20, y0, x + width - 20, y1)
-            for cx in range(x + 200, x + width - 370, 360):
+            for cx in range(x + 200, x + width - 370, 360) if width > 570 else [x + width // 2 - 85]:
                 drawing.column("mcon", cx + 85, y0 + 100, y1 - 100, 170, 360)
         middle = x + width // 2
         if name:
@@ -474,8 +494,8 @@ def schematic_positions(text, kit_cell=None):
     """Drawn centres of each instance of the schematic vr_core in um, the core's bounding box, and
     the drawn device (a name of the tables above, or "pnp EMITTER") that each instance is.
 
-    A drawn device of the tables above is the instance x<name> (Mp3 -> xmp3) or the instances
-    x<name>_1, x<name>_2, ...: one instance takes the centres of all its fingers or units, several
+    A drawn device of the tables above is the instance x<name> (Mp3 -> xmp3), or the instances
+    x<name>_1, x<name>_2, ..., or x<name>a, x<name>b, ... (series units): one instance takes the centres of all its fingers or units, several
     take one island each, in their number's order from left to right. The pnp cells go to the
     instances of the fixed pnp by their emitter net, in name order, row by row from the bottom left.
     A schematic device that is not drawn, or drawn with another size, is an error.
@@ -506,7 +526,9 @@ def schematic_positions(text, kit_cell=None):
             continue
         base = "x" + name.lower()
         instances = [i for i in devices if i == base] or sorted(
-            (i for i in devices if i.startswith(base + "_") and i[len(base) + 1:].isdigit()), key=number)
+            (i for i in devices if i.startswith(base + "_") and i[len(base) + 1:].isdigit()), key=number) or sorted(
+            i for i in devices if i.startswith(base) and len(i) == len(base) + 1 and i[-1].isalpha()
+            and i not in [f"x{n.lower()}" for n in list(MOS) + list(RES)])
         if not instances:
             raise ValueError(f"{name} is drawn but has no instance {base} or {base}_N in the schematic")
         drawn_size = MOS[name][3] if name in MOS else RES[name][3] * RES[name][4]
