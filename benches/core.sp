@@ -18,7 +18,9 @@ rtemp temp 0 1meg
 * The kit's res_xhigh_po can settle at a false operating point, and the zero-current state is a
 * solution too, so the solver starts from the conducting state and the checks below confirm it.
 .nodeset v(v5)=0.68 v(v6)=0.68 v(vx)=0.45 v(xcore.vy)=0.45 v(ve1)=0.63 v(v2)=0.8 v(v1)=0.8
-+ v(vcp)={vdd-1.2}
++ v(vcp)={vdd-1.2} v(xcore.v3)=0.9 v(xcore.v4)=0.9
++ v(xcore.p3)={vdd-0.25} v(xcore.p4)={vdd-0.25} v(xcore.p5)={vdd-0.25} v(xcore.p6)={vdd-0.25}
++ v(xcore.p7)={vdd-0.25} v(xcore.p8)={vdd-0.25}
 
 .control
 op

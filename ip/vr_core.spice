@@ -66,7 +66,11 @@ xmp8c_6 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 
 xmbd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb VCP RBB VDD sky130_fd_pr__res_xhigh_po w=0.35 l=240
 xmbe RBB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcb VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gate capacitor, about 1 pF to VDD
+* VCP's tie to VDD, two fingers of the cell's W 16 L 4 as PMOS capacitors (gate on VCP; source,
+* drain and body at VDD), so the core's layout draws them as it draws the mirror. Their channel is
+* inverted at VSG = Vb: 0.42 pF a finger at tt (.ac), 0.85 pF against the 1.0 pF MIM it replaces.
+xmcb_1 VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcb_2 VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * NMOS voltage mirror, cross-coupled, unit W 32 L 8 at 2.3 nA/um
 * Weak inversion, beyond row n-tt-L8-g28 (nfet_01v8_lvt_tt): VGS near 0.35 V fits the 1.62 V stack.
@@ -89,21 +93,21 @@ xq1g VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq1h VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT resistor and folded dividers, res_xhigh_po W 5.73 (about 353 Ohm/um)
-* R1 52.45 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S/R1 = 10.48 sits between the ratio that
-* is flat in ngspice, which drops the resistor TC, and the one that is flat with the card's tc1 and
-* tc2 (benches/tc_card.py), a little nearer the card's: over 0 to 100 C at tt the drawn core tilts
-* by -1.19 mV in ngspice and +2.98 mV with the card, and a mismatch sample's own tilt (sigma about
-* 1 mV, tc bench) then stays inside 60 ppm/C in ngspice (59.5 ppm/C worst of 30 samples at tt). The
-* card's worst corner, ss_cold, read 57.2 ppm/C with the buffer before its gate filter and reads
-* 63.1 with it, over the 60 of its row (signoff/pending). At S/R1 = 10.61 the tilts were -0.0 and
-* +4.0 mV: the card's row missed.
-* With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 204.7 k and R5B 345.2 k give IREF = 2.0 uA,
-* VOUT within 1 mV of 0.600 V at tt on the drawn core, and VX = 0.49 V (0.52 V cold). W 5.73 gives
-* sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
-xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=148.74   $ 52.45 kOhm
-xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm
+* R1 51.95 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S = R5A + R5B, and S/R1 = 10.72 sets the
+* tilt. ngspice drops the body TC of res_xhigh_po; the kit's two readings of it (benches/tc_card.py)
+* tilt the same die +4.5 mV (continuous card) and +2.5 mV (reference instance) more over 0 to 100 C
+* at tt, +4.8 and +2.4 mV at ss_cold. S/R1 is set so that the nominal die holds 60 ppm/C at every
+* corner in ngspice and at both readings, with the card at ss_cold the binding one: tilts -1.27,
+* +3.20 and +1.18 mV at tt, 56.0 ppm/C with the card at ss_cold (schematic). A die's own tilt
+* (sigma 1.1 mV over 30 samples in ngspice) then leaves one sample of 30 over 60 ppm/C in ngspice;
+* no S/R1 holds both (doc/design-notes.md, Core).
+* With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 211.5 k and R5B 345.2 k give IREF = 2.0 uA
+* and VOUT within 1 mV of 0.600 V at tt (R5A sets the level once R1 sets S/R1), and VX = 0.48 V
+* at tt (func bench, schematic). W 5.73 gives sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
+xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=147.30   $ 51.95 kOhm
+xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=600.00   $ 211.5 kOhm
 xr5b VX VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
-xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm
+xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=600.00   $ 211.5 kOhm
 xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
 
 * R7 and R8 for the buffer, six units each, drawn in the divider array
