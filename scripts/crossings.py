@@ -44,12 +44,23 @@ class Run:
         return found
 
 
+def corner_tables(config=ROOT / CONFIG):
+    """[[corner]] tables of a configuration and the files it includes, includes first, each with
+    whether it comes from a locked limits file (the specification's corners)."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text(encoding="utf-8"))
+    tables = corner_tables(ROOT / data["include"]) if data.get("include") else []
+    locked = config.name.endswith(".limits.toml")
+    return tables + [(corner, locked) for corner in data.get("corner", [])]
+
+
 def crossing_corners(config=ROOT / CONFIG):
-    """The corners that the crossings configuration defines itself, in its order."""
-    data = tomllib.loads(Path(config).read_text(encoding="utf-8"))
-    corners = [corner["name"] for corner in data.get("corner", [])]
+    """The crossings: the corners of the configuration and its includes beyond the specification's
+    own (those of the locked limits file), in their order. Two of them are corners of the project's
+    configuration, which CI runs; the others only this configuration has."""
+    corners = [corner["name"] for corner, locked in corner_tables(config) if not locked]
     if not corners:
-        raise CrossingsError(f"{config} defines no corner")
+        raise CrossingsError(f"{config} defines no crossing")
     return corners
 
 
@@ -116,8 +127,7 @@ def document(runs, corners, benches):
              "for each bench and crossing). Rows are those of signoff/vetref.toml, judged by signoff at the crossing; "
              "mismatch rows are left out (--samples 0).", "",
              "| crossing | process | VDD (V) | temperature (C) | resistors and capacitors |", "|---|---|---|---|---|"]
-    data = tomllib.loads((ROOT / CONFIG).read_text(encoding="utf-8"))
-    for corner in data["corner"]:
+    for corner, _ in corner_tables(ROOT / CONFIG):
         if corner["name"] in corners:
             lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'nominal')} |")
     misses = [(run, miss) for run in runs for miss in run.misses]

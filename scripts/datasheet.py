@@ -17,7 +17,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold_lv", "ff_cold_hv")
 BEGIN = "<!-- rows: written by scripts/datasheet.py (make datasheet); do not edit by hand -->"
 END = "<!-- end of rows -->"
 # Other tables spliced in from files: (begin marker, end marker, option)
@@ -137,8 +137,8 @@ def number(value):
 
 
 def table(rows, values, figures):
-    lines = ["| row | limit | tt | ss_cold | ff_hot | samples | comes from | state |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | samples | comes from | state |",
+             "|" + "---|" * (len(CORNERS) + 5)]
     for row in rows:
         entries = values.get(row["name"], [])
         if not entries and row["figure"] in figures:

@@ -62,11 +62,13 @@ def test_the_configuration_defines_the_crossings():
     corners = crossings.crossing_corners()
     assert "ss_cold_hv" in corners and "fs_hot_hv" in corners
     assert not {"tt", "ss_cold", "ff_hot"} & set(corners)
+    # the two crossings that the project's configuration holds as corners are crossings too
+    assert {"sf_cold_lv", "ff_cold_hv"} <= set(corners) and len(corners) == len(set(corners)) == 9
 
 
 def test_a_configuration_without_corners_fails(tmp_path):
     empty = tmp_path / "empty.toml"
-    empty.write_text('include = "signoff/vetref.toml"\n')
+    empty.write_text('include = "signoff/vetref.limits.toml"\n')
     with pytest.raises(crossings.CrossingsError):
         crossings.crossing_corners(empty)
 
