@@ -661,9 +661,13 @@ def drawn_split(devices, layout):
     """Instances of the schematic vr_core that the drawing has (by the layout's tables and its pnp
     array) and those it has not, each sorted."""
     names = [n.lower() for n in list(layout.MOS) + list(layout.RES)]
+    exact = {"x" + n for n in names}
     drawn, undrawn = [], []
     for inst, (_, model, _) in devices.items():
-        if PNP.match(model) or any(inst == "x" + n or re.fullmatch(rf"x{re.escape(n)}_\d+", inst) for n in names):
+        # x<name>, x<name>_N, or a series unit x<name>a, x<name>b, ... that is not itself a drawn name
+        if PNP.match(model) or inst in exact or any(
+                re.fullmatch(rf"x{re.escape(n)}_\d+", inst) or re.fullmatch(rf"x{re.escape(n)}[a-z]", inst)
+                for n in names):
             drawn.append(inst)
         else:
             undrawn.append(inst)

@@ -317,3 +317,14 @@ def test_leak_slopes_from_a_later_probe_of_fewer_devices():
     hot["vsp0_0#branch"] = +3e-12      # ...which leaves through the source
     slopes = gradient.leak_slopes(cold, hot, devices, [1], [devices[1]], 0, 1)
     assert slopes["b"] == pytest.approx((0.0, -3e-12, 3e-12))
+
+
+def test_series_units_by_letter_count_as_drawn():
+    layout = types.SimpleNamespace(MOS={"Mp5": ()}, RES={"R7": (), "R5A": ()})
+    devices = {"xr7a": ([], "sky130_fd_pr__res_xhigh_po", {}), "xr7b": ([], "sky130_fd_pr__res_xhigh_po", {}),
+               "xr5a": ([], "sky130_fd_pr__res_xhigh_po", {}), "xr5b": ([], "sky130_fd_pr__res_xhigh_po", {}),
+               "xmp5_1": ([], "sky130_fd_pr__pfet_01v8", {}), "xmp5c_1": ([], "sky130_fd_pr__pfet_01v8", {})}
+    drawn, undrawn = gradient.drawn_split(devices, layout)
+    assert drawn == ["xmp5_1", "xr5a", "xr7a", "xr7b"]
+    # R5B is no unit of R5A, and a cascode no finger of Mp5
+    assert undrawn == ["xmp5c_1", "xr5b"]
