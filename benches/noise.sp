@@ -49,16 +49,16 @@ ctp tp 0 30p
 * which must follow vr_core by hand. Rb (W 0.35) runs from VCP through its enable switch, whose
 * few kOhm are left in the span from VCP to VSS; at W 0.35 the kit adds a current-crowding term
 * that rbody leaves out (about 8 % more resistance, so that proxy is about 4 % noisier).
-rn1 pn1 0 {rbody(5.73,147.30)}
+rn1 pn1 0 {rbody(5.73,146.32)}
 vn1 pn1 0 0
 fn1 xdut.xana.v6 xdut.xana.ve1 vn1 {noise_on}
-rn2 pn2 0 {rbody(5.73,600.00)}
+rn2 pn2 0 {rbody(5.73,584.67)}
 vn2 pn2 0 0
 fn2 xdut.xana.v5 xdut.xana.vx vn2 {noise_on}
 rn3 pn3 0 {rbody(5.73,980.35)}
 vn3 pn3 0 0
 fn3 xdut.xana.vx 0 vn3 {noise_on}
-rn4 pn4 0 {rbody(5.73,600.00)}
+rn4 pn4 0 {rbody(5.73,584.67)}
 vn4 pn4 0 0
 fn4 xdut.xana.v6 xdut.xana.xcore.vy vn4 {noise_on}
 rn5 pn5 0 {rbody(5.73,980.35)}

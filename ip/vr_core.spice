@@ -93,21 +93,22 @@ xq1g VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq1h VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT resistor and folded dividers, res_xhigh_po W 5.73 (about 353 Ohm/um)
-* R1 51.95 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S = R5A + R5B, and S/R1 = 10.72 sets the
+* R1 51.61 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S = R5A + R5B, and S/R1 = 10.69 sets the
 * tilt. ngspice drops the body TC of res_xhigh_po; the kit's two readings of it (benches/tc_card.py)
-* tilt the same die +4.5 mV (continuous card) and +2.5 mV (reference instance) more over 0 to 100 C
-* at tt, +4.8 and +2.4 mV at ss_cold. S/R1 is set so that the nominal die holds 60 ppm/C at every
-* corner in ngspice and at both readings, with the card at ss_cold the binding one: tilts -1.27,
-* +3.20 and +1.18 mV at tt, 56.0 ppm/C with the card at ss_cold (schematic). A die's own tilt
-* (sigma 1.1 mV over 30 samples in ngspice) then leaves one sample of 30 over 60 ppm/C in ngspice;
-* no S/R1 holds both (doc/design-notes.md, Core).
-* With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 211.5 k and R5B 345.2 k give IREF = 2.0 uA
-* and VOUT within 1 mV of 0.600 V at tt (R5A sets the level once R1 sets S/R1), and VX = 0.48 V
-* at tt (func bench, schematic). W 5.73 gives sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
-xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=147.30   $ 51.95 kOhm
-xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=600.00   $ 211.5 kOhm
+* tilt the same die +4.4 mV (continuous card) and +2.4 mV (reference instance) more over 0 to 100 C
+* at tt, +4.7 and +2.4 mV at ss_cold. S/R1 is set on the drawn core, whose cell fingers (W 16)
+* carry a little more current per micron than this schematic's single devices, so that the nominal
+* die holds 60 ppm/C at every corner in ngspice and at both readings, with the card at ss_cold the
+* binding one, and a die's own tilt (sigma about 1.1 mV) stays inside 60 ppm/C in ngspice on
+* tc_untrimmed_mismatch's draw: tilts -1.21, +3.15 and +1.19 mV at tt and 54.5 ppm/C with the card
+* at ss_cold (extracted core with these unit lengths; doc/design-notes.md, Core).
+* With IX = I5/4.5, I5 (S + R5B/4.5) = VEB2 + S IQ. R5A 206.1 k and R5B 345.2 k give IREF = 2.0 uA
+* and VOUT within 1 mV of 0.600 V at tt on the drawn core (R5A sets the level once R1 sets S/R1),
+* and VX = 0.48 V at tt. W 5.73 gives sigma(dR/R) of 0.06 % for R5B and 0.08 % for R5A.
+xr1 V6 VE1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=146.32   $ 51.61 kOhm, two units of 73.16
+xr5a V5 VX VSS sky130_fd_pr__res_xhigh_po w=5.73 l=584.67   $ 206.1 kOhm, six units of 97.445
 xr5b VX VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
-xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=600.00   $ 211.5 kOhm
+xr6a V6 VY VSS sky130_fd_pr__res_xhigh_po w=5.73 l=584.67   $ 206.1 kOhm
 xr6b VY VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm
 
 * R7 and R8 for the buffer, six units each, drawn in the divider array

@@ -259,9 +259,9 @@ def test_whole_log_without_a_valid_point_fails():
 def test_schematic_core_chains():
     chains = bench.core_chains((ROOT / "ip" / "vr_core.spice").read_text())
     assert [len(chains[name]) for name in ("r1", "r5a", "r5b", "r6a", "r6b")] == [1, 1, 1, 1, 1]
-    assert "l=600.00" in chains["r5a"][0][2]
+    assert "l=584.67" in chains["r5a"][0][2]
     assert "l=980.35" in chains["r5b"][0][2]
-    assert "l=147.30" in chains["r1"][0][2]
+    assert "l=146.32" in chains["r1"][0][2]
 
 
 def test_drawn_core_chains_skip_dummies():

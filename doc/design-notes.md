@@ -254,6 +254,76 @@ that mid code stays where it was: 1.994 mV a code at tt, code 0 at -31.97 mV and
 +29.83 mV about mid code, function_typ 0.754 mV (func bench at tt, extracted core). The model bench
 now reads the unit's length from the netlist, not from a constant of its own.
 
+**The cascoded core tilted 2.1 mV further towards the ngspice side, and 10 of 30 dice missed 60
+ppm/C.** With the cascoded mirror and the copies inside vr_core, at S/R1 = 10.48, the schematic read
+-3.28, -3.43 and -3.09 mV of tilt over 0 to 100 C at tt, ss_cold and ff_hot in ngspice (54.8, 57.4
+and 51.5 ppm/C), and tc_untrimmed_mismatch 103.1 ppm/C worst (sample 17), 10 of 30 over 60; with
+the kit's body TC restored the same die read +1.22, +1.39 and +1.13 mV (continuous card; 21.0, 23.6
+and 19.7 ppm/C) and -0.82, -0.97 and -0.60 mV (reference instance) (`signoff sim build/scratch.toml
+tc` and `tc_card`, each corner, 30 samples, schematic core). The card lies 4.50, 4.82 and 4.22 mV
+above ngspice at the three corners, the reference instance 2.46, 2.46 and 2.49 mV: that share comes
+from VEB2's dependence on the absolute current (VT ln of the resistor's change), which no ratio of
+resistors moves. Fix: R1 1.0 % shorter (147.30 um, 51.95 kOhm) for the tilt and R5A/R6A 3.1 %
+longer (600.00 um, 211.5 kOhm) for the level (S/R1 = 10.72; the level is held by S + R5B/4.5, so
+R5B and VX keep their values): -1.27, -1.42 and -1.07 mV in ngspice (23.3, 26.0 and 20.7 ppm/C),
++3.20, +3.36 and +3.11 mV with the card (53.2, 56.0 and 51.8 ppm/C), +1.18, +1.03 and +1.39 mV
+with the reference instance (22.7, 21.2 and 25.2 ppm/C), VOUT at mid code 0.12 mV from 0.600 V at tt
+(func bench) (same runs after the change, schematic core; the lengths were then moved again for the
+drawn core, below). Trials on the way (benches/tc_card.py alone on copies
+of ip/, ngspice, card and reference at each corner): R1 4 % shorter alone gave +0.61 mV in ngspice
+and 86.7 ppm/C with the card at ss_cold, and VOUT 12.9 mV higher; R1 2.1 % shorter alone gave -1.29
+and +3.40 mV and VOUT 6.6 mV higher, which R5A then took back.
+
+**On the schematic's draw of 30 dice no centring held tc_untrimmed_mismatch and the card's row at
+ss_cold together.** A die's own tilt in ngspice spread from -2.96 to +2.03 mV about the nominal die's
+over the schematic core's 30 samples (sigma 1.11 mV; sample 17 the lowest), so tc_untrimmed_mismatch
+needed the nominal tilt at tt at -0.75 mV or above; the card's reading at ss_cold lies 4.67 mV above
+the ngspice reading at tt, so tc_untrimmed_card needed it at -1.08 mV or below: a gap of 0.33 mV. At
+the centring above every nominal row held at every corner at both readings and sample 17 read 70.0
+ppm/C at tt (the only one of 30 over); with the card 9 of 30 dice missed at tt (82.6 ppm/C worst),
+with the reference instance none (51.3) (tc and tc_card benches, 30 samples, schematic core). Cause:
+a die's tilt sigma against a 4.5 to 4.8 mV disagreement of the readings, inside a 3.6 mV box. The
+drawn core's netlist numbers its devices otherwise, so its 30 samples are another draw, on which the
+window is open (next note). Not fixed: every die at every reading needs half the tilt sigma or a
+slope trim, as the review's T-1 says (open).
+
+**The drawn core sat 4.5 mV below the schematic and tilted 0.36 mV more.** With R1 and R5A/R6A at the
+lengths above, drawn (layout/vr_core.py of commit 0e9cecd) and extracted: function_typ 4.52 mV at tt
+against 0.12 on the schematic, tc tilts -0.91, -1.11 and -0.67 mV in ngspice (20.2, 23.0 and 17.5
+ppm/C), tc_untrimmed_card 57.3, 59.2 and 56.6 ppm/C (0.05 mV from the row at ss_cold), the reference
+instance 26.5, 24.1 and 29.9; tc_untrimmed_mismatch 49.5 ppm/C worst (sample 15, tilt -2.82 mV) and
+tc_card_mismatch 84.2 (10 of 30 over), tc_card_ref_mismatch 50.2 (signoff sim signoff/vetref.toml
+tc and tc_card at each corner, 30 samples, and func at tt, extracted core). V5 was the same and VX
+2.8 mV higher, VZB and VOUT 0.73 % lower (operating points at tt). Cause: the schematic writes Mp1
+to Mp4 and Mn1 to Mn4 as single devices (W 32 and 160) while the layout draws fingers of W 16, which
+carry a little more current per micron, so the cell's share of IREF differs. Fix: the centring taken
+again on the extracted core (its netlist with the resistor units' lengths changed, benches/tc_card.py
+and the func deck alone): R1 0.66 % shorter (146.32 um, two units of 73.16) and R5A/R6A 2.55 %
+shorter (584.67 um, six units of 97.445): tilts -1.21, -1.41 and -0.96 mV in ngspice (23.6, 26.5 and
+20.6 ppm/C), +3.15, +3.27 and +3.12 with the card (52.5, 54.5 and 51.9), +1.19, +0.99 and +1.44 with
+the reference instance (22.5, 20.3 and 25.8), function_typ 0.18 mV and tp_vbe_error 0.15 mV at tt.
+On the extracted draw the lowest die then sits about 0.29 mV lower, about 54 ppm/C (an estimate from
+the nominal's move; not run, since the core is not yet drawn at these lengths).
+**A 1 K gradient across the drawn core moves VOUT 0.95 to 1.15 mV along x, with the copies placed
+common-centroid with Mp5/Mp6.** Gradient bench at tt, ss_cold and ff_hot (schematic core at the
+drawn core's positions; Mp7/Mp8, the cascodes, the VCP bias and R7/R8 are not drawn yet and stand at
+the centroid of Mp5/Mp6's fingers or of the dividers' units, so the figure is printed as provisional
+and no row reads it): along x 1.03/1.08 mV (card/reference reading) at tt, 1.10/1.15 at ss_cold,
+0.90/0.95 at ff_hot; along y 0.01 to 0.16 mV. Cause: every PMOS on V2G moves VOUT by tens of mV per
+kelvin of its own temperature (tt: Mp3 +24.2, Mp4 -26.8, Mp5 +10.7, Mp6 -30.3, Mp7 -2.3, Mp8 +24.6
+mV/K), which adds to nothing when all of them share one temperature (+0.004 mV/K heated at once), but
+Mp3/Mp4 (-2.6 mV/K together) sit 0.42 K below Mp5 to Mp8 (+2.6 mV/K together) along x, the width
+between their two blocks in the top band: 1.1 mV. With the core drawn again (copies common-centroid
+with Mp5/Mp6, R7/R8 in the divider array, layout/vr_core.py of commit 0e9cecd) the row is met with
+every device at its drawn position: 0.84/0.89 mV along x at tt and 0.73/0.78 at ff_hot, -0.07 to
++0.07 mV along y (gradient bench, schematic core at the drawn positions); Mp3/Mp4 still sit 0.35 K
+below Mp5 to Mp8 along x and give +0.47 and +0.46 mV of it. Mp3/Mp4 and Mp5 to Mp8 drawn about one
+centroid would leave about 0.1 mV (not made). Every other device over 0.2 mV/K alone is drawn with its partner
+already or must be: Mp1/Mp2 (+9.5/-9.6 mV/K), Q1/Q2 (+11.2/-11.1), Mn1 to Mn4 (3.4 to 3.7),
+R5A/R6A (+2.9/-2.6), R5B/R6B (-4.7/+5.3), R1 (+0.7), R7 (+0.3) and R8 (-1.5) with the dividers, and
+in the buffer, which is not drawn, Mn7/Mn8 (+0.61/-0.62); Mn7c/Mn8c read +0.19/-0.19 (tt, central
+differences over 1 K of each device alone, same runs).
+
 ## Benches
 
 **The start-up bench began each start from a powered operating point.** Its supply source held
@@ -410,6 +480,37 @@ before it (extracted core). Compare two layouts through doc/sensitivity.md, whic
 device at a time, not through two sample sets.
 
 **Noise notes of ngspice landed inside printed numbers.** Fix: ngspice runs line-buffered (stdbuf).
+
+**The gradient bench's probe deck found no operating point once the cascoded core joined it.** One
+deck holds every MOS of the IP alone at its bias (468 copies); with abstol 1e-18 A every branch
+current came out NaN at tt and gmin and source stepping failed (`signoff sim build/scratch.toml
+gradient --corner tt`, schematic core). Cause: a tolerance below what the solver can reach with that
+many devices. Fix: abstol 1e-15 A, a thousandth of the smallest current probed.
+
+**The gradient bench's own check missed a third of a uniform 1 K at ff_hot.** A uniform +1 K given by
+the offsets moved VOUT -0.044 mV against -0.068 mV with the IP simulated at 101 C (the check allows
+0.02 mV), while VOUT, V5 and the drop across R1 agreed at tt and ss_cold; after current sources for
+the leakage change of the 67 MOS that are off, still -0.024 against -0.047 mV (re-centred core).
+First cause: the heads of
+res_xhigh_po keep their own TC in ngspice (tc1 -4.3e-4, tc2 -1.3e-5: -2.7e-3 /K at 100 C), and the
+bench left them at the corner's temperature; they are 0.1 % of a core resistor but 4.6 % of a trim
+unit (l 3.4 um), so the ladder's ratio moved. Fix: each device's heads' change, read from the kit's
+card, folded into its body's length (benches/res_tc.py, head_card and device_factor): -0.029 against
+-0.047 mV at ff_hot after the re-centring (-0.024 without it), still 0.018 mV short. The rest was the
+junctions: a gate shift gives a MOS that is on its drain current back at +1 K, but not the change of
+its drain and source junctions' leakage to the bulk, which at 100 C moved the internal body nodes of
+Mn8c, Mnz and Mn3/Mn4 by 0.5 to 1.2 mV in the true run and not at all by the offsets. Fix: every MOS
+also takes current sources for what its gate shift leaves of each terminal's change, from one more
+probe of the hot devices at their final gates: -0.0475 against -0.0473 mV at ff_hot (gradient bench,
+schematic core).
+
+**The gradient bench's shares of single devices did not add up.** With each device alone 1 K above
+the rest, the shares added to +0.42 mV along y against +0.05 mV for the gradient itself, and the V2G
+PMOS to +1.45 mV/K against +0.004 mV/K heated at once (tt). Cause: one device alone unbalances a
+matched pair by a few millivolts of gate, and the loop's response carries a square term (Mp5 at +1 K
+moved VOUT +10.39 mV, at -1 K -11.13 mV). Fix: a central difference, each device 0.5 K above and
+below the rest; the shares then add to +0.048 against +0.045 mV along y and +1.039 against +1.031 mV
+along x (gradient bench at tt, schematic core).
 
 ## Tables and logic
 
