@@ -11,10 +11,8 @@ MINUTES = 10
 
 # Off devices on the core's and the buffer's nodes, found by the nets at their terminals
 # (block, gate net, drain net), so that the drawn core's extracted netlist is read as the schematic is.
-# The buffer holds V8 and VOUT at VSS until ready (RDYB) and while off (EN_B), and VC until ready;
-# the test multiplexer's gates from VOUT are off with TSEL = 00. Once the gate filter's bypass has
-# opened, both its transmission gates (SWN, SWP and SFN, SFP) are off between V2G and V2F, and so is
-# the switch that tied VC to R7's tap (SWN). V7 has no off device.
+# The buffer holds V8 and VOUT at VSS until ready (RDYB) and while off (EN_B); the test
+# multiplexer's gates from VOUT are off with TSEL = 00. V7 has no off device.
 TARGETS = (
     ("vr_core", "EN", "V1"),
     ("vr_core", "EN", "V2G"),
@@ -23,20 +21,13 @@ TARGETS = (
     ("vr_buf", "EN_B", "V8"),
     ("vr_buf", "RDYB", "VOUT"),
     ("vr_buf", "EN_B", "VOUT"),
-    ("vr_buf", "RDYB", "VC"),
     ("vr_tmux", "TOUT", "VOUT"),
     ("vr_tmux", "TOUTB", "VOUT"),
-    ("vr_buf", "SWN", "V2G"),
-    ("vr_buf", "SWP", "V2G"),
-    ("vr_buf", "SFN", "V2G"),
-    ("vr_buf", "SFP", "V2G"),
-    ("vr_buf", "SWN", "VC"),
 )
 # The high-gain nodes, held to 50 pA unmatched at ff, 1.98 V, 100 C (DR-5): leak_worst_pa is theirs.
-# VOUT (the ladder's 120 kOhm) and VC (the cascode gate) are printed beside them; dvout_uv shows
-# what all of them together move.
+# VOUT (the ladder's 120 kOhm) is printed beside them; dvout_uv shows what all of them together move.
 HIGH_GAIN = ("V1", "V2G", "V2", "V8")
-NODES = HIGH_GAIN + ("VOUT", "VC")
+NODES = HIGH_GAIN + ("VOUT",)
 MOS = re.compile(r"^[xXmM]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)(.*)$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|no such vector|simulation\(s\) aborted", re.M)

@@ -40,9 +40,9 @@ LVT = {"Mn1", "Mn2", "Mn3", "Mn4"}
 
 # res_xhigh_po: end A, end B, W, unit length, units in series
 RES = {
-    "R1": ("V6", "VE1", 5.73, 73.65, 2),
-    "R5A": ("V5", "VX", 5.73, 100.0, 6),
-    "R6A": ("V6", "VY", 5.73, 100.0, 6),
+    "R1": ("V6", "VE1", 5.73, 73.16, 2),
+    "R5A": ("V5", "VX", 5.73, 97.445, 6),
+    "R6A": ("V6", "VY", 5.73, 97.445, 6),
     "R5B": ("VX", "VSS", 5.73, 98.035, 10),
     "R6B": ("VY", "VSS", 5.73, 98.035, 10),
     "R7": ("VZA", "VSS", 5.73, 118.26, 6),
@@ -59,15 +59,16 @@ ROWS = {
     "Mn1/Mn2": [("Mn1", "Mn2"), ("Mbe",)],
     "Mn3/Mn4": [("Mn3", "Mn4")],
     "Mp1/Mp2": [("Mp1", "Mp2"), ("Mpd1",), ("Mpd2",), ("Mbd",), ("Mcb",)],
-    "Mp3/Mp4": [("Mp3", "Mp4")],
-    "Mp5/Mp6": [("Mp5", "Mp6", "Mp8", "Mp7")],
+    # the whole PMOS mirror about one centroid: Mp3/Mp4 apart from Mp5 to Mp8 moved VOUT 0.5 mV
+    # in a 1 K gradient along x (gradient bench)
+    "Mp3/Mp8": [("Mp5", "Mp6", "Mp8", "Mp7", "Mp3", "Mp4")],
     "cascodes": [("Mp5c", "Mp6c", "Mp8c"), ("Mp3c",), ("Mp4c",), ("Mp7c",)],
 }
 # R7/R8 beside R5/R6 and R1 in one common-centroid array; Rb apart
 RES_GROUPS = [("R1", "R5A", "R6A", "R5B", "R6B", "R7", "R8"), ("Rb",)]
 
 # Floorplan: bands bottom to top, blocks left to right
-FLOORPLAN = [["resistors"], ["pnp", "Mn1/Mn2", "Mp1/Mp2"], ["Mn3/Mn4", "cascodes"], ["Mp3/Mp4", "Mp5/Mp6"]]
+FLOORPLAN = [["resistors"], ["pnp", "Mn1/Mn2", "Mp1/Mp2", "cascodes"], ["Mn3/Mn4"], ["Mp3/Mp8"]]
 
 PORTS = ["VDD", "VSS", "EN", "V1", "V2", "V2G", "V5", "VX", "V6", "VE1", "V7", "V8", "VZA", "VZB", "VCP"]
 PROBED = ["VY"]

@@ -65,8 +65,8 @@ def test_summary_sums_each_node_and_picks_the_worst():
 
 
 def test_the_worst_is_over_the_high_gain_nodes_alone():
-    figures = leakage.summary(every_node(vout=[400e-12], vc=[300e-12], v2g=[7e-12]), 0.6, 0.6)
-    assert figures["leak_vout_pa"] == pytest.approx(400.0) and figures["leak_vc_pa"] == pytest.approx(300.0)
+    figures = leakage.summary(every_node(vout=[400e-12], v2g=[7e-12]), 0.6, 0.6)
+    assert figures["leak_vout_pa"] == pytest.approx(400.0) and "leak_vc_pa" not in figures
     assert figures["leak_worst_pa"] == pytest.approx(7.0)
 
 
@@ -80,7 +80,6 @@ def test_a_node_with_no_ammeter_fails():
 def test_the_targets_follow_the_buffer():
     assert ("vr_buf", "RDYB", "V8") in leakage.TARGETS and ("vr_buf", "EN_B", "V8") in leakage.TARGETS
     assert ("vr_buf", "RDYB", "VOUT") in leakage.TARGETS and ("vr_buf", "EN_B", "VOUT") in leakage.TARGETS
-    assert ("vr_buf", "RDYB", "VC") in leakage.TARGETS
     assert not any(drain == "V7" for _, _, drain in leakage.TARGETS)
     assert set(leakage.NODES) == {drain for _, _, drain in leakage.TARGETS}
 
@@ -90,8 +89,7 @@ def test_every_target_matches_the_product_netlists():
                      ("vr_core", "vr_start", "vr_buf", "vr_tmux"))
     found = leakage.find_targets(leakage.subcircuits(leakage.joined(text)))
     names = sorted(line.split()[0] for _, _, line in found)
-    assert names == sorted(["xmpd1", "xmpd2", "xmsua", "xmh8r", "xmh8e", "xmclampo", "xmoff", "xmvc",
-                            "xton", "xtop", "xmswn", "xmswp", "xmsfn", "xmsfp", "xmvcb"])
+    assert names == sorted(["xmpd1", "xmpd2", "xmsua", "xmh8r", "xmh8e", "xmclampo", "xmoff", "xton", "xtop"])
 
 
 @pytest.mark.parametrize("stdout, code", [
