@@ -66,7 +66,11 @@ xmp8c_6 V8 VCP P8 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 
 xmbd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb VCP RBB VDD sky130_fd_pr__res_xhigh_po w=0.35 l=240
 xmbe RBB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb VCP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* VCP's tie to VDD, two fingers of the cell's W 16 L 4 as PMOS capacitors (gate on VCP; source,
+* drain and body at VDD), so the core's layout draws them as it draws the mirror. Their channel is
+* inverted at VSG = Vb: 0.42 pF a finger at tt (.ac), 0.85 pF against the 1.0 pF MIM it replaces.
+xmcb_1 VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcb_2 VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * NMOS voltage mirror, cross-coupled, unit W 32 L 8 at 2.3 nA/um
 * Weak inversion, beyond row n-tt-L8-g28 (nfet_01v8_lvt_tt): VGS near 0.35 V fits the 1.62 V stack.

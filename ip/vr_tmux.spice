@@ -7,12 +7,11 @@
 * The copies take the drawn core's fingers: Mp5 as six W 64 L 2 units, and the cell's IX (Mp1 +
 * Mp3, W 192 L 4 in all) as twelve W 16 L 4 fingers. A single W 384 device carries about 1.7 % less
 * current per micron than W 64 units at the same gate voltage, and IREF's copy sets Q3's current.
-* vr_analog ties this block's V2G port to the buffer's filtered line V2F, equal to V2G at DC.
-* The copies' gates sit on V2R, a local copy of V2F (below), not on V2F: when the drain switches
-* open, the copies' drains rise from V5R to VDD and their gate-drain overlap moved V2F 18 mV at tt,
-* which decays with the filter (tau = Rg C, about 35 us) and kept VOUT off for 263 us. V2R takes
+* The copies' gates sit on V2R, a local copy of the core's gate line V2G (below), not on V2G: when
+* the drain switches open, the copies' drains rise from V5R to VDD, and their gate-drain overlap
+* moved the buffer's former filtered gate line 18 mV at tt and kept VOUT off for 263 us. V2R takes
 * that step instead (23 mV at ss, 0 C with Md as one W 64 L 4 unit, back within 1 mV about 10 us
-* later), and V2F does not see it.
+* later), and V2G does not see it.
 xmr5_1 PR5 V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ copy of Mp5, six units
 xmr5_2 PR5 V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmr5_3 PR5 V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -50,24 +49,25 @@ xr5ar V5R VXR VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm, as
 xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm, as R5B
 
 * V2R, the copies' own gate line
-* Mu on V2F feeds a cascoded NMOS mirror 1 : 1 that draws the same current out of Md,
-* diode-connected and equal to Mu, so V2R = V2F at DC and is driven from 1/gm of Md. Runs at every
-* TSEL: switched, Mu would move charge onto V2F as the copies did.
+* Mu on V2G feeds a cascoded NMOS mirror 1 : 1 that draws the same current out of Md,
+* diode-connected and equal to Mu, so V2R = V2G at DC and is driven from 1/gm of Md. Runs at every
+* TSEL: switched, Mu would move charge onto V2G as the copies did.
 * Mu and Md: three W 64 L 4 units each (768 um2). Their mismatch goes straight onto V2R: at one
 * unit (0.52 mV sigma for the pair) it was the larger part of the replica's mismatch; three units
-* bring it near 0.30 mV. Six units (0.21 mV) put six times Mu's gate-drain overlap from V2F onto
-* ND, which is referred to VSS: supply_step 10.4 mV at ff_hot against 10 (psrr_band 24.7 dB), and
-* 14.3 uA of supply current there. L stays 4: at ss, 0 C a W 64 unit's current rises 0.59 % from
+* bring it near 0.30 mV. Six units (0.21 mV) put six times Mu's gate-drain overlap from the gate
+* line onto ND, which is referred to VSS: supply_step 10.4 mV at ff_hot against 10 (psrr_band
+* 24.7 dB, before the mirror's cascodes), and 14.3 uA of supply current there. L stays 4: at ss, 0 C a W 64 unit's current rises 0.59 % from
 * 0.52 to 0.96 V of VSD at L 4, but 4.9 % at L 8 and 3.5 % at L 6 (the kit's bins above L 4), and
 * Mu and Md sit at unequal VSD (0.78 and 0.96 V at ss, 0 C, 1.62 V); with L 8 V2R came out 2.4 mV
 * high. At L 2 the same VSD difference left V2R 0.77 mV high.
 * The mirror: lvt NMOS, so that NM and NB sit about 0.14 V lower than with nfet_01v8 (0.37 against
 * 0.51 V at ss, 0 C, 1.62 V). That gives the cascode mnb 0.29 V of VDS (0.15 V before) and lowers
-* ND to 0.84 V, which brings Mu's VSD nearer to Md's: V2R 0.13 mV over V2F there (0.35 mV before).
+* ND to 0.84 V, which brings Mu's VSD nearer to Md's: V2R 0.13 mV over its gate line there (0.35 mV
+* before).
 * mna2 and mnb2 W 128 L 8 (their mismatch, about 0.42 mV on V2R at W 16 L 8, falls with the area);
 * mna and mnb W 64 L 8.
 * The current, three times that of one unit, is about 0.38 uA at ss, 0 C (operating point of the
-* func deck with TSEL = 10). Mu's gate-drain overlap is the only capacitance that it adds from V2F
+* func deck with TSEL = 10). Mu's gate-drain overlap is the only capacitance that it adds from V2G
 * to a node referred to VSS.
 xmu_1 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ Mu, three units
 xmu_2 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -80,16 +80,15 @@ xmd_1 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.
 xmd_2 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmd_3 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* Stand-in for the copies' capacitance on V2F
-* The idle copies were part of V2F's capacitance to VDD (5.49 pF at ss, 0 C, 1.62 V: 0.465 pF for
-* a W 64 L 2 unit and 0.225 pF for a W 16 L 4 finger with source, drain and body at VDD, AC at the
-* operating point). Without them supply_step read 14.2 mV at ff_hot (psrr_band 21.9 dB). Mu's own
-* gate now gives V2F 2.20 pF (0.734 pF a unit in saturation), so the stand-in keeps four W 64 L 2
-* units and eight W 16 L 4 fingers (3.66 pF): V2F holds 5.86 pF, 7 % over the idle copies (6.22 pF
-* with Mu as one unit and the full stand-in). More capacitance on V2F, which sits on V2G during
-* the kick, raises the start-up peak at 100 pF (0.94 % at 6.22 pF, 0.60 % here, 0.36 % at 5.53
-* pF, startup bench at ss, 0 C); less slows the ramp's settling at 10 pF there (37.5, 39.1 and
-* 40.4 us, against 40).
+* Stand-in for the copies' capacitance on the gate line
+* The idle copies were part of the gate line's capacitance to VDD (5.49 pF at ss, 0 C, 1.62 V:
+* 0.465 pF for a W 64 L 2 unit and 0.225 pF for a W 16 L 4 finger with source, drain and body at
+* VDD, AC at the operating point). Without them supply_step read 14.2 mV at ff_hot (psrr_band
+* 21.9 dB) with the buffer's former gate filter. Mu's own gate gives 2.20 pF (0.734 pF a unit in
+* saturation), so the stand-in keeps four W 64 L 2 units and eight W 16 L 4 fingers (3.66 pF),
+* 5.86 pF in all. More capacitance on the gate line raises the start-up peak at 100 pF (0.94 % at
+* 6.22 pF, 0.60 % here, 0.36 % at 5.53 pF, startup bench at ss, 0 C, with the filter); less slowed
+* the ramp's settling at 10 pF there (37.5, 39.1 and 40.4 us, against 40).
 xmc5_1 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmc5_2 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmc5_3 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
