@@ -37,7 +37,11 @@ ctp tp 0 30p
 .option reltol=1e-5
 
 .control
-* operating point
+* operating point by gmin stepping from the nodesets
+* Plain Newton's first steps took a kit resistor's body (R8's lowest unit) out of range at ss_cold,
+* an ngspice error that voids the run, although gmin stepping then found the circuit's state; the
+* path changed with as little as the cascode bias's capacitor.
+option noopiter
 op
 let tmp = v(vout)
 set vout_op = $&tmp

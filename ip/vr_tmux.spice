@@ -54,31 +54,40 @@ xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm, as 
 * TSEL: switched, Mu would move charge onto V2G as the copies did.
 * Mu and Md: three W 64 L 4 units each (768 um2). Their mismatch goes straight onto V2R: at one
 * unit (0.52 mV sigma for the pair) it was the larger part of the replica's mismatch; three units
-* bring it near 0.30 mV. Six units (0.21 mV) put six times Mu's gate-drain overlap from the gate
-* line onto ND, which is referred to VSS: supply_step 10.4 mV at ff_hot against 10 (psrr_band
-* 24.7 dB, before the mirror's cascodes), and 14.3 uA of supply current there. L stays 4: at ss, 0 C a W 64 unit's current rises 0.59 % from
-* 0.52 to 0.96 V of VSD at L 4, but 4.9 % at L 8 and 3.5 % at L 6 (the kit's bins above L 4), and
-* Mu and Md sit at unequal VSD (0.78 and 0.96 V at ss, 0 C, 1.62 V); with L 8 V2R came out 2.4 mV
-* high. At L 2 the same VSD difference left V2R 0.77 mV high.
+* bring it near 0.30 mV. Six units (0.21 mV), uncascoded, put six times Mu's gate-drain overlap
+* from the gate line onto ND, which is referred to VSS: supply_step 10.4 mV at ff_hot against 10
+* (psrr_band 24.7 dB, before the mirror's cascodes), and 14.3 uA of supply current there. L stays 4:
+* at ss, 0 C a W 64 unit's current rises 0.59 % from 0.52 to 0.96 V of VSD at L 4, but 4.9 % at L 8
+* and 3.5 % at L 6 (the kit's bins above L 4); uncascoded, Mu and Md sat at unequal VSD (0.78 and
+* 0.96 V at ss, 0 C, 1.62 V), and with L 8 V2R came out 2.4 mV high.
 * The mirror: lvt NMOS, so that NM and NB sit about 0.14 V lower than with nfet_01v8 (0.37 against
-* 0.51 V at ss, 0 C, 1.62 V). That gives the cascode mnb 0.29 V of VDS (0.15 V before) and lowers
-* ND to 0.84 V, which brings Mu's VSD nearer to Md's: V2R 0.13 mV over its gate line there (0.35 mV
-* before).
+* 0.51 V at ss, 0 C, 1.62 V). That gives the cascode mnb 0.29 V of VDS (0.15 V before) and leaves
+* Mu's cascode 0.5 V of VSD above ND there.
 * mna2 and mnb2 W 128 L 8 (their mismatch, about 0.42 mV on V2R at W 16 L 8, falls with the area);
 * mna and mnb W 64 L 8.
 * The current, three times that of one unit, is about 0.38 uA at ss, 0 C (operating point of the
-* func deck with TSEL = 10). Mu's gate-drain overlap is the only capacitance that it adds from V2G
-* to a node referred to VSS.
-xmu_1 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ Mu, three units
-xmu_2 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmu_3 ND V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* func deck with TSEL = 10).
+xmu_1 PMU V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ Mu, three units
+xmu_2 PMU V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmu_3 PMU V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmna ND ND NM VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ cascode, ND at two VGS
 xmna2 NM NM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58   $ mirror input, 1024 um2 for matching
 xmnb V2R ND NB VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmnb2 NB NM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xmd_1 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ Md, three units as Mu
-xmd_2 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmd_3 V2R V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmd_1 PMD V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ Md, three units as Mu
+xmd_2 PMD V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmd_3 PMD V2R VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* Cascodes of Mu and Md on VCP, one W 3 L 0.5 a unit as in the core
+* Mu's drain then follows VDD, not ND, so its gate-drain overlap no longer ties the core's gate
+* line to a node referred to VSS: the step bench's 10 % step at tt moved VOUT 3.98 mV against 4.47
+* without them, back within 1 mV in 16.1 against 17.0 us (scratch runs). Md takes the same cascode,
+* so that Mu and Md sit at equal VSD, as the replica's copies and the core's Mp5 do.
+xmuc_1 ND VCP PMU VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmuc_2 ND VCP PMU VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmuc_3 ND VCP PMU VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdc_1 V2R VCP PMD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdc_2 V2R VCP PMD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdc_3 V2R VCP PMD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Stand-in for the copies' capacitance on the gate line
 * The idle copies were part of the gate line's capacitance to VDD (5.49 pF at ss, 0 C, 1.62 V:

@@ -744,6 +744,66 @@ residual decides (at most 1e-7 mV); a test holds both cases. model_match 0.141 m
 script took that for a failed simulation. Fix: an exit of 0 or 1 is read, and the figures printed in
 the run's own logs decide; a run that printed none still fails.
 
+## Supply path, copies and noise (third revision)
+
+**noise_floor is missed by about a factor of two, and the copies are not the cause.** noise bench on
+the schematic (`signoff sim build/scratch.toml noise`, the configuration with the schematic core):
+218.3 uVrms at tt, 203.2 at ss_cold and 249.2 at ff_hot against 120 (stretch 60). The split at tt,
+from the same deck with each device's integrated output noise printed (.noise with a summary
+point) and each resistor proxy's share:
+
+| source | uVrms at VOUT, tt | kind |
+|---|---|---|
+| cell Mp1 to Mp4, Mn1 to Mn4 | 163 | thermal, weak inversion |
+| dividers R5A/R5B, R6A/R6B and R1 | 103 | thermal (proxies) |
+| bipolars Q1, Q2 | 77 | 1/f |
+| Mp5, Mp6 and the copies Mp7, Mp8 | 62 | half 1/f |
+| buffer (Mn7, Mn8, follower), R7, R8, R4, trim string | 19 | |
+
+The cell's and the dividers' noise is a VX/VY offset that reaches VOUT through the same gain as
+their mismatch, about 12. The density is flat at about 1 uV/rtHz from 2 to 20 kHz and falls above
+the buffer loop's crossover (27 kHz, pm bench); below 1 kHz the bipolars' and the PMOS 1/f rise,
+and the band up to 100 Hz alone holds 54 uV. Attempts:
+- The copies' gm/ID. Mp8's own noise is 40 uV of the 218. Lowering gm/ID in Mp5 to Mp8 raises
+  their VSG, which V2G shares with the cell: at ss_cold, 1.62 V, V2 sits 0.143 V above VY (Mn2 at
+  the weak-inversion edge of about 0.1 V), so there is 40 mV to give, and degeneration costs the
+  same headroom. The cell's noise does not depend on the mirror's gm, since the loop sets the
+  current error from the offset alone.
+- A slower buffer loop. An extra 13.5 pF and 40 pF on V8 (Cc 27 and 53.5 pF, scratch .noise at tt)
+  read 181 and 148 uVrms; the 1/f part and the band below the crossover stay. A crossover near
+  3.5 kHz would reach 120 at tt, with a settling time constant near 45 us against the 40 us start-up
+  and 20 us step_recovery rows.
+- A gate filter on the copies. Its resistor's kT/C is gained by the copies (about 13 from V2G to
+  VOUT): 21 uV at the gate for 9 pF. This is the former filter's 198 uV.
+By analysis, the white parts scale as 1/I at fixed voltages: 120 uV at ff_hot needs about 4.3 times
+less noise power, so about four times the core's current (near 40 uA against the 14 uA row), or the
+crossover near 3.5 kHz above. The stretch 60 uV is below what the band under 1 kHz holds (83 uV at
+tt, bipolars and PMOS 1/f). noise_floor stays a listed miss.
+
+**The psrr bench was voided at ss_cold once VCP's capacitor became two PMOS fingers.** psrr bench at
+ss_cold, schematic: ngspice printed a range error from R8's lowest unit (its body expression raised
+7.5e285 to a power) during plain Newton's first steps, after which gmin stepping found the circuit's
+state (psrr_100hz 55.5 dB); signoff voids a run on any error. With the MIM of the same value the
+path was clean, and so it was with one finger or with VCP's nodeset 25 mV lower: the path is
+fragile, not the circuit. Fix: the psrr deck takes its operating point by gmin stepping from the
+nodesets (`option noopiter`); the figures are those of the voided run to 0.1 dB at ss_cold, and
+unchanged at tt, ff_hot and sf_cold_lv.
+
+**supply_step and step_recovery miss at ss_cold, where the step leaves the supply range.** step
+bench at ss_cold (`signoff sim build/scratch.toml step --corner ss_cold`, schematic): the step from
+1.62 V moves VOUT 36.0 mV (100 pF) and it comes back within 1 mV only 33.0 us after a step (10 pF);
+from 1.8 and 1.98 V at the same process and temperature, 4.70 mV and 20.3 us. Cause: at 1.458 V, ss,
+0 C the cell has no headroom. VSG of the mirror (0.96 V) plus VX (0.51 V) leaves V2 only 5 mV above
+VY at 1.458 V (operating points at 1.62 and 1.458 V), so the core's current falls and VOUT sits
+79.6 mV low while the supply is there. The former gate filter held the copies' gate for its 35 us
+through the 5 us step, which is how the row was met before (the same hold is T-3's and T-4's fault).
+Attempts: a capacitor from V1 to VDD (two PMOS fingers of W 16 L 4) made the step at tt larger
+(4.64 against 3.98 mV); the mirror in pfet_01v8_lvt (VSG 0.48 against 0.97 V for a W 32 L 4 unit at
+73 nA, ss, 0 C) would give the cell 0.5 V more room, but in a first trial with every mirror device
+changed VOUT came out at 0.500 V, since L 2 and L 4 units no longer keep I5/IX (sizes to be redone
+with the mismatch and leakage budgets). The cell needs about 1.57 V at ss, 0 C, so this case stays a
+listed miss until the mirror moves to a lower-threshold device or VX comes down.
+
 ## Open
 
 **Start-up misses at most crossings** (`make crossings`, doc/crossings.md, extracted core, run after
