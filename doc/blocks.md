@@ -145,6 +145,13 @@ the filter and makes the core's own current independent of VDD instead.
   the resistor body's TC), and the start-up rows at every corner and crossing. The budgets are
   those of the architecture's table.
 
+As built in the schematic, the bias branch is a diode-connected pfet_01v8 (W 1 L 8) fed through
+a res_xhigh_po of W 0.35 L 240 and an enable switch, so VDD - VCP is about 1.22 to 1.26 V and does
+not depend on the core's current. VCP is tied to VDD by two PMOS capacitor fingers of the cell's
+W 16 L 4 (gate on VCP; source, drain and body at VDD), which the core's layout draws as it draws
+the mirror. The replica line's Mu and Md in vr_tmux take cascodes on VCP as well, so that no
+gate-drain overlap ties V2G to a node referred to VSS.
+
 ## Drawn core
 
 layout/vr_core.py draws vr_core from one table of sizes at its top. Each group has its own guard

@@ -804,6 +804,17 @@ changed VOUT came out at 0.500 V, since L 2 and L 4 units no longer keep I5/IX (
 with the mismatch and leakage budgets). The cell needs about 1.57 V at ss, 0 C, so this case stays a
 listed miss until the mirror moves to a lower-threshold device or VX comes down.
 
+**startup_margin misses at ss_cold by 1.7 us on the cascoded core.** startup bench at ss_cold, 10 pF
+(`signoff sim build/scratch.toml startup --corner ss_cold`, schematic): 41.77 us against 40 from the
+ramp (PD release 32.8 us, held start 37.7 us, peaks under 0.001 %); tt 32.3 us and ff_hot 29.3 us.
+The cascode bias is not the cause: VDD - VCP is within 3 mV of its final 1.225 V at 12 us, 4 us
+before RDY (waveforms of the ramp start). RDY comes at 16.25 us, and VOUT then takes 25.4 us, since
+V8 leaves VSS at IZB/Cc (about 0.15 V/us) and the buffer loop's last percent has a time constant of
+about 6 us. Attempts on the buffer (scratch copies of the bench's deck, ramp, PD release and held
+start): Cc 9.2 pF (two MIM of 48 x 48 um) settled the ramp in 39.0 us but peaked 7.8 % from the ramp
+and PD release; V8 held at an lvt diode's VGS in place of VSS until RDY peaked 19.3 %. Both keep the
+present Cc and hold. The margin has to come from an earlier RDY (the start-up branch).
+
 ## Open
 
 **Start-up misses at most crossings** (`make crossings`, doc/crossings.md, extracted core, run after
