@@ -45,7 +45,7 @@ xmrxc DX VCP PRX VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 p
 xms5 D5 TVBE V5R VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsx DX TVBE VXR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq3 VSS VSS V5R sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr5ar V5R VXR VSS sky130_fd_pr__res_xhigh_po w=5.73 l=582.066   $ 204.7 kOhm, as R5A
+xr5ar V5R VXR VSS sky130_fd_pr__res_xhigh_po w=5.73 l=584.67   $ 206.1 kOhm, as R5A
 xr5br VXR VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=980.35   $ 345.2 kOhm, as R5B
 
 * V2R, the copies' own gate line
