@@ -1,16 +1,37 @@
 * vr_core SM CVM cell and bipolar pair
 .subckt vr_core VDD VSS EN V1 V2 V2G V5 VX V6 VE1 V7 V8 VZA VZB VCP
 
-* PMOS mirror, unit W 32 L 4 at IXA = 73 nA
+* PMOS mirror, unit W 32 L 4 at IXA = 73 nA, written as the W 16 fingers that the layout draws
+* (a W 32 device reads about 4.5 mV of VOUT away from two W 16 fingers, drawn core against schematic)
 * The cell carries IX = IXA + IXB, about I5/4.5: a mismatch of IX against IY reaches VOUT through
 * the divider impedance R5A || R5B times the loop's gain, so a smaller cell current shrinks the
 * mirror pairs' share of the untrimmed spread (Mp4 at +1 % width: -32 mV with IX = I5, -6.8 mV
 * here, scripts/sens.py). 2.3 nA/um is weak inversion, below row p-tt-L4-g18 (pfet_01v8_tt);
 * W/L = 8 leaves V1 = 0.66 V at ss, 0 C, 1.62 V, so Mn1 keeps 0.15 V of drain voltage above VX.
-xmp1 V1 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ diode, one unit
-xmp2 V2 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ inner pair, one unit
-xmp3 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
-xmp4 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units
+xmp1_1 V1 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ diode, one unit of two W 16 fingers, as drawn
+xmp1_2 V1 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp2_1 V2 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ inner pair, one unit of two W 16 fingers
+xmp2_2 V2 V1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_1 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ K = 5 units, ten W 16 fingers
+xmp3_2 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_3 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_4 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_5 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_6 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_7 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_8 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_9 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp3_10 P3 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_1 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ K = 5 units, ten W 16 fingers
+xmp4_2 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_3 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_4 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_5 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_6 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_7 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_8 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_9 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp4_10 P4 V2G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Mp5 and Mp6 are the IREF branches. L 2 gives them about 4.5 times the cell unit's current
 * per width at the same gate voltage; six units of W 64 keep the pair's area at 768 um2 each.
 * Each is six separate W 64 instances, as drawn: a single W 384 device carries about 1.7 % less
@@ -75,10 +96,30 @@ xmcb_2 VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58
 * NMOS voltage mirror, cross-coupled, unit W 32 L 8 at 2.3 nA/um
 * Weak inversion, beyond row n-tt-L8-g28 (nfet_01v8_lvt_tt): VGS near 0.35 V fits the 1.62 V stack.
 * Long L halves DIBL between the inner pair, whose drains sit at V1 and V2.
-xmn1 V1 V4 VX VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ one unit
-xmn2 V2 V3 VY VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ one unit
-xmn3 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units, diode
-xmn4 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ K = 5 units, diode
+xmn1_1 V1 V4 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ one unit of two W 16 fingers
+xmn1_2 V1 V4 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2_1 V2 V3 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ one unit of two W 16 fingers
+xmn2_2 V2 V3 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_1 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ K = 5 units, ten W 16 fingers, diode
+xmn3_2 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_3 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_4 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_5 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_6 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_7 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_8 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_9 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3_10 V3 V3 VX VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_1 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ K = 5 units, ten W 16 fingers, diode
+xmn4_2 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_3 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_4 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_5 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_6 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_7 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_8 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_9 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4_10 V4 V4 VY VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Bipolar pair, 1 : 8
 * Q1 is eight instances, since copies made with m share one mismatch draw.

@@ -77,21 +77,25 @@ def device(label, pair, cell, *instances):
     return Device(label, pair, cell, tuple(instances) or (f"x{label.lower()}",))
 
 
+def fingers(label, count):
+    return [f"x{label.lower()}_{unit}" for unit in range(1, count + 1)]
+
+
 DEVICES = [
-    device("Mp1", "Mp1/Mp2", "vr_core"), device("Mp2", "Mp1/Mp2", "vr_core"),
-    device("Mp3", "Mp3/Mp4", "vr_core"), device("Mp4", "Mp3/Mp4", "vr_core"),
-    device("Mp5", "Mp5/Mp6", "vr_core", *(f"xmp5_{unit}" for unit in range(1, 7))),
-    device("Mp6", "Mp5/Mp6", "vr_core", *(f"xmp6_{unit}" for unit in range(1, 7))),
-    device("Mn1", "Mn1/Mn2", "vr_core"), device("Mn2", "Mn1/Mn2", "vr_core"),
-    device("Mn3", "Mn3/Mn4", "vr_core"), device("Mn4", "Mn3/Mn4", "vr_core"),
-    device("Mp7", "Mp7/Mp8", "vr_buf"), device("Mp8", "Mp7/Mp8", "vr_buf", *(f"xmp8_{unit}" for unit in range(1, 7))),
+    device("Mp1", "Mp1/Mp2", "vr_core", *fingers("Mp1", 2)), device("Mp2", "Mp1/Mp2", "vr_core", *fingers("Mp2", 2)),
+    device("Mp3", "Mp3/Mp4", "vr_core", *fingers("Mp3", 10)), device("Mp4", "Mp3/Mp4", "vr_core", *fingers("Mp4", 10)),
+    device("Mp5", "Mp5/Mp6", "vr_core", *fingers("Mp5", 6)),
+    device("Mp6", "Mp5/Mp6", "vr_core", *fingers("Mp6", 6)),
+    device("Mn1", "Mn1/Mn2", "vr_core", *fingers("Mn1", 2)), device("Mn2", "Mn1/Mn2", "vr_core", *fingers("Mn2", 2)),
+    device("Mn3", "Mn3/Mn4", "vr_core", *fingers("Mn3", 10)), device("Mn4", "Mn3/Mn4", "vr_core", *fingers("Mn4", 10)),
+    device("Mp7", "Mp7/Mp8", "vr_core"), device("Mp8", "Mp7/Mp8", "vr_core", *fingers("Mp8", 6)),
     device("Mn7", "Mn7/Mn8", "vr_buf"), device("Mn8", "Mn7/Mn8", "vr_buf"),
     device("Mn7c", "Mn7c/Mn8c", "vr_buf"), device("Mn8c", "Mn7c/Mn8c", "vr_buf"),
     device("R5A", "R5A/R6A", "vr_core"), device("R6A", "R5A/R6A", "vr_core"),
     device("R5B", "R5B/R6B", "vr_core"), device("R6B", "R5B/R6B", "vr_core"),
     device("R1", "R1", "vr_core"),
-    device("R7", "R7/R8", "vr_buf", *(f"xr7{unit}" for unit in "abcdef")),
-    device("R8", "R7/R8", "vr_buf"),
+    device("R7", "R7/R8", "vr_core", *(f"xr7{unit}" for unit in "abcdef")),
+    device("R8", "R7/R8", "vr_core", *(f"xr8{unit}" for unit in "abcdef")),
     device("R4", "R4 and segment 4", "vr_buf"),
     device("S4", "R4 and segment 4", "vr_rtrim", *(f"xr4_{unit}" for unit in range(16))),
     device("Q1", "Q1/Q2", "vr_core", *(f"xq1{unit}" for unit in "abcdefgh")),
