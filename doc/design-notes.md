@@ -578,6 +578,25 @@ Cause: benches/tc_card.py matched res_xhigh_po lines by w= and l=, and Magic wri
 cell res_xhigh_po_5p73 with l alone. Fix: the width comes from the cell's name, and a resistor line
 without W or L stops the run.
 
+**The core drawn again for the third revision (cascoded mirror, copies and R7/R8 in the core) first
+read 4.5 mV low at tt** (`signoff sim signoff/vetref.toml func --corner tt`: vout_mid_mv -4.475 on the
+drawn core against -0.039 on the schematic). Cause: the schematic wrote the cell pairs Mp1/Mp2, Mn1/Mn2
+and the K pairs Mp3/Mp4, Mn3/Mn4 as single devices of W 32 and W 160, while the layout draws them as
+W 16 fingers, each its own island; VX came out 2.8 mV higher. Fix: the divider lengths were centred on
+the drawn core (R1 two units of 73.16 um, R5A/R6A six of 97.445 um), and the schematic now writes
+those devices as the drawn W 16 fingers, so that schematic runs read the drawn core within 0.4 mV
+(func at tt: 0.60025 V schematic, 0.59983 V drawn core).
+
+**The first redraw left the thermal gradient at 0.94 mV against 1 mV** (gradient bench on the
+drawn positions, schematic core, ss_cold). Cause: Mp3/Mp4 sat in a row of their own, left of Mp5 to
+Mp8, so a gradient along x put them 0.35 K below the copies; each moves VOUT by 25 to 30 mV/K alone
+and the two groups cancel only at one temperature, which left about 0.47 mV along x. Fix: the whole
+PMOS mirror (Mp3 to Mp8) is one common-centroid row about one centre: `signoff sim
+signoff/vetref.toml gradient --corner tt,ss_cold` reads 0.084 and 0.100 mV (drawn positions). The
+drawn core grew from 66,983 to 108,757 um2 (vr_core.area_um2, `signoff run signoff/vr_core.toml`):
+the copies Mp7/Mp8, their cascodes and R7/R8 moved in from the buffer, and the resistor array now
+holds 46 units of W 5.73 um.
+
 ## Test multiplexer and leakage
 
 **The test multiplexer leaked 194 nA onto TP at ff_hot** (tp_leak bench, `signoff sim
