@@ -7,8 +7,8 @@
 .param fripple=10meg
 .param aripple=0.025
 
-* supply: 10 us settled, then 40 us of ripple about the corner's supply
-vdd vdd 0 dc {vdd} sin({vdd} {aripple} {fripple} 10u 0)
+* supply: 4 us settled, then 40 us of ripple about the corner's supply
+vdd vdd 0 dc {vdd} sin({vdd} {aripple} {fripple} 4u 0)
 vfr fr 0 {fripple}
 
 * pins through 1 kOhm: mid code, TSEL = 00
@@ -54,19 +54,20 @@ set vr1_mv = $&tmp
 let tmp = v(vout)
 set vout_op = $&tmp
 
-* time step of a twentieth of the ripple's period
-let tmp = 1 / (20 * v(fr))
+* time step of a tenth of the ripple's period: against a twentieth over the same 40 us the shift read
+* -0.799 against -0.764 mV at sf_cold_lv, 10 pF, 100 MHz (drawn core), in half the time
+let tmp = 1 / (10 * v(fr))
 set tstep = $&tmp
-tran $tstep 50u 0 $tstep
+tran $tstep 44u 0 $tstep
 
-* means: before the ripple, and over its 10th to 15th and its last 5 us
-meas tran vout_before avg v(vout) from=5u to=10u
-meas tran vout_mid avg v(vout) from=20u to=25u
-meas tran vout_end avg v(vout) from=45u to=50u
-meas tran vout_max max v(vout) from=45u to=50u
-meas tran vout_min min v(vout) from=45u to=50u
+* means: before the ripple, and over its 15th to 20th and its last 5 us
+meas tran vout_before avg v(vout) from=2u to=4u
+meas tran vout_mid avg v(vout) from=19u to=24u
+meas tran vout_end avg v(vout) from=39u to=44u
+meas tran vout_max max v(vout) from=39u to=44u
+meas tran vout_min min v(vout) from=39u to=44u
 
-* figures: the mean's shift at the end, its drift over the last 25 us, and the ripple left on VOUT
+* figures: the mean's shift at the end, its drift over the last 20 us, and the ripple left on VOUT
 let ripple_shift_mv = (vout_end - vout_before) * 1000
 let ripple_abs_mv = abs(ripple_shift_mv)
 let ripple_drift_mv = (vout_end - vout_mid) * 1000
