@@ -905,6 +905,46 @@ changed VOUT came out at 0.500 V, since L 2 and L 4 units no longer keep I5/IX (
 with the mismatch and leakage budgets). The cell needs about 1.57 V at ss, 0 C, so this case stays a
 listed miss until the mirror moves to a lower-threshold device or VX comes down.
 
+**The mirror in pfet_01v8_lvt meets the supply step at ss_cold but breaks start-up, the tilt and the
+untrimmed spread; a lower VX would cost the spread too, so supply_step stays a listed miss.** Third
+attempt, on the schematic (`signoff sim signoff/vetref.toml BENCH --corner C --schematic -j 2`),
+not kept in ip/. Sizes: Mp1 to Mp8 in pfet_01v8_lvt at one L of 4, Mp1/Mp2 W 32, Mp3/Mp4 W 160, and
+Mp5, Mp6, Mp8 six units and Mp7 one unit of W 146, since at L 4 the lvt device scales with W (W 64
+carries 2.01 times W 32 at ss, 0 C) while W 64 L 2 carries only 3.15 times W 32 L 4 against 4.56 in
+pfet_01v8 (the first trial's error); vr_start's Mt and vr_tmux's Mu, Md, the replica's copies and the
+stand-ins in lvt with the same units; cascodes, VCP's bias and the power-down switches stay standard VT
+(DR-5). The benches' nodesets of V1, V2 and V2R moved to VDD - 0.5 V. Figures:
+- func at ss_cold: VOUT 2.74 mV above 0.600 V at mid code with R4 unchanged (I5/IX kept); VSG of
+  the mirror 0.479 V, and V2 sits 0.63 V above VY at 1.62 V against 0.143 V in pfet_01v8. The
+  test-pin operating point (TSEL = 10) failed in the signoff run (tvbe_op_ok 0) and converged in a
+  copy of its deck run by hand (TP within 0.4 mV of V5): the op path is fragile, as below.
+- step at ss_cold: supply_step 4.27 mV at 100 pF and 4.14 mV at 10 pF (met, 36.0 before); step_recovery
+  28.3 us (missed, 20; 33.0 before), and 25.5 us from 1.8 V at the same corner (20.3 before). The
+  bench needed `.option reltol=1e-5`: at the default, Newton stopped at 1.62 V on a false point
+  (VOUT 0.731 V, VR1 75 mV), and at 1.98 V it still did with it (VOUT 0.638 V, drifting), so the
+  in-range figures from 1.98 V are void.
+- startup: 65.6 us and a 66 % peak at ss_cold, 55.1 us and 89.4 % at tt, 51.9 us and 26.5 % at
+  ff_hot, against 41.8 us and under 1 % at ss_cold before: the ready delay and the kick were set on the
+  former gate line, and the units of Mp5 to Mp8 and of the replica now have 4.6 times the gate
+  area. startup_current 17.6, 21.6 and 25.9 nA (met).
+- tc at tt: 70.6 ppm/C, tilt +4.27 mV (missed, 60); the lvt units' drain-voltage dependence (9 %
+  over 0.3 to 0.9 V of VSD at L 4, ss, 0 C, against about 1 % in pfet_01v8) enters I5/IX
+  between the diode Mp1 and the cascoded units.
+- trim at tt, 30 samples: untrimmed spread 9.55 mV against 7.73 mV for the present schematic on the
+  same bench and seed (both schematic; the extracted core reads 6.41 mV in CI).
+Cause of the spread: the card's pfet_01v8_lvt threshold mismatch is 10.89 mV um against 5.856 for
+pfet_01v8 (1.86 times); at the same areas the Mp pairs' 5.94 mV (doc/sensitivity.md) becomes about
+11 mV, and holding it needs 3.5 times the gate area on V1 and V2G, which slows the core's recovery
+and start-up further. Not run on this trial: psrr, tc at ss_cold, the leakage bench, noise.
+A lower VX (analysis only, not run): V2 - VY grows one for one as VX comes down, so 0.11 V lower VX
+gives the headroom at 1.458 V, but the cell's and the dividers' offsets reach VOUT through a gain
+that scales as V5/VX (1.42 at ss, 0 C to about 1.80), so the core's 6.7 mV of the 7.21 mV
+(root-sum-square) would rise to about 8.5 mV and the total to about 9 mV against the 7 mV row.
+So the step from 1.62 V needs more headroom than this cell has within the spread and start-up rows.
+This is the third recorded attempt: supply_step and step_recovery at ss_cold stay listed misses,
+printed with the kept circuit's figures (36.0 mV and 33.0 us); the lvt trial's 4.27 mV comes from a
+circuit that misses the rows above.
+
 **startup_margin misses at ss_cold by 1.7 us on the cascoded core.** startup bench at ss_cold, 10 pF
 (`signoff sim build/scratch.toml startup --corner ss_cold`, schematic): 41.77 us against 40 from the
 ramp (PD release 32.8 us, held start 37.7 us, peaks under 0.001 %); tt 32.3 us and ff_hot 29.3 us.
