@@ -1,10 +1,16 @@
-* vr_start start-up on bipolar conduction
+* vr_start start-up on bipolar conduction, ready on the core's current back near IREF
 .subckt vr_start VDDS VSS EN V2 V6 VE1 RDY
 
 * Comparator bias from V2
 * A narrow copy of the cell unit (W 2 against 32). V2 is taken rather than V1 because
 * the kick moves V2 at once, so the tail follows the core's current while it starts.
 xmt TD V2 VDDS VDDS sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Until ready, a copy four times wider adds to it: the detectors then answer within about 0.1 us
+* instead of 1 to 2 us (a few nA into their output nodes), so the kick stops earlier and the window
+* below is read as the core comes back. RDY opens the switch, and the static current stays that of
+* the narrow copy (startup_current).
+xmtb TB V2 VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtbs TD RDY TB VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail mirror, six units to one
 * Units of W 0.5 L 4 carry the ratio, since narrow lvt devices of other widths do not scale.
@@ -47,15 +53,54 @@ xi1n SUG OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.
 xi3p ENBL EN VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi3n ENBL EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Ready delay
-* RDY rises only after DL has charged from a copy of Ma's current, about 1 us at tt, because the
-* kick leaves the core above IREF for a few microseconds after release, and a buffer released at
-* once would carry that overshoot to VOUT (DR-7). The buffer's V8 then takes about 3 us to reach
-* its follower's threshold, which covers the rest of the core's recovery. The second stage favours its NMOS, so RDY stays
-* low while the supply is still below the PMOS threshold.
-xmdc DL DA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Window detector across R1: the core's current back below about 1.5 IREF
+* A 1 : 8 pair in weak inversion splits its tail evenly at V6 - VE1 = n VT ln 8; the comparison
+* below trips where the eight-unit side (VE1) carries a sixth of it, which with the sink's DIBL
+* puts the edge near 1.5 times the settled drop (1.47 at tt, 1.8 V). The drop is
+* VT ln 8 at the settled state, so INW is high there with margin against the pair's offset (W 2 L 4,
+* about 2 mV against 49 to 68 mV). INW is low while the core overshoots and while no current flows.
+xmc VDDS V6 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd1 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd3 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd4 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd5 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd6 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd7 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd8 HA VE1 S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Six tail units, as the detector's, switched off once ready (DLB low); the window is then not read,
+* and its tail would add about 12 nA to the static current.
+xmth0 S3 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmth1 S3 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmth2 S3 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmth3 S3 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmth4 S3 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmth5 S3 TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtsw S2 DLB S3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Comparison at INW: a copy of the eight-unit side against one unit, a sixth of the tail
+xmha HA HA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmho INW HA VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhs INW TD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* INW held high once ready, so that the inverter below draws no current with the window off
+xmhu INW DLB VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi6p HI INW VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi6n HI INW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Ready timer
+* DL charges from a copy of the core's current (W 8 L 4 on V2) into 0.08 pF and sets RDY when it
+* crosses the inverter's threshold, about 2.5 us at tt. It is held at VSS while the kick
+* is on (SUG) and, until ready, while the core is outside the window (HI): the timer restarts each
+* time the core leaves the window, so a core that rings or chatters at the edge does not release
+* the buffer. Its charging current and the core's settling both scale as a capacitance over the
+* core's current. Once ready (DLB low) HI no longer acts, so a later excursion of the core (a supply
+* step) does not drop RDY; loss of the core's current (SUG) still does.
+xmct DL V2 VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdr DL SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrh DL HI RH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrl RH DLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdl DL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 0.08 pF
+* The second stage favours its NMOS, so RDY stays low while the supply is still below the PMOS
+* threshold.
 xi4p DLB DL VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4n DLB DL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi5p RDY DLB VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,5 +116,6 @@ xmse MID EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * Wire loads
 cwok OK VSS 5f
+cwinw INW VSS 5f
 cwv2 V2 VSS 10f
 .ends vr_start

@@ -159,6 +159,70 @@ both gates have opened long before the ramp ends, and V2F keeps the VSG of a low
 filter's 35 us. At tt and ff_hot the bench meets its rows: 22.4 and 17.5 us, peaks 0.33 and
 0.49 % (same command at each corner). The ss_cold row stays in signoff/pending.
 
+### Ready on the core's current (cascoded core)
+
+**With the cascoded core and the copies on V2G the crossings still overshoot at start-up.** Start-up
+bench at the nine crossings on the schematic core before this change (`signoff sim
+build/runs_scratch.toml startup --corner C --samples 0 -j 2`, sweeps/runs.toml on the schematic-core
+configuration): peaks of 8.3 % at ff_cold_hv, 7.5 % at sf_cold_lv, 6.9 % at ss_cold_rlow and 1.4 %
+at fs_cold_lv (100 pF); settling 45.6 us at ff_hot_rhigh and 42.4 us at ss_cold_hv against 40. Cause
+(probe copies of the deck, PD release at ff_cold_hv, 100 pF): the kick runs until the detector,
+biased by a few nA from V2, reports conduction; by then the core's replica current is 13 times its
+settled value, RDY follows about 1 us later from a delay charged by the same overshooting current,
+and VOUT follows the core's decay (V2G back within 1 % only 8 us after the kick).
+
+**A faster detector alone made the peak worse.** A copy four times wider on V2 feeding the
+detector's bias until ready stopped the kick at 3 times the settled current instead of 13, but the
+ready delay, charged from the detector's copy, ran as fast and VOUT peaked at 29 % (ff_cold_hv, PD
+release) and 15 % (sf_cold_lv). Kept, with RDY no longer taken from that copy.
+
+**A kick limited by a replica of the mirror needs a device of W/L near 1000.** To stop the kick at a
+set fraction of IREF whatever the detector's lag, V2 would be pulled only to the gate voltage at
+which a diode copy of the mirror carries the kick's 2.5 to 5 uA at about 0.4 IREF's density, about
+4 nA per unit of W/L. Not drawn. Without any kick the core held at 0.3 IREF drifts to 0.42 IREF and
+stays there with the bipolars off (sf_cold_lv, probe copy), so the kick cannot end before the
+bipolars conduct.
+
+**A window edge read from the wrong side of the pair fired during the kick.** With the overshoot
+read as HI (the one-unit side above half its tail), HI was still low when the kick ended because
+its comparison node had not charged yet, and a short timer released the buffer at once: 22.6 %
+at sf_cold_lv. Fix: the window is read as INW, high only while the eight-unit side carries its
+share, so the zero state and a comparison that has not settled both count as outside.
+
+**An edge at half the tail sat at 1.05 IREF.** With the comparison at half of the window's tail, the
+sink's DIBL put the edge at 1.05 times the settled drop at sf_cold_lv, too near the settled state
+for the pair's offset. Fix: the comparison takes a sixth of a six-unit tail: the edge is now near 1.5
+times the settled drop (1.47 at tt).
+
+**Result and what it costs.** RDY now rises after the drop across R1 has stayed inside the window
+for about 2.5 us (tt); the timer restarts whenever the core leaves the window, and RDY latches once
+set. Probe copies of the startup deck, schematic core, ramp / PD release / held start:
+
+| where | peak before | peak after | settling before | settling after |
+|---|---|---|---|---|
+| tt, 10 pF | 0.001 % | 0.0001 % | 32.3 us | 48.6 / 41.1 / 37.5 us |
+| ss_cold, 10 pF | | 0.00003 % | | 62.3 / 54.5 / 47.7 us |
+| sf_cold_lv, 100 pF | 7.5 % | 0.0002 % | 38.8 us | 47.3 / 39.3 / 33.7 us |
+
+The starts from 1.05 and 1.2 IREF (the bench's two new starts, ff_cold_hv and sf_cold_lv, first
+timer of 4 us): no overshoot at all, RDY 3.6 to 4.2 us after release. The settling is now set by
+the buffer: from RDY, V8 slews from VSS for about 6 us and VOUT then approaches with a time
+constant of about 5 us, 26 to 37 us in all from RDY to within 1 % (tt, sf_cold_lv, ss_cold); before
+this change RDY came while the core still ran at about twice IREF, and the copies' larger current
+slewed V8 faster. The start-up rows' 40 us and the specification's 50 us are then missed at tt and
+ss_cold, with no overshoot anywhere. The buffer's start (V8 held at VSS until ready, Cc 13.5 pF) is
+what has to change: a V8 held near its working voltage until ready, which the previous attempt
+dropped because RDY then came during the overshoot, now starts after the core has settled.
+
+**VCP's start does not hold the core back.** Its capacitor holds VCP at VDD while powered down,
+so the cascodes are off when PD falls; R_B pulls it down in about 1.7 us at ff_cold_hv and 3.2 us at
+sf_cold_lv (last time more than 50 mV from its final value), before the kick ends at 2.8 and 5.2 us
+(startup bench, new figures t_vcp_pd_us and t_kick_pd_us, first timer of 4 us, schematic core).
+
+**The starts from above IREF needed an operating point, and it fell on the kit resistor's range
+error at sf_cold_lv.** Fix: that operating point starts from the ramp's settled solution (nodesets
+set from the ramp's last values); the three unpowered starts keep uic and read no nodesets.
+
 ## Buffer and trim
 
 **VOUT came out 15 % high with Mp7 and Mp8 built from four series-parallel units.** Cause: in the
