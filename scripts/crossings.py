@@ -92,9 +92,9 @@ def parse(bench, corner, stdout, code, rows_needed=True):
     return run
 
 
-def simulate(bench, corner, cores):
+def simulate(bench, corner, cores, config=CONFIG):
     out = OUT / f"{bench}.{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(cores), "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", str(cores), "--out", str(out)]
     print(f"crossings: {bench} at {corner}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
@@ -107,16 +107,19 @@ def simulate(bench, corner, cores):
     return run
 
 
-def document(runs, corners, benches):
+def document(runs, corners, benches, config=CONFIG):
     """doc/crossings.md from the runs, misses first."""
+    netlists = ("the netlists that signoff/vetref.toml simulates (the drawn core extracted where it has a layout, "
+                "the rest schematic)") if config == CONFIG else (f"the netlists of {config} (see its include; the "
+                                                                 "schematic core where it leaves the drawn core out)")
     lines = ["# Crossings", "",
-             "Each block's shortest bench once at the crossings of the specification's ranges, on the netlists that "
-             "signoff/vetref.toml simulates (the drawn core extracted where it has a layout, the rest schematic). "
-             f"Made by `make crossings` (scripts/crossings.py: `signoff sim {CONFIG} BENCH --corner CROSSING --samples 0` "
+             "Each block's shortest bench once at the crossings of the specification's ranges, on "
+             f"{netlists}. "
+             f"Made by `make crossings` (scripts/crossings.py: `signoff sim {config} BENCH --corner CROSSING --samples 0` "
              "for each bench and crossing). Rows are those of signoff/vetref.toml, judged by signoff at the crossing; "
              "mismatch rows are left out (--samples 0).", "",
              "| crossing | process | VDD (V) | temperature (C) | resistors and capacitors |", "|---|---|---|---|---|"]
-    data = tomllib.loads((ROOT / CONFIG).read_text(encoding="utf-8"))
+    data = tomllib.loads((ROOT / config).read_text(encoding="utf-8"))
     for corner in data["corner"]:
         if corner["name"] in corners:
             lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'nominal')} |")
@@ -138,12 +141,15 @@ def main():
     parser.add_argument("--bench", nargs="*", default=list(BENCHES))
     parser.add_argument("--corner", nargs="*", help="crossings to run (default: every corner of the configuration)")
     parser.add_argument("--jobs", type=int, default=2, help="benches at once, one core each")
+    parser.add_argument("--config", default=CONFIG,
+                        help="configuration with the crossings (default sweeps/runs.toml; a copy that includes a "
+                             "schematic-core configuration runs the schematic core)")
     args = parser.parse_args()
-    corners = args.corner or crossing_corners()
+    corners = args.corner or crossing_corners(ROOT / args.config)
     pairs = [(bench, corner) for corner in corners for bench in args.bench]
     with ThreadPoolExecutor(args.jobs) as pool:
-        runs = list(pool.map(lambda pair: simulate(*pair, 1), pairs))
-    DOC.write_text(document(runs, corners, args.bench), encoding="utf-8")
+        runs = list(pool.map(lambda pair: simulate(*pair, 1, args.config), pairs))
+    DOC.write_text(document(runs, corners, args.bench, args.config), encoding="utf-8")
     misses = sum(len(run.misses) for run in runs)
     print(f"crossings: {len(runs)} runs, {misses} misses; written to {DOC.relative_to(ROOT)}")
 
