@@ -35,8 +35,14 @@ xcc2 VSS V8 sky130_fd_pr__cap_mim_m3_2 w=58 l=58
 xmrip RDYB RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrin RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Hold V8 and VOUT at VSS until ready and when off (DR-7)
-xmh8r V8 RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Hold V8 at a follower's threshold until ready, V8 and VOUT at VSS when off (DR-7)
+* Until ready, Mp8's IZB flows through xmh8r into Mh8d, a diode of Mnz's kind at half its W/L:
+* V8 waits at Mnz's VGS for about 2 IZB with VOUT clamped, so the follower passes about 4.6 uA
+* into xmclampo at tt (more while the core overshoots before ready), and VOUT moves as soon as RDY
+* releases V8, instead of after V8 has slewed from VSS to that threshold (about 5 us at ss, 0 C).
+* Once ready, xmh8r is off and Mh8d carries nothing; PD still holds V8 at VSS through xmh8e.
+xmh8r V8 RDYB H8 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmh8d H8 H8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
 xmh8e V8 EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmclampo VOUT RDYB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff VOUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -223,6 +223,56 @@ sf_cold_lv (last time more than 50 mV from its final value), before the kick end
 error at sf_cold_lv.** Fix: that operating point starts from the ramp's settled solution (nodesets
 set from the ramp's last values); the three unpowered starts keep uic and read no nodesets.
 
+### The buffer's start after ready
+
+**From RDY the buffer took 26 to 37 us to bring VOUT within 1 %.** Startup bench on the extracted
+core (`signoff sim signoff/vetref.toml startup --corner C -j 2`): ramp start 49.4 us at tt (RDY at
+20.2 us), 63.3 us at ss_cold (RDY at 25.6 us), against 40 (startup_margin) and 50 (startup_time).
+Cause (probe copies of the deck, VOUT, V8 and RDY sampled): V8 held at VSS until ready slews at
+IZB / Cc, about 0.09 V/us, for 5 us at ss_cold before the follower conducts, and VOUT then settles
+linearly with tau = Cc / (beta Gm8) = 5.6 us at tt, about 6.5 us at ss_cold; from VOUT = 0 the 1 %
+band takes 4.6 tau. Gm8 is about 1/R8 (Mn8 degenerated, gm8 R8 about 15), so only Cc or a device
+that carries the start's charge can shorten that.
+
+**V8 held at the follower's threshold: 4 to 5 us saved, kept.** Until ready IZB now flows through
+the hold switch into a diode of Mnz's kind at half its W/L, so V8 waits at Mnz's VGS and VOUT moves
+as soon as RDY releases it (V8 0.37 V at tt before ready); the follower then passes about 2 IZB
+into the VOUT clamp (supply current 4.6 uA higher than with V8 at VSS, 1 us before ready, tt,
+probe copy). Startup bench, extracted core, ramp / PD release / held / +5 % / +20 % starts, 10 pF:
+
+| corner | before | after |
+|---|---|---|
+| tt | 49.4 / 41.7 / 37.9 / 32.6 / 32.1 us | 45.5 / 37.9 / 34.2 / 28.8 / 28.0 us |
+| ss_cold | 63.3 / 55.3 / 50.4 / 41.7 / 41.2 us | 58.1 / 50.0 / 45.1 / 36.6 / 35.8 us |
+| ff_hot | | 37.3 / 30.4 / 25.7 / 22.4 / 21.3 us |
+
+Peaks stay below 0.001 %. startup_time is now met at tt and ff_hot, startup_margin at ff_hot only.
+V8 cannot wait at its working voltage (about 1.1 V) with VOUT clamped: Mnz would run in strong
+inversion with several hundred uA into the clamp, and its channel charge (about 2 pC at 1 V of VGS
+on W 200 L 2) would return to V8 when the follower drops back into weak inversion, about 0.16 V of
+overshoot on VOUT.
+
+**A smaller Cc starts in time but fails the supply rows.** Cc 5.2 pF (the stacked pair at 36 um
+squares) with the held V8: ramp start 36.9 us at ss_cold (probe copy, 10 pF), but at ss_cold
+psrr_band 19.3 dB against 20 and supply_step_in_range 12.2 mV against 10 (23.6 dB and 7.6 mV with
+13.5 pF; `signoff sim signoff/vetref.toml step pm pm_test psrr --corner ss_cold -j 2`); buffer_pm
+fell from 83.5 to 73.7 deg. Cc 6.7 pF still started in 41.4 us. Not kept: Cc stays 13.5 pF.
+
+**A negative capacitance from Cc's own current did not carry the start.** Part of Cc returned to
+VSS through an NMOS diode whose current, mirrored K times into V8, would cut the effective Cc while
+V8 rises and vanish at rest. With the diode alone, the charge left on its node after the fast part
+comes back as a 1/t tail (K C nVT / t, about 45 nA into V8 10 us later, 15 mV on VOUT); a resistor
+across the diode to drain it makes the sensed cap a slow lead-lag on V8 (ramp start 65 us at tt
+with 6.75 pF sensed, K = 1.5, 1 MOhm); 1 pF sensed with K = 9 and 5 MOhm barely boosted (the sense
+current, about 90 nA, stays below the resistor's knee). Not kept.
+
+**Open.** With Cc at 13.5 pF, startup_margin is missed at tt and ss_cold and startup_time at
+ss_cold: the start needs a device that carries most of Cc's 10 pC in a few us and is off at rest,
+whose end does not depend on an estimate of V8's final value (a bounded-time current sized to
+corners leaves 10 to 50 % of the step to the linear loop, ln 50 = 3.9 tau), or a second Cc switched
+in after the start with its charge already right. A faster ready (the core returns into the window
+6.5 us after the kick at ss_cold, and the timer adds 4 us) saves at most 10 us at ss_cold.
+
 ## Buffer and trim
 
 **VOUT came out 15 % high with Mp7 and Mp8 built from four series-parallel units.** Cause: in the
@@ -474,6 +524,22 @@ before it (extracted core). Compare two layouts through doc/sensitivity.md, whic
 device at a time, not through two sample sets.
 
 **Noise notes of ngspice landed inside printed numbers.** Fix: ngspice runs line-buffered (stdbuf).
+
+**Operating points at the cold, low-supply crossings were not the circuit's.** From the fixed
+nodesets, func found no point at sf_cold_lv and fs_cold_lv (ngspice's "out of range for ^" on the
+kit resistor's body), pm_test at fs_cold_lv reached a point that was not the started circuit (no
+margin printed) and the step bench at fs, 0 C from 1.8 V found VOUT at 6.76 V. Fix, as in the
+startup deck: func, pm_test and step run the supply ramp first (uic, 80 us) and set each node's value
+at its end as that node's nodeset before the operating point; func runs a second ramp with TSEL =
+10 from t = 0 for the test pin's point, since from the mid-code solution (the replica's nodes unset)
+Newton failed at sf_cold_lv and gmin stepping found the unstarted state. The step bench's supply is
+now the sum of a ramped source and the steps. Figures now measured (`signoff sim sweeps/runs.toml
+func --corner sf_cold_lv,fs_cold_lv --samples 0 -j 2`, `... pm_test step --corner fs_cold_lv`,
+extracted core): VOUT error 7.21 mV at sf_cold_lv and 2.44 mV at fs_cold_lv (function_typ's 5 mV
+missed at sf_cold_lv, function met), tp_vbe_error 0.51 and 0.62 mV; buffer_pm_test_mode 80.8 deg
+at fs_cold_lv; step at fs_cold_lv 15.2 mV from 1.62 V (supply_step, VDD below its range), 7.9 mV
+from 1.8 and 1.98 V, recovery 19.5 us. At tt the same decks give 4.52 mV (func, the ramp's own end
+4.53 mV), 80.3 deg, 7.9 mV and a recovery of 20.5 us against 20.
 
 ## Tables and logic
 
