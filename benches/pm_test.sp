@@ -6,8 +6,8 @@
 .param cload=10p
 .param s1=0 s0=1
 
-* supply and pins through 1 kOhm, mid code
-vdd vdd 0 dc {vdd}
+* supply ramp and pins through 1 kOhm, mid code
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpd pdi 0 0
 rpd pdi pd 1k
 vt4 t4i 0 {vdd}
@@ -42,21 +42,278 @@ cl x 0 {cload}
 rtp tp 0 100meg
 ctp tp 0 30p
 
-.nodeset v(xana.v5)=0.68 v(xana.v6)=0.68 v(xana.vx)=0.45 v(xana.xcore.vy)=0.45
-+ v(xana.ve1)=0.63 v(v2)=0.8 v(xana.v1)=0.8 v(x)=0.6 v(y)=0.6
-+ v(xana.vzb)=0.5 v(xana.vt)=0.57 v(xana.v8)=1.1 v(xana.v7)=0.95
-+ v(xana.vza)=0.5 v(xana.vcp)={vdd-1.2}
-+ v(xana.xcore.p3)={vdd-0.25} v(xana.xcore.p4)={vdd-0.25} v(xana.xcore.p5)={vdd-0.25} v(xana.xcore.p6)={vdd-0.25} v(xana.xcore.p7)={vdd-0.25} v(xana.xcore.p8)={vdd-0.25}
-+ v(xana.xtmux.v2r)=0.8 v(xana.xtmux.nd)=0.84 v(xana.xtmux.nm)=0.37 v(xana.xtmux.nb)=0.37
-* the trim string at mid code (segments 0 to 3 shorted at VOUT, segment 4 from VOUT down to VT):
-* without these the point at ff_hot with 10 pF landed on the resistors' false solution (VOUT 7.7 V)
-+ v(tp)=0.6 v(xana.xtrim.t1)=0.6 v(xana.xtrim.t2)=0.6 v(xana.xtrim.t3)=0.6 v(xana.xtrim.t4)=0.6
-+ v(xana.xtrim.u1_1)=0.6 v(xana.xtrim.u2_1)=0.6 v(xana.xtrim.u2_2)=0.6 v(xana.xtrim.u2_3)=0.6
-+ v(xana.xtrim.u3_1)=0.6 v(xana.xtrim.u3_2)=0.6 v(xana.xtrim.u3_3)=0.6 v(xana.xtrim.u3_4)=0.6 v(xana.xtrim.u3_5)=0.6 v(xana.xtrim.u3_6)=0.6 v(xana.xtrim.u3_7)=0.6
-+ v(xana.xtrim.u4_1)=0.59813 v(xana.xtrim.u4_2)=0.59625 v(xana.xtrim.u4_3)=0.59437 v(xana.xtrim.u4_4)=0.59250 v(xana.xtrim.u4_5)=0.59062 v(xana.xtrim.u4_6)=0.58875 v(xana.xtrim.u4_7)=0.58687 v(xana.xtrim.u4_8)=0.58500
-+ v(xana.xtrim.u4_9)=0.58313 v(xana.xtrim.u4_10)=0.58125 v(xana.xtrim.u4_11)=0.57937 v(xana.xtrim.u4_12)=0.57750 v(xana.xtrim.u4_13)=0.57562 v(xana.xtrim.u4_14)=0.57375 v(xana.xtrim.u4_15)=0.57188
+* The operating point starts from the supply ramp's settled solution: each node's value at the
+* ramp's end is set below as its nodeset. From fixed guesses the point at fs, 0 C, 1.62 V was not
+* the circuit's state (no margin printed), and at ff_hot with 10 pF Newton had landed on the
+* resistors' false solution (VOUT 7.7 V). The ramp uses uic and reads no nodesets.
+.param ns_x=0 ns_y=0 ns_v2=0 ns_rdy=0 ns_tp=0 ns_v1=0 ns_v5=0 ns_v6=0
++ ns_ve1=0 ns_vx=0 ns_vt=0 ns_vzb=0 ns_vza=0 ns_v7=0 ns_v8=0 ns_vcp=0
++ ns_vy=0 ns_v3=0 ns_v4=0 ns_p3=0 ns_p4=0 ns_p5=0 ns_p6=0 ns_p7=0
++ ns_p8=0 ns_m7=0 ns_m8=0 ns_v2r=0 ns_nd=0 ns_nm=0 ns_nb=0 ns_v5r=0
++ ns_vxr=0 ns_d5=0 ns_dx=0 ns_pr5=0 ns_prx=0 ns_t1=0 ns_t2=0 ns_t3=0
++ ns_t4=0 ns_u1_1=0 ns_u2_1=0 ns_u2_2=0 ns_u2_3=0 ns_u3_1=0 ns_u3_2=0 ns_u3_3=0
++ ns_u3_4=0 ns_u3_5=0 ns_u3_6=0 ns_u3_7=0 ns_u4_1=0 ns_u4_2=0 ns_u4_3=0 ns_u4_4=0
++ ns_u4_5=0 ns_u4_6=0 ns_u4_7=0 ns_u4_8=0 ns_u4_9=0 ns_u4_10=0 ns_u4_11=0 ns_u4_12=0
++ ns_u4_13=0 ns_u4_14=0 ns_u4_15=0 ns_s_dl=0 ns_s_dlb=0 ns_s_sug=0 ns_s_ok=0 ns_s_inw=0
++ ns_s_hi=0 ns_s_td=0 ns_s_da=0 ns_s_ha=0 ns_s_enbl=0
+.nodeset v(x)={ns_x} v(y)={ns_y} v(v2)={ns_v2} v(rdy)={ns_rdy}
++ v(tp)={ns_tp} v(xana.v1)={ns_v1} v(xana.v5)={ns_v5} v(xana.v6)={ns_v6}
++ v(xana.ve1)={ns_ve1} v(xana.vx)={ns_vx} v(xana.vt)={ns_vt} v(xana.vzb)={ns_vzb}
++ v(xana.vza)={ns_vza} v(xana.v7)={ns_v7} v(xana.v8)={ns_v8} v(xana.vcp)={ns_vcp}
++ v(xana.xcore.vy)={ns_vy} v(xana.xcore.v3)={ns_v3} v(xana.xcore.v4)={ns_v4} v(xana.xcore.p3)={ns_p3}
++ v(xana.xcore.p4)={ns_p4} v(xana.xcore.p5)={ns_p5} v(xana.xcore.p6)={ns_p6} v(xana.xcore.p7)={ns_p7}
++ v(xana.xcore.p8)={ns_p8} v(xana.xbuf.m7)={ns_m7} v(xana.xbuf.m8)={ns_m8} v(xana.xtmux.v2r)={ns_v2r}
++ v(xana.xtmux.nd)={ns_nd} v(xana.xtmux.nm)={ns_nm} v(xana.xtmux.nb)={ns_nb} v(xana.xtmux.v5r)={ns_v5r}
++ v(xana.xtmux.vxr)={ns_vxr} v(xana.xtmux.d5)={ns_d5} v(xana.xtmux.dx)={ns_dx} v(xana.xtmux.pr5)={ns_pr5}
++ v(xana.xtmux.prx)={ns_prx} v(xana.xtrim.t1)={ns_t1} v(xana.xtrim.t2)={ns_t2} v(xana.xtrim.t3)={ns_t3}
++ v(xana.xtrim.t4)={ns_t4} v(xana.xtrim.u1_1)={ns_u1_1} v(xana.xtrim.u2_1)={ns_u2_1} v(xana.xtrim.u2_2)={ns_u2_2}
++ v(xana.xtrim.u2_3)={ns_u2_3} v(xana.xtrim.u3_1)={ns_u3_1} v(xana.xtrim.u3_2)={ns_u3_2} v(xana.xtrim.u3_3)={ns_u3_3}
++ v(xana.xtrim.u3_4)={ns_u3_4} v(xana.xtrim.u3_5)={ns_u3_5} v(xana.xtrim.u3_6)={ns_u3_6} v(xana.xtrim.u3_7)={ns_u3_7}
++ v(xana.xtrim.u4_1)={ns_u4_1} v(xana.xtrim.u4_2)={ns_u4_2} v(xana.xtrim.u4_3)={ns_u4_3} v(xana.xtrim.u4_4)={ns_u4_4}
++ v(xana.xtrim.u4_5)={ns_u4_5} v(xana.xtrim.u4_6)={ns_u4_6} v(xana.xtrim.u4_7)={ns_u4_7} v(xana.xtrim.u4_8)={ns_u4_8}
++ v(xana.xtrim.u4_9)={ns_u4_9} v(xana.xtrim.u4_10)={ns_u4_10} v(xana.xtrim.u4_11)={ns_u4_11} v(xana.xtrim.u4_12)={ns_u4_12}
++ v(xana.xtrim.u4_13)={ns_u4_13} v(xana.xtrim.u4_14)={ns_u4_14} v(xana.xtrim.u4_15)={ns_u4_15} v(xana.xstart.dl)={ns_s_dl}
++ v(xana.xstart.dlb)={ns_s_dlb} v(xana.xstart.sug)={ns_s_sug} v(xana.xstart.ok)={ns_s_ok} v(xana.xstart.inw)={ns_s_inw}
++ v(xana.xstart.hi)={ns_s_hi} v(xana.xstart.td)={ns_s_td} v(xana.xstart.da)={ns_s_da} v(xana.xstart.ha)={ns_s_ha}
++ v(xana.xstart.enbl)={ns_s_enbl}
 
 .control
+* the supply ramp, mid code, TSEL = 01 from t = 0; its settled solution, kept as nodesets
+* uic: the ramp starts from the unpowered circuit, as the supply does at t = 0
+tran 20n 80u uic
+let tmp = v(x)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_x=$tmp
+let tmp = v(y)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_y=$tmp
+let tmp = v(v2)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v2=$tmp
+let tmp = v(rdy)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_rdy=$tmp
+let tmp = v(tp)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_tp=$tmp
+let tmp = v(xana.v1)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v1=$tmp
+let tmp = v(xana.v5)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v5=$tmp
+let tmp = v(xana.v6)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v6=$tmp
+let tmp = v(xana.ve1)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_ve1=$tmp
+let tmp = v(xana.vx)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_vx=$tmp
+let tmp = v(xana.vt)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_vt=$tmp
+let tmp = v(xana.vzb)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_vzb=$tmp
+let tmp = v(xana.vza)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_vza=$tmp
+let tmp = v(xana.v7)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v7=$tmp
+let tmp = v(xana.v8)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v8=$tmp
+let tmp = v(xana.vcp)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_vcp=$tmp
+let tmp = v(xana.xcore.vy)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_vy=$tmp
+let tmp = v(xana.xcore.v3)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v3=$tmp
+let tmp = v(xana.xcore.v4)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v4=$tmp
+let tmp = v(xana.xcore.p3)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_p3=$tmp
+let tmp = v(xana.xcore.p4)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_p4=$tmp
+let tmp = v(xana.xcore.p5)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_p5=$tmp
+let tmp = v(xana.xcore.p6)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_p6=$tmp
+let tmp = v(xana.xcore.p7)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_p7=$tmp
+let tmp = v(xana.xcore.p8)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_p8=$tmp
+let tmp = v(xana.xbuf.m7)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_m7=$tmp
+let tmp = v(xana.xbuf.m8)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_m8=$tmp
+let tmp = v(xana.xtmux.v2r)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v2r=$tmp
+let tmp = v(xana.xtmux.nd)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_nd=$tmp
+let tmp = v(xana.xtmux.nm)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_nm=$tmp
+let tmp = v(xana.xtmux.nb)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_nb=$tmp
+let tmp = v(xana.xtmux.v5r)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_v5r=$tmp
+let tmp = v(xana.xtmux.vxr)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_vxr=$tmp
+let tmp = v(xana.xtmux.d5)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_d5=$tmp
+let tmp = v(xana.xtmux.dx)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_dx=$tmp
+let tmp = v(xana.xtmux.pr5)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_pr5=$tmp
+let tmp = v(xana.xtmux.prx)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_prx=$tmp
+let tmp = v(xana.xtrim.t1)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_t1=$tmp
+let tmp = v(xana.xtrim.t2)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_t2=$tmp
+let tmp = v(xana.xtrim.t3)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_t3=$tmp
+let tmp = v(xana.xtrim.t4)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_t4=$tmp
+let tmp = v(xana.xtrim.u1_1)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u1_1=$tmp
+let tmp = v(xana.xtrim.u2_1)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u2_1=$tmp
+let tmp = v(xana.xtrim.u2_2)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u2_2=$tmp
+let tmp = v(xana.xtrim.u2_3)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u2_3=$tmp
+let tmp = v(xana.xtrim.u3_1)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u3_1=$tmp
+let tmp = v(xana.xtrim.u3_2)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u3_2=$tmp
+let tmp = v(xana.xtrim.u3_3)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u3_3=$tmp
+let tmp = v(xana.xtrim.u3_4)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u3_4=$tmp
+let tmp = v(xana.xtrim.u3_5)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u3_5=$tmp
+let tmp = v(xana.xtrim.u3_6)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u3_6=$tmp
+let tmp = v(xana.xtrim.u3_7)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u3_7=$tmp
+let tmp = v(xana.xtrim.u4_1)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_1=$tmp
+let tmp = v(xana.xtrim.u4_2)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_2=$tmp
+let tmp = v(xana.xtrim.u4_3)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_3=$tmp
+let tmp = v(xana.xtrim.u4_4)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_4=$tmp
+let tmp = v(xana.xtrim.u4_5)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_5=$tmp
+let tmp = v(xana.xtrim.u4_6)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_6=$tmp
+let tmp = v(xana.xtrim.u4_7)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_7=$tmp
+let tmp = v(xana.xtrim.u4_8)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_8=$tmp
+let tmp = v(xana.xtrim.u4_9)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_9=$tmp
+let tmp = v(xana.xtrim.u4_10)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_10=$tmp
+let tmp = v(xana.xtrim.u4_11)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_11=$tmp
+let tmp = v(xana.xtrim.u4_12)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_12=$tmp
+let tmp = v(xana.xtrim.u4_13)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_13=$tmp
+let tmp = v(xana.xtrim.u4_14)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_14=$tmp
+let tmp = v(xana.xtrim.u4_15)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_u4_15=$tmp
+let tmp = v(xana.xstart.dl)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_dl=$tmp
+let tmp = v(xana.xstart.dlb)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_dlb=$tmp
+let tmp = v(xana.xstart.sug)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_sug=$tmp
+let tmp = v(xana.xstart.ok)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_ok=$tmp
+let tmp = v(xana.xstart.inw)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_inw=$tmp
+let tmp = v(xana.xstart.hi)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_hi=$tmp
+let tmp = v(xana.xstart.td)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_td=$tmp
+let tmp = v(xana.xstart.da)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_da=$tmp
+let tmp = v(xana.xstart.ha)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_ha=$tmp
+let tmp = v(xana.xstart.enbl)[length(time) - 1]
+set tmp = $&tmp
+alterparam ns_s_enbl=$tmp
+reset
+
 * operating point and bipolar check
 op
 let tmp = v(xana.v5) / v(xana.vx)
