@@ -245,8 +245,12 @@ probe copy). Startup bench, extracted core, ramp / PD release / held / +5 % / +2
 | tt | 49.4 / 41.7 / 37.9 / 32.6 / 32.1 us | 45.5 / 37.9 / 34.2 / 28.8 / 28.0 us |
 | ss_cold | 63.3 / 55.3 / 50.4 / 41.7 / 41.2 us | 58.1 / 50.0 / 45.1 / 36.6 / 35.8 us |
 | ff_hot | | 37.3 / 30.4 / 25.7 / 22.4 / 21.3 us |
+| sf_cold_lv (crossing) | | 45.7 / 37.5 / 33.4 / 27.8 / 27.0 us |
+| ff_cold_hv (crossing) | | 36.2 / 28.7 / 26.1 / 21.8 / 21.0 us |
 
-Peaks stay below 0.001 %. startup_time is now met at tt and ff_hot, startup_margin at ff_hot only.
+The crossings from `signoff sim sweeps/runs.toml startup --corner sf_cold_lv,ff_cold_hv --samples 0
+-j 2`. Peaks stay below 0.001 %. startup_time is now met at tt, ff_hot and both crossings,
+startup_margin at ff_hot and ff_cold_hv only.
 V8 cannot wait at its working voltage (about 1.1 V) with VOUT clamped: Mnz would run in strong
 inversion with several hundred uA into the clamp, and its channel charge (about 2 pC at 1 V of VGS
 on W 200 L 2) would return to V8 when the follower drops back into weak inversion, about 0.16 V of
