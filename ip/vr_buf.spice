@@ -22,14 +22,16 @@ xr4 VT VZA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=115.59
 xmnz VDD V8 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 
 * Compensation, V8 to VSS
-* 13.5 pF, stacked. VOUT copies the core's current, so a supply edge that makes V2G lag VDD by a
-* few millivolts reaches V8 as a current; a larger Cc holds VOUT better through a supply step, but
-* the loop starts linearly from VOUT = 0 with tau = Cc / (beta Gm8), about 5 us at ss, 0 C.
+* 9.2 pF, stacked (two 48 um squares). VOUT copies the core's current, so a supply edge that makes
+* V2G lag VDD by a few millivolts reaches V8 as a current; a larger Cc holds VOUT better through a
+* supply step, but the loop starts linearly from VOUT = 0 with tau = Cc / (beta Gm8), about 4.4 us
+* at ss, 0 C (scaled from 6.5 us with 13.5 pF, which missed the 50 us start there); 5.2 pF
+* failed psrr_band and the in-range supply step.
 * Drawn stacked: the lower device's top plate (c0, contacted to metal 4) and the upper device's
 * bottom plate (c1, metal 4) are one net, V8; VSS takes metal 3 and metal 5. So the upper device is
 * written reversed.
-xcc1 V8 VSS sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-xcc2 VSS V8 sky130_fd_pr__cap_mim_m3_2 w=58 l=58
+xcc1 V8 VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+xcc2 VSS V8 sky130_fd_pr__cap_mim_m3_2 w=48 l=48
 
 * Local not-ready signal
 xmrip RDYB RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

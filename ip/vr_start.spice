@@ -87,8 +87,9 @@ xi6p HI INW VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xi6n HI INW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Ready timer
-* DL charges from a copy of the core's current (W 8 L 4 on V2) into 0.08 pF and sets RDY when it
-* crosses the inverter's threshold, about 2.5 us at tt. It is held at VSS while the kick
+* DL charges from a copy of the core's current (W 8 L 4 on V2) into 0.035 pF and sets RDY when it
+* crosses the inverter's threshold, about 1.4 us at ss, 0 C (0.08 pF took 3 us there, and every
+* start waited for it). It is held at VSS while the kick
 * is on (SUG) and, until ready, while the core is outside the window (HI): the timer restarts each
 * time the core leaves the window, so a core that rings or chatters at the edge does not release
 * the buffer. Its charging current and the core's settling both scale as a capacitance over the
@@ -98,7 +99,7 @@ xmct DL V2 VDDS VDDS sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 xmdr DL SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrh DL HI RH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrl RH DLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdl DL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 0.08 pF
+xcdl DL VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4   $ 0.035 pF
 * The second stage favours its NMOS, so RDY stays low while the supply is still below the PMOS
 * threshold.
 xi4p DLB DL VDDS VDDS sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
