@@ -277,6 +277,36 @@ corners leaves 10 to 50 % of the step to the linear loop, ln 50 = 3.9 tau), or a
 in after the start with its charge already right. A faster ready (the core returns into the window
 6.5 us after the kick at ss_cold, and the timer adds 4 us) saves at most 10 us at ss_cold.
 
+**Cc 9.2 pF and a shorter ready timer: startup_time met at ss_cold, kept.** After the merge of the
+re-centred core the ramp start read 57.85 us at ss_cold (10 pF; `signoff sim signoff/vetref.toml
+startup --corner ss_cold -j 2`, extracted core). Attempts, each a probe copy of that run's deck
+(ramp start only, 10 pF, ss_cold, same netlists with vr_buf or vr_start changed; the copy of the
+unchanged circuit read the bench's 57.85 us):
+
+| change | ramp start | RDY | core in the window |
+|---|---|---|---|
+| none (Cc 13.5 pF, timer 0.08 pF) | 57.85 us | 25.5 us | 22.5 us |
+| Cc 9.2 pF (48 um squares), timer 0.035 pF (4 um square) | 45.27 us | 23.9 us | 22.5 us |
+| the same, window edge raised (INW's copy 2 : 1, a twelfth of the tail) | 43.25 us | 22.7 us | 21.3 us |
+| Cc 7.8 pF (44 um squares), timer 0.035 pF | 41.45 us | 23.9 us | 22.5 us |
+
+Peaks stay below 0.002 mV in all four. The startup bench with the kept change (`signoff sim
+signoff/vetref.toml startup --corner ss_cold,tt,ff_hot,sf_cold_lv,ff_cold_hv -j 2`, extracted core)
+reads at ss_cold 45.27 us with 10 pF and 43.19 us with 100 pF, the ramp the worst of the five starts,
+peak 0.0004 %: startup_time met there, startup_margin (40 us) still missed. Kept: Cc 9.2 pF and the 0.035 pF timer. The raised edge
+gains only 1.2 us (the core's own return from the kick, 14.5 to 22.5 us, sets it) against the
+risk of releasing the buffer during the overshoot at ff_cold_hv; not kept. 7.8 pF would leave too
+little of the in-range step's margin (below). With 9.2 pF (`signoff sim signoff/vetref.toml psrr
+step pm --corner ss_cold -j 2`, `... --corner tt -j 1`, extracted core): psrr_band 21.8 dB at
+ss_cold (23.6 with 13.5 pF) and 23.3 dB at tt, supply_step_in_range 9.12 mV worst at ss_cold (7.6),
+8.6 mV at tt with 10 pF, buffer_pm 80.6 deg at ss_cold and 78.0 deg at tt (100 pF).
+
+**supply_step and step_recovery are missed at ss_cold, with either Cc.** From 1.62 V the 10 % step
+takes VDD to 1.458 V, where VOUT settles 84 mV low (the step deck's vout_low_set, 0.5156 V): the
+IP runs out of headroom below its range at ss, 0 C. step_mv 48.9 mV and recovery 23.0 us with
+9.2 pF; 38.5 mV and 32.7 us with 13.5 pF (probe copy of the step deck at ss_cold, 10 pF, the
+unchanged netlists). Not caused by Cc; open.
+
 ## Buffer and trim
 
 **VOUT came out 15 % high with Mp7 and Mp8 built from four series-parallel units.** Cause: in the
