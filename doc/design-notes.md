@@ -159,6 +159,154 @@ both gates have opened long before the ramp ends, and V2F keeps the VSG of a low
 filter's 35 us. At tt and ff_hot the bench meets its rows: 22.4 and 17.5 us, peaks 0.33 and
 0.49 % (same command at each corner). The ss_cold row stays in signoff/pending.
 
+### Ready on the core's current (cascoded core)
+
+**With the cascoded core and the copies on V2G the crossings still overshoot at start-up.** Start-up
+bench at the nine crossings on the schematic core before this change (`signoff sim
+build/runs_scratch.toml startup --corner C --samples 0 -j 2`, sweeps/runs.toml on the schematic-core
+configuration): peaks of 8.3 % at ff_cold_hv, 7.5 % at sf_cold_lv, 6.9 % at ss_cold_rlow and 1.4 %
+at fs_cold_lv (100 pF); settling 45.6 us at ff_hot_rhigh and 42.4 us at ss_cold_hv against 40. Cause
+(probe copies of the deck, PD release at ff_cold_hv, 100 pF): the kick runs until the detector,
+biased by a few nA from V2, reports conduction; by then the core's replica current is 13 times its
+settled value, RDY follows about 1 us later from a delay charged by the same overshooting current,
+and VOUT follows the core's decay (V2G back within 1 % only 8 us after the kick).
+
+**A faster detector alone made the peak worse.** A copy four times wider on V2 feeding the
+detector's bias until ready stopped the kick at 3 times the settled current instead of 13, but the
+ready delay, charged from the detector's copy, ran as fast and VOUT peaked at 29 % (ff_cold_hv, PD
+release) and 15 % (sf_cold_lv). Kept, with RDY no longer taken from that copy.
+
+**A kick limited by a replica of the mirror needs a device of W/L near 1000.** To stop the kick at a
+set fraction of IREF whatever the detector's lag, V2 would be pulled only to the gate voltage at
+which a diode copy of the mirror carries the kick's 2.5 to 5 uA at about 0.4 IREF's density, about
+4 nA per unit of W/L. Not drawn. Without any kick the core held at 0.3 IREF drifts to 0.42 IREF and
+stays there with the bipolars off (sf_cold_lv, probe copy), so the kick cannot end before the
+bipolars conduct.
+
+**A window edge read from the wrong side of the pair fired during the kick.** With the overshoot
+read as HI (the one-unit side above half its tail), HI was still low when the kick ended because
+its comparison node had not charged yet, and a short timer released the buffer at once: 22.6 %
+at sf_cold_lv. Fix: the window is read as INW, high only while the eight-unit side carries its
+share, so the zero state and a comparison that has not settled both count as outside.
+
+**An edge at half the tail sat at 1.05 IREF.** With the comparison at half of the window's tail, the
+sink's DIBL put the edge at 1.05 times the settled drop at sf_cold_lv, too near the settled state
+for the pair's offset. Fix: the comparison takes a sixth of a six-unit tail: the edge is now near 1.5
+times the settled drop (1.47 at tt).
+
+**Result and what it costs.** RDY now rises after the drop across R1 has stayed inside the window
+for about 2.5 us (tt); the timer restarts whenever the core leaves the window, and RDY latches once
+set. Probe copies of the startup deck, schematic core, ramp / PD release / held start:
+
+| where | peak before | peak after | settling before | settling after |
+|---|---|---|---|---|
+| tt, 10 pF | 0.001 % | 0.0001 % | 32.3 us | 48.6 / 41.1 / 37.5 us |
+| ss_cold, 10 pF | | 0.00003 % | | 62.3 / 54.5 / 47.7 us |
+| sf_cold_lv, 100 pF | 7.5 % | 0.0002 % | 38.8 us | 47.3 / 39.3 / 33.7 us |
+
+The starts from 1.05 and 1.2 IREF (the bench's two new starts, ff_cold_hv and sf_cold_lv, first
+timer of 4 us): no overshoot at all, RDY 3.6 to 4.2 us after release. The settling is now set by
+the buffer: from RDY, V8 slews from VSS for about 6 us and VOUT then approaches with a time
+constant of about 5 us, 26 to 37 us in all from RDY to within 1 % (tt, sf_cold_lv, ss_cold); before
+this change RDY came while the core still ran at about twice IREF, and the copies' larger current
+slewed V8 faster. The start-up rows' 40 us and the specification's 50 us are then missed at tt and
+ss_cold, with no overshoot anywhere. The buffer's start (V8 held at VSS until ready, Cc 13.5 pF) is
+what has to change: a V8 held near its working voltage until ready, which the previous attempt
+dropped because RDY then came during the overshoot, now starts after the core has settled.
+
+**VCP's start does not hold the core back.** Its capacitor holds VCP at VDD while powered down,
+so the cascodes are off when PD falls; R_B pulls it down in about 1.7 us at ff_cold_hv and 3.2 us at
+sf_cold_lv (last time more than 50 mV from its final value), before the kick ends at 2.8 and 5.2 us
+(startup bench, new figures t_vcp_pd_us and t_kick_pd_us, first timer of 4 us, schematic core).
+
+**The starts from above IREF needed an operating point, and it fell on the kit resistor's range
+error at sf_cold_lv.** Fix: that operating point starts from the ramp's settled solution (nodesets
+set from the ramp's last values); the three unpowered starts keep uic and read no nodesets.
+
+### The buffer's start after ready
+
+**From RDY the buffer took 26 to 37 us to bring VOUT within 1 %.** Startup bench on the extracted
+core (`signoff sim signoff/vetref.toml startup --corner C -j 2`): ramp start 49.4 us at tt (RDY at
+20.2 us), 63.3 us at ss_cold (RDY at 25.6 us), against 40 (startup_margin) and 50 (startup_time).
+Cause (probe copies of the deck, VOUT, V8 and RDY sampled): V8 held at VSS until ready slews at
+IZB / Cc, about 0.09 V/us, for 5 us at ss_cold before the follower conducts, and VOUT then settles
+linearly with tau = Cc / (beta Gm8) = 5.6 us at tt, about 6.5 us at ss_cold; from VOUT = 0 the 1 %
+band takes 4.6 tau. Gm8 is about 1/R8 (Mn8 degenerated, gm8 R8 about 15), so only Cc or a device
+that carries the start's charge can shorten that.
+
+**V8 held at the follower's threshold: 4 to 5 us saved, kept.** Until ready IZB now flows through
+the hold switch into a diode of Mnz's kind at half its W/L, so V8 waits at Mnz's VGS and VOUT moves
+as soon as RDY releases it (V8 0.37 V at tt before ready); the follower then passes about 2 IZB
+into the VOUT clamp (supply current 4.6 uA higher than with V8 at VSS, 1 us before ready, tt,
+probe copy). Startup bench, extracted core, ramp / PD release / held / +5 % / +20 % starts, 10 pF:
+
+| corner | before | after |
+|---|---|---|
+| tt | 49.4 / 41.7 / 37.9 / 32.6 / 32.1 us | 45.5 / 37.9 / 34.2 / 28.8 / 28.0 us |
+| ss_cold | 63.3 / 55.3 / 50.4 / 41.7 / 41.2 us | 58.1 / 50.0 / 45.1 / 36.6 / 35.8 us |
+| ff_hot | | 37.3 / 30.4 / 25.7 / 22.4 / 21.3 us |
+| sf_cold_lv (crossing) | | 45.7 / 37.5 / 33.4 / 27.8 / 27.0 us |
+| ff_cold_hv (crossing) | | 36.2 / 28.7 / 26.1 / 21.8 / 21.0 us |
+
+The crossings from `signoff sim sweeps/runs.toml startup --corner sf_cold_lv,ff_cold_hv --samples 0
+-j 2`. Peaks stay below 0.001 %. startup_time is now met at tt, ff_hot and both crossings,
+startup_margin at ff_hot and ff_cold_hv only.
+V8 cannot wait at its working voltage (about 1.1 V) with VOUT clamped: Mnz would run in strong
+inversion with several hundred uA into the clamp, and its channel charge (about 2 pC at 1 V of VGS
+on W 200 L 2) would return to V8 when the follower drops back into weak inversion, about 0.16 V of
+overshoot on VOUT.
+
+**A smaller Cc starts in time but fails the supply rows.** Cc 5.2 pF (the stacked pair at 36 um
+squares) with the held V8: ramp start 36.9 us at ss_cold (probe copy, 10 pF), but at ss_cold
+psrr_band 19.3 dB against 20 and supply_step_in_range 12.2 mV against 10 (23.6 dB and 7.6 mV with
+13.5 pF; `signoff sim signoff/vetref.toml step pm pm_test psrr --corner ss_cold -j 2`); buffer_pm
+fell from 83.5 to 73.7 deg. Cc 6.7 pF still started in 41.4 us. Not kept: Cc stays 13.5 pF.
+
+**A negative capacitance from Cc's own current did not carry the start.** Part of Cc returned to
+VSS through an NMOS diode whose current, mirrored K times into V8, would cut the effective Cc while
+V8 rises and vanish at rest. With the diode alone, the charge left on its node after the fast part
+comes back as a 1/t tail (K C nVT / t, about 45 nA into V8 10 us later, 15 mV on VOUT); a resistor
+across the diode to drain it makes the sensed cap a slow lead-lag on V8 (ramp start 65 us at tt
+with 6.75 pF sensed, K = 1.5, 1 MOhm); 1 pF sensed with K = 9 and 5 MOhm barely boosted (the sense
+current, about 90 nA, stays below the resistor's knee). Not kept.
+
+**Open.** With Cc at 13.5 pF, startup_margin is missed at tt and ss_cold and startup_time at
+ss_cold: the start needs a device that carries most of Cc's 10 pC in a few us and is off at rest,
+whose end does not depend on an estimate of V8's final value (a bounded-time current sized to
+corners leaves 10 to 50 % of the step to the linear loop, ln 50 = 3.9 tau), or a second Cc switched
+in after the start with its charge already right. A faster ready (the core returns into the window
+6.5 us after the kick at ss_cold, and the timer adds 4 us) saves at most 10 us at ss_cold.
+
+**Cc 9.2 pF and a shorter ready timer: startup_time met at ss_cold, kept.** After the merge of the
+re-centred core the ramp start read 57.85 us at ss_cold (10 pF; `signoff sim signoff/vetref.toml
+startup --corner ss_cold -j 2`, extracted core). Attempts, each a probe copy of that run's deck
+(ramp start only, 10 pF, ss_cold, same netlists with vr_buf or vr_start changed; the copy of the
+unchanged circuit read the bench's 57.85 us):
+
+| change | ramp start | RDY | core in the window |
+|---|---|---|---|
+| none (Cc 13.5 pF, timer 0.08 pF) | 57.85 us | 25.5 us | 22.5 us |
+| Cc 9.2 pF (48 um squares), timer 0.035 pF (4 um square) | 45.27 us | 23.9 us | 22.5 us |
+| the same, window edge raised (INW's copy 2 : 1, a twelfth of the tail) | 43.25 us | 22.7 us | 21.3 us |
+| Cc 7.8 pF (44 um squares), timer 0.035 pF | 41.45 us | 23.9 us | 22.5 us |
+
+Peaks stay below 0.002 mV in all four. The startup bench with the kept change (`signoff sim
+signoff/vetref.toml startup --corner ss_cold,tt,ff_hot,sf_cold_lv,ff_cold_hv -j 2`, extracted core)
+reads at ss_cold 45.27 us with 10 pF and 43.19 us with 100 pF, the ramp the worst of the five starts,
+peak 0.0004 %: startup_time met there, startup_margin (40 us) still missed. Kept: Cc 9.2 pF and the 0.035 pF timer. The raised edge
+gains only 1.2 us (the core's own return from the kick, 14.5 to 22.5 us, sets it) against the
+risk of releasing the buffer during the overshoot at ff_cold_hv; not kept. 7.8 pF would leave too
+little of the in-range step's margin (below). With 9.2 pF (`signoff sim signoff/vetref.toml psrr
+step pm --corner ss_cold -j 2`, `... --corner tt -j 1`, extracted core): psrr_band 21.8 dB at
+ss_cold (23.6 with 13.5 pF) and 23.3 dB at tt, supply_step_in_range 9.12 mV worst at ss_cold (7.6),
+8.6 mV at tt with 10 pF, buffer_pm 80.6 deg at ss_cold and 78.0 deg at tt (100 pF).
+
+**supply_step and step_recovery are missed at ss_cold, with either Cc.** From 1.62 V the 10 % step
+takes VDD to 1.458 V, where VOUT settles 84 mV low (the step deck's vout_low_set, 0.5156 V): the
+IP runs out of headroom below its range at ss, 0 C. step_mv 48.9 mV and recovery 23.0 us with
+9.2 pF; 38.5 mV and 32.7 us with 13.5 pF (probe copy of the step deck at ss_cold, 10 pF, the
+unchanged netlists). Not caused by Cc; open.
+
 ## Buffer and trim
 
 **VOUT came out 15 % high with Mp7 and Mp8 built from four series-parallel units.** Cause: in the
@@ -480,6 +628,22 @@ before it (extracted core). Compare two layouts through doc/sensitivity.md, whic
 device at a time, not through two sample sets.
 
 **Noise notes of ngspice landed inside printed numbers.** Fix: ngspice runs line-buffered (stdbuf).
+
+**Operating points at the cold, low-supply crossings were not the circuit's.** From the fixed
+nodesets, func found no point at sf_cold_lv and fs_cold_lv (ngspice's "out of range for ^" on the
+kit resistor's body), pm_test at fs_cold_lv reached a point that was not the started circuit (no
+margin printed) and the step bench at fs, 0 C from 1.8 V found VOUT at 6.76 V. Fix, as in the
+startup deck: func, pm_test and step run the supply ramp first (uic, 80 us) and set each node's value
+at its end as that node's nodeset before the operating point; func runs a second ramp with TSEL =
+10 from t = 0 for the test pin's point, since from the mid-code solution (the replica's nodes unset)
+Newton failed at sf_cold_lv and gmin stepping found the unstarted state. The step bench's supply is
+now the sum of a ramped source and the steps. Figures now measured (`signoff sim sweeps/runs.toml
+func --corner sf_cold_lv,fs_cold_lv --samples 0 -j 2`, `... pm_test step --corner fs_cold_lv`,
+extracted core): VOUT error 7.21 mV at sf_cold_lv and 2.44 mV at fs_cold_lv (function_typ's 5 mV
+missed at sf_cold_lv, function met), tp_vbe_error 0.51 and 0.62 mV; buffer_pm_test_mode 80.8 deg
+at fs_cold_lv; step at fs_cold_lv 15.2 mV from 1.62 V (supply_step, VDD below its range), 7.9 mV
+from 1.8 and 1.98 V, recovery 19.5 us. At tt the same decks give 4.52 mV (func, the ramp's own end
+4.53 mV), 80.3 deg, 7.9 mV and a recovery of 20.5 us against 20.
 
 **The gradient bench's probe deck found no operating point once the cascoded core joined it.** One
 deck holds every MOS of the IP alone at its bias (468 copies); with abstol 1e-18 A every branch
