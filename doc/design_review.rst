@@ -16,6 +16,12 @@ severity, the fix, the test or run that covers it, and its state. These reviews 
   test multiplexer's own gate line V2R, by one reviewer who had no part in them, reading the
   specification, the plan and the two changes, after they were built.
 * C-1: a finding of the runs at the crossings of the specification's ranges (``make crossings``).
+* T-1 to T-9: the review of the drawn core, the model and the datasheet, by reading the whole design
+  and by runs beyond CI (supply ripple and steps, start-up at the crossings, both kit readings of the
+  resistor TC, a thermal gradient, the comparators' kick).
+* G-1 to G-6: the review of the third revision's plan (doc/blocks.md, "Supply ripple, gradients and
+  ready"), by one reviewer who had no part in it, reading the specification, the architecture and the
+  plan, before it was built.
 
 Unless a row says otherwise, a figure comes from a transistor-level ngspice run with the drawn core's
 extracted netlist and every other block's schematic, at the corners of the specification (tt: 1.8 V,
@@ -319,3 +325,127 @@ runs outside CI (``make crossings``, ``make review-runs``).
        fs_cold_lv``
      - met: figures at tt unchanged; pm_test at fs_cold_lv finds the circuit's state (VOUT 0.603 V,
        81.2 degrees with 100 pF)
+   * - T-1 The TC rows are judged with a resistor that has no temperature coefficient
+     - ngspice drops res_xhigh_po's body TC; with the continuous card's TC the nominal die read
+       63.4 ppm/C at ss_cold and 13 of 30 dice over 60 at tt; the card deck's dice had no resistor
+       mismatch
+     - high
+     - the card deck restores the body TC on the kit devices by their length, at both kit readings
+       (the continuous card's and the reference instance's), so their mismatch stays; the divider
+       lengths centred on the drawn core (R1 146.32 um, R5A/R6A 584.67 um, S/R1 10.72)
+     - tc and tc_card benches in ``signoff run`` (rows tc_untrimmed, tc_untrimmed_card,
+       tc_untrimmed_card_ref, tc_untrimmed_mismatch; stretch rows tc_card_mismatch and
+       tc_card_ref_mismatch over the same 30 samples); tests/test_res_tc.py, tests/test_tc_card.py
+     - T1_STATE
+   * - T-2 A thermal gradient between the core and the buffer's copies moves VOUT 22 mV per kelvin
+     - a 1 K difference between the buffer's Mp7/Mp8 and the core's Mp5 moved VOUT 22.5 mV; R7/R8 lay
+       apart from R5/R6
+     - high
+     - Mp7/Mp8 and R7/R8 moved into vr_core; the whole PMOS mirror (Mp3 to Mp8) drawn as one
+       common-centroid row, R1, the dividers and R7/R8 in one common-centroid array
+     - gradient bench (row gradient_shift: every device at its drawn position's temperature, 1 K
+       across the core in x and in y, both kit readings) in ``signoff run``; tests/test_gradient.py
+     - T2_STATE
+   * - T-3 Sustained supply ripple drags VOUT's mean down
+     - 50 mV of ripple at 10 MHz for 40 us moved VOUT's mean -6.6 mV and still falling; the core's
+       gate line rectified it and the gate filter carried the mean to the copies
+     - high
+     - cascoded mirror with a VDD-referenced cascode bias (VCP), copies on the core's gate line in the
+       core's array, the gate filter removed
+     - ripple bench (row ripple_shift: 1, 10 and 100 MHz, 50 mV peak to peak for 40 us, 10 and 100 pF)
+       in ``signoff run``
+     - T3_STATE
+   * - T-4 VOUT recovers slowly from a supply step
+     - 61.7 us outside 1 % after a 1.62 to 1.98 V step in 1 us at ss_cold; 4.1 mV low 25 us after the
+       10 % step
+     - medium
+     - with T-3: no filter holds the copies' gate
+     - step bench (row step_recovery: back within 1 mV after each step, and supply_step,
+       supply_step_in_range) in ``signoff run``
+     - T4_STATE
+   * - T-5 Start-up overshoots at combinations inside the range
+     - peaks of 11.5, 9.8, 9.5, 4.6 and 2.1 % at the crossings and 8.4 % from PD release at fs, 0 C,
+       1.98 V: ready came while the core's current was still about twice IREF
+     - high
+     - ready only after the drop across R1 has stayed inside a 1 : 8 window (the core back below about
+       1.5 IREF) for a timer charged from the core's current, restarted outside the window, latched;
+       V8 waits at the follower's threshold rather than at VSS; Cc 9.2 pF
+     - startup bench from the ramp, PD release, the held state and starts from 1.05 and 1.2 IREF
+       (rows startup_time, startup_margin, startup_peak) at the five corners of ``signoff run``;
+       ``make crossings``
+     - T5_STATE
+   * - T-6 A binding row misses inside the range, and some benches cannot find the circuit
+     - psrr_100hz 39.5 dB at sf, 0 C, 1.62 V; supply_step 14.0 mV there; func not measured at two
+       crossings; a false operating point (VOUT 6.76 V) in the step bench at fs, 0 C
+     - medium
+     - the cascoded core (psrr_100hz); func, pm_test and step start from a supply ramp's settled
+       solution; the crossings sf_cold_lv and ff_cold_hv held by CI as corners
+     - every row at the five corners of ``signoff run``; ``make crossings`` (doc/crossings.md)
+     - T6_STATE
+   * - T-7 Output noise is set by the gate filter's resistor
+     - 234 uVrms at tt, about 198 uV of it Rg's kT/C gained by the copies
+     - medium
+     - the gate filter removed; project row noise_floor (120 uVrms)
+     - noise bench (rows noise_floor, noise_stretch) in ``signoff run``; the split by device in
+       doc/design-notes.md
+     - T7_STATE
+   * - T-8 The stacked MIM pairs are netlisted so that they cannot be drawn stacked
+     - xcc1/xcc2 and xcf1/xcf2 named one terminal order for cap_mim_m3_1 and cap_mim_m3_2
+     - low
+     - the upper device of each pair reversed (xcc2); the filter's pair is gone with the filter
+     - scripts/mim_stack.py over ip/ in tests/test_mim_stack.py (with a same-order case that must fail)
+     - met: the one pair (xcc1/xcc2, V8 on the shared metal 4) is stackable (pytest in CI)
+   * - T-9 Kickback from the monitors' comparators is charge sharing on CL
+     - 50 fF kicked by 1.8 V at 100 MHz: 8.6 mV peak to peak with 10 pF, 0.96 mV with 100 pF
+     - note
+     - none in the circuit: the datasheet's application note gives dV = Q / (CL + Ck) and the
+       smallest CL for a given kick
+     - kick bench (``signoff sim sweeps/runs.toml kick --corner tt,ss_cold,ff_hot --at
+       cload=10p,100p``)
+     - T9_STATE
+   * - G-1 The cascodes' drains couple the supply into the cell
+     - 25 mV of ripple at 100 MHz through the cascode drains' capacitance into V3 to V7, rectified by the
+       bipolars and Mn3/Mn4: -2.6 to -3.3 mV at VOUT (reviewer's open-loop estimate)
+     - high
+     - none needed: the closed loop holds it (capacitance to VSS on V3 to V7 was the fix held ready)
+     - ripple bench (row ripple_shift) at the five corners
+     - G1_STATE
+   * - G-2 A window on the PTAT drop lets overshoots through and chatters
+     - a 1 : 8 pair trips between 1.30 and 1.43 VT ln 8; an overshoot under 30 % passes; a tail biased
+       from V2 widens the window during the kick
+     - high
+     - ready only after the drop has stayed in the window for a timer, restarted outside it, latched;
+       the detector's bias boosted until ready and off after it
+     - startup bench starts from 1.05 and 1.2 IREF (operating point from the ramp's solution)
+     - G2_STATE
+   * - G-3 The cascode bias may start late or not at all
+     - VCP held at VDD by its capacitor keeps the cascodes off; a bias from a copy of the core has a
+       zero-current state
+     - medium
+     - VCP from a resistor-fed PMOS diode (Mbd, Rb, enabled by Mbe), independent of the core's current
+     - startup bench prints t_vcp_pd_us and t_kick_pd_us
+     - met: VCP settles 2.9, 1.7 and 3.2 us after PD release at tt, ff_cold_hv and sf_cold_lv, before
+       the kick ends (4.2, 2.8 and 5.2 us) (startup bench, schematic core); at ss_cold VDD - VCP is within
+       3 mV of its final 1.225 V at 12 us, 4 us before ready
+   * - G-4 The test multiplexer's switching kicks the core's gate line
+     - 51 fC of channel charge on V2G at a TSEL change: about 3.6 mV (reviewer's arithmetic)
+     - medium
+     - the VBE replica's copies on their own gate line V2R (Mu, Md, now cascoded on VCP)
+     - mode bench in ``make review-runs`` (a TSEL change alone at mid code, and with a code step)
+     - met: VOUT's step at a TSEL change alone 0.127 to 0.148 mV at tt, ss_cold and ff_hot (mode
+       bench, schematic core); the tester's wait after a code and TSEL change 25.0, 33.2 and 17.6 us
+   * - G-5 The cascodes' headroom at ss, 0 C
+     - VDD - VCP must lie near 1.18 to 1.24 V with V8 at 1.13 to 1.3 V at code 31
+     - low
+     - VCP's diode and resistor sized for it
+     - func bench at ss_cold (prints vb_cascode)
+     - met: VDD - VCP 1.225 V, V8 1.164 V, Mp8's cascode 0.260 V across it against 0.058 V for
+       saturation, IZB equal to I5 within 0.03 % (scratch operating point at ss_cold, code 31,
+       schematic)
+   * - G-6 R1 apart from the dividers, and the gradient bench without resistor TC
+     - R1 not interleaved with R5/R6 (0.67 mV/K by the card); R4 in the buffer
+     - low
+     - R1 in the common-centroid resistor array; the gradient bench gives every resistor unit its body
+       TC at both kit readings
+     - gradient bench (row gradient_shift)
+     - G6_STATE

@@ -100,21 +100,22 @@ is doc/datasheet.md.
 ## Drawn core
 
 The core is drawn by layout/vr_core.py, a gdstk script with every device size in one table at its
-top: a 3 x 3 common-centroid array of the kit's fixed pnp cell with Q2 at the centre, the mirror
-pairs interdigitated in the order ABBA with dummies at the ends and a tap column between every two
-islands, the divider halves R5A/R6A and R5B/R6B interleaved unit by unit with end dummies, R1 beside
-them, and guard rings around each group. Mp5 and Mp6 are six fingers of 64 um each, and the
-schematic writes them, and the buffer's copy Mp8, as six units of the same size.
-signoff/vr_core.toml judges it alone (`signoff run signoff/vr_core.toml`: SIGNOFF PASS), and every
-bench of signoff/vetref.toml simulates its extracted netlist. The picture is doc/vr_core_layout.png.
+top: a 3 x 3 common-centroid array of the kit's fixed pnp cell with Q2 at the centre; the whole PMOS
+mirror (Mp3 to Mp6 and the buffer's copies Mp7/Mp8) in one common-centroid row about one centre,
+the cell pairs and the cascodes in rows of their own, with dummies at the ends and a tap column
+between every two islands; R1, the dividers R5A/R6A and R5B/R6B and the buffer's R7/R8 in one
+common-centroid resistor array with end dummies; and guard rings around each group. The schematic
+writes each device as the fingers or units that are drawn. signoff/vr_core.toml judges it alone
+(`signoff run signoff/vr_core.toml`: SIGNOFF PASS), and every bench of signoff/vetref.toml
+simulates its extracted netlist. The picture is doc/vr_core_layout.png.
 
 | check or row | limit | result |
 |---|---|---|
 | DRC, Magic and KLayout | no error | clean |
-| LVS, netgen | match | 36 devices and 10 ports match |
-| Area (vr_core.area_um2) | printed | 73,076 um2 (extracted layout) |
-| Extracted wiring capacitance | printed | 2,305 fF |
-| PTAT drop across R1 against (kT/q) ln 8 (core_ptat) | at most 2 mV | 0.88 mV worst (ff_hot; 0.62 to 0.88), extracted |
+| LVS, netgen | match | 121 devices and 15 ports match |
+| Area (vr_core.area_um2) | printed | 108,757 um2 (351.9 x 309.1 um, extracted layout) |
+| Extracted wiring capacitance | printed | 4,846 fF |
+| PTAT drop across R1 against (kT/q) ln 8 (core_ptat) | at most 2 mV | 0.88 mV worst (ff_hot; 0.57 to 0.88), extracted |
 | Planted layout fault (three Q1 emitters open) | caught | caught by lvs |
 
 ## Commands

@@ -10,9 +10,10 @@ Its loop has no op-amp: the core is the self-biased symmetrically matched curren
 "CMOS Bandgap References With Self-Biased Symmetrically Matched Current-Voltage Mirror and Extension
 of Sub-1-V Design" (Lam and Ki), section IV-C, an eight-transistor common-gate cell that forces the
 two halves of a 1 : 8 pnp pair to equal voltages, with folded res_xhigh_po dividers so that the stack
-fits at 1.62 V. A common-gate transimpedance buffer with an nfet_01v8_lvt source follower drives
-VOUT; its current copies take their gates from a filtered copy of the core's gate line, so that VOUT
-holds while VDD droops.
+fits at 1.62 V. The core's PMOS mirror is cascoded from a bias a fixed voltage below VDD, so that its gate line does not
+rectify supply ripple. A common-gate transimpedance buffer with an nfet_01v8_lvt source follower
+drives VOUT; its current copies sit on the core's own gate line and are drawn in the core's mirror
+array, so that VOUT follows the core's drive through supply ripple and across a thermal gradient.
 
 Where each figure comes from is said beside it: **extracted** (transistor-level ngspice with the drawn
 core's extracted netlist and the other blocks' schematics, with junction areas and estimated wire
@@ -45,9 +46,10 @@ output of the logic is defined whatever the other pins hold (logic reset test, b
 | digital pins | driven to the rails; the benches drive them through 1 kOhm with 10 ns edges |
 
 The corners judged in CI: tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (ss, 1.62 V,
-0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). The nine crossings of the
-ranges (supply against temperature, passives against transistors, NMOS against PMOS) are run by
-`make crossings` (doc/crossings.md) outside CI.
+0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 100 C, low), and the two crossings of the
+ranges where the design stands weakest, sf_cold_lv (sf, 1.62 V, 0 C, typical) and ff_cold_hv (ff,
+1.98 V, 0 C, low). All nine crossings (supply against temperature, passives against transistors,
+NMOS against PMOS) are run by `make crossings` (doc/crossings.md).
 
 ## Specification rows
 
@@ -199,6 +201,49 @@ datasheet waits 40 us after each code or TSEL change before it reads TP.
 | 10 % supply step in 100 ns | largest excursion | rows supply_step, supply_step_in_range | step bench, extracted |
 | supply dip to 0.9 V or 0.3 V for 10 us | back within 1 % after VDD returns | 14.5 to 39.7 us, peaks 0.05 to 0.47 % | make review-runs, brownout bench (B-10) |
 | supply ramp of 1 ms | within 1 % after the ramp ends | 0 at tt and ff_hot, 59.7 us at ss_cold (open, B-13) | make review-runs, brownout bench |
+
+## Application notes
+
+### The monitors' comparator kick
+
+A comparator that samples VOUT kicks it with the charge Q that its input capacitance Ck takes at each
+clock edge, Q = Ck x Vk for an input swung by Vk. The edges come faster than the buffer can answer, so
+the charge is shared with the load at once and VOUT steps by
+
+    dV = Q / (CL + Ck)
+
+at each edge, up and down in turn, and returns at the buffer loop's pace once the kicks stop. For a
+step of at most dVmax, choose CL >= Q / dVmax - Ck. The kick bench (benches/kick.sp, a 50 fF input
+swung by 1.8 V at 100 MHz, mid code, ladder and CL; `signoff sim sweeps/runs.toml kick --corner tt
+--at cload=10p,100p`, extracted core) reads:
+
+| CL | Q / (CL + Ck) | VOUT peak to peak | mean shift during the kicks | back within 1 mV after the last edge |
+|---|---|---|---|---|
+KICK_ROWS
+
+With 90 fC a kick, 10 pF keeps each step under 9 mV and 100 pF under 1 mV. The mean shift is the
+buffer's own rectification of the kicks and stays under KICK_SHIFT mV.
+
+### Supply ripple
+
+The core's current mirror is cascoded, with its cascode gates at a fixed voltage below VDD (VCP), and
+the buffer's current copies sit on the core's own gate line in the core's array, so the output follows
+the core's drive rather than a filtered mean of it. 50 mV peak to peak of sustained supply ripple at 1,
+10 or 100 MHz for 40 us moves VOUT's mean by at most RIPPLE_WORST mV (row ripple_shift, each corner,
+10 and 100 pF). A step of the supply by 10 % within the supply range moves VOUT by at most STEP_WORST
+mV (row supply_step_in_range) and VOUT is back within 1 mV within STEP_REC us (row step_recovery).
+A droop below 1.62 V is outside the supply range: at ss, 0 C the core needs about 1.57 V, and a 10 %
+step from 1.62 V leaves VOUT 36 mV low while it lasts (signoff/pending).
+
+### Thermal gradients
+
+Every matched group of the core is drawn about one centre: the whole PMOS mirror with the buffer's
+copies in one row, the pnp pair as a 3 x 3 array with Q2 in the middle, and R1, the dividers and R7/R8
+in one resistor array. A gradient of 1 K across the core's width or height moves VOUT by at most
+GRAD_WORST mV (row gradient_shift, each corner, both kit readings of the resistor body TC). Place the
+IP so that hot spots lie beyond its edges rather than over one half of it; the buffer and the start-up
+blocks beside the core carry no matched pair whose gradient moves VOUT by more than 0.2 mV/K except the
+buffer's common-gate pair Mn7/Mn8 (0.6 mV/K, gradient bench log).
 
 ## Curves
 
