@@ -71,7 +71,8 @@ RES_GROUPS = [("R1", "R5A", "R6A", "R5B", "R6B", "R7", "R8"), ("Rb",)]
 FLOORPLAN = [["resistors"], ["pnp", "Mn1/Mn2", "Mp1/Mp2", "cascodes"], ["Mn3/Mn4"], ["Mp3/Mp8"]]
 
 PORTS = ["VDD", "VSS", "EN", "V1", "V2", "V2G", "V5", "VX", "V6", "VE1", "V7", "V8", "VZA", "VZB", "VCP"]
-PROBED = ["VY"]
+# internal nets that the benches start by name (nodesets), labelled so that extraction keeps the name
+PROBED = ["VY", "V3", "V4", "P3", "P4", "P5", "P6", "P7", "P8"]
 TRUNKS = ["VSS", "VDD", "EN", "V1", "V2", "V2G", "VCP", "P3", "P4", "P5", "P6", "P7", "P8", "V3", "V4",
           "V5", "V6", "V7", "V8", "VX", "VY", "VE1", "VZA", "VZB", "RBB"]
 
