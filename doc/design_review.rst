@@ -205,14 +205,14 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - Step rows from each corner's supply and also from 1.8 and 1.98 V
      - step bench, project rows supply_step and supply_step_in_range in ``signoff run``
      - met: 8.86 mV worst from the corner's supply (ff_hot, 100 pF; from 1.62 V at ss_cold 6.9 and 6.7 mV), 8.86 mV from 1.8 and 1.98 V (``signoff run``; 7.38 and 7.47 before the V2R line)
-   * - B-5 Leakage on V2F through Rg shifts VOUT at the hot end
+   * - B-5 Leakage on V2F through Rg shifts VOUT at the hot end (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - ff, 1.98 V, 100 C: 10 pA net on V2F is 38 uV across Rg and about 0.5 mV at VOUT (reviewer's
        arithmetic)
      - high
      - none beyond the present sizes while the run shows it small
      - func bench prints V2G - V2F (v2f_drop_uv); tc bench at ff_hot (row tc_untrimmed)
      - measured: V2G - V2F is 7.2 uV at tt and 39.8 uV at ff_hot, about 0.13 and 0.55 mV of VOUT; tc_untrimmed at ff_hot stays met (18.8 ppm/C)
-   * - B-6 Charge injection when the bypass opens
+   * - B-6 Charge injection when the bypass opens (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - start-up: about 3 fC onto 9 pF, about 1 % of VOUT, near the end of the start-up window
        (reviewer's arithmetic)
      - high
@@ -232,20 +232,20 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - met: the wait after TSEL leaves 10 is 24.8/22.3, 33.2/30.7 and 18.1/15.0 us at tt, ss_cold and
        ff_hot with 10/100 pF (263.2, 305.9 and 223.6 us before); after a code step alone 19.4 to
        35.4 us
-   * - B-8 V2F's capacitance to nodes other than VDD eats the step row
+   * - B-8 V2F's capacitance to nodes other than VDD eats the step row (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - 1.98 V, 0 C, 10 % step: 3.7 mV at VOUT per 0.1 % of V2F's capacitance to fixed nodes
        (reviewer's arithmetic)
      - medium
      - Rg and Rf over n-wells at VDD; Cg to VDD
      - step bench (project rows supply_step, supply_step_in_range) at every corner and crossing
      - met at the three corners (8.86 mV worst, ``signoff run``); missed at ss_cold_rlow (12.2 mV) and sf_cold_lv (14.0 mV), pending (row crossings)
-   * - B-9 Rg's noise at VOUT
+   * - B-9 Rg's noise at VOUT (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - kT/C of 9 pF through the copies' gain: about 0.36 mVrms (reviewer's arithmetic)
      - medium
      - none: the stretch row stays unmet
      - noise bench with proxies for Rg and Rf (stretch row noise_stretch, .noise estimate)
      - noise_stretch 228.7 to 250.2 uVrms (stretch, ``signoff run``; missed as before the filter, when it read 291.6 at tt)
-   * - B-10 V2F keeps a stale value after brown-outs, short PD pulses and slow ramps
+   * - B-10 V2F keeps a stale value after brown-outs, short PD pulses and slow ramps (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - VDD dips, 1 us PD pulses, 1 ms ramps: VOUT recovers with the filter's time constant
      - medium
      - PD resets the bypass delay and closes the bypass at once (checked); no fix for brown-outs
@@ -268,7 +268,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - open: 0.318 mV worst at the three corners (met); over 30 samples at ss_cold 26 within 1 mV,
        two at 1.24 and 1.17 mV, two with no operating point, and 11 runs voided by ngspice range
        errors in the func deck (signoff/pending, tp-vbe-samples); 9 over 1 mV before the fix
-   * - B-12 Mu's gate capacitance on V2F is new load on V2G during the kick
+   * - B-12 Mu's gate capacitance on V2F is new load on V2G during the kick (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - the stand-ins replace the former copies gate for gate, Mu adds about 0.5 to 1 pF; more
        capacitance there raised the start-up overshoot before; ff, 1.98 V, 0 C, 100 pF already peaks
        at 9.6 %
@@ -289,7 +289,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - brownout bench in ``make review-runs`` (1 ms ramp at three corners)
      - open: settles 59.7 us after the ramp ends at ss_cold against the plan's 40 us (0 at tt and
        ff_hot), ``make review-runs``; signoff/pending, b10-brownout
-   * - B-14 The bypass delays shrink where the core is slowest
+   * - B-14 The bypass delays shrink where the core is slowest (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - the delay from a W 0.42 L 8 copy is 17 us at ss_cold against 25 at tt; the second delay copies
        it, so V2F is free at RDY + 34 us at ss_cold, and at ss_cold_rlow, with a higher IREF, earlier
      - low
@@ -336,7 +336,12 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - tc and tc_card benches in ``signoff run`` (rows tc_untrimmed, tc_untrimmed_card,
        tc_untrimmed_card_ref, tc_untrimmed_mismatch; stretch rows tc_card_mismatch and
        tc_card_ref_mismatch over the same 30 samples); tests/test_res_tc.py, tests/test_tc_card.py
-     - T1_STATE
+     - partly met: tc_untrimmed_card 52.5, 54.5, 51.9 and 51.9 ppm/C and tc_untrimmed_card_ref 22.6,
+       20.3, 25.8 and 25.8 ppm/C at tt, ss_cold, ff_hot and ff_cold_hv (``signoff run`` (five corners, commit 6dd1561)); tc_untrimmed 26.5 and
+       20.5 ppm/C at ss_cold and ff_hot; at tt and in some samples the tc deck lands on the
+       zero-current state and at sf_cold_lv stops on the kit resistor's range error (its start
+       values name the earlier start-up's nodes): open in signoff/pending; every die at the card's
+       reading is the curvature-corrected variant's
    * - T-2 A thermal gradient between the core and the buffer's copies moves VOUT 22 mV per kelvin
      - a 1 K difference between the buffer's Mp7/Mp8 and the core's Mp5 moved VOUT 22.5 mV; R7/R8 lay
        apart from R5/R6
@@ -345,7 +350,9 @@ runs outside CI (``make crossings``, ``make review-runs``).
        common-centroid row, R1, the dividers and R7/R8 in one common-centroid array
      - gradient bench (row gradient_shift: every device at its drawn position's temperature, 1 K
        across the core in x and in y, both kit readings) in ``signoff run``; tests/test_gradient.py
-     - T2_STATE
+     - met where measured: 0.115, 0.077 and 0.124 mV at ss_cold, ff_hot and sf_cold_lv (``signoff run`` (five corners, commit 6dd1561));
+       0.084 and 0.100 mV at tt and ss_cold before the start-up change (``signoff sim``); at tt and
+       ff_cold_hv the bench's base operating point is not found (signoff/pending)
    * - T-3 Sustained supply ripple drags VOUT's mean down
      - 50 mV of ripple at 10 MHz for 40 us moved VOUT's mean -6.6 mV and still falling; the core's
        gate line rectified it and the gate filter carried the mean to the copies
@@ -354,7 +361,9 @@ runs outside CI (``make crossings``, ``make review-runs``).
        core's array, the gate filter removed
      - ripple bench (row ripple_shift: 1, 10 and 100 MHz, 50 mV peak to peak for 40 us, 10 and 100 pF)
        in ``signoff run``
-     - T3_STATE
+     - met: ripple_shift at most 0.82 mV (sf_cold_lv, 10 pF, 100 MHz), 0.37 to 0.77 mV at the other
+       corners (``signoff run`` (five corners, commit 6dd1561)); at sf_cold_lv the mean still drifts about 0.1 mV over the last 20 us
+       (signoff/pending, ripple-settling)
    * - T-4 VOUT recovers slowly from a supply step
      - 61.7 us outside 1 % after a 1.62 to 1.98 V step in 1 us at ss_cold; 4.1 mV low 25 us after the
        10 % step
@@ -362,7 +371,10 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - with T-3: no filter holds the copies' gate
      - step bench (row step_recovery: back within 1 mV after each step, and supply_step,
        supply_step_in_range) in ``signoff run``
-     - T4_STATE
+     - met where the step stays in the supply range: step_recovery 17.5, 15.1 and 14.2 us at tt,
+       ff_hot and ff_cold_hv; missed from 1.62 V (23.0 us at ss_cold, 24.6 at sf_cold_lv), where the
+       cell loses its current at 1.458 V (``signoff run`` (five corners, commit 6dd1561)); supply_step 49.0 and 107.4 mV there; three attempts
+       in doc/design-notes.md; open in signoff/pending
    * - T-5 Start-up overshoots at combinations inside the range
      - peaks of 11.5, 9.8, 9.5, 4.6 and 2.1 % at the crossings and 8.4 % from PD release at fs, 0 C,
        1.98 V: ready came while the core's current was still about twice IREF
@@ -373,7 +385,9 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - startup bench from the ramp, PD release, the held state and starts from 1.05 and 1.2 IREF
        (rows startup_time, startup_margin, startup_peak) at the five corners of ``signoff run``;
        ``make crossings``
-     - T5_STATE
+     - peaks met: startup_peak at most 0.84 % (sf_cold_lv, 100 pF), startup_time 28.5 to 45.3 us at
+       the five corners (``signoff run`` (five corners, commit 6dd1561)); startup_margin 45.3 us at ss_cold against 40 (open, signoff/pending);
+       the seven other crossings not run on this version
    * - T-6 A binding row misses inside the range, and some benches cannot find the circuit
      - psrr_100hz 39.5 dB at sf, 0 C, 1.62 V; supply_step 14.0 mV there; func not measured at two
        crossings; a false operating point (VOUT 6.76 V) in the step bench at fs, 0 C
@@ -381,14 +395,19 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - the cascoded core (psrr_100hz); func, pm_test and step start from a supply ramp's settled
        solution; the crossings sf_cold_lv and ff_cold_hv held by CI as corners
      - every row at the five corners of ``signoff run``; ``make crossings`` (doc/crossings.md)
-     - T6_STATE
+     - psrr_100hz 52.9 to 56.5 dB at the five corners (``signoff run`` (five corners, commit 6dd1561)); func measured at sf_cold_lv and
+       fs_cold_lv (7.2 and 2.4 mV before the re-centring, ``signoff sim sweeps/runs.toml``);
+       supply_step_in_range 10.4 mV and psrr_band 19.8 dB at sf_cold_lv after Cc went to 9.2 pF;
+       make crossings not run on this version (signoff/pending)
    * - T-7 Output noise is set by the gate filter's resistor
      - 234 uVrms at tt, about 198 uV of it Rg's kT/C gained by the copies
      - medium
      - the gate filter removed; project row noise_floor (120 uVrms)
      - noise bench (rows noise_floor, noise_stretch) in ``signoff run``; the split by device in
        doc/design-notes.md
-     - T7_STATE
+     - missed: noise_floor 237.8, 222.8, 269.5 and 236.8 uVrms at tt, ss_cold, ff_hot and ff_cold_hv
+       (``signoff run`` (five corners, commit 6dd1561)); the cell's MOS, the dividers and the bipolars' 1/f lead; three attempts in
+       doc/design-notes.md; open in signoff/pending
    * - T-8 The stacked MIM pairs are netlisted so that they cannot be drawn stacked
      - xcc1/xcc2 and xcf1/xcf2 named one terminal order for cap_mim_m3_1 and cap_mim_m3_2
      - low
@@ -402,14 +421,16 @@ runs outside CI (``make crossings``, ``make review-runs``).
        smallest CL for a given kick
      - kick bench (``signoff sim sweeps/runs.toml kick --corner tt,ss_cold,ff_hot --at
        cload=10p,100p``)
-     - T9_STATE
+     - note given: 8.75 mV peak to peak with 10 pF (8.96 by Q / (CL + Ck)), 1.02 mV with 100 pF, back
+       within 1 mV 79 ns after the last edge (kick bench at tt, extracted core, before Cc went to
+       9.2 pF); the other corners not run
    * - G-1 The cascodes' drains couple the supply into the cell
      - 25 mV of ripple at 100 MHz through the cascode drains' capacitance into V3 to V7, rectified by the
        bipolars and Mn3/Mn4: -2.6 to -3.3 mV at VOUT (reviewer's open-loop estimate)
      - high
      - none needed: the closed loop holds it (capacitance to VSS on V3 to V7 was the fix held ready)
      - ripple bench (row ripple_shift) at the five corners
-     - G1_STATE
+     - met without the capacitors: ripple_shift at most 0.82 mV at the five corners (``signoff run`` (five corners, commit 6dd1561))
    * - G-2 A window on the PTAT drop lets overshoots through and chatters
      - a 1 : 8 pair trips between 1.30 and 1.43 VT ln 8; an overshoot under 30 % passes; a tail biased
        from V2 widens the window during the kick
@@ -417,7 +438,8 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - ready only after the drop has stayed in the window for a timer, restarted outside it, latched;
        the detector's bias boosted until ready and off after it
      - startup bench starts from 1.05 and 1.2 IREF (operating point from the ramp's solution)
-     - G2_STATE
+     - met: starts from 1.05 and 1.2 IREF read no overshoot (vout_peak 0.000 %) at tt, and
+       startup_peak is at most 0.84 % over the five starts at the five corners (``signoff run`` (five corners, commit 6dd1561))
    * - G-3 The cascode bias may start late or not at all
      - VCP held at VDD by its capacitor keeps the cascodes off; a bias from a copy of the core has a
        zero-current state
@@ -448,4 +470,5 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - R1 in the common-centroid resistor array; the gradient bench gives every resistor unit its body
        TC at both kit readings
      - gradient bench (row gradient_shift)
-     - G6_STATE
+     - fixed: R1 interleaved; the gradient bench restores each unit's body TC at both readings;
+       gradient_shift as T-2

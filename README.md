@@ -43,59 +43,61 @@ Blocks, pins and ports are listed in doc/blocks.md.
 ## Results
 
 Made by `signoff run signoff/vr_core.toml` and `signoff run signoff/vetref.toml` (what `make check`
-and CI run) on the netlists of this commit, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). The transistor figures are
+and CI run) on 2026-12-25 at commit 6dd1561, at five corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 100 C, low), and the crossings
+sf_cold_lv (sf, 1.62 V, 0 C) and ff_cold_hv (ff, 1.98 V, 0 C, low). The transistor figures are
 ngspice runs of the whole IP with the drawn core's extracted netlist and the other blocks'
 schematics (junction areas, estimated wire loads): marked extracted core. Rows marked model compare
-the Python model (model/vetref_model.py, doc/model.md) with those runs; rows marked logic come from
-Icarus and the OpenROAD flow. Worst over corners, loads and mismatch samples unless stated; every
-corner's figure is in the datasheet (doc/datasheet.md). The vetref run takes about 8 minutes on
-five cores.
+the Python model (model/vetref_model.py) with those runs; rows marked logic come from Icarus and the
+OpenROAD flow. Worst over corners, loads and mismatch samples unless stated; every corner's figure
+is in the datasheet (doc/datasheet.md). The vetref run took 36 minutes on eight cores.
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
-| Output after trim, every one of 30 mismatch samples | at most 3 mV | 1.04 mV | tt sample 7 | extracted core | met |
-| Untrimmed spread, one sigma over 30 samples (project row) | at most 7 mV | 6.41 mV | tt | extracted core | met on this draw; 7.13 mV over 100 samples (make trim-sweep) and 7.20 mV by root-sum-square: open, pending |
-| Untrimmed temperature coefficient, box method, 0 to 100 C | at most 60 ppm/C | 18.6 ppm/C | ff_hot | extracted core | met |
-| Same, every one of 30 mismatch samples (project row) | at most 60 ppm/C | 41.2 ppm/C | tt sample 6 | extracted core | met |
-| Same with the card's resistor TC (project row) | at most 60 ppm/C | 63.4 ppm/C | ss_cold (50.1 to 63.4) | extracted core | missed, pending |
-| Supply rejection at 100 Hz, 10 and 100 pF | at least 40 dB | 45.9 dB | ss_cold, 100 pF | extracted core | met |
-| Worst supply rejection, 10 Hz to 100 MHz, 10 and 100 pF (project row) | at least 20 dB | 26.7 dB | ff_hot, 100 pF | extracted core | met |
-| VOUT's excursion in a 10 % supply step from the corner's VDD (project row) | at most 10 mV | 8.86 mV | ff_hot, 100 pF | extracted core | met |
-| Same from 1.8 and 1.98 V (project row) | at most 10 mV | 8.86 mV | ff_hot, 100 pF, 1.98 V | extracted core | met |
-| Supply current, ladder excluded | at most 14 uA | 9.73 uA | tt | extracted core | met |
-| Buffer phase margin, 10, 30 and 100 pF | at least 45 deg | 78.8 deg | ff_hot, 100 pF | extracted core | met |
-| Buffer phase margin in test mode (project row) | at least 45 deg | 76.8 deg | ff_hot, 100 pF | extracted core | met |
-| Core loop phase margin | at least 45 deg | 65.6 deg | ss_cold | extracted core | met |
-| Start-up to 1 % from a 10 us ramp, 10 and 100 pF | at most 50 us | 39.1 us | ss_cold, 10 pF | extracted core | met |
-| Same, worst of ramp, PD release and held start (project row) | at most 40 us | 39.1 us | ss_cold, 10 pF | extracted core | met |
-| VOUT's peak over its final value at start (project row) | at most 1 % | 0.60 % | ss_cold, 100 pF | extracted core | met |
-| Start-up branch current after start | at most 50 nA | 31.9 nA | ff_hot, 10 pF | extracted core | met |
+| Output after trim, every one of 30 mismatch samples | at most 3 mV | 0.98 mV | tt sample 19 | extracted core | met |
+| Untrimmed spread, one sigma over 30 samples (project row) | at most 7 mV | 6.53 mV | tt | extracted core | met |
+| Untrimmed temperature coefficient, box method, 0 to 100 C | at most 60 ppm/C | 26.5 ppm/C where measured | ss_cold (20.5 at ff_hot, ff_cold_hv) | extracted core | not measured at tt and sf_cold_lv: the deck's operating point, pending |
+| Same, every one of 30 mismatch samples (project row) | at most 60 ppm/C | false readings | tt | extracted core | pending (the same deck) |
+| Same with the continuous card's resistor TC (project row) | at most 60 ppm/C | 54.5 ppm/C | ss_cold (51.9 to 54.5) | extracted core | met at four corners; sf_cold_lv not measured, pending |
+| Same with the reference instance's resistor TC (project row) | at most 60 ppm/C | 25.8 ppm/C | ff_hot (20.3 to 25.8) | extracted core | met at four corners; sf_cold_lv not measured, pending |
+| Supply rejection at 100 Hz, 10 and 100 pF | at least 40 dB | 52.9 dB | ss_cold, 100 pF | extracted core | met |
+| Worst supply rejection, 10 Hz to 100 MHz (project row) | at least 20 dB | 19.8 dB | sf_cold_lv, 100 pF | extracted core | missed at sf_cold_lv, pending |
+| VOUT's excursion in a 10 % supply step from the corner's VDD (project row) | at most 10 mV | 107.4 mV | sf_cold_lv (9.2 at tt) | extracted core | missed where the step leaves the range, pending |
+| Same from 1.8 and 1.98 V (project row) | at most 10 mV | 10.39 mV | sf_cold_lv, 100 pF | extracted core | missed at the two crossings, pending |
+| Sustained ripple, VOUT's mean shift, 1 to 100 MHz, 50 mV p-p, 40 us (project row) | at most 1 mV | 0.82 mV | sf_cold_lv, 10 pF, 100 MHz | extracted core | met |
+| Back within 1 mV after each supply step (project row) | at most 20 us | 24.6 us | sf_cold_lv (17.5 at tt) | extracted core | missed from 1.62 V, pending |
+| Thermal gradient, 1 K across the core, both resistor TCs (project row) | at most 1 mV | 0.124 mV where measured | sf_cold_lv | drawn positions | not measured at tt and ff_cold_hv, pending |
+| Supply current, ladder excluded | at most 14 uA | 10.15 uA | tt | extracted core | met |
+| Buffer phase margin, 10, 30 and 100 pF | at least 45 deg | 73.6 deg (pm deck alone) | ff_hot, 100 pF | extracted core | not measured at ff_hot in the sign-off (range error), pending |
+| Buffer phase margin in test mode (project row) | at least 45 deg | 70.9 deg | ff_hot, 100 pF | extracted core | met |
+| Core loop phase margin | at least 45 deg | 74.0 deg | ss_cold | extracted core | not measured at ff_hot, pending |
+| Start-up to 1 % from a 10 us ramp, 10 and 100 pF | at most 50 us | 45.3 us | ss_cold, 10 pF | extracted core | met |
+| Same, worst of five starts (project row) | at most 40 us | 45.3 us | ss_cold, 10 pF | extracted core | missed at ss_cold, pending |
+| VOUT's peak over its final value at start (project row) | at most 1 % | 0.84 % | sf_cold_lv, 100 pF | extracted core | met |
+| Start-up branch current after start | at most 50 nA | 40.3 nA | ff_cold_hv, 10 pF | extracted core | met |
 | Trim code from the tester procedure against the best code | at most 1 LSB | 0 LSB | every corner | extracted core | met |
-| Function at typical, mid code | at most 5 mV | 0.75 mV | tt | extracted core | met |
-| Function at each corner, mid code | at most 28 mV | 0.75 mV | tt (0.26 to 0.75) | extracted core | met |
-| Model against the transistors, VOUT over 0 to 100 C | at most 1 mV | 0.150 mV | ff_hot (0.141 to 0.150) | model | met |
-| Logic bench, failures (RTL and netlist, 256 vectors) | 0 | 0 | Icarus | logic | met |
+| Function at typical, mid code | at most 5 mV | 0.18 mV | tt | extracted core | met |
+| Function at each corner, mid code | at most 28 mV | 2.84 mV | sf_cold_lv | extracted core | met |
+| Model against the transistors, VOUT over 0 to 100 C | at most 1 mV | 0.243 mV where measured | ff_hot, ff_cold_hv | model | not measured at tt, ss_cold, sf_cold_lv, pending |
+| Logic bench, failures (RTL and netlist) | 0 | 0 | Icarus | logic | met |
 | Reset test, unknown outputs | 0 | 0 | Icarus | logic | met |
 | Flow slack at the slow Liberty, 5 % derate | at least 0 ns | 0.977 ns (hold) | ss_100C_1v60 | logic, routed | met |
 | Flow slack at the fast Liberty, 5 % derate | at least 0 ns | 0.347 ns (hold) | ff_n40C_1v95 | logic, routed | met |
-| Flow violations (router DRC, antennas, timing rule counts) | 0 | 0 | routed block | logic | met |
-| Split top against vetref (project row) | at most 10 uV | 0.002 uV | ss_cold | extracted core | met |
+| Flow violations | 0 | 0 | routed block | logic | met |
+| Split top against vetref (project row) | at most 10 uV | met at four corners | | extracted core | not measured at ff_hot, pending |
 | Test multiplexer's off leakage onto TP (project row) | at most 1 nA | 216 pA | ff_hot | extracted core | met |
-| TP with TSEL = 10 against V5 (project row, DR-10) | at most 1 mV | 0.318 mV | ss_cold (0.073 to 0.318) | extracted core | met |
-| Temperature coefficient (stretch) | at most 30 ppm/C | 18.6 ppm/C | ff_hot | extracted core | met in ngspice; the card mode reads 63.4 |
-| Card-mode coefficient over 30 samples (stretch) | at most 60 ppm/C | 80.5 ppm/C | tt sample 28 | extracted core | missed, stretch |
-| Output noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uV | 250.2 uV | ff_hot (228.7 to 250.2) | extracted core | missed, stretch |
-| Planted faults: layout (Q1 emitters open), test-pin gates at minimum length, trim segment one unit short, TSEL bits swapped | caught | caught by lvs, tp_leakage, model_match, logic_bench | | | met |
+| TP with TSEL = 10 against V5 (project row) | at most 1 mV | 0.233 mV | ss_cold | extracted core | met |
+| Output noise 10 Hz to 100 kHz, .noise estimate (project row) | at most 120 uV | 269.5 uV | ff_hot | extracted core | missed, pending |
+| Output noise, stretch | at most 60 uV | 269.5 uV | ff_hot | extracted core | missed, stretch |
+| Planted faults: layout (Q1 emitters open), test-pin gates, trim segment, TSEL bits | caught | lvs, tp_leakage, logic_bench caught theirs; the trim segment's row model_match does not run clean | | | pending (model_match) |
 
-Outside CI, each recorded in doc/ with its misses: `make mc` (doc/mc.md), `make trim-sweep`
-(doc/trim-sweep.md: the tester procedure on 112 transistor runs, every die trimmed to its best code
-or within 1 LSB of it, worst +1.04 mV, no refusal; its 100 samples read an untrimmed sigma of
-7.13 mV, over the row's 7), `make crossings` (doc/crossings.md), `make
-review-runs` (doc/review-runs.md), `make model-records` (doc/model.md) and `make sens`
-(doc/sensitivity.md). The review table is doc/design_review.rst; the failures met on the way, with
-their causes and fixes, are in doc/design-notes.md; blocks and ports in doc/blocks.md; the datasheet
-is doc/datasheet.md.
+Outside CI: `make mc`, `make trim-sweep`, `make crossings`, `make review-runs`, `make model-records`
+and `make plots` were not run on this version; doc/mc.md, doc/trim-sweep.md, doc/crossings.md,
+doc/review-runs.md, doc/model.md and the curves are of earlier versions, and say which. The review
+table is doc/design_review.rst; the failures met on the way, with their causes and fixes, are in
+doc/design-notes.md; blocks and ports in doc/blocks.md; the datasheet is doc/datasheet.md. The
+sustained-ripple and comparator-kick benches are benches/ripple.sp (in CI) and benches/kick.sp
+(`signoff sim sweeps/runs.toml kick`).
 
 ## Drawn core
 
@@ -153,11 +155,11 @@ off. While rows stand open it ends with SIGNOFF OPEN.
 ## Not met yet
 
 Everything open is listed in signoff/pending, which CI prints; CI ends in SIGNOFF OPEN while it
-holds rows. In short: the card-mode temperature row at ss_cold (63.4 ppm/C against 60; a re-centring
-toward the card moves the ngspice-mode tilt the other way and needs the core redrawn, design review
-DR-2); the untrimmed spread over 100 samples (7.13 mV against 7, while CI's 30 samples read 6.41 mV
-and the per-pair sensitivities add to 7.20 mV); the misses at the crossings of the specification's
-ranges (start-up peaks from the core's recovery after its kick, doc/crossings.md); VOUT's settling
-after a 1 ms supply ramp at ss_cold (findings B-10, B-13); TP with TSEL = 10 over 30 mismatch
-samples at ss_cold (finding B-11); the design review's DR-4 sweep and 30-sample start-up and doc/mc.md,
-not run again on this version; and the stretch rows for noise and card-mode spread.
+holds rows. In short: the supply step from 1.62 V, which leaves the supply range (the core needs
+about 1.57 V at ss, 0 C), and its recovery; the in-range step and the band's supply rejection at the
+two crossings held by CI, after the buffer's Cc went to 9.2 pF for start-up; the start-up margin at
+ss_cold (45.3 us against the project's 40, the specification's 50 met); the noise floor; the rows
+whose benches did not find the circuit's operating point at some corners on this version, since
+their start values name the earlier start-up block's nodes (tc, model, gradient, card and loop
+benches); the records outside CI, not run on this version; and the stretch rows for noise and for
+the card's TC over mismatch.

@@ -1,8 +1,8 @@
 # vetref datasheet
 
 vetref is a 0.600 V buffered bandgap reference for the on-die droop and thermal monitors of a
-processor, on SKY130 (sky130A). It runs from 1.62 to 1.98 V over 0 to 100 C, draws about 9 uA at
-1.8 V besides the monitors' 120 kOhm ladder (9.7 uA at tt), drives that ladder and 10 to 100 pF, has a 5-bit trim of
+processor, on SKY130 (sky130A). It runs from 1.62 to 1.98 V over 0 to 100 C, draws about 10 uA at
+1.8 V besides the monitors' 120 kOhm ladder (10.15 uA at tt), drives that ladder and 10 to 100 pF, has a 5-bit trim of
 about 2 mV a code, a power-down pin, and a test pin that brings VOUT or a VBE out to a production
 tester, which sets the trim.
 
@@ -58,45 +58,51 @@ supplies and mismatch samples where the row has them). "comes from" says which n
 it; the rows of the drawn core alone come last.
 
 <!-- rows: written by scripts/datasheet.py (make datasheet); do not edit by hand -->
-Figures from: signoff run signoff/vr_core.toml and signoff run signoff/vetref.toml on 2026-12-25, extracted core, at commit c6ef548 (the sources that CI runs, before this document's own commit).
+Figures from: signoff run signoff/vr_core.toml and signoff run signoff/vetref.toml -j 8 on 2026-12-25, five corners, extracted core, at commit 6dd1561 (the circuits and benches of this document's commit; the changes after it label internal nets of the drawn core and reorder the benches).
 
-| row | limit | tt | ss_cold | ff_hot | samples | comes from | state |
-|---|---|---|---|---|---|---|---|
-| vout_trimmed: Output after trim, \|VOUT - 0.600 V\| at 1.8 V and 27 C, every mismatch sample (schematic) | at most 3 mV | 1.039 | - | - | 30 (each) | whole IP, extracted core | met |
-| vout_untrimmed_spread: Untrimmed output spread, one sigma over mismatch at mid code, printed | printed | 6.41 | - | - | 30 (sigma) | whole IP, extracted core | printed |
-| tc_untrimmed: Untrimmed temperature coefficient, box method over 0 to 100 C, at each corner (extracted) | at most 60 ppm/C | 18.44 | 17.06 | 18.64 |  | whole IP, extracted core | met |
-| psrr_100hz: Supply rejection at 100 Hz with the ladder and 10 or 100 pF, at each corner (extracted) | at least 40 dB | 55.68 | 45.88 | 57.79 |  | whole IP, extracted core | met |
-| supply_current: Supply current at typical, 1.8 V, 27 C, the 120 kOhm ladder's current excluded (extracted) | at most 14 uA | 9.726 | - | - |  | whole IP, extracted core | met |
-| buffer_pm: Output buffer phase margin with 10 to 100 pF and the ladder, at each corner (transistors) | at least 45 deg | 81.91 | 83.68 | 78.78 |  | whole IP, extracted core | met |
-| startup_time: Start-up to within 1% of the final output in 50 us from the start of a 10 us supply ramp, with the ladder and 10 or 100 pF, at each corner, cold included (whole IP, transistors) | at most 50 us | 28.53 | 39.06 | 26.76 |  | whole IP, extracted core | met |
-| trim_code: Trim code from the tester procedure, read through the test pin, against the best code, at each corner (transistors) | at most 1 LSB | 0 | 0 | 0 |  | whole IP, extracted core | met |
-| tc_stretch: Untrimmed temperature coefficient, box method, 0 to 100 C (stretch) | at most 30 ppm/C | 18.44 | 17.06 | 18.64 |  | whole IP, extracted core | met (stretch) |
-| noise_stretch: Output noise, 10 Hz to 100 kHz, from .noise (an estimate; stretch) | at most 60 uV | 234.2 | 228.7 | 250.2 |  | extracted core, .noise estimate | missed (stretch) |
-| startup_current: Start-up branch current once the reference has started, at each corner (transistors) | at most 50 nA | 28.46 | 25.43 | 31.86 |  | whole IP, extracted core | met |
-| function_typ: Main function at typical: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code (transistors) | at most 5 mV | 0.754 | - | - |  | whole IP, extracted core | met |
-| function: Main function at each corner: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code, inside the trim range (transistors) | at most 28 mV | 0.754 | 0.639 | 0.255 |  | whole IP, extracted core | met |
-| core_pm: Stability of the self-biased core loop, phase margin at each corner (transistors) | at least 45 deg | 66.91 | 65.58 | 68.87 |  | whole IP, extracted core | met |
-| model_match: The Python model against the transistors, output versus temperature 0 to 100 C, worst deviation at each corner (model) | at most 1 mV | 0.1409 | 0.143 | 0.1496 |  | model, against the whole IP with the extracted core | met |
-| logic_bench: Self-checking bench of the control logic, failures | at most 0 | 0 | - | - |  | logic: Icarus, RTL and synthesised netlist | met |
-| logic_reset: Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | - | - |  | logic: Icarus, RTL and synthesised netlist | met |
-| flow_slack_slow: Logic through the kit's OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.9771 | - | - |  | logic: OpenROAD, routed | met |
-| flow_slack_fast: Logic through the kit's OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.347 | - | - |  | logic: OpenROAD, routed | met |
-| flow_violations: Logic through the kit's OpenROAD flow: routing and rule violations | at most 0 | 0 | - | - |  | logic: OpenROAD, routed | met |
-| tc_untrimmed_card: Untrimmed temperature coefficient, box method over 0 to 100 C, with plain resistors carrying the card's tc1 and tc2 in place of the res_xhigh_po bodies, at each corner (characterisation, schematic) | at most 60 ppm/C | 54.76 | 63.41 | 50.12 |  | characterisation: extracted core, card resistor TC | missed |
-| untrimmed_sigma: Untrimmed output spread, one sigma over 30 mismatch samples at mid code, 1.8 V and 27 C (schematic) | at most 7 mV | 6.41 | - | - | 30 (sigma) | whole IP, extracted core | met |
-| tc_untrimmed_mismatch: Untrimmed temperature coefficient, box method over 0 to 100 C, every one of 30 mismatch samples at tt (schematic) | at most 60 ppm/C | 41.21 | - | - | 30 (each) | whole IP, extracted core | met |
-| tc_card_mismatch: Untrimmed temperature coefficient with the card's resistor tc1 and tc2, box method, every one of 30 mismatch samples at tt (characterisation, schematic; printed) | at most 60 ppm/C | 80.55 | - | - | 30 (each) | characterisation: extracted core, card resistor TC | missed (stretch) |
-| buffer_pm_test_mode: Output buffer phase margin in test mode (TSEL = 01) with the tester's 100 MOhm and 30 pF on TP, the ladder and 10 or 100 pF, at each corner (transistors) | at least 45 deg | 80.49 | 82.59 | 76.81 |  | whole IP, extracted core | met |
-| psrr_band: Worst supply rejection at VOUT from 10 Hz to 100 MHz, 20 points a decade, with the ladder and 10 or 100 pF, at each corner (transistors) | at least 20 dB | 26.72 | 26.69 | 26.68 |  | whole IP, extracted core | met |
-| supply_step: VOUT's largest excursion from its settled value while VDD falls 10 % in 100 ns from the corner's supply, holds 5 us and returns in 100 ns, mid code, ladder and 10 or 100 pF, at each corner (transistors) | at most 10 mV | 6.646 | 6.935 | 8.861 |  | whole IP, extracted core | met |
-| supply_step_in_range: The same supply step from 1.8 and 1.98 V, so that VDD stays inside its specified range, at each corner's process and temperature (transistors) | at most 10 mV | 6.809 | 5.896 | 8.861 |  | whole IP, extracted core | met |
-| startup_margin: Start-up to within 1% of the final output, worst of the 10 us supply ramp, PD release and the held 0.3 IREF start, with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 40 us | 28.53 | 39.06 | 26.76 |  | whole IP, extracted core | met |
-| startup_peak: VOUT's peak over its final value, worst of the ramp, PD release and the held 0.3 IREF start, with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 1 % | 0.5734 | 0.5983 | 0.2597 |  | whole IP, extracted core | met |
-| split_top_match: vr_analog with its loop pairs closed at DC against vetref, \|VOUT difference\|, at each corner (transistors) | at most 10 uV | 0.001704 | 0.000941 | 0.001072 |  | whole IP, extracted core | met |
-| tp_leakage: Off leakage of the test multiplexer onto TP with TSEL = 00 and TP forced to VSS and to VDD, the worse of the two, at most 1 nA, at each corner (transistors) | at most 1000 pA | 5.338 | 3.617 | 216.4 |  | whole IP, extracted core | met |
-| tp_vbe_error: TP with TSEL = 10 against the core's V5, \|difference\|, mid code, with the tester's 100 MOhm and 30 pF on TP, at each corner (transistors) | at most 1 mV | 0.073 | 0.318 | 0.177 |  | whole IP, extracted core | met |
-| core_ptat: Drawn core alone, extracted: the PTAT drop across R1 against its ideal, \|V6 - VE1 - (kT/q) ln 8\|, with both halves of the symmetrically matched mirror at equal voltages, at each corner (extracted) | at most 2 mV | 0.6393 | 0.6167 | 0.8808 |  | extracted core alone | met |
-| vr_core_area: Drawn core's area (LVS) | printed | 73076 | - | - |  | drawn core, LVS | printed |
+| row | limit | tt | ss_cold | ff_hot | sf_cold_lv | ff_cold_hv | samples | comes from | state |
+|---|---|---|---|---|---|---|---|---|---|
+| vout_trimmed: Output after trim, \|VOUT - 0.600 V\| at 1.8 V and 27 C, every mismatch sample (schematic) | at most 3 mV | 0.9845 | - | - | - | - | 30 (each) | whole IP, extracted core | met |
+| vout_untrimmed_spread: Untrimmed output spread, one sigma over mismatch at mid code, printed | printed | 6.527 | - | - | - | - | 30 (sigma) | whole IP, extracted core | printed |
+| tc_untrimmed: Untrimmed temperature coefficient, box method over 0 to 100 C, at each corner (extracted) | at most 60 ppm/C | - | - | - | - | - |  | whole IP, extracted core | not measured |
+| psrr_100hz: Supply rejection at 100 Hz with the ladder and 10 or 100 pF, at each corner (extracted) | at least 40 dB | 54.53 | 52.95 | 56.46 | 53.77 | 55.03 |  | whole IP, extracted core | met |
+| supply_current: Supply current at typical, 1.8 V, 27 C, the 120 kOhm ladder's current excluded (extracted) | at most 14 uA | 10.15 | - | - | - | - |  | whole IP, extracted core | met |
+| buffer_pm: Output buffer phase margin with 10 to 100 pF and the ladder, at each corner (transistors) | at least 45 deg | - | - | - | - | - |  | whole IP, extracted core | not measured |
+| startup_time: Start-up to within 1% of the final output in 50 us from the start of a 10 us supply ramp, with the ladder and 10 or 100 pF, at each corner, cold included (whole IP, transistors) | at most 50 us | 35.54 | 45.27 | 30.57 | 32.25 | 28.54 |  | whole IP, extracted core | met |
+| trim_code: Trim code from the tester procedure, read through the test pin, against the best code, at each corner (transistors) | at most 1 LSB | 0 | 0 | 0 | 0 | 0 |  | whole IP, extracted core | met |
+| tc_stretch: Untrimmed temperature coefficient, box method, 0 to 100 C (stretch) | at most 30 ppm/C | - | - | - | - | - |  | whole IP, extracted core | not measured |
+| noise_stretch: Output noise, 10 Hz to 100 kHz, from .noise (an estimate; stretch) | at most 60 uV | - | - | - | - | - |  | extracted core, .noise estimate | not measured |
+| startup_current: Start-up branch current once the reference has started, at each corner (transistors) | at most 50 nA | 31.82 | 28.4 | 35.67 | 31.97 | 40.28 |  | whole IP, extracted core | met |
+| function_typ: Main function at typical: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code (transistors) | at most 5 mV | 0.182 | - | - | - | - |  | whole IP, extracted core | met |
+| function: Main function at each corner: whole IP with its logic, \|VOUT - 0.600 V\| at mid trim code, inside the trim range (transistors) | at most 28 mV | 0.182 | 0.458 | 1.224 | 2.838 | 0.264 |  | whole IP, extracted core | met |
+| core_pm: Stability of the self-biased core loop, phase margin at each corner (transistors) | at least 45 deg | - | - | - | - | - |  | whole IP, extracted core | not measured |
+| model_match: The Python model against the transistors, output versus temperature 0 to 100 C, worst deviation at each corner (model) | at most 1 mV | - | - | - | - | - |  | model, against the whole IP with the extracted core | not measured |
+| logic_bench: Self-checking bench of the control logic, failures | at most 0 | 0 | - | - | - | - |  | logic: Icarus, RTL and synthesised netlist | met |
+| logic_reset: Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | - | - | - | - |  | logic: Icarus, RTL and synthesised netlist | met |
+| flow_slack_slow: Logic through the kit's OpenROAD flow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.9771 | - | - | - | - |  | logic: OpenROAD, routed | met |
+| flow_slack_fast: Logic through the kit's OpenROAD flow: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.347 | - | - | - | - |  | logic: OpenROAD, routed | met |
+| flow_violations: Logic through the kit's OpenROAD flow: routing and rule violations | at most 0 | 0 | - | - | - | - |  | logic: OpenROAD, routed | met |
+| noise_floor: Output noise, 10 Hz to 100 kHz, from .noise with every resistor body's 4kTR through its proxy, mid code, ladder and 10 pF, at each corner (an estimate; transistors) | at most 120 uV | - | - | - | - | - |  | extracted core, .noise estimate | not measured |
+| gradient_shift: VOUT's largest shift, in magnitude, for 1 K across the drawn core's bounding box along x or along y, at each kit reading of the resistor body's TC, mid code, at each corner; each finger, resistor unit and pnp cell of vr_core at the temperature of its drawn position, the other blocks' devices beside the core at +0.5 K; MOS by their own dVGS/dT at their bias as a gate source and their junctions' (or, when off, their whole) terminal currents' change as current sources, pnp by dtemp, resistor bodies and heads by the body's length; a schematic device of vr_core with no drawn position fails the run (schematic of vr_core with its drawn positions, other blocks' schematics) | at most 1 mV | - | - | - | - | - |  | schematic of vr_core at its drawn positions, other blocks' schematics | not measured |
+| tc_untrimmed_card: Untrimmed temperature coefficient, box method over 0 to 100 C, with the body TC of the continuous library's res_xhigh_po card (tc1 = -1.47e-3 - 5e-7 rsheet, tc2 = 2.7e-6, tnom 25 C) restored on each kit resistor by its length, at each corner (characterisation, extracted core) | at most 60 ppm/C | - | - | - | - | - |  | characterisation: extracted core, kit resistors with each kit reading's body TC | not measured |
+| tc_untrimmed_card_ref: The same with the reference library's res_xhigh_po instance TC (tc1 = -1.47e-3, tc2 = 2.7e-6, at ngspice's tnom of 27 C), at each corner (characterisation, extracted core) | at most 60 ppm/C | - | - | - | - | - |  | characterisation: extracted core, kit resistors with each kit reading's body TC | not measured |
+| untrimmed_sigma: Untrimmed output spread, one sigma over 30 mismatch samples at mid code, 1.8 V and 27 C (schematic) | at most 7 mV | 6.527 | - | - | - | - | 30 (sigma) | whole IP, extracted core | met |
+| tc_untrimmed_mismatch: Untrimmed temperature coefficient, box method over 0 to 100 C, every one of 30 mismatch samples at tt (schematic) | at most 60 ppm/C | - | - | - | - | - | 30 (each) | whole IP, extracted core | not measured |
+| tc_card_mismatch: Untrimmed temperature coefficient with the continuous library card's body TC on the kit resistors, their mismatch kept, box method, every one of 30 mismatch samples at tt (characterisation, extracted core; printed) | at most 60 ppm/C | - | - | - | - | - | 30 (each) | characterisation: extracted core, kit resistors with each kit reading's body TC | not measured |
+| tc_card_ref_mismatch: The same with the reference library instance's body TC, every one of 30 mismatch samples at tt (characterisation, extracted core; printed) | at most 60 ppm/C | - | - | - | - | - | 30 (each) | characterisation: extracted core, kit resistors with each kit reading's body TC | not measured |
+| buffer_pm_test_mode: Output buffer phase margin in test mode (TSEL = 01) with the tester's 100 MOhm and 30 pF on TP, the ladder and 10 or 100 pF, at each corner (transistors) | at least 45 deg | 76.01 | 79 | 70.87 | 76.33 | 73.39 |  | whole IP, extracted core | met |
+| psrr_band: Worst supply rejection at VOUT from 10 Hz to 100 MHz, 20 points a decade, with the ladder and 10 or 100 pF, at each corner (transistors) | at least 20 dB | 23.33 | 21.83 | 23.45 | 19.78 | 23.21 |  | whole IP, extracted core | missed |
+| supply_step: VOUT's largest excursion from its settled value while VDD falls 10 % in 100 ns from the corner's supply, holds 5 us and returns in 100 ns, mid code, ladder and 10 or 100 pF, at each corner (transistors) | at most 10 mV | 9.174 | 48.96 | 9.725 | 107.4 | 10.11 |  | whole IP, extracted core | missed |
+| supply_step_in_range: The same supply step from 1.8 and 1.98 V, so that VDD stays inside its specified range, at each corner's process and temperature (transistors) | at most 10 mV | 9.218 | 9.12 | 9.725 | 10.39 | 10.38 |  | whole IP, extracted core | missed |
+| ripple_shift: \|Shift of VOUT's mean\| over the last 5 us of 40 us of sustained supply ripple (50 mV peak to peak at 1, 10 and 100 MHz) against its mean before, mid code, ladder and 10 or 100 pF, at each corner (transistors) | at most 1 mV | 0.7655 | 0.6765 | 0.3657 | 0.816 | 0.5521 |  | whole IP, extracted core | met |
+| step_recovery: Time from the start of each supply step of the step bench (10 % down and back, 5 us and 40 us holds) until VOUT stays within 1 mV of its settled value, worst of the steps, ladder and 10 or 100 pF, at each corner (transistors) | at most 20 us | 17.5 | 23.02 | 15.12 | 24.61 | 14.16 |  | whole IP, extracted core | missed |
+| startup_margin: Start-up to within 1% of the final output, worst of five starts: the 10 us supply ramp, PD release, the held 0.3 IREF start, and starts from 1.05 and 1.2 IREF (counted from the hold's release), with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 40 us | 35.54 | 45.27 | 30.57 | 32.25 | 28.54 |  | whole IP, extracted core | missed |
+| startup_peak: VOUT's peak over its final value, worst of five starts: the ramp, PD release, the held 0.3 IREF start, and starts from 1.05 and 1.2 IREF, with the ladder and 10 or 100 pF, at each corner (whole IP, transistors) | at most 1 % | 0.0003834 | 0.0004003 | 0.3893 | 0.8418 | 0.02856 |  | whole IP, extracted core | met |
+| split_top_match: vr_analog with its loop pairs closed at DC against vetref, \|VOUT difference\|, at each corner (transistors) | at most 10 uV | - | - | - | - | - |  | whole IP, extracted core | not measured |
+| tp_leakage: Off leakage of the test multiplexer onto TP with TSEL = 00 and TP forced to VSS and to VDD, the worse of the two, at most 1 nA, at each corner (transistors) | at most 1000 pA | 5.337 | 3.617 | 216.4 | 3.768 | 8.782 |  | whole IP, extracted core | met |
+| tp_vbe_error: TP with TSEL = 10 against the core's V5, \|difference\|, mid code, with the tester's 100 MOhm and 30 pF on TP, at each corner (transistors) | at most 1 mV | 0.184 | 0.233 | 0.173 | 0.15 | 0.18 |  | whole IP, extracted core | met |
+| core_ptat: Drawn core alone, extracted: the PTAT drop across R1 against its ideal, \|V6 - VE1 - (kT/q) ln 8\|, with both halves of the symmetrically matched mirror at equal voltages, at each corner (extracted) | at most 2 mV | 0.6363 | 0.5664 | 0.8794 | - | - |  | extracted core alone | met |
+| vr_core_area: Drawn core's area (LVS) | printed | 108757 | - | - | - | - |  | drawn core, LVS | printed |
 <!-- end of rows -->
 
 ## Area
@@ -114,11 +120,11 @@ From `make area` (scripts/area.py): device area summed from the block netlists i
 
 | block | devices | MOS (um2) | resistors (um2) | MiM capacitors (um2) | bipolars (um2) | sum (um2) | source |
 |---|---|---|---|---|---|---|---|
-| vr_core | 36 | 6145 | 18758 | 0 | 104 | 25006 | ip/vr_core.spice, device area summed |
-| vr_start | 36 | 99 | 0 | 36 | 0 | 135 | ip/vr_start.spice, device area summed |
-| vr_buf | 55 | 2630 | 9676 | 13040 | 0 | 25346 | ip/vr_buf.spice, device area summed |
+| vr_core | 121 | 7209 | 26989 | 0 | 104 | 34302 | ip/vr_core.spice, device area summed |
+| vr_start | 62 | 255 | 0 | 16 | 0 | 271 | ip/vr_start.spice, device area summed |
+| vr_buf | 15 | 1893 | 662 | 4608 | 0 | 7163 | ip/vr_buf.spice, device area summed |
 | vr_rtrim | 36 | 45 | 604 | 0 | 0 | 649 | ip/vr_rtrim.spice, device area summed |
-| vr_tmux | 49 | 7175 | 8953 | 0 | 12 | 16139 | ip/vr_tmux.spice, device area summed |
+| vr_tmux | 62 | 7194 | 8968 | 0 | 12 | 16173 | ip/vr_tmux.spice, device area summed |
 | vr_ctrl | | | | | | 90.1 | build/vr_ctrl.stat, sky130_fd_sc_hd cell area (Yosys stat) |
 <!-- end of area -->
 
@@ -132,7 +138,7 @@ uA; the buffer's branch includes the output follower's current, which the 120 kO
 column).
 
 <!-- branches: written from make plots -->
-From `make plots` on 2026-12-25: the deck of `signoff sim signoff/vetref.toml idd --corner tt` (and ff_hot, `--samples 0`, extracted core) run again with one ammeter in each block's supply, PD low and PD high; uA.
+From `make plots` on 2026-12-25, on the version before the cascoded core and the start-up of this version (not run again): the deck of `signoff sim signoff/vetref.toml idd --corner tt` (and ff_hot, `--samples 0`, extracted core) run again with one ammeter in each block's supply, PD low and PD high; uA.
 
 | corner | PD | core | start-up | buffer and output (ladder included) | test mux | logic | sum | IDD (bench, ladder excluded) |
 |---|---|---|---|---|---|---|---|---|
@@ -215,23 +221,28 @@ the charge is shared with the load at once and VOUT steps by
 at each edge, up and down in turn, and returns at the buffer loop's pace once the kicks stop. For a
 step of at most dVmax, choose CL >= Q / dVmax - Ck. The kick bench (benches/kick.sp, a 50 fF input
 swung by 1.8 V at 100 MHz, mid code, ladder and CL; `signoff sim sweeps/runs.toml kick --corner tt
---at cload=10p,100p`, extracted core) reads:
+--at cload=10p,100p`, extracted core, run on the buffer before its Cc went from 13.5 to 9.2 pF; the
+step itself is charge sharing and does not depend on Cc, the recovery does, and was not run again) reads:
 
 | CL | Q / (CL + Ck) | VOUT peak to peak | mean shift during the kicks | back within 1 mV after the last edge |
 |---|---|---|---|---|
-KICK_ROWS
+| 10 pF | 8.96 mV | 8.75 mV | +0.19 mV | 79 ns |
+| 100 pF | 0.90 mV | 1.02 mV | +0.23 mV | 0 (never left 1 mV) |
 
 With 90 fC a kick, 10 pF keeps each step under 9 mV and 100 pF under 1 mV. The mean shift is the
-buffer's own rectification of the kicks and stays under KICK_SHIFT mV.
+buffer's own rectification of the kicks and stays under 0.25 mV.
 
 ### Supply ripple
 
 The core's current mirror is cascoded, with its cascode gates at a fixed voltage below VDD (VCP), and
 the buffer's current copies sit on the core's own gate line in the core's array, so the output follows
 the core's drive rather than a filtered mean of it. 50 mV peak to peak of sustained supply ripple at 1,
-10 or 100 MHz for 40 us moves VOUT's mean by at most RIPPLE_WORST mV (row ripple_shift, each corner,
-10 and 100 pF). A step of the supply by 10 % within the supply range moves VOUT by at most STEP_WORST
-mV (row supply_step_in_range) and VOUT is back within 1 mV within STEP_REC us (row step_recovery).
+10 or 100 MHz for 40 us moves VOUT's mean by at most 0.82 mV (row ripple_shift, five corners, 10 and 100 pF, sign-off
+run named above the table of rows; at sf_cold_lv the mean still drifts about 0.1 mV over the last
+20 us). A 10 % step of the supply from 1.8 or 1.98 V moves VOUT by at most 9.7 mV at the
+specification's corners and 10.4 mV at the crossings sf_cold_lv and ff_cold_hv with 100 pF (row
+supply_step_in_range, missed there), and VOUT is back within 1 mV within 14 to 18 us where the step
+stays inside the supply range (row step_recovery).
 A droop below 1.62 V is outside the supply range: at ss, 0 C the core needs about 1.57 V, and a 10 %
 step from 1.62 V leaves VOUT 36 mV low while it lasts (signoff/pending).
 
@@ -239,8 +250,9 @@ step from 1.62 V leaves VOUT 36 mV low while it lasts (signoff/pending).
 
 Every matched group of the core is drawn about one centre: the whole PMOS mirror with the buffer's
 copies in one row, the pnp pair as a 3 x 3 array with Q2 in the middle, and R1, the dividers and R7/R8
-in one resistor array. A gradient of 1 K across the core's width or height moves VOUT by at most
-GRAD_WORST mV (row gradient_shift, each corner, both kit readings of the resistor body TC). Place the
+in one resistor array. A gradient of 1 K across the core's width or height moves VOUT by 0.077 to 0.124 mV at ss_cold,
+ff_hot and sf_cold_lv (row gradient_shift, both kit readings of the resistor body TC, sign-off run;
+at tt and ff_cold_hv the bench's operating point is not found, signoff/pending). Place the
 IP so that hot spots lie beyond its edges rather than over one half of it; the buffer and the start-up
 blocks beside the core carry no matched pair whose gradient moves VOUT by more than 0.2 mV/K except the
 buffer's common-gate pair Mn7/Mn8 (0.6 mV/K, gradient bench log).
@@ -300,10 +312,15 @@ trapezoid integral of the bench's spectrum):
 ## Not met
 
 Every row not met stands in signoff/pending with its figure, reason and attempts; CI prints it. At
-this version: the card-mode temperature row at ss_cold (63.4 ppm/C against 60), the start-up peaks
-and three step, supply-rejection and settling figures at the crossings of the ranges
-(doc/crossings.md), the settling after a 1 ms supply ramp at ss_cold (59.7 us), the VBE reading over
-mismatch at ss_cold (two of 28 measured samples over 1 mV), and the stretch rows for noise and
-card-mode spread. The untrimmed spread row is met on the draw that CI makes (6.41 mV over 30
-samples), but 100 samples read 7.13 mV (make trim-sweep) and the per-pair sensitivities add to
-7.20 mV, against 7: it is open.
+this version: the supply step from 1.62 V, which leaves the supply range, at ss_cold and sf_cold_lv
+(the core needs about 1.57 V at ss, 0 C), the in-range step and the band's supply rejection at the
+two crossings held by CI (10.4 mV and 19.8 dB, after Cc was cut to 9.2 pF for the start-up), the
+start-up margin at ss_cold (45.3 us against the project's 40; the specification's 50 us is met at
+every corner), the noise floor (about 220 to 270 uVrms against 120), and the rows whose benches
+did not find the circuit's operating point at some corners on this version (the tc, model,
+gradient, card and loop benches start from values that name the earlier start-up block's nodes):
+tc_untrimmed, tc_untrimmed_mismatch, model_match, gradient_shift, the card rows at sf_cold_lv,
+buffer_pm, core_pm and split_top_match at ff_hot. The stretch rows for noise and for the card's TC
+over mismatch are missed. make crossings, make review-runs, make mc, make trim-sweep, make
+model-records and make plots were not run on this version; the curves, the branch table and the
+model's records above are of the version before it.

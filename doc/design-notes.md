@@ -1139,6 +1139,37 @@ start): Cc 9.2 pF (two MIM of 48 x 48 um) settled the ramp in 39.0 us but peaked
 and PD release; V8 held at an lvt diode's VGS in place of VSS until RDY peaked 19.3 %. Both keep the
 present Cc and hold. The margin has to come from an earlier RDY (the start-up branch).
 
+## Sign-off at five corners (third revision)
+
+**Several benches lost the circuit's operating point once the start-up block changed** (`signoff run
+signoff/vetref.toml -j 8`, five corners, commit 6dd1561, extracted core). The tc deck read VOUT at
+5 mV at one temperature at tt (10,905 ppm/C) and 895 to 1,050 ppm/C in some samples; the model
+bench found no valid point at tt; the gradient bench's base point sat at V5/VX 1.000 (no current)
+at tt and ff_cold_hv; pm and core_loop at ff_hot, noise, tc and tc_card at sf_cold_lv stopped on the
+kit resistor's range error during Newton's first steps. The same decks were met at these corners
+before the start-up change (tc_card's ngspice reading 23.6/26.5/20.6 ppm/C, gradient 0.084/0.100
+mV). Cause: their start values (nodesets, and the tc and trim decks' list of nodes that follow the
+previous point) name the earlier start-up block's nodes, which the ready window and timer
+replaced, and leave out the buffer's V8 hold diode; the cascode nodes P3 to P8 of the extracted
+core were unnamed, so their nodesets did not reach it either. Labelling P3 to P8, V3 and V4 in the
+layout gave the same figures (tc, pm, core_loop, noise rerun alone), so the start-up's nodes are
+the cause left. Fix not made in this revision: each of these decks to start from a supply ramp's
+settled solution, as func, pm_test and step do (signoff/pending).
+
+**Cc from 13.5 to 9.2 pF bought the start-up its 50 us at ss_cold and cost the step rows their margin.**
+With ready waiting for the core (G-2), the buffer's settling after ready set the start-up time:
+58.1 us at ss_cold with 13.5 pF (startup bench, extracted core). Cc 9.2 pF and the ready timer's
+0.035 pF gave 45.3 us (met against the specification's 50, missed against the project's 40); the
+in-range step then rose from about 4 to 9.1 to 9.7 mV at the specification's corners and to 10.4 mV
+at sf_cold_lv and ff_cold_hv with 100 pF, and psrr_band to 19.8 dB at sf_cold_lv (`signoff run`,
+five corners). 7.8 pF was not kept for the same reason.
+
+**The sign-off of five corners took 36 minutes on eight cores** (`signoff run signoff/vetref.toml
+-j 8`). The ten 100 MHz ripple runs took about 5 minutes each at reltol 1e-4 (8.7 at 1e-5, whose
+shift read 0.13 mV smaller at sf_cold_lv), the start-up bench's five starts about 3.7 minutes a run
+and the step bench's ramp start and two steps about 1.2 minutes a run. The ripple bench now runs
+first so that its long runs overlap the rest.
+
 ## Open
 
 **Start-up misses at most crossings** (`make crossings`, doc/crossings.md, extracted core, run after
