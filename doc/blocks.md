@@ -152,6 +152,14 @@ W 16 L 4 (gate on VCP; source, drain and body at VDD), which the core's layout d
 the mirror. The replica line's Mu and Md in vr_tmux take cascodes on VCP as well, so that no
 gate-drain overlap ties V2G to a node referred to VSS.
 
+The ready signal as built (design review G-2): the 1 : 8 window on the drop across R1 must hold for
+a timer charged from a copy of the core's current (a 0.035 pF capacitor, about 1.4 us at ss_cold),
+which restarts whenever the core leaves the window, and RDY latches once set; the detector's bias
+is boosted until ready and turned off after it. Until RDY, IZB flows into an nfet_01v8_lvt diode of
+half the follower's W/L, so V8 waits at the follower's threshold rather than at VSS, and the buffer's
+Cc is 9.2 pF (two stacked 48 x 48 um MIMs, the upper one reversed) so that VOUT settles within the
+start-up row after RDY.
+
 ## Drawn core
 
 layout/vr_core.py draws vr_core from one table of sizes at its top. Each group has its own guard
