@@ -1167,8 +1167,8 @@ five corners). 7.8 pF was not kept for the same reason.
 **The sign-off of five corners took 36 minutes on eight cores** (`signoff run signoff/vetref.toml
 -j 8`). The ten 100 MHz ripple runs took about 5 minutes each at reltol 1e-4 (8.7 at 1e-5, whose
 shift read 0.13 mV smaller at sf_cold_lv), the start-up bench's five starts about 3.7 minutes a run
-and the step bench's ramp start and two steps about 1.2 minutes a run. The ripple bench now runs
-first so that its long runs overlap the rest.
+and the step bench's ramp start and two steps about 1.2 minutes a run. Listing the ripple bench first in
+the configuration did not change the order in which signoff ran it (last, in the CI run too).
 
 ## Open
 
