@@ -61,8 +61,8 @@ def subckt_text(text, name):
     return match.group(0)
 
 
-def continuous_card(header):
-    """The continuous library's reading at the header's corner: tc1, tc2, tnom, rsheet and the length offset."""
+def xhigh_card(header):
+    """The continuous library's res_xhigh_po subcircuit, from the models_resistors.spice that the header includes."""
     card = None
     for path in header_includes(header):
         if path.name == "models_resistors.spice":
@@ -71,6 +71,12 @@ def continuous_card(header):
             card = subckt_text(path.read_text(), "sky130_fd_pr__res_xhigh_po")
     if card is None:
         raise KitError("the header includes no models_resistors.spice")
+    return card
+
+
+def continuous_card(header):
+    """The continuous library's reading at the header's corner: tc1, tc2, tnom, rsheet and the length offset."""
+    card = xhigh_card(header)
     leff = re.search(rf"leff\s*=\s*\{{\s*l\s*-\s*({NUMBER})\s*\}}", card)
     model = re.search(rf"(?im)^\s*\.model\s+resbody\s+r\s+tc1\s*=\s*\{{\s*({NUMBER})\s*-\s*({NUMBER})\s*\*\s*(\w+)\s*\}}"
                       rf"\s+tc2\s*=\s*({NUMBER})\s+tnom\s*=\s*({NUMBER})\s*$", card)
@@ -114,14 +120,7 @@ def head_card(header):
 
     rhead0 = k / (weff - c max(w0 - w, 0) + d), weff = w - e + 2 sw_polycd, rhead = rhead0 sw_poly_head_res,
     rbody0 = rsheet leff / (weff - c max(w0 - w, 0))."""
-    card = None
-    for path in header_includes(header):
-        if path.name == "models_resistors.spice":
-            if not path.exists():
-                raise KitError(f"{path} is missing")
-            card = subckt_text(path.read_text(), "sky130_fd_pr__res_xhigh_po")
-    if card is None:
-        raise KitError("the header includes no models_resistors.spice")
+    card = xhigh_card(header)
     model = re.search(rf"(?im)^\s*\.model\s+reshead\s+r\s+tc1\s*=\s*({NUMBER})\s+tc2\s*=\s*({NUMBER})\s+tnom\s*=\s*({NUMBER})\s*$", card)
     head = re.search(rf"rhead0\s*=\s*\{{\s*({NUMBER})\s*/\s*\(\s*weff\s*-\s*({NUMBER})\s*\*\s*max\(\s*({NUMBER})\s*-\s*w\s*,\s*0\s*\)"
                      rf"\s*\+\s*({NUMBER})\s*\)\s*\}}", card)

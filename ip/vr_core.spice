@@ -137,8 +137,9 @@ xq1h VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * R1 51.61 kOhm sets IQ = VT ln8 / R1, about 1.0 uA. S = R5A + R5B, and S/R1 = 10.69 sets the
 * tilt. ngspice drops the body TC of res_xhigh_po; the kit's two readings of it (benches/tc_card.py)
 * tilt the same die +4.4 mV (continuous card) and +2.4 mV (reference instance) more over 0 to 100 C
-* at tt, +4.7 and +2.4 mV at ss_cold. S/R1 is set on the drawn core, whose cell fingers (W 16)
-* carry a little more current per micron than this schematic's single devices, so that the nominal
+* at tt, +4.7 and +2.4 mV at ss_cold. S/R1 is set on the drawn core (the cell and K pairs as W 16
+* fingers, which carry a little more current per micron than single W 32 and W 160 devices, and
+* which this schematic now writes as drawn), so that the nominal
 * die holds 60 ppm/C at every corner in ngspice and at both readings, with the card at ss_cold the
 * binding one, and a die's own tilt (sigma about 1.1 mV) stays inside 60 ppm/C in ngspice on
 * tc_untrimmed_mismatch's draw: tilts -1.21, +3.15 and +1.19 mV at tt and 54.5 ppm/C with the card
@@ -168,8 +169,9 @@ xr8f R8E VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=118.26
 
 * Power-down
 * Standard-VT PMOS with L 1, not lvt, pull V1 and V2G to VDD when EN is low, so that their off
-* leakage into the high-gain nodes stays small (DR-5, leakage bench at ff, 1.98 V, 100 C: 2.4 pA
-* into V1; 19.5 pA into V2G with the buffer's two filter-bypass gates, against 50).
+* leakage into the high-gain nodes stays small (DR-5, 50 pA budget; leakage bench at ff, 1.98 V,
+* 100 C on the version with the buffer's gate filter: 2.4 pA into V1, 19.5 pA into V2G with the
+* filter's two bypass gates, which are gone; not run again on this version).
 xmpd1 V1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpd2 V2G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

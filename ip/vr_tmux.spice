@@ -97,7 +97,9 @@ xmdc_3 V2R VCP PMD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 * saturation), so the stand-in keeps four W 64 L 2 units and eight W 16 L 4 fingers (3.66 pF),
 * 5.86 pF in all. More capacitance on the gate line raises the start-up peak at 100 pF (0.94 % at
 * 6.22 pF, 0.60 % here, 0.36 % at 5.53 pF, startup bench at ss, 0 C, with the filter); less slowed
-* the ramp's settling at 10 pF there (37.5, 39.1 and 40.4 us, against 40).
+* the ramp's settling at 10 pF there (37.5, 39.1 and 40.4 us, against 40). These figures are of the
+* version with the gate filter; without it the stand-in stays as the load on V2G with which the
+* start-up, step and supply rows of this version were signed off, and was not chosen again.
 xmc5_1 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmc5_2 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmc5_3 VDD V2G VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58

@@ -68,7 +68,7 @@ is in the datasheet (doc/datasheet.md). The vetref run took 36 minutes on eight 
 | Back within 1 mV after each supply step (project row) | at most 20 us | 24.6 us | sf_cold_lv (17.5 at tt) | extracted core | missed from 1.62 V, pending |
 | Thermal gradient, 1 K across the core, both resistor TCs (project row) | at most 1 mV | 0.124 mV where measured | sf_cold_lv | drawn positions | not measured at tt and ff_cold_hv, pending |
 | Supply current, ladder excluded | at most 14 uA | 10.15 uA | tt | extracted core | met |
-| Buffer phase margin, 10, 30 and 100 pF | at least 45 deg | 73.6 deg (pm deck alone) | ff_hot, 100 pF | extracted core | not measured at ff_hot in the sign-off (range error), pending |
+| Buffer phase margin, 10, 30 and 100 pF | at least 45 deg | 75.8 deg where measured; 73.6 deg in the logs of the voided runs at ff_hot | ff_cold_hv, 100 pF | extracted core | not measured at ff_hot: ngspice printed a range error from the kit resistor, so signoff voids those runs, pending |
 | Buffer phase margin in test mode (project row) | at least 45 deg | 70.9 deg | ff_hot, 100 pF | extracted core | met |
 | Core loop phase margin | at least 45 deg | 74.0 deg | ss_cold | extracted core | not measured at ff_hot, pending |
 | Start-up to 1 % from a 10 us ramp, 10 and 100 pF | at most 50 us | 45.3 us | ss_cold, 10 pF | extracted core | met |
