@@ -107,8 +107,9 @@ Figures from: signoff run signoff/vr_core.toml and signoff run signoff/vetref.to
 
 ## Area
 
-The drawn core, from its layout: **73,076 um2** (vr_core.area_um2 from signoff's LVS of
-build/layout/vr_core.gds, `signoff run signoff/vr_core.toml`), with 2,305 fF of extracted wiring.
+The drawn core, from its layout: **108,757 um2**, a bounding box of 351.9 x 309.1 um
+(vr_core.area_um2 from signoff's LVS of build/layout/vr_core.gds, `signoff run
+signoff/vr_core.toml`), with 4,846 fF of extracted wiring.
 
 The other blocks are schematics. Their device area is summed from their netlists by `make area`
 (scripts/area.py): MOSFET gate area W x L, resistor body W x L, MiM capacitor W x L and the pnp
@@ -151,9 +152,10 @@ From `make plots` on 2026-12-25, on the version before the cascoded core and the
 ## Power-down
 
 PD = 1 turns off every branch: the core's enables pull V1 and V2G to VDD, the start-up and the
-buffer are disabled, V8 is held at VDD and VOUT is pulled to VSS; the test multiplexer releases TP.
-The supply current in power-down is in the table above (PD = 1). The release of PD restarts the IP
-as a supply ramp does: the start-up bench's PD-release start is one of the three starts that the
+buffer are disabled, V8 is held at VSS and VOUT is pulled to VSS; the test multiplexer releases TP.
+The supply current in power-down has not been measured on this version: the PD = 1 rows of the
+table above are of the version before the cascoded core. The release of PD restarts the IP
+as a supply ramp does: the start-up bench's PD-release start is one of the five starts that the
 rows startup_margin and startup_peak hold (table above). A 1 us PD pulse restarted cleanly in a
 transient at tt with 100 pF (design review B-10, doc/design-notes.md); that run was made before the
 bypass's second step and the V2R line, and has not been repeated.
@@ -162,12 +164,11 @@ bypass's second step and the V2R line, and has not been repeated.
 
 TSEL = 01 closes a transmission gate from VOUT onto TP; TSEL = 10 closes one from a VBE replica (Q3,
 the same device as the core's Q2, run from copies of the core's current at Q2's current density)
-onto TP, for the temperature reading. The copies sit on their own gate line, a copy of the buffer's
-filtered gate line that runs at every TSEL (0.88 uA at tt, in the table above), so that switching
-them leaves VOUT alone. TP with TSEL = 10 reads V5 within 0.073, 0.318 and 0.177 mV at tt, ss_cold
-and ff_hot (row tp_vbe_error). The buffer's phase margin in test mode, with the tester's 30 pF behind
-the gate, is the row buffer_pm_test_mode. With TSEL = 00 or 11, TP is released; its off leakage is
-the row tp_leakage.
+onto TP, for the temperature reading. The copies sit on their own gate line V2R, a copy of the
+core's gate line V2G that runs at every TSEL, so that switching them leaves VOUT alone. How far TP
+with TSEL = 10 reads from V5 is the row tp_vbe_error. The buffer's phase margin in test mode, with
+the tester's 30 pF behind the gate, is the row buffer_pm_test_mode. With TSEL = 00 or 11, TP is
+released; its off leakage is the row tp_leakage.
 
 The tester trims each part at one temperature from test-pin readings of VOUT (TSEL = 01),
 model/tester.py:
