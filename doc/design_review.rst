@@ -265,10 +265,10 @@ runs outside CI (``make crossings``, ``make review-runs``).
        mirror in nfet_01v8_lvt with wider pairs (mna2/mnb2 W 128 L 8, mna/mnb W 64 L 8)
      - func bench (row tp_vbe_error) in ``signoff run``; review row tp_vbe_error_samples over 30
        samples at ss_cold in ``make review-runs`` (doc/review-runs.md)
-     - open: 0.233 mV worst at the five corners (met); over 30 samples at ss_cold, on an earlier
-       version, 26 within 1 mV, two at 1.24 and 1.17 mV, two with no operating point, and 11 runs
-       voided by ngspice range errors in the func deck (signoff/pending, tp-vbe-samples); 9 over
-       1 mV before the fix
+     - open: the nominal die is met at the five corners (DR-10); over 30 samples at ss_cold, on an
+       earlier version, 26 within 1 mV, two at 1.24 and 1.17 mV, two with no operating point, and
+       11 runs voided by ngspice range errors in the func deck (signoff/pending, tp-vbe-samples); 9
+       over 1 mV before the fix
    * - B-12 Mu's gate capacitance on V2F is new load on V2G during the kick (the gate filter and its bypass are gone in the third revision, T-3; the state below is of the version before)
      - the stand-ins replace the former copies gate for gate, Mu adds about 0.5 to 1 pF; more
        capacitance there raised the start-up overshoot before; ff, 1.98 V, 0 C, 100 pF already peaks
@@ -304,7 +304,7 @@ runs outside CI (``make crossings``, ``make review-runs``).
      - the lvt mirror lowers NB to 0.37 V at ss, 1.62 V, 0 C, so mnb has 0.29 V of VDS (func deck's
        operating point)
      - func bench (tp_vbe_error) at ss_cold
-     - met: tp_vbe_error 0.233 mV at ss_cold (``signoff run``)
+     - met: tp_vbe_error at ss_cold (DR-10, ``signoff run``)
    * - B-16 TP's 30 pF dumps its VBE charge onto VOUT when TSEL leaves 10
      - TP at 0.73 V at 0 C joins VOUT through the gate: +16 % with 10 pF, +30 mV with 100 pF,
        sunk only by the ladder and the feedback path (tau 3.5 and 11.3 us)

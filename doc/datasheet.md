@@ -107,9 +107,9 @@ Figures from: signoff run signoff/vr_core.toml and signoff run signoff/vetref.to
 
 ## Area
 
-The drawn core, from its layout: **108,757 um2**, a bounding box of 351.9 x 309.1 um
-(vr_core.area_um2 from signoff's LVS of build/layout/vr_core.gds, `signoff run
-signoff/vr_core.toml`), with 4,846 fF of extracted wiring.
+The drawn core, from its layout: **108,757 um2** (vr_core.area_um2 from signoff's LVS of
+build/layout/vr_core.gds, `signoff run signoff/vr_core.toml`), the bounding box of 351.9 x 309.1 um
+that `make layout` draws, with 4,846 fF of extracted wiring (the same run's pex).
 
 The other blocks are schematics. Their device area is summed from their netlists by `make area`
 (scripts/area.py): MOSFET gate area W x L, resistor body W x L, MiM capacitor W x L and the pnp
